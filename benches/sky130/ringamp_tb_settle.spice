@@ -63,8 +63,8 @@ meas tran iampup avg isup from=275n to=300n
 meas tran iampdn avg isup from=400n to=425n
 meas tran iazup avg isup from=260n to=275n
 meas tran iazdn avg isup from=385n to=400n
-meas tran ipdup avg isup from=250n to=260n
-meas tran ipddn avg isup from=375n to=385n
+meas tran ipdup avg isup from=255n to=260n
+meas tran ipddn avg isup from=380n to=385n
 
 let error_up = 100*errup/0.4
 let error_dn = 100*errdn/0.4

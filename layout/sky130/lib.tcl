@@ -1,0 +1,688 @@
+package require json
+
+namespace eval lay {
+    variable unit 0.005
+    variable workdir ""
+    variable top ""
+    variable devices [dict create]
+    variable pins [dict create]
+    variable channels [dict create]
+    variable routed [dict create]
+    variable aliases [dict create]
+    variable shapes [list]
+    variable spine_count 0
+
+    variable spacing [dict create metal2 0.14 metal3 0.3 metal4 0.3]
+    variable track_pitch 0.8
+    variable track_width 0.4
+    variable spine_pitch 0.8
+    variable stub_width [dict create metal2 0.26 metal4 0.4]
+    variable device_gap 0.6
+    variable mim_gap 1.2
+    variable mim_keepout 1.0
+}
+
+# Session
+
+proc lay::begin {cell dir} {
+    variable workdir
+    variable top
+    file mkdir $dir
+    set workdir [file normalize $dir]
+    set top $cell
+    cellname create $cell
+    load $cell
+    box values 0i 0i 0i 0i
+}
+
+# Runs a layout script's body. Magic reports an error in a script file without
+# its message and still exits with 0, so print the trace and exit with 1.
+proc lay::run {body} {
+    if {[catch {uplevel #0 $body}]} {
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
+
+proc lay::read_json {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [::json::json2dict $text]
+}
+
+proc lay::write {gds} {
+    variable top
+    variable workdir
+    load $top
+    select top cell
+    set here [pwd]
+    cd $workdir
+    save $top
+    cd $here
+    file mkdir [file dirname $gds]
+    gds write $gds
+}
+
+# Geometry helpers
+
+proc lay::i {value} {
+    variable unit
+    return [expr {int(round($value / $unit))}]i
+}
+
+proc lay::snap {value} {
+    variable unit
+    return [expr {round($value / $unit) * $unit}]
+}
+
+proc lay::paint {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    magic::paint $layer
+}
+
+proc lay::union_box {a b} {
+    if {$a eq ""} {return $b}
+    if {$b eq ""} {return $a}
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0,$bx0)}] [expr {min($ay0,$by0)}] \
+                [expr {max($ax1,$bx1)}] [expr {max($ay1,$by1)}]]
+}
+
+proc lay::touches {a b {gap 0}} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {$ax0 <= $bx1 + $gap - 1e-6 && $bx0 <= $ax1 + $gap - 1e-6 &&
+                  $ay0 <= $by1 + $gap - 1e-6 && $by0 <= $ay1 + $gap - 1e-6}]
+}
+
+proc lay::inside {inner outer} {
+    lassign $inner ax0 ay0 ax1 ay1
+    lassign $outer bx0 by0 bx1 by1
+    return [expr {$ax0 >= $bx0 && $ay0 >= $by0 && $ax1 <= $bx1 && $ay1 <= $by1}]
+}
+
+proc lay::center {box} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Touching rectangles of one conductor become one bounding box each.
+proc lay::merge {rects} {
+    set groups [list]
+    foreach rect $rects {
+        set joined $rect
+        set rest [list]
+        foreach group $groups {
+            if {[touches $group $joined 0.001]} {
+                set joined [union_box $group $joined]
+            } else {
+                lappend rest $group
+            }
+        }
+        set groups [lappend rest $joined]
+    }
+    if {[llength $groups] == [llength $rects]} {return $groups}
+    return [merge $groups]
+}
+
+proc lay::move_box {box orient dx dy} {
+    lassign $box x0 y0 x1 y1
+    if {$orient == 90} {
+        set box [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+    }
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Generated cells
+
+proc lay::generate {device parameters} {
+    variable workdir
+    set parameters [magic::gencell_defaults $device sky130 $parameters]
+    if {[catch {set parameters [sky130::${device}_check $parameters]} message]} {
+        puts stderr "lay: $device check: $message"
+    }
+    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
+    # Saving under a path renames the cell after the path, so save from the
+    # work folder instead.
+    set here [pwd]
+    cd $workdir
+    load $cell
+    save $cell
+    load $lay::top
+    cd $here
+    return $cell
+}
+
+proc lay::geometry {cell} {
+    variable workdir
+    variable unit
+    set handle [open $workdir/$cell.mag]
+    set layer ""
+    set result [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            if {$layer in {properties labels end}} {break}
+            continue
+        }
+        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            dict lappend result $layer [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
+                                            [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+        }
+    }
+    close $handle
+    return $result
+}
+
+proc lay::rects {geometry layers} {
+    set result [list]
+    foreach layer $layers {
+        if {[dict exists $geometry $layer]} {
+            lappend result {*}[dict get $geometry $layer]
+        }
+    }
+    return $result
+}
+
+proc lay::extent {geometry} {
+    set box ""
+    dict for {layer rects} $geometry {
+        foreach rect $rects {set box [union_box $box $rect]}
+    }
+    return $box
+}
+
+proc lay::place {cell name orient x y} {
+    load $lay::top
+    box values [i $x] [i $y] [i $x] [i $y]
+    set instance [getcell $cell {*}[expr {$orient == 90 ? 90 : ""}] child 0 0 parent [i $x] [i $y]]
+    select clear
+    select cell $instance
+    identify $name
+    select clear
+    return $name
+}
+
+# Shapes on metal2 to metal4 are claimed by a net, and a shape too close to
+# another net's shape stops the script, so a finished run is free of spacing
+# errors on the routing layers.
+proc lay::net_of {name} {
+    variable aliases
+    if {[dict exists $aliases $name]} {return [dict get $aliases $name]}
+    return $name
+}
+
+proc lay::claim {layer net box {extra 0}} {
+    variable shapes
+    variable spacing
+    set rule [dict get $spacing $layer]
+    foreach shape $shapes {
+        lassign $shape other_layer other_net other_box other_extra
+        if {$other_layer ne $layer || [net_of $other_net] eq [net_of $net]} continue
+        set gap [expr {$extra > 0 && $other_extra > 0 ? $rule : $rule + max($extra, $other_extra)}]
+        if {[touches $other_box $box $gap]} {
+            error [format "lay: %s of %s at (%.3f %.3f %.3f %.3f) is too close to %s" $layer $net {*}$box $other_net]
+        }
+    }
+    lappend shapes [list $layer $net $box $extra]
+}
+
+proc lay::add_pin {name pin point} {
+    variable pins
+    dict lappend pins $name.$pin $point
+}
+
+# Vias
+
+proc lay::via1 {x y {along vertical}} {
+    paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$along eq "vertical"} {
+        paint metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        paint metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+    paint metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    return [list [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]]
+}
+
+proc lay::via2 {x y} {
+    paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    paint metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    return [list [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]]
+}
+
+proc lay::via3 {x y} {
+    paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    paint metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    return [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+}
+
+# Channels
+
+proc lay::channel {name y0 y1 x0} {
+    variable channels
+    dict set channels $name [dict create y0 $y0 y1 $y1 x0 $x0 tracks [dict create]]
+}
+
+# The channel that a pin facing up or down drops into is the nearest one on
+# that side.
+proc lay::channel_for {y face} {
+    variable channels
+    set best ""
+    dict for {name record} $channels {
+        set y0 [dict get $record y0]
+        set y1 [dict get $record y1]
+        if {$face eq "up" && $y0 > $y} {
+            if {$best eq "" || $y0 < $distance} {set best $name; set distance $y0}
+        } elseif {$face eq "down" && $y1 < $y} {
+            if {$best eq "" || $y1 > $distance} {set best $name; set distance $y1}
+        }
+    }
+    if {$best eq ""} {error "lay: no channel $face of y = $y"}
+    return $best
+}
+
+proc lay::track {channel net} {
+    variable channels
+    variable track_pitch
+    set tracks [dict get $channels $channel tracks]
+    if {[dict exists $tracks $net]} {return [dict get $tracks $net]}
+    set y0 [dict get $channels $channel y0]
+    set y1 [dict get $channels $channel y1]
+    set y [snap [expr {$y0 + $track_pitch / 2.0 + [dict size $tracks] * $track_pitch}]]
+    if {$y + $track_pitch / 2.0 > $y1 + 1e-6} {
+        error "lay: channel $channel is full at net $net"
+    }
+    dict set channels $channel tracks $net $y
+    return $y
+}
+
+proc lay::channel_height {tracks} {
+    variable track_pitch
+    return [expr {$tracks * $track_pitch}]
+}
+
+# MOS devices
+
+# Sizes are given as in the schematic, {W L nf m} with W the total width of
+# the fingers; the generator wants the width of one finger. Copies for m > 1
+# are placed side by side, each a device of its own.
+proc lay::mos {name type sizes x y face} {
+    variable devices
+    variable device_gap
+    set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
+    set m [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
+    set w [snap [expr {double([dict get $sizes W]) / $nf}]]
+    set l [dict get $sizes L]
+
+    # The generator alternates gate contacts top and bottom below this length.
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set top_contact [expr {$alternate || $face eq "up"}]
+    set bottom_contact [expr {$alternate || $face eq "down"}]
+    set cell [generate sky130_fd_pr__$type [list w $w l $l nf $nf m 1 guard 0 \
+                                              topc $top_contact botc $bottom_contact]]
+    set geometry [geometry $cell]
+
+    # Strips and gate pads
+    set metal [merge [rects $geometry {metal1 viali}]]
+    set diffusion_contacts [rects $geometry {ndiffc pdiffc}]
+    set poly_contacts [rects $geometry {polycont}]
+    set strips [list]
+    set pads [list]
+    foreach group $metal {
+        foreach contact $diffusion_contacts {
+            if {[touches $group $contact 0.001]} {lappend strips $group; break}
+        }
+        foreach contact $poly_contacts {
+            if {[touches $group $contact 0.001]} {lappend pads $group; break}
+        }
+    }
+    set strips [lsort -real -index 0 $strips]
+    set strip_top [lindex [lindex $strips 0] 3]
+    set near [list]
+    set far [list]
+    foreach pad $pads {
+        set above [expr {[lindex $pad 1] > $strip_top - 1e-6}]
+        if {$above == ($face eq "up")} {lappend near $pad} else {lappend far $pad}
+    }
+
+    # Gate bars and strap
+    set access_x [expr {[lindex [center [lindex $strips end]] 0] + 0.48}]
+    set additions [list]
+    set bars [list]
+    foreach group [list $near $far] {
+        if {[llength $group] == 0} continue
+        set bar ""
+        foreach pad $group {set bar [union_box $bar $pad]}
+        lassign $bar bx0 by0 bx1 by1
+        lappend bars [list $bx0 $by0 [expr {$access_x + 0.13}] $by1]
+    }
+    foreach bar $bars {lappend additions [list metal1 $bar]}
+    if {[llength $bars] == 2} {
+        set low [expr {min([lindex $bars 0 1], [lindex $bars 1 1])}]
+        set high [expr {max([lindex $bars 0 3], [lindex $bars 1 3])}]
+        lappend additions [list metal1 [list [expr {$access_x - 0.13}] $low [expr {$access_x + 0.13}] $high]]
+    }
+    set gate_y [lindex [center [lindex $bars 0]] 1]
+    set vias [list [list g $access_x $gate_y]]
+
+    # Strip vias at the end that faces the channel
+    set index 0
+    foreach strip $strips {
+        lassign $strip sx0 sy0 sx1 sy1
+        set sx [expr {($sx0 + $sx1) / 2.0}]
+        set sy [expr {$face eq "up" ? $sy1 - 0.18 : $sy0 + 0.18}]
+        lappend vias [list [expr {$index % 2 ? "d" : "s"}] $sx $sy]
+        incr index
+    }
+
+    # Footprint
+    set footprint [extent $geometry]
+    foreach addition $additions {set footprint [union_box $footprint [lindex $addition 1]]}
+    foreach via $vias {
+        lassign $via pin vx vy
+        set footprint [union_box $footprint [list [expr {$vx - 0.18}] [expr {$vy - 0.18}] \
+                                                 [expr {$vx + 0.18}] [expr {$vy + 0.18}]]]
+    }
+    lassign $footprint fx0 fy0 fx1 fy1
+    set pitch [expr {$fx1 - $fx0 + $device_gap}]
+
+    # Copies
+    for {set copy 0} {$copy < $m} {incr copy} {
+        set dx [snap [expr {$x + $copy * $pitch - $fx0}]]
+        set dy [snap [expr {$y - $fy0}]]
+        set instance [expr {$m > 1 ? "${name}_$copy" : $name}]
+        place $cell $instance 0 $dx $dy
+        foreach addition $additions {
+            lassign $addition layer box
+            paint $layer {*}[move_box $box 0 $dx $dy]
+        }
+        foreach via $vias {
+            lassign $via pin vx vy
+            set vx [expr {$vx + $dx}]
+            set vy [expr {$vy + $dy}]
+            claim metal2 $name.$pin [via1 $vx $vy]
+            add_pin $name $pin [list $vx $vy metal2 $face]
+        }
+    }
+    set box [list $x $y [expr {$x + $m * $pitch - $device_gap}] [expr {$y + $fy1 - $fy0}]]
+    dict set devices $name [dict create kind mos type $type cell $cell box $box \
+        well [expr {[string match pfet* $type] ? "nwell" : "psub"}]]
+    return $box
+}
+
+proc lay::top_of {names} {
+    variable devices
+    return [tcl::mathfunc::max {*}[lmap name $names {lindex [dict get $devices $name box] 3}]]
+}
+
+# Poly resistor
+
+# The resistor is turned on its side so that both end contacts can drop to
+# one channel. Its body sits on the substrate, so it must lie inside a
+# substrate tap ring.
+proc lay::resistor {name type sizes x y face} {
+    variable devices
+    set parameters [list l [dict get $sizes L] guard 0]
+    if {[dict exists $sizes W]} {lappend parameters w [dict get $sizes W]}
+    set cell [generate sky130_fd_pr__$type $parameters]
+    set geometry [geometry $cell]
+    set footprint [move_box [extent $geometry] 90 0 0]
+    lassign $footprint fx0 fy0 fx1 fy1
+    set dx [snap [expr {$x - $fx0}]]
+    set dy [snap [expr {$y - $fy0}]]
+    place $cell $name 90 $dx $dy
+    set ends [lsort -real -index 0 [lmap group [merge [rects $geometry {metal1 viali}]] {
+        move_box $group 90 $dx $dy
+    }]]
+    foreach end $ends pin {r0 r1} {
+        lassign [center $end] ex ey
+        claim metal2 $name.$pin [via1 $ex $ey horizontal]
+        add_pin $name $pin [list $ex $ey metal2 $face]
+    }
+    set box [list $x $y [expr {$x + $fx1 - $fx0}] [expr {$y + $fy1 - $fy0}]]
+    dict set devices $name [dict create kind resistor type $type cell $cell box $box well psub]
+    return $box
+}
+
+# MIM capacitors
+
+proc lay::mim_cell {sizes} {
+    return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $sizes W] l [dict get $sizes L]]]
+}
+
+# One unit at offset (dx, dy). The top plate and the bottom plate's metal4
+# strip each get a metal4 access point on the edge that faces the channel.
+proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
+    variable mim_keepout
+    set geometry [geometry $cell]
+    set plates [lmap group [merge [rects $geometry {metal4 via3 mimcapcontact}]] {move_box $group 0 $dx $dy}]
+    set plates [lsort -real -index 0 $plates]
+    lassign $plates top strip
+    set bottom [move_box [lindex [merge [rects $geometry {metal3 via3}]] 0] 0 $dx $dy]
+    place $cell $name 0 $dx $dy
+
+    claim metal3 $net_bottom $bottom $mim_keepout
+    if {$dummy} {
+        set bridge [list [expr {[lindex $top 2] - 0.2}] [lindex $top 1] \
+                        [expr {[lindex $strip 0] + 0.2}] [lindex $top 3]]
+        paint metal4 {*}$bridge
+        set net_top $net_bottom
+        claim metal4 $net_bottom [union_box $top $strip]
+    } else {
+        claim metal4 $net_top $top
+        claim metal4 $net_bottom $strip
+    }
+    set points [list]
+    foreach plate [list $top $strip] {
+        lassign $plate px0 py0 px1 py1
+        set px [expr {($px0 + $px1) / 2.0}]
+        set py [expr {$face eq "up" ? $py1 - 0.2 : $py0 + 0.2}]
+        lappend points [list [snap $px] [snap $py] metal4 $face]
+    }
+    return $points
+}
+
+proc lay::mim {name sizes x y face} {
+    return [mim_array $name $sizes [list [list C]] $x $y [list $face]]
+}
+
+# Rows are listed bottom first, each a list of unit labels; the label D is a
+# dummy, whose plates are shorted and reached at NAME.D. Other units are
+# reached at NAME.LABEL.top and NAME.LABEL.bottom. Each row drops its pins
+# to a channel on its own side, so an array has at most two rows, usually
+# facing down and up.
+proc lay::mim_array {name sizes rows x y faces} {
+    variable devices
+    variable mim_gap
+    if {[llength $rows] > 2} {error "lay: $name has more than two rows"}
+    set cell [mim_cell $sizes]
+    set footprint [extent [geometry $cell]]
+    lassign $footprint fx0 fy0 fx1 fy1
+    set pitch_x [expr {$fx1 - $fx0 + $mim_gap}]
+    set pitch_y [expr {$fy1 - $fy0 + $mim_gap}]
+    set box ""
+    set row_index 0
+    foreach row $rows face $faces {
+        set column 0
+        foreach label $row {
+            set dx [snap [expr {$x + $column * $pitch_x - $fx0}]]
+            set dy [snap [expr {$y + $row_index * $pitch_y - $fy0}]]
+            set unit ${name}_${row_index}_$column
+            if {$label eq "D"} {
+                set points [mim_unit $unit $cell $dx $dy $face $name.D $name.D 1]
+                add_pin $name D [lindex $points 1]
+            } else {
+                set points [mim_unit $unit $cell $dx $dy $face $name.$label.top $name.$label.bottom]
+                add_pin $name $label.top [lindex $points 0]
+                add_pin $name $label.bottom [lindex $points 1]
+            }
+            set box [union_box $box [move_box $footprint 0 $dx $dy]]
+            incr column
+        }
+        incr row_index
+    }
+    dict set devices $name [dict create kind mim cell $cell box $box]
+    return $box
+}
+
+# Tap rings
+
+# The box is the centre line of the ring. Devices placed before the ring and
+# wholly inside it take the ring as their bulk, so NAME.b of such a device
+# resolves to the ring's tap, a via on the side that faces the channel.
+proc lay::ring {name kind x0 y0 x1 y1 face} {
+    variable devices
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    if {$kind eq "nwell"} {
+        sky130::nwell_draw
+    } else {
+        sky130::subconn_guard_draw
+    }
+    set ty [expr {$face eq "up" ? $y1 : $y0}]
+    set tx [expr {$x0 + 0.5}]
+    paint mcon [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+    paint metal1 [expr {$tx - 0.18}] [expr {$ty - 0.18}] [expr {$tx + 0.18}] [expr {$ty + 0.18}]
+    claim metal2 $name.tap [via1 $tx $ty]
+    add_pin $name tap [list $tx $ty metal2 $face]
+    set inner [list $x0 $y0 $x1 $y1]
+    dict for {device record} $devices {
+        if {[inside [dict get $record box] $inner]} {
+            dict set devices $device ring $name
+        }
+    }
+}
+
+proc lay::ptap_ring {name x0 y0 x1 y1 face} {
+    ring $name psub $x0 $y0 $x1 $y1 $face
+}
+
+proc lay::ntap_ring {name x0 y0 x1 y1 face} {
+    ring $name nwell $x0 $y0 $x1 $y1 $face
+}
+
+# Routing
+
+proc lay::resolve {reference} {
+    variable pins
+    variable devices
+    if {[dict exists $pins $reference]} {return [dict get $pins $reference]}
+    if {[regexp {^(.+)\.b$} $reference -> device] && [dict exists $devices $device]} {
+        if {![dict exists $devices $device ring]} {error "lay: $device lies in no tap ring"}
+        return [dict get $pins [dict get $devices $device ring].tap]
+    }
+    error "lay: no pin $reference"
+}
+
+# Each access point drops a stub (metal2 from a metal1 pin, metal4 from a
+# MIM plate) to the net's track in its channel. A net that reaches more than
+# one channel gets a metal2 spine left of every channel, which joins its
+# tracks.
+proc lay::route {net references} {
+    variable channels
+    variable devices
+    variable aliases
+    variable routed
+    variable stub_width
+    variable track_width
+    variable spine_pitch
+    variable spine_count
+    if {[dict exists $routed $net]} {error "lay: net $net is routed twice"}
+
+    # Access points
+    set points [list]
+    foreach reference $references {
+        dict set aliases $reference $net
+        if {[regexp {^(.+)\.b$} $reference -> device] && [dict exists $devices $device ring]} {
+            dict set aliases [dict get $devices $device ring].tap $net
+        }
+        foreach point [resolve $reference] {
+            if {$point ni $points} {lappend points $point}
+        }
+    }
+
+    # Stubs and track vias
+    set spans [dict create]
+    foreach point $points {
+        lassign $point px py layer face
+        set channel [channel_for $py $face]
+        set ty [track $channel $net]
+        set half [expr {[dict get $stub_width $layer] / 2.0}]
+        set reach [expr {$face eq "up" ? 0.2 : -0.2}]
+        set stub [list [expr {$px - $half}] $py [expr {$px + $half}] [expr {$ty + $reach}]]
+        if {[lindex $stub 1] > [lindex $stub 3]} {
+            set stub [list [lindex $stub 0] [lindex $stub 3] [lindex $stub 2] [lindex $stub 1]]
+        }
+        paint $layer {*}$stub
+        claim $layer $net $stub
+        if {$layer eq "metal2"} {
+            claim metal2 $net [via2 $px $ty]
+        } else {
+            claim metal4 $net [via3 $px $ty]
+        }
+        dict lappend spans $channel $px
+    }
+
+    # Spine
+    set used [dict keys $spans]
+    if {[llength $used] > 1} {
+        set left ""
+        dict for {channel record} $channels {
+            set x0 [dict get $record x0]
+            if {$left eq "" || $x0 < $left} {set left $x0}
+        }
+        set sx [snap [expr {$left - 0.5 - $spine_count * $spine_pitch}]]
+        incr spine_count
+        set ys [lmap channel $used {track $channel $net}]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        set spine [list [expr {$sx - 0.14}] $low [expr {$sx + 0.14}] $high]
+        paint metal2 {*}$spine
+        claim metal2 $net $spine
+        foreach channel $used {
+            claim metal2 $net [via2 $sx [track $channel $net]]
+            dict lappend spans $channel $sx
+        }
+    }
+
+    # Tracks
+    set segments [list]
+    dict for {channel xs} $spans {
+        set ty [track $channel $net]
+        set half [expr {$track_width / 2.0}]
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+
+        # A track with a single via is stretched to meet the metal3 area rule.
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $low + 1.0)}]
+        set segment [list $low [expr {$ty - $half}] $high [expr {$ty + $half}]]
+        paint metal3 {*}$segment
+        claim metal3 $net $segment
+        lappend segments $segment
+    }
+    dict set routed $net $segments
+}
+
+# Labels and ports
+
+# A label sits on the left end of the net's first track. Inner nets that
+# benches probe deserve a label too: under a layout fault, signoff keeps only
+# the names labelled in the top cell.
+proc lay::label {net} {
+    variable routed
+    lassign [lindex [dict get $routed $net] 0] x0 y0 x1 y1
+    box values [i $x0] [i $y0] [i [expr {$x0 + 0.4}]] [i $y1]
+    magic::label $net c metal3
+}
+
+proc lay::port {net index} {
+    label $net
+    magic::port make $index
+    box values 0i 0i 0i 0i
+}
