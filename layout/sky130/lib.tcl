@@ -9,13 +9,13 @@ namespace eval lay {
     variable channels [dict create]
     variable routed [dict create]
     variable aliases [dict create]
-    variable shapes [list]
-    variable spine_count 0
+    variable shapes [dict create]
+    variable generated [dict create]
 
     variable spacing [dict create metal2 0.14 metal3 0.3 metal4 0.3]
-    variable track_pitch 0.8
+    variable track_pitch 0.7
     variable track_width 0.4
-    variable spine_pitch 0.8
+    variable spine_width 0.4
     variable stub_width [dict create metal2 0.26 metal4 0.4]
     variable device_gap 0.6
     variable mim_gap 1.2
@@ -143,6 +143,9 @@ proc lay::move_box {box orient dx dy} {
 
 proc lay::generate {device parameters} {
     variable workdir
+    variable generated
+    set key [list $device $parameters]
+    if {[dict exists $generated $key]} {return [dict get $generated $key]}
     set parameters [magic::gencell_defaults $device sky130 $parameters]
     if {[catch {set parameters [sky130::${device}_check $parameters]} message]} {
         puts stderr "lay: $device check: $message"
@@ -156,6 +159,7 @@ proc lay::generate {device parameters} {
     save $cell
     load $lay::top
     cd $here
+    dict set generated $key $cell
     return $cell
 }
 
@@ -217,19 +221,35 @@ proc lay::net_of {name} {
     return $name
 }
 
-proc lay::claim {layer net box {extra 0}} {
+# The first shape of another net that a new shape would come too close to,
+# or an empty list.
+proc lay::clash {layer net box {extra 0} {pool ""}} {
     variable shapes
     variable spacing
+    if {$pool eq ""} {set pool $shapes}
+    if {![dict exists $pool $layer]} {return {}}
     set rule [dict get $spacing $layer]
-    foreach shape $shapes {
-        lassign $shape other_layer other_net other_box other_extra
-        if {$other_layer ne $layer || [net_of $other_net] eq [net_of $net]} continue
-        set gap [expr {$extra > 0 && $other_extra > 0 ? $rule : $rule + max($extra, $other_extra)}]
-        if {[touches $other_box $box $gap]} {
-            error [format "lay: %s of %s at (%.3f %.3f %.3f %.3f) is too close to %s" $layer $net {*}$box $other_net]
-        }
+    set owner [net_of $net]
+    lassign $box x0 y0 x1 y1
+    foreach shape [dict get $pool $layer] {
+        lassign $shape other_net other_box other_extra
+        lassign $other_box ox0 oy0 ox1 oy1
+        set gap [expr {($extra > 0 && $other_extra > 0 ? $rule : $rule + max($extra, $other_extra)) - 1e-6}]
+        if {$ox0 > $x1 + $gap || $x0 > $ox1 + $gap || $oy0 > $y1 + $gap || $y0 > $oy1 + $gap} continue
+        if {[net_of $other_net] eq $owner} continue
+        return $shape
     }
-    lappend shapes [list $layer $net $box $extra]
+    return {}
+}
+
+proc lay::claim {layer net box {extra 0}} {
+    variable shapes
+    set shape [clash $layer $net $box $extra]
+    if {[llength $shape] > 0} {
+        error [format "lay: %s of %s at (%.3f %.3f %.3f %.3f) is too close to %s" \
+                   $layer $net {*}$box [lindex $shape 0]]
+    }
+    dict lappend shapes $layer [list $net $box $extra]
 }
 
 proc lay::add_pin {name pin point} {
@@ -266,9 +286,9 @@ proc lay::via3 {x y} {
 
 # Channels
 
-proc lay::channel {name y0 y1 x0} {
+proc lay::channel {name y0 y1} {
     variable channels
-    dict set channels $name [dict create y0 $y0 y1 $y1 x0 $x0 tracks [dict create]]
+    dict set channels $name [dict create y0 $y0 y1 $y1]
 }
 
 # The channel that a pin facing up or down drops into is the nearest one on
@@ -287,21 +307,6 @@ proc lay::channel_for {y face} {
     }
     if {$best eq ""} {error "lay: no channel $face of y = $y"}
     return $best
-}
-
-proc lay::track {channel net} {
-    variable channels
-    variable track_pitch
-    set tracks [dict get $channels $channel tracks]
-    if {[dict exists $tracks $net]} {return [dict get $tracks $net]}
-    set y0 [dict get $channels $channel y0]
-    set y1 [dict get $channels $channel y1]
-    set y [snap [expr {$y0 + $track_pitch / 2.0 + [dict size $tracks] * $track_pitch}]]
-    if {$y + $track_pitch / 2.0 > $y1 + 1e-6} {
-        error "lay: channel $channel is full at net $net"
-    }
-    dict set channels $channel tracks $net $y
-    return $y
 }
 
 proc lay::channel_height {tracks} {
@@ -431,7 +436,15 @@ proc lay::top_of {names} {
 proc lay::resistor {name type sizes x y face} {
     variable devices
     set parameters [list l [dict get $sizes L] guard 0]
-    if {[dict exists $sizes W]} {lappend parameters w [dict get $sizes W]}
+    if {[dict exists $sizes W]} {
+        set width [dict get $sizes W]
+        lappend parameters w $width
+
+        # The kit's generators name the precision resistors after their width.
+        if {$type in {res_high_po res_xhigh_po}} {
+            append type _[string map {. p} [format %.2f $width]]
+        }
+    }
     set cell [generate sky130_fd_pr__$type $parameters]
     set geometry [geometry $cell]
     set footprint [move_box [extent $geometry] 90 0 0]
@@ -490,8 +503,15 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
     return $points
 }
 
+# A single capacitor, reached at NAME.top and NAME.bottom.
 proc lay::mim {name sizes x y face} {
-    return [mim_array $name $sizes [list [list C]] $x $y [list $face]]
+    variable pins
+    set box [mim_array $name $sizes [list [list C]] $x $y [list $face]]
+    foreach plate {top bottom} {
+        dict set pins $name.$plate [dict get $pins $name.C.$plate]
+        dict unset pins $name.C.$plate
+    }
+    return $box
 }
 
 # Rows are listed bottom first, each a list of unit labels; the label D is a
@@ -581,22 +601,146 @@ proc lay::resolve {reference} {
     error "lay: no pin $reference"
 }
 
-# Each access point drops a stub (metal2 from a metal1 pin, metal4 from a
-# MIM plate) to the net's track in its channel. A net that reaches more than
-# one channel gets a metal2 spine left of every channel, which joins its
-# tracks.
-proc lay::route {net references} {
+# Shapes of the routing layers whose y span comes near [low, high].
+proc lay::pool {low high} {
+    variable shapes
+    set result [dict create]
+    dict for {layer list} $shapes {
+        dict set result $layer [list]
+        foreach shape $list {
+            lassign [lindex $shape 1] x0 y0 x1 y1
+            if {$y1 < $low - 2.0 || $y0 > $high + 2.0} continue
+            dict lappend result $layer $shape
+        }
+    }
+    return $result
+}
+
+# Stubs, vias and the track segment of one net in one channel, as
+# {layer box} pairs, for the track at height ty.
+proc lay::track_shapes {points spine ty} {
+    variable stub_width
+    variable track_width
+    set result [list]
+    set xs [list]
+    foreach point $points {
+        lassign $point px py layer face
+        set half [expr {[dict get $stub_width $layer] / 2.0}]
+        set reach [expr {$ty > $py ? 0.2 : -0.2}]
+        set stub [list [expr {$px - $half}] [expr {min($py, $ty + $reach)}] \
+                      [expr {$px + $half}] [expr {max($py, $ty + $reach)}]]
+        lappend result [list $layer $stub]
+        if {$layer eq "metal2"} {
+            lappend result [list metal2 [list [expr {$px - 0.14}] [expr {$ty - 0.19}] \
+                                            [expr {$px + 0.14}] [expr {$ty + 0.19}]]]
+        } else {
+            lappend result [list metal4 [list [expr {$px - 0.2}] [expr {$ty - 0.2}] \
+                                            [expr {$px + 0.2}] [expr {$ty + 0.2}]]]
+        }
+        lappend xs $px
+    }
+    if {$spine ne ""} {
+        lappend result [list metal4 [list [expr {$spine - 0.2}] [expr {$ty - 0.2}] \
+                                        [expr {$spine + 0.2}] [expr {$ty + 0.2}]]]
+        lappend xs $spine
+    }
+
+    # A track with a single via is stretched to meet the metal3 area rule.
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $low + 1.0)}]
+    set half [expr {$track_width / 2.0}]
+    lappend result [list metal3 [list $low [expr {$ty - $half}] $high [expr {$ty + $half}]]]
+    return $result
+}
+
+# Of the free tracks of a channel, the one nearest the net's pins.
+proc lay::track {channel net points spine} {
     variable channels
+    variable track_pitch
+    set y0 [dict get $channels $channel y0]
+    set y1 [dict get $channels $channel y1]
+    set candidates [list]
+    for {set y [expr {$y0 + $track_pitch / 2.0}]} {$y + $track_pitch / 2.0 <= $y1 + 1e-6} \
+        {set y [expr {$y + $track_pitch}]} {
+        set cost 0.0
+        foreach point $points {set cost [expr {$cost + abs([lindex $point 1] - $y)}]}
+        lappend candidates [list [snap $y] $cost]
+    }
+    set low $y0
+    set high $y1
+    foreach point $points {
+        set low [expr {min($low, [lindex $point 1])}]
+        set high [expr {max($high, [lindex $point 1])}]
+    }
+    set pool [pool $low $high]
+    foreach candidate [lsort -real -index 1 $candidates] {
+        set ty [lindex $candidate 0]
+        set free 1
+        foreach shape [track_shapes $points $spine $ty] {
+            lassign $shape layer box
+            if {[llength [clash $layer $net $box 0 $pool]] > 0} {set free 0; break}
+        }
+        if {$free} {return $ty}
+    }
+    error "lay: channel $channel has no free track for net $net"
+}
+
+# A net that reaches more than one channel joins its tracks with a metal4
+# spine, at the free column nearest the middle of its pins. Columns where a
+# MIM pin of another net will drop its metal4 stub stay free.
+proc lay::spine {net points used} {
+    variable channels
+    variable pins
+    variable spine_width
+    variable spacing
+    set low ""
+    set high ""
+    foreach channel $used {
+        set y0 [dict get $channels $channel y0]
+        set y1 [dict get $channels $channel y1]
+        if {$low eq "" || $y0 < $low} {set low $y0}
+        if {$high eq "" || $y1 > $high} {set high $y1}
+    }
+    set reserved [list]
+    dict for {reference list} $pins {
+        foreach point $list {
+            lassign $point px py layer face
+            if {$layer ne "metal4" || $point in $points} continue
+            set y [dict get $channels [channel_for $py $face] y0]
+            if {$y >= $low - 1e-6 && $y <= $high + 1e-6} {lappend reserved $px}
+        }
+    }
+    set middle 0.0
+    foreach point $points {set middle [expr {$middle + [lindex $point 0]}]}
+    set middle [expr {$middle / [llength $points]}]
+    set half [expr {$spine_width / 2.0}]
+    set clearance [expr {$half + [dict get $spacing metal4] + 0.2}]
+    set pool [pool $low $high]
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach sign {1 -1} {
+            set x [snap [expr {$middle + $sign * $step * 0.05}]]
+            set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
+            set free 1
+            foreach px $reserved {
+                if {abs($px - $x) < $clearance} {set free 0; break}
+            }
+            if {$free} {return $x}
+        }
+    }
+    error "lay: no column for the spine of net $net"
+}
+
+# Each access point drops a stub (metal2 from a metal1 pin, metal4 from a
+# MIM plate) to the net's metal3 track in its channel.
+proc lay::route {net references} {
     variable devices
     variable aliases
     variable routed
-    variable stub_width
-    variable track_width
-    variable spine_pitch
-    variable spine_count
+    variable spine_width
     if {[dict exists $routed $net]} {error "lay: net $net is routed twice"}
 
-    # Access points
+    # Access points by channel
     set points [list]
     foreach reference $references {
         dict set aliases $reference $net
@@ -607,64 +751,42 @@ proc lay::route {net references} {
             if {$point ni $points} {lappend points $point}
         }
     }
-
-    # Stubs and track vias
-    set spans [dict create]
+    set groups [dict create]
     foreach point $points {
         lassign $point px py layer face
-        set channel [channel_for $py $face]
-        set ty [track $channel $net]
-        set half [expr {[dict get $stub_width $layer] / 2.0}]
-        set reach [expr {$face eq "up" ? 0.2 : -0.2}]
-        set stub [list [expr {$px - $half}] $py [expr {$px + $half}] [expr {$ty + $reach}]]
-        if {[lindex $stub 1] > [lindex $stub 3]} {
-            set stub [list [lindex $stub 0] [lindex $stub 3] [lindex $stub 2] [lindex $stub 1]]
-        }
-        paint $layer {*}$stub
-        claim $layer $net $stub
-        if {$layer eq "metal2"} {
-            claim metal2 $net [via2 $px $ty]
-        } else {
-            claim metal4 $net [via3 $px $ty]
-        }
-        dict lappend spans $channel $px
+        dict lappend groups [channel_for $py $face] $point
     }
-
-    # Spine
-    set used [dict keys $spans]
-    if {[llength $used] > 1} {
-        set left ""
-        dict for {channel record} $channels {
-            set x0 [dict get $record x0]
-            if {$left eq "" || $x0 < $left} {set left $x0}
-        }
-        set sx [snap [expr {$left - 0.5 - $spine_count * $spine_pitch}]]
-        incr spine_count
-        set ys [lmap channel $used {track $channel $net}]
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [tcl::mathfunc::max {*}$ys]
-        set spine [list [expr {$sx - 0.14}] $low [expr {$sx + 0.14}] $high]
-        paint metal2 {*}$spine
-        claim metal2 $net $spine
-        foreach channel $used {
-            claim metal2 $net [via2 $sx [track $channel $net]]
-            dict lappend spans $channel $sx
-        }
+    set spine ""
+    if {[dict size $groups] > 1} {
+        set spine [spine $net $points [dict keys $groups]]
     }
 
     # Tracks
     set segments [list]
-    dict for {channel xs} $spans {
-        set ty [track $channel $net]
-        set half [expr {$track_width / 2.0}]
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set ys [list]
+    dict for {channel group} $groups {
+        set ty [track $channel $net $group $spine]
+        foreach shape [track_shapes $group $spine $ty] {
+            lassign $shape layer box
+            paint $layer {*}$box
+            claim $layer $net $box
+        }
+        foreach point $group {
+            lassign $point px py layer face
+            if {$layer eq "metal2"} {via2 $px $ty} else {via3 $px $ty}
+        }
+        if {$spine ne ""} {via3 $spine $ty}
+        lappend segments [lindex [track_shapes $group $spine $ty] end 1]
+        lappend ys $ty
+    }
 
-        # A track with a single via is stretched to meet the metal3 area rule.
-        set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $low + 1.0)}]
-        set segment [list $low [expr {$ty - $half}] $high [expr {$ty + $half}]]
-        paint metal3 {*}$segment
-        claim metal3 $net $segment
-        lappend segments $segment
+    # Spine
+    if {$spine ne ""} {
+        set half [expr {$spine_width / 2.0}]
+        set box [list [expr {$spine - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+                     [expr {$spine + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
+        paint metal4 {*}$box
+        claim metal4 $net $box
     }
     dict set routed $net $segments
 }

@@ -17,6 +17,12 @@ XMCD3 VSS D3 VSS VSS {MCD3}
 XMI3N ENDB END VSS VSS {MI3N}
 XMI3P ENDB END VDD VDD {MI3P}
 
+* output stage enable, without delay
+XMI10N ENO ENB VSS VSS {MI10N}
+XMI10P ENO ENB VDD VDD {MI10P}
+XMI11N ENOB ENO VSS VSS {MI11N}
+XMI11P ENOB ENO VDD VDD {MI11P}
+
 * EN switch phase, held a delay past EN falling
 XMG1NA ENI ENB G1M VSS {MG1NA}
 XMG1NB G1M END VSS VSS {MG1NB}
@@ -43,17 +49,25 @@ XMI5P AZI AZNB VDD VDD {MI5P}
 XMI6N AZIB AZI VSS VSS {MI6N}
 XMI6P AZIB AZI VDD VDD {MI6P}
 
-* stage short phase, in auto-zero and power-down
+* pass gate sampling phase, in auto-zero and once the stages are off
 XMI7N AZB AZ VSS VSS {MI7N}
 XMI7P AZB AZ VDD VDD {MI7P}
-XMG4NA SHX AZB G4M VSS {MG4NA}
-XMG4NB G4M EN VSS VSS {MG4NB}
-XMG4PA SHX AZB VDD VDD {MG4PA}
-XMG4PB SHX EN VDD VDD {MG4PB}
-XMI8N SHB SHX VSS VSS {MI8N}
-XMI8P SHB SHX VDD VDD {MI8P}
-XMI9N SH SHB VSS VSS {MI9N}
-XMI9P SH SHB VDD VDD {MI9P}
+XMG4NA PGS AZB G4M VSS {MG4NA}
+XMG4NB G4M ENI VSS VSS {MG4NB}
+XMG4PA PGS AZB VDD VDD {MG4PA}
+XMG4PB PGS ENI VDD VDD {MG4PB}
+XMI12N PGSB PGS VSS VSS {MI12N}
+XMI12P PGSB PGS VDD VDD {MI12P}
+
+* stage short phase, in auto-zero without delay
+XMG5NA SHX AZ G5M VSS {MG5NA}
+XMG5NB G5M ENI VSS VSS {MG5NB}
+XMG5PA SHX AZ VDD VDD {MG5PA}
+XMG5PB SHX ENI VDD VDD {MG5PB}
+XMI8N SH SHX VSS VSS {MI8N}
+XMI8P SH SHX VDD VDD {MI8P}
+XMI9N SHB SH VSS VSS {MI9N}
+XMI9P SHB SH VDD VDD {MI9P}
 
 * reference input and PMOS mirror
 XMNREF IREF IREF VSS VSS {MNREF}
@@ -89,8 +103,8 @@ XCBPS VDD VBPS VDD VDD {CBPS}
 * VDDA rail: mirrored pass device with its gate held in amplify, replica inverter
 XMNC4 PGD IREF VSS VSS {MNC4}
 XMPG PGD PGD VDD VDD {MPG}
-XSPGN PGD SH PG VSS {SPGN}
-XSPGP PGD SHB PG VDD {SPGP}
+XSPGN PGD PGS PG VSS {SPGN}
+XSPGP PGD PGSB PG VDD {SPGP}
 XCPG VDD PG VDD VDD {CPG}
 XMPM PM PG VDD VDD {MPM}
 XMPMS VDDA ENIB PM VDD {MPMS}
@@ -122,12 +136,12 @@ XM2N O2 X2 S2N VSS {M2N}
 XMENN2 S2N ENI VSS VSS {MENN2}
 
 * output stage: large branch on O2P and O2N, small branch on O2PS and O2NS
-XMENPO SOP ENIB VDD VDD {MENPO}
+XMENPO SOP ENOB VDD VDD {MENPO}
 XMPL VOUT O2P SOP VDD {MPL}
 XMPS VOUT O2PS SOP VDD {MPS}
 XMNS VOUT O2NS SON VSS {MNS}
 XMNL VOUT O2N SON VSS {MNL}
-XMENNO SON ENI VSS VSS {MENNO}
+XMENNO SON ENO VSS VSS {MENNO}
 
 * auto-zero switches
 XSVGN VG AZI VCM VSS {SVGN}
@@ -143,13 +157,13 @@ XSPSP O2PS AZIB VBPS VDD {SPSP}
 XSNSN O2NS AZI VBNS VSS {SNSN}
 XSNSP O2NS AZIB VBNS VDD {SNSP}
 
-* stage shorts, closed in auto-zero and power-down
+* stage shorts, closed in auto-zero
 XS1N X1 SH O1 VSS {S1N}
 XS1P X1 SHB O1 VDD {S1P}
 XS2N X2 SH O2 VSS {S2N}
 XS2P X2 SHB O2 VDD {S2P}
 
-* O2 hold at VCM in power-down
-XSHN O2 ENIB VCM VSS {SHN}
-XSHP O2 ENI VCM VDD {SHP}
+* O2 hold at the replica trip point in power-down
+XSHN O2 ENIB VRI VSS {SHN}
+XSHP O2 ENI VRI VDD {SHP}
 .ends
