@@ -6,6 +6,9 @@ import re
 import sys
 
 FIELD = re.compile(r"\{([A-Za-z][A-Za-z0-9_]*)\}")
+MOS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
+MIM = {"cap_mim_m3_1"}
+RESISTOR = {"res_xhigh_po", "res_high_po"}
 
 
 class SizeError(Exception):
@@ -27,7 +30,7 @@ def model(name, entry):
     kind = entry["type"]
     width = number(entry["W"], f"{name}.W")
     length = number(entry["L"], f"{name}.L")
-    if kind.startswith(("nfet_", "pfet_")):
+    if kind in MOS:
         # Magic extracts each finger as its own device, and the kit's models bin on
         # the device width, so fingers are written as parallel copies.
         fingers = entry.get("nf", 1)
@@ -36,12 +39,12 @@ def model(name, entry):
             raise SizeError(f"{name}: nf and m must be whole numbers of at least 1")
         finger = number(entry["W"] / fingers, f"{name}.W/nf")
         return f"sky130_fd_pr__{kind} L={length} W={finger} nf=1 m={fingers * copies}"
-    if kind.startswith("cap_mim"):
+    if kind in MIM:
         copies = entry.get("m", 1)
         if not isinstance(copies, int) or copies < 1:
             raise SizeError(f"{name}: m must be a whole number of at least 1")
         return f"sky130_fd_pr__{kind} W={width} L={length} m={copies}"
-    if kind.startswith("res_"):
+    if kind in RESISTOR:
         return f"sky130_fd_pr__{kind} W={width} L={length}"
     raise SizeError(f"{name}: unknown device type {kind!r}")
 

@@ -11,7 +11,7 @@ VCM vcm 0 {vcm}
 
 * reference current: 0.6 V across a resistor of RDZ's type, mirrored into the IREF pin
 VR06 r06 0 0.6
-XRREF r06 rsense 0 sky130_fd_pr__res_xhigh_po W=0.35 L=21
+XRREF r06 rsense 0 sky130_fd_pr__res_xhigh_po W=0.35 L=16.3
 VRSENSE rsense 0 0
 VIRSUP irsup 0 {vdd}
 FIREF irsup irefpin VRSENSE 1

@@ -20,6 +20,8 @@ namespace eval lay {
     variable device_gap 0.6
     variable mim_gap 1.2
     variable mim_keepout 1.0
+    variable rings [dict create]
+    variable ring_gap 1.8
 }
 
 # Session
@@ -217,7 +219,7 @@ proc lay::place {cell name orient x y} {
 # errors on the routing layers.
 proc lay::net_of {name} {
     variable aliases
-    if {[dict exists $aliases $name]} {return [dict get $aliases $name]}
+    while {[dict exists $aliases $name]} {set name [dict get $aliases $name]}
     return $name
 }
 
@@ -506,10 +508,12 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
 # A single capacitor, reached at NAME.top and NAME.bottom.
 proc lay::mim {name sizes x y face} {
     variable pins
+    variable aliases
     set box [mim_array $name $sizes [list [list C]] $x $y [list $face]]
     foreach plate {top bottom} {
         dict set pins $name.$plate [dict get $pins $name.C.$plate]
         dict unset pins $name.C.$plate
+        dict set aliases $name.C.$plate $name.$plate
     }
     return $box
 }
@@ -560,6 +564,14 @@ proc lay::mim_array {name sizes rows x y faces} {
 # resolves to the ring's tap, a via on the side that faces the channel.
 proc lay::ring {name kind x0 y0 x1 y1 face} {
     variable devices
+    variable rings
+    variable ring_gap
+    foreach {other box} $rings {
+        if {[touches $box [list $x0 $y0 $x1 $y1] $ring_gap]} {
+            error "lay: ring $name comes within $ring_gap um of ring $other"
+        }
+    }
+    dict set rings $name [list $x0 $y0 $x1 $y1]
     box values [i $x0] [i $y0] [i $x1] [i $y1]
     if {$kind eq "nwell"} {
         sky130::nwell_draw

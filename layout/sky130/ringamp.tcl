@@ -6,8 +6,9 @@ set design [lay::read_json $root/design/sky130/ringamp.json]
 set margin 1.2
 set ring_gap 2.0
 set channel_gap 0.8
-set lower_tracks 30
-set upper_tracks 30
+set lower_tracks 29
+set upper_n_tracks 13
+set upper_p_tracks 16
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
@@ -84,49 +85,59 @@ lay::run {
 
     # Core transistors
     set core_n [group ptap CORE_N {
-        SVON SVGN S1N M1N MENN1 S2N M2N MENN2 SHN SPN SNN SPSN SNSN MNL MNS MENNO
+        SVGN S1N M1N MENN1 S2N M2N MENN2 SHN SPN SNN SPSN SNSN MNL MNS MENNO
     } [expr {[lindex $bias_n 2] + $ring_gap}] $y down]
     set core_p [group ntap CORE_P {
         SVGP S1P MENP1 M1P S2P MENP2 M2P SHP SPP SNP SPSP SNSP MPL MPS MENPO
     } [expr {[lindex $core_n 2] + $ring_gap}] $y down]
 
-    # Logic NMOS, NMOS capacitors and VDDA pass device
-    set y [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}]
+    # Output switches, tall, where no ring sits above them
+    set switch_n [group ptap SWITCH_N {SVON} [expr {[lindex $core_p 2] + $ring_gap}] $y down]
+    set switch_p [group ntap SWITCH_P {SVOP} [expr {[lindex $switch_n 2] + $ring_gap}] $y down]
+
+    # Logic NMOS and VDDA pass device
     set logic_n [group ptap LOGIC_N {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
-        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MG4NA MG4NB MI8N MI9N
-    } 0.0 $y up]
-    set caps_n [group ptap CAPS_N {CBN CBNS CDA} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
-    set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $caps_n 2] + $ring_gap}] $y up]
+        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N MG5NA MG5NB MI8N MI9N
+    } 0.0 [expr {[lindex $bias_n 3] + $ring_gap}] up]
+    set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] \
+                  [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}] up]
 
-    # Upper channel
-    set upper_y0 [expr {[top [list $logic_n $caps_n $pass]] + $channel_gap}]
-    set upper_y1 [expr {$upper_y0 + [lay::channel_height $upper_tracks]}]
-    lay::channel UPPER $upper_y0 $upper_y1
-    set y [expr {$upper_y1 + $channel_gap}]
+    # Upper channels
+    # Pins from above and below that share a column would block each other's
+    # stubs in one channel, so each row gets a channel of its own and nets
+    # that reach both join on a metal4 spine.
+    set upper_y0 [expr {[top [list $logic_n $pass $switch_n $switch_p]] + $channel_gap}]
+    set upper_y1 [expr {$upper_y0 + [lay::channel_height $upper_n_tracks]}]
+    lay::channel UPPER_N $upper_y0 $upper_y1
+    set upper_y2 [expr {$upper_y1 + [lay::channel_height $upper_p_tracks]}]
+    lay::channel UPPER_P $upper_y1 $upper_y2
+    set y [expr {$upper_y2 + $channel_gap}]
 
-    # Logic PMOS, bias PMOS and PMOS capacitors
+    # Logic PMOS, bias PMOS and MOS capacitors
     set logic_p [group ntap LOGIC_P {
         MI1P MD1P MD2P MD3P MD4P MI3P MI10P MI11P MG1PA MG1PB MI2P
-        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MG4PA MG4PB MI8P MI9P
+        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MI7P MG4PA MG4PB MI12P MG5PA MG5PB MI8P MI9P
     } 0.0 $y down]
     set bias_p [group ntap BIAS_P {
-        MPB MPC1 MPC2 MPR SBNP SBPP SBNSP SBPSP SPGP MPG MRP CBP CBPS CPG SVOP
+        MPB MPC1 MPC2 MPR SBNP SBPP SBNSP SBPSP SPGP MPG MRP CBP CBPS CPG
     } [expr {[lindex $logic_p 2] + $ring_gap}] $y down]
+    set caps_n [group ptap CAPS_N {CBN CBNS CDA} [expr {[lindex $bias_p 2] + $ring_gap}] $y down]
 
     # Supplies
     lay::route VSS {
         CAP.D
         MI1N.s MI1N.b MD1N.s MD2N.s MD3N.s MD4N.s MCD1.d MCD1.s MCD3.d MCD3.s MI3N.s MI10N.s
-        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MG4NB.s MI8N.s MI9N.s
+        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s MI12N.s
+        MG5NB.s MI8N.s MI9N.s
         MNREF.s MNREF.b MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
         CBN.d CBN.s CBN.b CBNS.d CBNS.s CDA.d CDA.s
         MENN1.s MENN1.b MENN2.s MENNO.s
     }
     lay::route VDD {
         MI1P.s MI1P.b MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
-        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MG4PA.s MG4PB.s MI8P.s
-        MI9P.s
+        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s MG4PA.s MG4PB.s
+        MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
         MPB.s MPB.b MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
         MPM.s MPM.b MPRP.s
         MENP1.b MENPO.s
@@ -134,7 +145,7 @@ lay::run {
 
     # Phases
     lay::route EN {MI1N.g MI1P.g MG2NA.g MG2PA.g}
-    lay::route AZ {MG3NA.g MG3PA.g MG4NA.g MG4PA.g}
+    lay::route AZ {MG3NA.g MG3PA.g MI7N.g MI7P.g MG5NA.g MG5PA.g}
     lay::route ENB {MI1N.d MI1P.d MD1N.g MD1P.g MI10N.g MI10P.g MG1NA.g MG1PA.g}
     lay::route D1 {MD1N.d MD1P.d MD2N.g MD2P.g MCD1.g}
     lay::route D2 {MD2N.d MD2P.d MD3N.g MD3P.g}
@@ -144,7 +155,7 @@ lay::run {
     lay::route ENO {MI10N.d MI10P.d MI11N.g MI11P.g MENNO.g}
     lay::route ENOB {MI11N.d MI11P.d MENPO.g}
     lay::route G1M {MG1NA.s MG1NB.d}
-    lay::route ENI {MG1NA.d MG1PA.d MG1PB.d MI2N.g MI2P.g MG4NB.g MG4PB.g MENN1.g MENN2.g SHP.g}
+    lay::route ENI {MG1NA.d MG1PA.d MG1PB.d MI2N.g MI2P.g MG4NB.g MG4PB.g MG5NB.g MG5PB.g MENN1.g MENN2.g SHP.g}
     lay::route ENIB {MI2N.d MI2P.d MPMS.g MENP1.g MENP2.g SHN.g}
     lay::route G2M {MG2NA.s MG2NB.d}
     lay::route BENB {MG2NA.d MG2PA.d MG2PB.d MI4N.g MI4P.g SBNP.g SBPP.g SBNSP.g SBPSP.g}
@@ -153,10 +164,14 @@ lay::run {
     lay::route AZNB {MG3NA.d MG3PA.d MG3PB.d MI5N.g MI5P.g}
     lay::route AZI {MI5N.d MI5P.d MI6N.g MI6P.g SVGN.g SVON.g SPN.g SNN.g SPSN.g SNSN.g}
     lay::route AZIB {MI6N.d MI6P.d SVGP.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
+    lay::route AZB {MI7N.d MI7P.d MG4NA.g MG4PA.g}
     lay::route G4M {MG4NA.s MG4NB.d}
-    lay::route SHX {MG4NA.d MG4PA.d MG4PB.d MI8N.g MI8P.g}
-    lay::route SH {MI8N.d MI8P.d MI9N.g MI9P.g SPGN.g S1N.g S2N.g}
-    lay::route SHB {MI9N.d MI9P.d SPGP.g S1P.g S2P.g}
+    lay::route PGS {MG4NA.d MG4PA.d MG4PB.d MI12N.g MI12P.g SPGN.g}
+    lay::route PGSB {MI12N.d MI12P.d SPGP.g}
+    lay::route G5M {MG5NA.s MG5NB.d}
+    lay::route SHX {MG5NA.d MG5PA.d MG5PB.d MI8N.g MI8P.g}
+    lay::route SH {MI8N.d MI8P.d MI9N.g MI9P.g S1N.g S2N.g}
+    lay::route SHB {MI9N.d MI9P.d S1P.g S2P.g}
 
     # Bias
     lay::route IREF {MNREF.d MNREF.g MNC1.g MNC2.g MNC3.g MNC4.g}

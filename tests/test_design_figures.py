@@ -1,0 +1,67 @@
+import json
+import os
+import pathlib
+
+import pytest
+
+from conftest import run_deck
+
+
+
+@pytest.fixture(scope="module")
+def operating_point(root, ngspice, tmp_path_factory):
+    """DC operating point of the schematic in auto-zero at tt, 27 C, 1.8 V, with an ideal 5 uA reference."""
+    netlist = root / "build/netlist/sky130/ringamp.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/sky130/ringamp.spice is missing: run make netlist")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    pdk_models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not pdk_models.exists():
+        pytest.fail(f"{pdk_models} is missing")
+    deck = f"""* ringamp operating point in auto-zero
+.lib {pdk_models} tt
+.include {netlist}
+.temp 27
+VDD vdd 0 1.8
+VCM vcm 0 0.9
+IREF vdd iref 5u
+VEN en 0 1.8
+VAZ az 0 1.8
+VIN vin 0 0.9
+XDUT vdd 0 vin vout vcm iref en az ringamp
+CL vout 0 1p
+.control
+op
+let vdzn = v(xdut.vgr) - v(xdut.vbng)
+let vdzp = v(xdut.vbpg) - v(xdut.vgp)
+let ipass = abs(@m.xdut.xmpm.msky130_fd_pr__pfet_01v8[id])
+let idiode = abs(@m.xdut.xmpg.msky130_fd_pr__pfet_01v8[id])
+echo "vdzn = $&vdzn"
+echo "vdzp = $&vdzp"
+echo "ipass = $&ipass"
+echo "idiode = $&idiode"
+.endc
+.end
+"""
+    result, figures = run_deck(ngspice, tmp_path_factory.mktemp("op"), deck)
+    if result.returncode != 0 or len(figures) < 4:
+        pytest.fail("operating point run failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    return {name: float(values[0]) for name, values in figures.items()}
+
+
+@pytest.fixture(scope="module")
+def design(root):
+    return json.loads((root / "design/sky130/ringamp.json").read_text())
+
+
+def test_deadzone_against_design_file(operating_point, design):
+    # the design file's VDZ is IREF x RDZ by hand; both strings carry one IREF copy
+    assert operating_point["vdzn"] == pytest.approx(design["vdz_v"], rel=0.15)
+    assert operating_point["vdzp"] == pytest.approx(design["vdz_v"], rel=0.15)
+
+
+def test_pass_device_ratio(operating_point, design):
+    ratio = design["vdda_pass_ratio"]["MPM"]
+    assert operating_point["idiode"] == pytest.approx(design["iref_ua"] * 1e-6, rel=0.1)
+    assert operating_point["ipass"] == pytest.approx(ratio * operating_point["idiode"], rel=0.1)
