@@ -6,7 +6,7 @@ NETLIST := build/netlist/sky130/ringamp.spice
 GDS := build/layout/sky130/ringamp.gds
 CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
 
-.PHONY: all netlist layout test pytest signoff pending clean
+.PHONY: all netlist layout test pytest pending clean
 
 all: netlist layout
 
@@ -22,16 +22,23 @@ $(GDS): layout/sky130/ringamp.tcl layout/sky130/lib.tcl $(DESIGN)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sky130/ringamp.tcl
 
-test: all pytest signoff pending
+# pytest, then signoff on every configuration; the open items are printed whatever the outcome
+test: all
+	@status=0; started=$$(date +%s); \
+	echo "== pytest"; $(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config ($$(( $$(date +%s) - started )) s)"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== done ($$(( $$(date +%s) - started )) s)"; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 clean:
 	rm -rf build

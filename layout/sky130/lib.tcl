@@ -11,6 +11,8 @@ namespace eval lay {
     variable aliases [dict create]
     variable shapes [dict create]
     variable generated [dict create]
+    variable added [dict create]
+    variable attempts 0
 
     variable spacing [dict create metal2 0.14 metal3 0.3 metal4 0.3]
     variable track_pitch 0.7
@@ -26,21 +28,40 @@ namespace eval lay {
 
 # Session
 
+# Starts the top cell afresh; a cell left by an earlier attempt is deleted,
+# while generated devices are kept for reuse.
 proc lay::begin {cell dir} {
     variable workdir
     variable top
+    foreach name {devices pins channels routed aliases shapes rings} {
+        variable $name [dict create]
+    }
     file mkdir $dir
     set workdir [file normalize $dir]
     set top $cell
+    if {[cellname list exists $cell] ne "0"} {
+        if {[cellname list exists lay_blank] eq "0"} {cellname create lay_blank}
+        load lay_blank
+        cellname delete $cell
+    }
     cellname create $cell
     load $cell
     box values 0i 0i 0i 0i
 }
 
-# Runs a layout script's body. Magic reports an error in a script file without
-# its message and still exits with 0, so print the trace and exit with 1.
+# Runs a layout script's body. A channel that runs out of tracks gets one
+# more and the body runs again, so channels stay as low as the routing
+# allows. Magic reports an error in a script file without its message and
+# still exits with 0, so print the trace and exit with 1.
 proc lay::run {body} {
-    if {[catch {uplevel #0 $body}]} {
+    variable added
+    variable attempts
+    while {[catch {uplevel #0 $body} message]} {
+        if {[incr attempts] <= 60 && [regexp {^lay: channel (\S+) has no free track} $message -> channel]} {
+            dict incr added $channel
+            puts stderr "$message: channel $channel gets another track"
+            continue
+        }
         puts stderr $::errorInfo
         exit 1
     }
@@ -57,6 +78,11 @@ proc lay::read_json {path} {
 proc lay::write {gds} {
     variable top
     variable workdir
+    variable rings
+    variable aliases
+    foreach ring [dict keys $rings] {
+        if {![dict exists $aliases $ring.tap]} {error "lay: ring $ring is tied to no net"}
+    }
     load $top
     select top cell
     set here [pwd]
@@ -288,9 +314,16 @@ proc lay::via3 {x y} {
 
 # Channels
 
-proc lay::channel {name y0 y1} {
+# A channel of the given number of tracks, and more if an earlier attempt
+# ran out of them; returns its upper edge.
+proc lay::channel {name y0 tracks} {
     variable channels
+    variable added
+    variable track_pitch
+    if {[dict exists $added $name]} {incr tracks [dict get $added $name]}
+    set y1 [expr {$y0 + $tracks * $track_pitch}]
     dict set channels $name [dict create y0 $y0 y1 $y1]
+    return $y1
 }
 
 # The channel that a pin facing up or down drops into is the nearest one on

@@ -3,12 +3,12 @@ set root [file normalize $here/../..]
 source $here/lib.tcl
 
 set design [lay::read_json $root/design/sky130/ringamp.json]
-set margin 1.2
-set ring_gap 2.0
-set channel_gap 0.8
-set lower_tracks 29
-set upper_n_tracks 13
-set upper_p_tracks 16
+set margin 1.0
+set ring_gap 1.8
+set channel_gap 0.6
+set lower_tracks 28
+set upper_n_tracks 12
+set upper_p_tracks 17
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
@@ -19,9 +19,9 @@ lay::run {
         foreach name $names {
             set record [dict get $design mos $name]
             set box [lay::mos $name [dict get $record type] $record $x $y $face]
-            set x [expr {[lindex $box 2] + 0.8}]
+            set x [expr {[lindex $box 2] + $lay::device_gap}]
         }
-        return [expr {$x - 0.8}]
+        return [expr {$x - $lay::device_gap}]
     }
 
     # Transistors in a tap ring whose lower left corner is (x, y).
@@ -66,10 +66,8 @@ lay::run {
     }
 
     # Lower channel
-    set lower_y0 [expr {[top $boxes] + 1.4}]
-    set lower_y1 [expr {$lower_y0 + [lay::channel_height $lower_tracks]}]
-    lay::channel LOWER $lower_y0 $lower_y1
-    set y [expr {$lower_y1 + $channel_gap}]
+    set y [lay::channel LOWER [expr {[top $boxes] + 1.4}] $lower_tracks]
+    set y [expr {$y + $channel_gap}]
 
     # Bias NMOS
     set right [devices {MNREF MNC1 MNC2 MNC3 MNC4 MNR SBNN SBPN SBNSN SBPSN SPGN MRN} \
@@ -96,28 +94,28 @@ lay::run {
     set switch_p [group ntap SWITCH_P {SVOP} [expr {[lindex $switch_n 2] + $ring_gap}] $y down]
 
     # Logic NMOS and VDDA pass device
+    set y [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}]
     set logic_n [group ptap LOGIC_N {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
-        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N MG5NA MG5NB MI8N MI9N
-    } 0.0 [expr {[lindex $bias_n 3] + $ring_gap}] up]
-    set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] \
-                  [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}] up]
+        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N
+        MG5NA MG5NB MI8N MI9N
+    } 0.0 $y up]
+    set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
 
     # Upper channels
     # Pins from above and below that share a column would block each other's
     # stubs in one channel, so each row gets a channel of its own and nets
     # that reach both join on a metal4 spine.
-    set upper_y0 [expr {[top [list $logic_n $pass $switch_n $switch_p]] + $channel_gap}]
-    set upper_y1 [expr {$upper_y0 + [lay::channel_height $upper_n_tracks]}]
-    lay::channel UPPER_N $upper_y0 $upper_y1
-    set upper_y2 [expr {$upper_y1 + [lay::channel_height $upper_p_tracks]}]
-    lay::channel UPPER_P $upper_y1 $upper_y2
-    set y [expr {$upper_y2 + $channel_gap}]
+    set y [expr {[top [list $logic_n $pass $switch_n $switch_p]] + $channel_gap}]
+    set y [lay::channel UPPER_N $y $upper_n_tracks]
+    set y [lay::channel UPPER_P $y $upper_p_tracks]
+    set y [expr {$y + $channel_gap}]
 
     # Logic PMOS, bias PMOS and MOS capacitors
     set logic_p [group ntap LOGIC_P {
         MI1P MD1P MD2P MD3P MD4P MI3P MI10P MI11P MG1PA MG1PB MI2P
-        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MI7P MG4PA MG4PB MI12P MG5PA MG5PB MI8P MI9P
+        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MI7P MG4PA MG4PB MI12P
+        MG5PA MG5PB MI8P MI9P
     } 0.0 $y down]
     set bias_p [group ntap BIAS_P {
         MPB MPC1 MPC2 MPR SBNP SBPP SBNSP SBPSP SPGP MPG MRP CBP CBPS CPG
@@ -128,19 +126,19 @@ lay::run {
     lay::route VSS {
         CAP.D
         MI1N.s MI1N.b MD1N.s MD2N.s MD3N.s MD4N.s MCD1.d MCD1.s MCD3.d MCD3.s MI3N.s MI10N.s
-        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s MI12N.s
-        MG5NB.s MI8N.s MI9N.s
+        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s
+        MI12N.s         MG5NB.s MI8N.s MI9N.s
         MNREF.s MNREF.b MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
         CBN.d CBN.s CBN.b CBNS.d CBNS.s CDA.d CDA.s
-        MENN1.s MENN1.b MENN2.s MENNO.s
+        MENN1.s MENN1.b MENN2.s MENNO.s SVON.b
     }
     lay::route VDD {
         MI1P.s MI1P.b MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
-        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s MG4PA.s MG4PB.s
-        MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
+        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s
+        MG4PA.s MG4PB.s         MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
         MPB.s MPB.b MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
         MPM.s MPM.b MPRP.s
-        MENP1.b MENPO.s
+        MENP1.b MENPO.s SVOP.b
     }
 
     # Phases

@@ -1,0 +1,63 @@
+# modest-ring
+
+Analog blocks on open PDKs. The first one is a single-ended ring amplifier for SKY130: the residue
+amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. It settles a 0.4 V output step
+to 0.1 % within 25 ns and draws at most 300 uA while it amplifies. The sub-1 V bandgap that biases its
+deadzone, the SG13G2 versions and the sizing tool `ringsize` follow in later steps.
+
+## Commands
+
+    make          # SKY130 ring amplifier: schematic netlist and hand layout, from source
+    make test     # pytest, then signoff on every configuration, then the open items
+
+`make test` is what CI runs (`.ci/run`, which also installs the packages it needs).
+
+## Tools
+
+The project needs ngspice, Magic, Netgen, KLayout and the sign-off command `signoff` on PATH, and the
+SKY130 kit under `$PDK_ROOT/sky130A`. `signoff` judges every block after extraction: DRC, LVS,
+parasitic extraction and the specification at every corner and over mismatch. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which `make test` prints at the end.
+
+## The ring amplifier
+
+Three inverting stages close a loop through CIN = 4 CF (1 pF and 250 fF of MIM units). Stages 1 and 2
+are LVT inverters on an internal rail VDDA with auto-zero capacitors between them. The output stage has a
+large standard-threshold branch for slewing, biased off at rest by the deadzone VDZ = IREF x RDZ, and a
+small LVT branch on its own gate nodes that sets the steady-state transconductance. The design is in
+`netlist/sky130/ringamp.spice` with every size in `design/sky130/ringamp.json`; the layout is the Magic
+script `layout/sky130/ringamp.tcl`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V) |
+| VIN | input | bottom plate of CIN; may step no earlier than 1 ns after AZ falls |
+| VOUT | output | drives the 1 pF load and CF; high impedance while EN is low |
+| VCM | input | reset level, VDD/2 |
+| IREF | input | reference current, 5 uA sunk into the block |
+| EN | input | power-on, active high |
+| AZ | input | auto-zero, active high; raise it with EN and hold it for 15 ns |
+
+Each cycle has three phases. With EN and AZ high the block powers up and auto-zeroes: after about 2 ns
+the stages are shorted input to output, VG and VOUT are reset to VCM and the output gates sample their
+biases. When AZ falls the loop amplifies, and VOUT settles to VCM minus four times the VIN step, 25 ns
+counted from the AZ edge. With EN low the stages and the output branches are off and VOUT floats on its
+load. The reference mirrors, the replica biases and the VDDA replica stay on in power-down (about 40 uA),
+so the wake-up time is the 15 ns auto-zero after any length of power-down.
+
+VOUT should be sampled before EN falls. As the stages switch off, the charge they couple into VG moves
+the floating output by a few mV (the wake bench prints it as hold_mv).
+
+## Repository
+
+| path | contents |
+|---|---|
+| design/sky130/ | device sizes, sized by hand for now |
+| netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
+| layout/sky130/ | Magic Tcl layouts and their drawing library |
+| benches/sky130/ | ngspice testbenches that signoff runs |
+| signoff/ | configurations, the locked limits and the open items |
+| scripts/ | netlist filler |
+| tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
+| doc/ | datasheet and the design review |
