@@ -28,8 +28,7 @@ namespace eval lay {
 
 # Session
 
-# Starts the top cell afresh; a cell left by an earlier attempt is deleted,
-# while generated devices are kept for reuse.
+# A cell left by an earlier attempt is deleted; generated devices are kept.
 proc lay::begin {cell dir} {
     variable workdir
     variable top
@@ -59,7 +58,7 @@ proc lay::run {body} {
     while {[catch {uplevel #0 $body} message]} {
         if {[incr attempts] <= 60 && [regexp {^lay: channel (\S+) has no free track} $message -> channel]} {
             dict incr added $channel
-            puts stderr "$message: channel $channel gets another track"
+            puts stderr "$message; drawing again with one more track in $channel"
             continue
         }
         puts stderr $::errorInfo
@@ -139,7 +138,7 @@ proc lay::center {box} {
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
-# Touching rectangles of one conductor become one bounding box each.
+# Merge touching rectangles
 proc lay::merge {rects} {
     set groups [list]
     foreach rect $rects {
@@ -249,8 +248,7 @@ proc lay::net_of {name} {
     return $name
 }
 
-# The first shape of another net that a new shape would come too close to,
-# or an empty list.
+# First clashing shape
 proc lay::clash {layer net box {extra 0} {pool ""}} {
     variable shapes
     variable spacing
@@ -314,8 +312,7 @@ proc lay::via3 {x y} {
 
 # Channels
 
-# A channel of the given number of tracks, and more if an earlier attempt
-# ran out of them; returns its upper edge.
+# Channel with its upper edge returned
 proc lay::channel {name y0 tracks} {
     variable channels
     variable added
@@ -326,8 +323,7 @@ proc lay::channel {name y0 tracks} {
     return $y1
 }
 
-# The channel that a pin facing up or down drops into is the nearest one on
-# that side.
+# Nearest channel on a pin's side
 proc lay::channel_for {y face} {
     variable channels
     set best ""
@@ -342,11 +338,6 @@ proc lay::channel_for {y face} {
     }
     if {$best eq ""} {error "lay: no channel $face of y = $y"}
     return $best
-}
-
-proc lay::channel_height {tracks} {
-    variable track_pitch
-    return [expr {$tracks * $track_pitch}]
 }
 
 # MOS devices
@@ -506,8 +497,7 @@ proc lay::mim_cell {sizes} {
     return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $sizes W] l [dict get $sizes L]]]
 }
 
-# One unit at offset (dx, dy). The top plate and the bottom plate's metal4
-# strip each get a metal4 access point on the edge that faces the channel.
+# One MIM unit at (dx, dy)
 proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
     variable mim_keepout
     set geometry [geometry $cell]
@@ -538,7 +528,7 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
     return $points
 }
 
-# A single capacitor, reached at NAME.top and NAME.bottom.
+# Single MIM capacitor
 proc lay::mim {name sizes x y face} {
     variable pins
     variable aliases
@@ -646,7 +636,7 @@ proc lay::resolve {reference} {
     error "lay: no pin $reference"
 }
 
-# Shapes of the routing layers whose y span comes near [low, high].
+# Shapes near a y span
 proc lay::pool {low high} {
     variable shapes
     set result [dict create]
@@ -661,8 +651,7 @@ proc lay::pool {low high} {
     return $result
 }
 
-# Stubs, vias and the track segment of one net in one channel, as
-# {layer box} pairs, for the track at height ty.
+# Shapes of one track
 proc lay::track_shapes {points spine ty} {
     variable stub_width
     variable track_width
@@ -698,7 +687,7 @@ proc lay::track_shapes {points spine ty} {
     return $result
 }
 
-# Of the free tracks of a channel, the one nearest the net's pins.
+# Nearest free track
 proc lay::track {channel net points spine} {
     variable channels
     variable track_pitch
@@ -776,8 +765,7 @@ proc lay::spine {net points used} {
     error "lay: no column for the spine of net $net"
 }
 
-# Each access point drops a stub (metal2 from a metal1 pin, metal4 from a
-# MIM plate) to the net's metal3 track in its channel.
+# Stubs, tracks and spine of one net
 proc lay::route {net references} {
     variable devices
     variable aliases
@@ -838,9 +826,9 @@ proc lay::route {net references} {
 
 # Labels and ports
 
-# A label sits on the left end of the net's first track. Inner nets that
-# benches probe deserve a label too: under a layout fault, signoff keeps only
-# the names labelled in the top cell.
+# Label on the left end of the first track
+# Under a layout fault signoff keeps only the net names labelled in the top
+# cell, so inner nets that benches probe need a label too.
 proc lay::label {net} {
     variable routed
     lassign [lindex [dict get $routed $net] 0] x0 y0 x1 y1

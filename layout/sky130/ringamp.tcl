@@ -6,14 +6,16 @@ set design [lay::read_json $root/design/sky130/ringamp.json]
 set margin 1.0
 set ring_gap 1.8
 set channel_gap 0.6
-set lower_tracks 28
-set upper_n_tracks 12
-set upper_p_tracks 17
+
+# Starting track counts; lay::run adds tracks to a channel that runs out.
+set lower_tracks 26
+set upper_n_tracks 11
+set upper_p_tracks 16
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
 
-    # Places transistors left to right from x and returns the right edge.
+    # Row of transistors
     proc devices {names x y face} {
         global design
         foreach name $names {
@@ -24,7 +26,7 @@ lay::run {
         return [expr {$x - $lay::device_gap}]
     }
 
-    # Transistors in a tap ring whose lower left corner is (x, y).
+    # Row in a tap ring
     proc group {kind ring names x y face} {
         global margin
         set right [devices $names [expr {$x + $margin}] [expr {$y + $margin}] $face]
@@ -48,7 +50,7 @@ lay::run {
         return [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
     }
 
-    # Capacitor band
+    # Input and feedback row
     set unit [dict get $design mim CIN]
     foreach key {type W L} {
         if {[dict get $design mim CF $key] ne [dict get $unit $key]} {
@@ -60,6 +62,8 @@ lay::run {
     }
     set box [lay::mim_array CAP $unit {{D A A B A A D}} 0.0 0.0 {up}]
     set boxes [list $box]
+
+    # Auto-zero capacitors
     foreach name {CAZ1 CAZ2 CAZP CAZN CAZPS CAZNS} {
         set box [mim $name [expr {[lindex $box 2] + 1.2}] 0.0 up]
         lappend boxes $box
@@ -81,7 +85,7 @@ lay::run {
                     [expr {[lay::top_of {MNREF MNC1 MNC2 MNC3 MNC4 RDZN RDZP}] + $margin}]]
     lay::ptap_ring BIAS_N {*}$bias_n down
 
-    # Core transistors
+    # Stages, output branches and their switches
     set core_n [group ptap CORE_N {
         SVGN S1N M1N MENN1 S2N M2N MENN2 SHN SPN SNN SPSN SNSN MNL MNS MENNO
     } [expr {[lindex $bias_n 2] + $ring_gap}] $y down]
@@ -89,17 +93,21 @@ lay::run {
         SVGP S1P MENP1 M1P S2P MENP2 M2P SHP SPP SNP SPSP SNSP MPL MPS MENPO
     } [expr {[lindex $core_n 2] + $ring_gap}] $y down]
 
-    # Output switches, tall, where no ring sits above them
+    # VOUT reset switches
+    # They are the tallest transistors, so they sit at the right end, where
+    # no ring of the row above comes over them.
     set switch_n [group ptap SWITCH_N {SVON} [expr {[lindex $core_p 2] + $ring_gap}] $y down]
     set switch_p [group ntap SWITCH_P {SVOP} [expr {[lindex $switch_n 2] + $ring_gap}] $y down]
 
-    # Logic NMOS and VDDA pass device
+    # Logic NMOS
     set y [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}]
     set logic_n [group ptap LOGIC_N {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
         MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N
         MG5NA MG5NB MI8N MI9N
     } 0.0 $y up]
+
+    # VDDA pass device
     set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
 
     # Upper channels
@@ -111,82 +119,18 @@ lay::run {
     set y [lay::channel UPPER_P $y $upper_p_tracks]
     set y [expr {$y + $channel_gap}]
 
-    # Logic PMOS, bias PMOS and MOS capacitors
+    # Logic PMOS
     set logic_p [group ntap LOGIC_P {
         MI1P MD1P MD2P MD3P MD4P MI3P MI10P MI11P MG1PA MG1PB MI2P
         MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MI7P MG4PA MG4PB MI12P
         MG5PA MG5PB MI8P MI9P
     } 0.0 $y down]
+
+    # Bias PMOS and MOS capacitors
     set bias_p [group ntap BIAS_P {
         MPB MPC1 MPC2 MPR SBNP SBPP SBNSP SBPSP SPGP MPG MRP CBP CBPS CPG
     } [expr {[lindex $logic_p 2] + $ring_gap}] $y down]
     set caps_n [group ptap CAPS_N {CBN CBNS CDA} [expr {[lindex $bias_p 2] + $ring_gap}] $y down]
-
-    # Supplies
-    lay::route VSS {
-        CAP.D
-        MI1N.s MI1N.b MD1N.s MD2N.s MD3N.s MD4N.s MCD1.d MCD1.s MCD3.d MCD3.s MI3N.s MI10N.s
-        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s
-        MI12N.s         MG5NB.s MI8N.s MI9N.s
-        MNREF.s MNREF.b MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
-        CBN.d CBN.s CBN.b CBNS.d CBNS.s CDA.d CDA.s
-        MENN1.s MENN1.b MENN2.s MENNO.s SVON.b
-    }
-    lay::route VDD {
-        MI1P.s MI1P.b MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
-        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s
-        MG4PA.s MG4PB.s         MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
-        MPB.s MPB.b MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
-        MPM.s MPM.b MPRP.s
-        MENP1.b MENPO.s SVOP.b
-    }
-
-    # Phases
-    lay::route EN {MI1N.g MI1P.g MG2NA.g MG2PA.g}
-    lay::route AZ {MG3NA.g MG3PA.g MI7N.g MI7P.g MG5NA.g MG5PA.g}
-    lay::route ENB {MI1N.d MI1P.d MD1N.g MD1P.g MI10N.g MI10P.g MG1NA.g MG1PA.g}
-    lay::route D1 {MD1N.d MD1P.d MD2N.g MD2P.g MCD1.g}
-    lay::route D2 {MD2N.d MD2P.d MD3N.g MD3P.g}
-    lay::route D3 {MD3N.d MD3P.d MD4N.g MD4P.g MCD3.g}
-    lay::route END {MD4N.d MD4P.d MI3N.g MI3P.g MG1NB.g MG1PB.g}
-    lay::route ENDB {MI3N.d MI3P.d MG2NB.g MG2PB.g MG3NB.g MG3PB.g}
-    lay::route ENO {MI10N.d MI10P.d MI11N.g MI11P.g MENNO.g}
-    lay::route ENOB {MI11N.d MI11P.d MENPO.g}
-    lay::route G1M {MG1NA.s MG1NB.d}
-    lay::route ENI {MG1NA.d MG1PA.d MG1PB.d MI2N.g MI2P.g MG4NB.g MG4PB.g MG5NB.g MG5PB.g MENN1.g MENN2.g SHP.g}
-    lay::route ENIB {MI2N.d MI2P.d MPMS.g MENP1.g MENP2.g SHN.g}
-    lay::route G2M {MG2NA.s MG2NB.d}
-    lay::route BENB {MG2NA.d MG2PA.d MG2PB.d MI4N.g MI4P.g SBNP.g SBPP.g SBNSP.g SBPSP.g}
-    lay::route BEN {MI4N.d MI4P.d SBNN.g SBPN.g SBNSN.g SBPSN.g}
-    lay::route G3M {MG3NA.s MG3NB.d}
-    lay::route AZNB {MG3NA.d MG3PA.d MG3PB.d MI5N.g MI5P.g}
-    lay::route AZI {MI5N.d MI5P.d MI6N.g MI6P.g SVGN.g SVON.g SPN.g SNN.g SPSN.g SNSN.g}
-    lay::route AZIB {MI6N.d MI6P.d SVGP.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
-    lay::route AZB {MI7N.d MI7P.d MG4NA.g MG4PA.g}
-    lay::route G4M {MG4NA.s MG4NB.d}
-    lay::route PGS {MG4NA.d MG4PA.d MG4PB.d MI12N.g MI12P.g SPGN.g}
-    lay::route PGSB {MI12N.d MI12P.d SPGP.g}
-    lay::route G5M {MG5NA.s MG5NB.d}
-    lay::route SHX {MG5NA.d MG5PA.d MG5PB.d MI8N.g MI8P.g}
-    lay::route SH {MI8N.d MI8P.d MI9N.g MI9P.g S1N.g S2N.g}
-    lay::route SHB {MI9N.d MI9P.d S1P.g S2P.g}
-
-    # Bias
-    lay::route IREF {MNREF.d MNREF.g MNC1.g MNC2.g MNC3.g MNC4.g}
-    lay::route PB {MNC1.d MPB.d MPB.g MPC1.g MPC2.g}
-    lay::route VGR {MPC1.d MNR.d MNR.g RDZN.r0 SBNSN.d SBNSP.d}
-    lay::route VBNG {RDZN.r1 MNC2.d SBNN.d SBNP.d}
-    lay::route VGP {MPR.d MPR.g RDZP.r1 MNC3.d SBPSN.d SBPSP.d}
-    lay::route VBPG {RDZP.r0 MPC2.d SBPN.d SBPP.d}
-    lay::route VBN {SBNN.s SBNP.s CBN.g SNN.s SNP.s}
-    lay::route VBP {SBPN.s SBPP.s CBP.g SPN.s SPP.s}
-    lay::route VBNS {SBNSN.s SBNSP.s CBNS.g SNSN.s SNSP.s}
-    lay::route VBPS {SBPSN.s SBPSP.s CBPS.g SPSN.s SPSP.s}
-    lay::route PGD {MNC4.d MPG.d MPG.g SPGN.d SPGP.d}
-    lay::route PG {SPGN.s SPGP.s CPG.g MPM.g MPRP.g}
-    lay::route PM {MPM.d MPMS.s}
-    lay::route VDDA {MPMS.d MPRP.d MRP.s CDA.g MENP1.s MENP2.s}
-    lay::route VRI {MRN.d MRN.g MRP.d MRP.g SHN.s SHP.s}
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
@@ -199,14 +143,98 @@ lay::run {
     lay::route O2N {CAZN.top MNL.g SNN.d SNP.d}
     lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d}
     lay::route O2NS {CAZNS.top MNS.g SNSN.d SNSP.d}
+    lay::route VOUT {CAP.B.bottom MPL.d MPS.d MNS.d MNL.d SVON.d SVOP.d}
+    lay::route VCM {SVGN.s SVGP.s SVON.s SVOP.s}
     lay::route S1P {MENP1.d M1P.s}
     lay::route S1N {M1N.s MENN1.d}
     lay::route S2P {MENP2.d M2P.s}
     lay::route S2N {M2N.s MENN2.d}
     lay::route SOP {MENPO.d MPL.s MPS.s}
     lay::route SON {MNS.s MNL.s MENNO.d}
-    lay::route VOUT {CAP.B.bottom MPL.d MPS.d MNS.d MNL.d SVON.d SVOP.d}
-    lay::route VCM {SVGN.s SVGP.s SVON.s SVOP.s}
+
+    # Supplies
+    lay::route VSS {
+        CAP.D
+        MI1N.b MI1N.s MD1N.s MD2N.s MD3N.s MD4N.s MCD1.d MCD1.s MCD3.d MCD3.s MI3N.s MI10N.s
+        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s MI12N.s
+        MG5NB.s MI8N.s MI9N.s
+        MNREF.b MNREF.s MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
+        CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA.d CDA.s
+        MENN1.b MENN1.s MENN2.s MENNO.s
+        SVON.b
+    }
+    lay::route VDD {
+        MI1P.b MI1P.s MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
+        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s MG4PA.s MG4PB.s
+        MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
+        MPB.b MPB.s MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
+        MPM.b MPM.s MPRP.s
+        MENP1.b MENPO.s
+        SVOP.b
+    }
+    lay::route VDDA {MPMS.d MPRP.d MRP.s CDA.g MENP1.s MENP2.s}
+
+    # Reference mirrors
+    lay::route IREF {MNREF.d MNREF.g MNC1.g MNC2.g MNC3.g MNC4.g}
+    lay::route PB {MNC1.d MPB.d MPB.g MPC1.g MPC2.g}
+    lay::route PGD {MNC4.d MPG.d MPG.g SPGN.d SPGP.d}
+    lay::route PG {SPGN.s SPGP.s CPG.g MPM.g MPRP.g}
+    lay::route PM {MPM.d MPMS.s}
+    lay::route VRI {MRN.d MRN.g MRP.d MRP.g SHN.s SHP.s}
+
+    # Deadzone strings
+    lay::route VGR {MPC1.d MNR.d MNR.g RDZN.r0 SBNSN.d SBNSP.d}
+    lay::route VBNG {RDZN.r1 MNC2.d SBNN.d SBNP.d}
+    lay::route VGP {MPR.d MPR.g RDZP.r1 MNC3.d SBPSN.d SBPSP.d}
+    lay::route VBPG {RDZP.r0 MPC2.d SBPN.d SBPP.d}
+
+    # Held biases
+    lay::route VBN {SBNN.s SBNP.s CBN.g SNN.s SNP.s}
+    lay::route VBP {SBPN.s SBPP.s CBP.g SPN.s SPP.s}
+    lay::route VBNS {SBNSN.s SBNSP.s CBNS.g SNSN.s SNSP.s}
+    lay::route VBPS {SBPSN.s SBPSP.s CBPS.g SPSN.s SPSP.s}
+
+    # Phase inputs and delay chain
+    lay::route EN {MI1N.g MI1P.g MG2NA.g MG2PA.g}
+    lay::route AZ {MG3NA.g MG3PA.g MI7N.g MI7P.g MG5NA.g MG5PA.g}
+    lay::route ENB {MI1N.d MI1P.d MD1N.g MD1P.g MI10N.g MI10P.g MG1NA.g MG1PA.g}
+    lay::route D1 {MD1N.d MD1P.d MD2N.g MD2P.g MCD1.g}
+    lay::route D2 {MD2N.d MD2P.d MD3N.g MD3P.g}
+    lay::route D3 {MD3N.d MD3P.d MD4N.g MD4P.g MCD3.g}
+    lay::route END {MD4N.d MD4P.d MI3N.g MI3P.g MG1NB.g MG1PB.g}
+    lay::route ENDB {MI3N.d MI3P.d MG2NB.g MG2PB.g MG3NB.g MG3PB.g}
+
+    # Output stage enable
+    lay::route ENO {MI10N.d MI10P.d MI11N.g MI11P.g MENNO.g}
+    lay::route ENOB {MI11N.d MI11P.d MENPO.g}
+
+    # Stage enable
+    lay::route G1M {MG1NA.s MG1NB.d}
+    lay::route ENI {MG1NA.d MG1PA.d MG1PB.d MI2N.g MI2P.g MG4NB.g MG4PB.g MG5NB.g MG5PB.g MENN1.g MENN2.g SHP.g}
+    lay::route ENIB {MI2N.d MI2P.d MPMS.g MENP1.g MENP2.g SHN.g}
+
+    # Bias sampling
+    lay::route G2M {MG2NA.s MG2NB.d}
+    lay::route BENB {MG2NA.d MG2PA.d MG2PB.d MI4N.g MI4P.g SBNP.g SBPP.g SBNSP.g SBPSP.g}
+    lay::route BEN {MI4N.d MI4P.d SBNN.g SBPN.g SBNSN.g SBPSN.g}
+
+    # Auto-zero
+    lay::route G3M {MG3NA.s MG3NB.d}
+    lay::route AZNB {MG3NA.d MG3PA.d MG3PB.d MI5N.g MI5P.g}
+    lay::route AZI {MI5N.d MI5P.d MI6N.g MI6P.g SVGN.g SVON.g SPN.g SNN.g SPSN.g SNSN.g}
+    lay::route AZIB {MI6N.d MI6P.d SVGP.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
+
+    # Pass gate sampling
+    lay::route AZB {MI7N.d MI7P.d MG4NA.g MG4PA.g}
+    lay::route G4M {MG4NA.s MG4NB.d}
+    lay::route PGS {MG4NA.d MG4PA.d MG4PB.d MI12N.g MI12P.g SPGN.g}
+    lay::route PGSB {MI12N.d MI12P.d SPGP.g}
+
+    # Stage shorts
+    lay::route G5M {MG5NA.s MG5NB.d}
+    lay::route SHX {MG5NA.d MG5PA.d MG5PB.d MI8N.g MI8P.g}
+    lay::route SH {MI8N.d MI8P.d MI9N.g MI9P.g S1N.g S2N.g}
+    lay::route SHB {MI9N.d MI9P.d S1P.g S2P.g}
 
     # Ports
     set index 1
