@@ -766,10 +766,11 @@ proc lay::spine {net points used} {
 }
 
 # Stubs, tracks and spine of one net
-proc lay::route {net references} {
+proc lay::route {net references {quiet 0}} {
     variable devices
     variable aliases
     variable routed
+    variable shapes
     variable spine_width
     if {[dict exists $routed $net]} {error "lay: net $net is routed twice"}
 
@@ -811,6 +812,11 @@ proc lay::route {net references} {
         if {$spine ne ""} {via3 $spine $ty}
         lappend segments [lindex [track_shapes $group $spine $ty] end 1]
         lappend ys $ty
+
+        # A quiet net keeps the tracks beside it free, so that no later net runs next to it.
+        if {$quiet} {
+            dict lappend shapes metal3 [list $net [lindex $segments end] 0.5]
+        }
     }
 
     # Spine

@@ -134,15 +134,15 @@ lay::run {
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
-    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGP.d}
-    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1P.d}
+    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGP.d} 1
+    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1P.d} 1
     lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s S1P.s}
-    lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d}
+    lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
     lay::route O2 {CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d S2N.s S2P.s SHN.d SHP.d}
-    lay::route O2P {CAZP.top MPL.g SPN.d SPP.d}
-    lay::route O2N {CAZN.top MNL.g SNN.d SNP.d}
-    lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d}
-    lay::route O2NS {CAZNS.top MNS.g SNSN.d SNSP.d}
+    lay::route O2P {CAZP.top MPL.g SPN.d SPP.d} 1
+    lay::route O2N {CAZN.top MNL.g SNN.d SNP.d} 1
+    lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d} 1
+    lay::route O2NS {CAZNS.top MNS.g SNSN.d SNSP.d} 1
     lay::route VOUT {CAP.B.bottom MPL.d MPS.d MNS.d MNL.d SVON.d SVOP.d}
     lay::route VCM {SVGN.s SVGP.s SVON.s SVOP.s}
     lay::route S1P {MENP1.d M1P.s}
