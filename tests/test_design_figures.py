@@ -35,7 +35,7 @@ CL vout 0 1p
 op
 let vdzn = v(xdut.vgr) - v(xdut.vbng)
 let vdzp = v(xdut.vbpg) - v(xdut.vgp)
-let ipass = abs(@m.xdut.xmpm.msky130_fd_pr__pfet_01v8[id])
+let ipass = abs(@m.xdut.xmpm1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmpm2.msky130_fd_pr__pfet_01v8[id])
 let idiode = abs(@m.xdut.xmpg.msky130_fd_pr__pfet_01v8[id])
 echo "vdzn = $&vdzn"
 echo "vdzp = $&vdzp"
@@ -62,6 +62,6 @@ def test_deadzone_against_design_file(operating_point, design):
 
 
 def test_pass_device_ratio(operating_point, design):
-    ratio = design["vdda_pass_ratio"]["MPM"]
+    ratio = design["vdda_pass_ratio"]["MPM1"] + design["vdda_pass_ratio"]["MPM2"]
     assert operating_point["idiode"] == pytest.approx(design["iref_ua"] * 1e-6, rel=0.1)
     assert operating_point["ipass"] == pytest.approx(ratio * operating_point["idiode"], rel=0.1)

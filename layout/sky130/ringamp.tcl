@@ -108,7 +108,7 @@ lay::run {
     } 0.0 $y up]
 
     # VDDA pass device
-    set pass [group ntap PASS {MPM MPMS MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
+    set pass [group ntap PASS {MPM1 MPMS1 MPM2 MPMS2 MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
 
     # Upper channels
     # Pins from above and below that share a column would block each other's
@@ -130,7 +130,7 @@ lay::run {
     set bias_p [group ntap BIAS_P {
         MPB MPC1 MPC2 MPR SBNP SBPP SBNSP SBPSP SPGP MPG MRP CBP CBPS CPG
     } [expr {[lindex $logic_p 2] + $ring_gap}] $y down]
-    set caps_n [group ptap CAPS_N {CBN CBNS CDA} [expr {[lindex $bias_p 2] + $ring_gap}] $y down]
+    set caps_n [group ptap CAPS_N {CBN CBNS CDA1 CDA2} [expr {[lindex $bias_p 2] + $ring_gap}] $y down]
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
@@ -159,7 +159,7 @@ lay::run {
         MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s MI12N.s
         MG5NB.s MI8N.s MI9N.s
         MNREF.b MNREF.s MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
-        CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA.d CDA.s
+        CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA1.d CDA1.s CDA2.d CDA2.s
         MENN1.b MENN1.s MENN2.s MENNO.s
         SVON.b
     }
@@ -168,18 +168,20 @@ lay::run {
         MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s MG4PA.s MG4PB.s
         MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
         MPB.b MPB.s MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
-        MPM.b MPM.s MPRP.s
+        MPM1.b MPM1.s MPM2.s MPRP.s
         MENP1.b MENPO.s
         SVOP.b
     }
-    lay::route VDDA {MPMS.d MPRP.d MRP.s CDA.g MENP1.s MENP2.s}
+    lay::route VDDA1 {MPMS1.d CDA1.g MENP1.s}
+    lay::route VDDA2 {MPMS2.d MPRP.d MRP.s CDA2.g MENP2.s}
 
     # Reference mirrors
     lay::route IREF {MNREF.d MNREF.g MNC1.g MNC2.g MNC3.g MNC4.g}
     lay::route PB {MNC1.d MPB.d MPB.g MPC1.g MPC2.g}
     lay::route PGD {MNC4.d MPG.d MPG.g SPGN.d SPGP.d}
-    lay::route PG {SPGN.s SPGP.s CPG.g MPM.g MPRP.g}
-    lay::route PM {MPM.d MPMS.s}
+    lay::route PG {SPGN.s SPGP.s CPG.g MPM1.g MPM2.g MPRP.g}
+    lay::route PM1 {MPM1.d MPMS1.s}
+    lay::route PM2 {MPM2.d MPMS2.s}
     lay::route VRI {MRN.d MRN.g MRP.d MRP.g SHN.s SHP.s}
 
     # Deadzone strings
@@ -211,7 +213,7 @@ lay::run {
     # Stage enable
     lay::route G1M {MG1NA.s MG1NB.d}
     lay::route ENI {MG1NA.d MG1PA.d MG1PB.d MI2N.g MI2P.g MG4NB.g MG4PB.g MG5NB.g MG5PB.g MENN1.g MENN2.g SHP.g}
-    lay::route ENIB {MI2N.d MI2P.d MPMS.g MENP1.g MENP2.g SHN.g}
+    lay::route ENIB {MI2N.d MI2P.d MPMS1.g MPMS2.g MENP1.g MENP2.g SHN.g}
 
     # Bias sampling
     lay::route G2M {MG2NA.s MG2NB.d}

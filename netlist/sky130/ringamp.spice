@@ -100,18 +100,21 @@ XCBP VDD VBP VDD VDD {CBP}
 XCBNS VSS VBNS VSS VSS {CBNS}
 XCBPS VDD VBPS VDD VDD {CBPS}
 
-* VDDA rail: mirrored pass device with its gate held in amplify, replica inverter
+* VDDA1 and VDDA2 rails: mirrored pass devices with their gate held in amplify, replica inverter
 XMNC4 PGD IREF VSS VSS {MNC4}
 XMPG PGD PGD VDD VDD {MPG}
 XSPGN PGD PGS PG VSS {SPGN}
 XSPGP PGD PGSB PG VDD {SPGP}
 XCPG VDD PG VDD VDD {CPG}
-XMPM PM PG VDD VDD {MPM}
-XMPMS VDDA ENIB PM VDD {MPMS}
-XMPRP VDDA PG VDD VDD {MPRP}
+XMPM1 PM1 PG VDD VDD {MPM1}
+XMPMS1 VDDA1 ENIB PM1 VDD {MPMS1}
+XCDA1 VSS VDDA1 VSS VSS {CDA1}
+XMPM2 PM2 PG VDD VDD {MPM2}
+XMPMS2 VDDA2 ENIB PM2 VDD {MPMS2}
+XCDA2 VSS VDDA2 VSS VSS {CDA2}
+XMPRP VDDA2 PG VDD VDD {MPRP}
 XMRN VRI VRI VSS VSS {MRN}
-XMRP VRI VRI VDDA VDD {MRP}
-XCDA VSS VDDA VSS VSS {CDA}
+XMRP VRI VRI VDDA2 VDD {MRP}
 
 * input, feedback and auto-zero capacitors, top plate first
 XCIN VG VIN {CIN}
@@ -124,13 +127,13 @@ XCAZPS O2PS O2 {CAZPS}
 XCAZNS O2NS O2 {CAZNS}
 
 * stage 1
-XMENP1 S1P ENIB VDDA VDD {MENP1}
+XMENP1 S1P ENIB VDDA1 VDD {MENP1}
 XM1P O1 X1 S1P VDD {M1P}
 XM1N O1 X1 S1N VSS {M1N}
 XMENN1 S1N ENI VSS VSS {MENN1}
 
 * stage 2
-XMENP2 S2P ENIB VDDA VDD {MENP2}
+XMENP2 S2P ENIB VDDA2 VDD {MENP2}
 XM2P O2 X2 S2P VDD {M2P}
 XM2N O2 X2 S2N VSS {M2N}
 XMENN2 S2N ENI VSS VSS {MENN2}
