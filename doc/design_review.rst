@@ -133,3 +133,80 @@ Second reading of the plan
      - VIN may step no earlier than 1 ns after AZ falls (the port table); the internal VG switch opens
        about 0.2 ns after AZ. The benches use exactly 1 ns and count 25 ns from the AZ edge.
      - settle and wake benches
+
+Review of this cut's changes
+----------------------------
+
+A reviewer who saw only the specification and the changed plan (small branch on its own gates, stage
+shorts, held pass gate, small VDDA decoupling, output EN switches, bias kept alive, bench timing) worked
+these cases with small ngspice probes of their own sizing. Rows D1 and D2 were then seen on the
+extracted netlist of this layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - A current-fed VDDA with 0.5 pF, shared by stages 1 and 2, is a signal node: when O1 rises stage 2
+       draws less, VDDA rises and stage 1 pushes O1 higher. The reviewer's pair latched or rang at
+       200 MHz at five corners; the extracted amplifier limit-cycled at about 500 MHz.
+     - high
+     - Stages 1 and 2 now have their own rails VDDA1 and VDDA2, each with its own mirrored pass device
+       and decoupling; with separate rails the limit cycle is gone on the extraction.
+     - settle bench on the extracted netlist (settle_error is still open, see the pending list)
+   * - D2
+     - Minimal VG and X1 switches leave VG up to 59 mV from VCM at the end of auto-zero at ss_cold, so
+       X1 is dragged off its trip point by an amount that depends on the previous step.
+     - high
+     - Open. On the extraction the larger offset came from elsewhere: the held pass-device gate PG
+       couples 5.6 fF to SHB, so it jumps about 8 mV as auto-zero ends, VDDA1 moves 15 mV and the
+       stage-1 trip point moves 6 mV, about 35 mV at the output.
+     - settle_step and gain_error rows; a bench with step patterns of both histories is not written
+   * - D3
+     - Auto-zero that converges over several cycles makes the first conversion after a long power-down
+       wrong.
+     - medium
+     - The wake bench measures the first conversion after 10 us powered down with no extra cycle.
+       Power-downs of 1 ms are not simulated.
+     - wake_error and wake_step rows
+   * - D4
+     - step_v, taken against VOUT at the edge, cannot see an absolute output error.
+     - medium
+     - Kept as the specification defines it. The offset shows in the difference between the up and
+       down steps; no absolute-error figure is printed yet.
+     - not yet
+   * - D5
+     - The VIN hold time after AZ falls was not written down.
+     - medium
+     - The README's port table asks for at least 1 ns. On the extraction the internal VG switch opens
+       0.5 to 0.6 ns after AZ (tt to ss_cold), so the margin is about 0.4 ns. A sweep of the VIN delay
+       is not run.
+     - settle bench (1 ns)
+   * - D6
+     - Eight mismatch samples say little about a 95 % yield.
+     - medium
+     - signoff runs the 40 samples of settle_yield on the extraction.
+     - settle_yield row
+   * - D7
+     - Power-down current is about 40 uA against the 2 uA stretch row.
+     - low
+     - Kept: the bias stays alive so the wake-up time is the auto-zero alone. Gating IREF with EN is the
+       alternative, with the wake bench as its test.
+     - pd_current row (stretch, open)
+   * - D8
+     - The source feeding VBP has about 0.2 V at ff_hot.
+     - low
+     - No change: the reviewer's probe gave 92 % of its current there, and the large PMOS then rests
+       below 0.5 uA.
+     - settle bench at ff_hot
+   * - D9
+     - The pass devices lose saturation above VDDA of about 1.3 V at 1.62 V supply.
+     - low
+     - No change yet. Below saturation the stage current is set by the supply instead of IREF at ss;
+       settling at ss_cold is what the specification asks.
+     - settle bench at ss_cold and ss_hot

@@ -37,8 +37,13 @@ def model(name, entry):
         copies = entry.get("m", 1)
         if not isinstance(fingers, int) or fingers < 1 or not isinstance(copies, int) or copies < 1:
             raise SizeError(f"{name}: nf and m must be whole numbers of at least 1")
-        finger = number(entry["W"] / fingers, f"{name}.W/nf")
-        return f"sky130_fd_pr__{kind} L={length} W={finger} nf=1 m={fingers * copies}"
+        each = entry["W"] / fingers
+        finger = number(each, f"{name}.W/nf")
+        # drain and source diffusion of a lone finger, 0.29 um long, as Magic extracts it
+        area = f"{0.29 * each:.4g}"
+        perimeter = f"{2 * (each + 0.29):.4g}"
+        return (f"sky130_fd_pr__{kind} L={length} W={finger} nf=1 m={fingers * copies} "
+                f"ad={area} as={area} pd={perimeter} ps={perimeter}")
     if kind in MIM:
         copies = entry.get("m", 1)
         if not isinstance(copies, int) or copies < 1:

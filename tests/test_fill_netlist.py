@@ -32,7 +32,8 @@ def test_fingers_become_parallel_copies():
     design = {"kit": "sky130", "mim": {}, "resistor": {},
               "mos": {"M1": {"type": "pfet_01v8_lvt", "W": 40, "L": 0.35, "nf": 8, "m": 2}}}
     text = fill_netlist.fill("XM1 d g s b {M1}\n", design)
-    assert text == "XM1 d g s b sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 m=16\n"
+    assert text == ("XM1 d g s b sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 m=16 "
+                    "ad=1.45 as=1.45 pd=10.58 ps=10.58\n")
 
 
 def test_capacitor_and_resistor_lines():
