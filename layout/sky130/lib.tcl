@@ -284,8 +284,12 @@ proc lay::add_pin {name pin point} {
 }
 
 # Vias
+# Centres are snapped to the grid first: a cut rounded to 0.255 um writes no
+# square to GDS, and the net is open.
 
 proc lay::via1 {x y {along vertical}} {
+    set x [snap $x]
+    set y [snap $y]
     paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     if {$along eq "vertical"} {
         paint metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -297,6 +301,8 @@ proc lay::via1 {x y {along vertical}} {
 }
 
 proc lay::via2 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     paint metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     paint metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
@@ -304,6 +310,8 @@ proc lay::via2 {x y} {
 }
 
 proc lay::via3 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     paint via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     paint metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     paint metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -345,11 +353,8 @@ proc lay::channel_for {y face} {
 # Sizes are given as in the schematic, {W L nf m} with W the total width of
 # the fingers; the generator wants the width of one finger. Copies for m > 1
 # are placed side by side, each a device of its own.
-proc lay::mos {name type sizes x y face} {
-    variable devices
-    variable device_gap
+proc lay::mos_shape {type sizes face} {
     set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
-    set m [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
     set w [snap [expr {double([dict get $sizes W]) / $nf}]]
     set l [dict get $sizes L]
 
@@ -422,6 +427,20 @@ proc lay::mos {name type sizes x y face} {
         set footprint [union_box $footprint [list [expr {$vx - 0.18}] [expr {$vy - 0.18}] \
                                                  [expr {$vx + 0.18}] [expr {$vy + 0.18}]]]
     }
+    return [dict create cell $cell additions $additions vias $vias footprint $footprint]
+}
+
+proc lay::mos_height {type sizes face} {
+    lassign [dict get [mos_shape $type $sizes $face] footprint] fx0 fy0 fx1 fy1
+    return [expr {$fy1 - $fy0}]
+}
+
+proc lay::mos {name type sizes x y face} {
+    variable devices
+    variable device_gap
+    set m [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
+    set shape [mos_shape $type $sizes $face]
+    dict with shape {}
     lassign $footprint fx0 fy0 fx1 fy1
     set pitch [expr {$fx1 - $fx0 + $device_gap}]
 
@@ -452,6 +471,11 @@ proc lay::mos {name type sizes x y face} {
 proc lay::top_of {names} {
     variable devices
     return [tcl::mathfunc::max {*}[lmap name $names {lindex [dict get $devices $name box] 3}]]
+}
+
+proc lay::bottom_of {names} {
+    variable devices
+    return [tcl::mathfunc::min {*}[lmap name $names {lindex [dict get $devices $name box] 1}]]
 }
 
 # Poly resistor
@@ -515,20 +539,28 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
         set net_top $net_bottom
         claim metal4 $net_bottom [union_box $top $strip]
     } else {
-        claim metal4 $net_top $top
+        claim metal4 $net_top $top $mim_keepout
         claim metal4 $net_bottom $strip
     }
     set points [list]
-    foreach plate [list $top $strip] {
+    lassign $face top_face bottom_face
+    if {$bottom_face eq ""} {set bottom_face $top_face}
+    foreach plate [list $top $strip] side [list $top_face $bottom_face] {
         lassign $plate px0 py0 px1 py1
         set px [expr {($px0 + $px1) / 2.0}]
-        set py [expr {$face eq "up" ? $py1 - 0.2 : $py0 + 0.2}]
-        lappend points [list [snap $px] [snap $py] metal4 $face]
+        set py [expr {$side eq "up" ? $py1 - 0.2 : $py0 + 0.2}]
+        lappend points [list [snap $px] [snap $py] metal4 $side]
     }
     return $points
 }
 
-# Single MIM capacitor
+proc lay::mim_size {sizes} {
+    lassign [extent [geometry [mim_cell $sizes]]] fx0 fy0 fx1 fy1
+    return [list [expr {$fx1 - $fx0}] [expr {$fy1 - $fy0}]]
+}
+
+# Single MIM capacitor. A face of two sides, such as {up down}, drops the
+# top plate to the channel above and the bottom plate to the one below.
 proc lay::mim {name sizes x y face} {
     variable pins
     variable aliases
@@ -720,20 +752,26 @@ proc lay::track {channel net points spine} {
 }
 
 # A net that reaches more than one channel joins its tracks with a metal4
-# spine, at the free column nearest the middle of its pins. Columns where a
-# MIM pin of another net will drop its metal4 stub stay free.
-proc lay::spine {net points used} {
+# spine, at the free column that lengthens its tracks least, and among those
+# the one nearest the middle of its pins. Columns where a MIM pin of another
+# net will drop its metal4 stub stay free.
+proc lay::spine {net groups} {
     variable channels
     variable pins
     variable spine_width
     variable spacing
     set low ""
     set high ""
-    foreach channel $used {
+    set points [list]
+    set spans [list]
+    dict for {channel group} $groups {
         set y0 [dict get $channels $channel y0]
         set y1 [dict get $channels $channel y1]
         if {$low eq "" || $y0 < $low} {set low $y0}
         if {$high eq "" || $y1 > $high} {set high $y1}
+        set xs [lmap point $group {lindex $point 0}]
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        lappend points {*}$group
     }
     set reserved [list]
     dict for {reference list} $pins {
@@ -744,23 +782,36 @@ proc lay::spine {net points used} {
             if {$y >= $low - 1e-6 && $y <= $high + 1e-6} {lappend reserved $px}
         }
     }
-    set middle 0.0
-    foreach point $points {set middle [expr {$middle + [lindex $point 0]}]}
-    set middle [expr {$middle / [llength $points]}]
+    set xs [lmap point $points {lindex $point 0}]
+    set middle [expr {[expr [join $xs +]] / double([llength $xs])}]
+
+    # Columns by added track length
+    set candidates [list]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 60.0}]
+    set steps [expr {int(([tcl::mathfunc::max {*}$xs] + 60.0 - $left) / 0.05)}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set x [snap [expr {$left + $step * 0.05}]]
+        set cost 0.0
+        foreach span $spans {
+            lassign $span x0 x1
+            set cost [expr {$cost + max(0.0, $x0 - $x, $x - $x1)}]
+        }
+        lappend candidates [list $x [expr {round($cost * 20)}] [expr {abs($x - $middle)}]]
+    }
+    set candidates [lsort -integer -index 1 [lsort -real -index 2 $candidates]]
+
     set half [expr {$spine_width / 2.0}]
     set clearance [expr {$half + [dict get $spacing metal4] + 0.2}]
     set pool [pool $low $high]
-    for {set step 0} {$step < 4000} {incr step} {
-        foreach sign {1 -1} {
-            set x [snap [expr {$middle + $sign * $step * 0.05}]]
-            set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
-            if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
-            set free 1
-            foreach px $reserved {
-                if {abs($px - $x) < $clearance} {set free 0; break}
-            }
-            if {$free} {return $x}
+    foreach candidate $candidates {
+        set x [lindex $candidate 0]
+        set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
+        set free 1
+        foreach px $reserved {
+            if {abs($px - $x) < $clearance} {set free 0; break}
         }
+        if {$free} {return $x}
     }
     error "lay: no column for the spine of net $net"
 }
@@ -792,7 +843,7 @@ proc lay::route {net references {quiet 0}} {
     }
     set spine ""
     if {[dict size $groups] > 1} {
-        set spine [spine $net $points [dict keys $groups]]
+        set spine [spine $net $groups]
     }
 
     # Tracks

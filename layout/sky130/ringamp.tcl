@@ -8,36 +8,60 @@ set ring_gap 1.8
 set channel_gap 0.6
 
 # Starting track counts; lay::run adds tracks to a channel that runs out.
-set lower_tracks 26
+set lower_tracks 16
+set core_n_tracks 16
+set core_p_tracks 15
 set upper_n_tracks 11
 set upper_p_tracks 16
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
 
-    # Row of transistors
+    # Row of transistors; a row that faces up hangs from y, its top edge
     proc devices {names x y face} {
         global design
         foreach name $names {
             set record [dict get $design mos $name]
-            set box [lay::mos $name [dict get $record type] $record $x $y $face]
+            set type [dict get $record type]
+            set bottom $y
+            if {$face eq "up"} {set bottom [expr {$y - [lay::mos_height $type $record $face]}]}
+            set box [lay::mos $name $type $record $x $bottom $face]
             set x [expr {[lindex $box 2] + $lay::device_gap}]
         }
         return [expr {$x - $lay::device_gap}]
     }
 
-    # Row in a tap ring
+    # Row in a tap ring whose edge on the channel side is at y
     proc group {kind ring names x y face} {
         global margin
-        set right [devices $names [expr {$x + $margin}] [expr {$y + $margin}] $face]
-        set box [list $x $y [expr {$right + $margin}] [expr {[lay::top_of $names] + $margin}]]
+        set inner [expr {$face eq "up" ? $y - $margin : $y + $margin}]
+        set right [devices $names [expr {$x + $margin}] $inner $face]
+        set box [list $x [expr {[lay::bottom_of $names] - $margin}] \
+                     [expr {$right + $margin}] [expr {[lay::top_of $names] + $margin}]]
         lay::${kind}_ring $ring {*}$box $face
         return $box
+    }
+
+    proc tallest {names face} {
+        global design margin
+        set height 0.0
+        foreach name $names {
+            set record [dict get $design mos $name]
+            set height [expr {max($height, [lay::mos_height [dict get $record type] $record $face])}]
+        }
+        return [expr {$height + 2 * $margin}]
     }
 
     proc mim {name x y face} {
         global design
         return [lay::mim $name [dict get $design mim $name] $x $y $face]
+    }
+
+    # MIM capacitor whose top edge is at y
+    proc mim_below {name x y face} {
+        global design
+        set height [lindex [lay::mim_size [dict get $design mim $name]] 1]
+        return [mim $name $x [expr {$y - $height}] $face]
     }
 
     proc resistor {name x y face} {
@@ -50,6 +74,10 @@ lay::run {
         return [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
     }
 
+    proc right {box} {
+        return [lindex $box 2]
+    }
+
     # Input and feedback row
     set unit [dict get $design mim CIN]
     foreach key {type W L} {
@@ -60,61 +88,83 @@ lay::run {
     if {[dict get $design mim CIN m] != 4 || [dict get $design mim CF m] != 1} {
         error "the input row is drawn for four CIN units and one CF unit"
     }
-    set box [lay::mim_array CAP $unit {{D A A B A A D}} 0.0 0.0 {up}]
-    set boxes [list $box]
-
-    # Auto-zero capacitors
-    foreach name {CAZ1 CAZ2 CAZP CAZN CAZPS CAZNS} {
-        set box [mim $name [expr {[lindex $box 2] + 1.2}] 0.0 up]
-        lappend boxes $box
-    }
-
-    # Lower channel
-    set y [lay::channel LOWER [expr {[top $boxes] + 1.4}] $lower_tracks]
-    set y [expr {$y + $channel_gap}]
+    set cap_row [lay::mim_array CAP $unit {{D A A B A A D}} 0.0 0.0 {up}]
+    set lower [expr {[lindex $cap_row 3] + 1.4}]
 
     # Bias NMOS
+    # They hang below the lower channel, beside the input row, so that the
+    # bias lines stay out of the span of VG.
+    set x [expr {[right $cap_row] + $ring_gap}]
+    set inner [expr {$lower - $channel_gap - $margin}]
     set right [devices {MNREF MNC1 MNC2 MNC3 MNC4 MNR SBNN SBPN SBNSN SBPSN SPGN MRN} \
-                   $margin [expr {$y + $margin}] down]
+                   [expr {$x + $margin}] $inner up]
 
     # Deadzone resistors
-    set box [resistor RDZN [expr {$right + 1.0}] [expr {$y + $margin}] down]
-    set box [resistor RDZP [expr {[lindex $box 2] + 1.0}] [expr {$y + $margin}] down]
+    set box [resistor RDZN [expr {$right + 1.0}] [expr {$inner - 1.0}] up]
+    set box [resistor RDZP [expr {[lindex $box 2] + 1.0}] [expr {$inner - 1.0}] up]
 
-    set bias_n [list 0.0 $y [expr {[lindex $box 2] + $margin}] \
-                    [expr {[lay::top_of {MNREF MNC1 MNC2 MNC3 MNC4 RDZN RDZP}] + $margin}]]
-    lay::ptap_ring BIAS_N {*}$bias_n down
+    set bias_n [list $x [expr {[lay::bottom_of {MNREF MNC1 MNC2 MNC3 MNC4 RDZN RDZP}] - $margin}] \
+                    [expr {[lindex $box 2] + $margin}] [expr {$inner + $margin}]]
+    lay::ptap_ring BIAS_N {*}$bias_n up
 
-    # Stages, output branches and their switches
-    set core_n [group ptap CORE_N {
-        SVGN S1N M1N MENN1 S2N M2N MENN2 SHN SPN SNN SPSN SNSN MNL MNS MENNO
-    } [expr {[lindex $bias_n 2] + $ring_gap}] $y down]
-    set core_p [group ntap CORE_P {
-        SVGP S1P MENP1 M1P S2P MENP2 M2P SHP SPP SNP SPSP SNSP MPL MPS MENPO
-    } [expr {[lindex $core_n 2] + $ring_gap}] $y down]
+    # Lower channel
+    set y [lay::channel LOWER $lower $lower_tracks]
 
-    # VOUT reset switches
-    # They are the tallest transistors, so they sit at the right end, where
-    # no ring of the row above comes over them.
-    set switch_n [group ptap SWITCH_N {SVON} [expr {[lindex $core_p 2] + $ring_gap}] $y down]
-    set switch_p [group ntap SWITCH_P {SVOP} [expr {[lindex $switch_n 2] + $ring_gap}] $y down]
+    # Analog core
+    # Stages, output branches, their switches and the auto-zero capacitors
+    # sit around a pair of channels, NMOS and capacitors hanging below and
+    # PMOS standing above in the same columns. CAZ1 drops VG to the lower
+    # channel and X1 to the core, its right edge above the last VG plate of
+    # the row.
+    set caz1 [lay::mim_size [dict get $design mim CAZ1]]
+    set core [expr {$y + 1.4 + [lindex $caz1 1] + 1.4}]
+    set edge [expr {$core - $channel_gap}]
+    set plates [lmap point [lay::resolve CAP.A.top] {lindex $point 0}]
+    set x [expr {[tcl::mathfunc::max {*}$plates] + 1.0 - [lindex $caz1 0]}]
+    set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down}]
+    set stage1_n [group ptap STAGE1_N {SVGN S1N M1N MENN1} [expr {[right $box] + 1.2}] $edge up]
+    set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up]
+    set stage2_n [group ptap STAGE2_N {S2N M2N MENN2 SHN} [expr {[right $box] + 1.2}] $edge up]
+    set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up]
+    set box [mim_below CAZN [expr {[right $box] + 1.2}] [expr {$core - 1.4}] up]
+    set output_n [group ptap OUTPUT_N {SPN SNN SPSN SNSN MNL MNS MENNO} \
+                      [expr {[right $box] + 1.2}] $edge up]
+
+    # VOUT reset switches, the tallest transistors, at the right end
+    set switch_n [group ptap SWITCH_N {SVON} [expr {[right $output_n] + $ring_gap}] $edge up]
+
+    set y [lay::channel CORE_N $core $core_n_tracks]
+    set y [lay::channel CORE_P $y $core_p_tracks]
+    set y [expr {$y + $channel_gap}]
+    set stage1_p [group ntap STAGE1_P {SVGP S1P M1P MENP1} [lindex $stage1_n 0] $y down]
+    set stage2_p [group ntap STAGE2_P {S2P M2P MENP2 SHP} \
+                      [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down]
+    set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down]
+    set box [mim CAZNS [expr {[right $box] + 1.2}] [expr {$y + 0.8}] down]
+    set output_p [group ntap OUTPUT_P {SPP SNP SPSP SNSP MPL MPS MENPO} \
+                      [expr {max([lindex $output_n 0], [right $box] + 1.2)}] $y down]
+    set switch_p [group ntap SWITCH_P {SVOP} \
+                      [expr {max([lindex $switch_n 0], [right $output_p] + $ring_gap)}] $y down]
 
     # Logic NMOS
-    set y [expr {[top [list $bias_n $core_n $core_p]] + $ring_gap}]
-    set logic_n [group ptap LOGIC_N {
+    set logic_names {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
         MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N
         MG5NA MG5NB MI8N MI9N
-    } 0.0 $y up]
+    }
+    set pass_names {MPM1 MPMS1 MPM2 MPMS2 MPRP}
+    set y [expr {[top [list $stage1_p $stage2_p $output_p]] + $ring_gap}]
+    set y [expr {$y + max([tallest $logic_names up], [tallest $pass_names up])}]
+    set logic_n [group ptap LOGIC_N $logic_names 0.0 $y up]
 
     # VDDA pass device
-    set pass [group ntap PASS {MPM1 MPMS1 MPM2 MPMS2 MPRP} [expr {[lindex $logic_n 2] + $ring_gap}] $y up]
+    set pass [group ntap PASS $pass_names [expr {[right $logic_n] + $ring_gap}] $y up]
 
     # Upper channels
     # Pins from above and below that share a column would block each other's
     # stubs in one channel, so each row gets a channel of its own and nets
     # that reach both join on a metal4 spine.
-    set y [expr {[top [list $logic_n $pass $switch_n $switch_p]] + $channel_gap}]
+    set y [expr {[top [list $logic_n $pass $switch_p]] + $channel_gap}]
     set y [lay::channel UPPER_N $y $upper_n_tracks]
     set y [lay::channel UPPER_P $y $upper_p_tracks]
     set y [expr {$y + $channel_gap}]
@@ -160,7 +210,7 @@ lay::run {
         MG5NB.s MI8N.s MI9N.s
         MNREF.b MNREF.s MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
         CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA1.d CDA1.s CDA2.d CDA2.s
-        MENN1.b MENN1.s MENN2.s MENNO.s
+        MENN1.b MENN1.s MENN2.b MENN2.s MENNO.b MENNO.s
         SVON.b
     }
     lay::route VDD {
@@ -169,7 +219,7 @@ lay::run {
         MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
         MPB.b MPB.s MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
         MPM1.b MPM1.s MPM2.s MPRP.s
-        MENP1.b MENPO.s
+        MENP1.b MENP2.b MENPO.b MENPO.s
         SVOP.b
     }
     lay::route VDDA1 {MPMS1.d CDA1.g MENP1.s}
