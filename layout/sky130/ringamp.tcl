@@ -122,7 +122,7 @@ lay::run {
     set plates [lmap point [lay::resolve CAP.A.top] {lindex $point 0}]
     set x [expr {[tcl::mathfunc::max {*}$plates] + 1.0 - [lindex $caz1 0]}]
     set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down}]
-    set stage1_n [group ptap STAGE1_N {SVGN S1N M1N MENN1} [expr {[right $box] + 1.2}] $edge up]
+    set stage1_n [group ptap STAGE1_N {SVGN S1N M1N MLN1 MENN1} [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up]
     set stage2_n [group ptap STAGE2_N {S2N M2N MENN2 SHN} [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up]
@@ -136,7 +136,7 @@ lay::run {
     set y [lay::channel CORE_N $core $core_n_tracks]
     set y [lay::channel CORE_P $y $core_p_tracks]
     set y [expr {$y + $channel_gap}]
-    set stage1_p [group ntap STAGE1_P {SVGP S1P M1P MENP1} [lindex $stage1_n 0] $y down]
+    set stage1_p [group ntap STAGE1_P {SVGP S1P M1P MLP1 MENP1} [lindex $stage1_n 0] $y down]
     set stage2_p [group ntap STAGE2_P {S2P M2P MENP2 SHP} \
                       [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down]
     set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down]
@@ -186,7 +186,7 @@ lay::run {
     lay::route VIN {CAP.A.bottom}
     lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGP.d} 1
     lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1P.d} 1
-    lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s S1P.s}
+    lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s S1P.s MLP1.d MLP1.g MLN1.d MLN1.g}
     lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
     lay::route O2 {CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d S2N.s S2P.s SHN.d SHP.d}
     lay::route O2P {CAZP.top MPL.g SPN.d SPP.d} 1
@@ -195,8 +195,8 @@ lay::run {
     lay::route O2NS {CAZNS.top MNS.g SNSN.d SNSP.d} 1
     lay::route VOUT {CAP.B.bottom MPL.d MPS.d MNS.d MNL.d SVON.d SVOP.d}
     lay::route VCM {SVGN.s SVGP.s SVON.s SVOP.s}
-    lay::route S1P {MENP1.d M1P.s}
-    lay::route S1N {M1N.s MENN1.d}
+    lay::route S1P {MENP1.d M1P.s MLP1.s}
+    lay::route S1N {M1N.s MLN1.s MENN1.d}
     lay::route S2P {MENP2.d M2P.s}
     lay::route S2N {M2N.s MENN2.d}
     lay::route SOP {MENPO.d MPL.s MPS.s}
@@ -229,7 +229,7 @@ lay::run {
     lay::route IREF {MNREF.d MNREF.g MNC1.g MNC2.g MNC3.g MNC4.g}
     lay::route PB {MNC1.d MPB.d MPB.g MPC1.g MPC2.g}
     lay::route PGD {MNC4.d MPG.d MPG.g SPGN.d SPGP.d}
-    lay::route PG {SPGN.s SPGP.s CPG.g MPM1.g MPM2.g MPRP.g}
+    lay::route PG {SPGN.s SPGP.s CPG.g MPM1.g MPM2.g MPRP.g} 1
     lay::route PM1 {MPM1.d MPMS1.s}
     lay::route PM2 {MPM2.d MPMS2.s}
     lay::route VRI {MRN.d MRN.g MRP.d MRP.g SHN.s SHP.s}

@@ -126,11 +126,13 @@ XCAZN O2N O2 {CAZN}
 XCAZPS O2PS O2 {CAZPS}
 XCAZNS O2NS O2 {CAZNS}
 
-* stage 1
+* stage 1, with a diode-connected inverter that sets its gain
 XMENP1 S1P ENIB VDDA1 VDD {MENP1}
 XM1P O1 X1 S1P VDD {M1P}
 XM1N O1 X1 S1N VSS {M1N}
 XMENN1 S1N ENI VSS VSS {MENN1}
+XMLP1 O1 O1 S1P VDD {MLP1}
+XMLN1 O1 O1 S1N VSS {MLN1}
 
 * stage 2
 XMENP2 S2P ENIB VDDA2 VDD {MENP2}
