@@ -23,9 +23,11 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 ## The ring amplifier
 
 Three inverting stages close a loop through CIN = 4 CF (1 pF and 250 fF of MIM units). Stages 1 and 2
-are LVT inverters on an internal rail VDDA with auto-zero capacitors between them. The output stage has a
-large standard-threshold branch for slewing, biased off at rest by the deadzone VDZ = IREF x RDZ, and a
-small LVT branch on its own gate nodes that sets the steady-state transconductance. The design is in
+are LVT inverters, each on its own internal rail (VDDA1, VDDA2) fed by a pass device that mirrors IREF,
+with auto-zero capacitors between them; a small diode-connected inverter sets the gain of stage 1 so that
+its pole stays well above the loop crossover. The output stage has a large standard-threshold branch for
+slewing, biased off at rest by the deadzone VDZ = IREF x RDZ (about 0.18 V), and a small LVT branch on its
+own gate nodes that sets the steady-state transconductance. The design is in
 `netlist/sky130/ringamp.spice` with every size in `design/sky130/ringamp.json`; the layout is the Magic
 script `layout/sky130/ringamp.tcl`.
 
