@@ -62,4 +62,4 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 | signoff/ | configurations, the locked limits and the open items |
 | scripts/ | netlist filler |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
-| doc/ | datasheet and the design review |
+| doc/ | datasheet (doc/ringamp_sky130.md) and the design review |
