@@ -63,19 +63,12 @@ def test_wrong_kit(template, design):
         fill_netlist.fill(template, design)
 
 
-@pytest.mark.parametrize("width, good", [(0, False), (-1, False), ("2", False), (1e-3, True)])
-def test_width_limit(template, design, width, good):
-    design["mos"]["M1N"]["W"] = width
-    if good:
-        fill_netlist.fill(template, design)
-    else:
-        with pytest.raises(fill_netlist.SizeError, match="M1N"):
-            fill_netlist.fill(template, design)
-
-
-@pytest.mark.parametrize("fingers, good", [(0, False), (1, True), (1.5, False)])
-def test_finger_limit(template, design, fingers, good):
-    design["mos"]["M1N"]["nf"] = fingers
+@pytest.mark.parametrize("key, value, good", [
+    ("W", 0, False), ("W", -1, False), ("W", "2", False), ("W", 1e-3, True),
+    ("nf", 0, False), ("nf", 1, True), ("nf", 1.5, False),
+])
+def test_size_limits(template, design, key, value, good):
+    design["mos"]["M1N"][key] = value
     if good:
         fill_netlist.fill(template, design)
     else:
