@@ -57,8 +57,8 @@ def design(root):
 
 def test_deadzone_against_design_file(operating_point, design):
     # the design file's VDZ is IREF x RDZ by hand; both strings carry one IREF copy
-    assert operating_point["vdzn"] == pytest.approx(design["vdz_v"], rel=0.15)
-    assert operating_point["vdzp"] == pytest.approx(design["vdz_v"], rel=0.15)
+    assert operating_point["vdzn"] == pytest.approx(design["vdz_v"]["RDZN"], rel=0.15)
+    assert operating_point["vdzp"] == pytest.approx(design["vdz_v"]["RDZP"], rel=0.15)
 
 
 def test_pass_device_ratio(operating_point, design):
