@@ -157,16 +157,18 @@ extracted netlist of this layout.
        200 MHz at five corners; the extracted amplifier limit-cycled at about 500 MHz.
      - high
      - Stages 1 and 2 now have their own rails VDDA1 and VDDA2, each with its own mirrored pass device
-       and decoupling; with separate rails the limit cycle is gone on the extraction.
-     - settle bench on the extracted netlist (settle_error is still open, see the pending list)
+       and 1.5 pF of decoupling, and a diode-connected inverter holds the stage-1 gain near 6 so that its
+       pole stays above the crossover once the layout's capacitance is added.
+     - settle bench on the extracted netlist at seven corners (settle_error met, signoff run on 14362b0)
    * - D2
      - Minimal VG and X1 switches leave VG up to 59 mV from VCM at the end of auto-zero at ss_cold, so
        X1 is dragged off its trip point by an amount that depends on the previous step.
      - high
-     - Open. On the extraction the larger offset came from elsewhere: the held pass-device gate PG
-       couples 5.6 fF to SHB, so it jumps about 8 mV as auto-zero ends, VDDA1 moves 15 mV and the
-       stage-1 trip point moves 6 mV, about 35 mV at the output.
-     - settle_step and gain_error rows; a bench with step patterns of both histories is not written
+     - Partly fixed. The VG reset PMOS is now 5 um wide, which also centres the output offset. On the
+       extraction the larger offset came from elsewhere: the held pass-device gate PG coupled 5.6 fF to
+       SHB, jumped about 8 mV as auto-zero ended and moved the stage-1 trip point through VDDA1, about
+       35 mV at the output; PG now runs on a quiet track. The history dependence itself is not measured.
+     - settle_step row; a bench with step patterns of both histories is not written
    * - D3
      - Auto-zero that converges over several cycles makes the first conversion after a long power-down
        wrong.
@@ -190,7 +192,8 @@ extracted netlist of this layout.
    * - D6
      - Eight mismatch samples say little about a 95 % yield.
      - medium
-     - signoff runs the 40 samples of settle_yield on the extraction.
+     - signoff runs the 40 samples of settle_yield on the extraction; all 40 settle in the run on
+       14362b0, after a yield of 0.7 with a narrower small PMOS.
      - settle_yield row
    * - D7
      - Power-down current is about 40 uA against the 2 uA stretch row.
