@@ -26,7 +26,8 @@ Three inverting stages close a loop through CIN = 4 CF (1 pF and 250 fF of MIM u
 are LVT inverters, each on its own internal rail (VDDA1, VDDA2) fed by a pass device that mirrors IREF,
 with auto-zero capacitors between them; a small diode-connected inverter sets the gain of stage 1 so that
 its pole stays well above the loop crossover. The output stage has a large standard-threshold branch for
-slewing, biased off at rest by the deadzone VDZ = IREF x RDZ (about 0.18 V), and a small LVT branch on its
+slewing, biased off at rest by the deadzone VDZ = IREF x RDZ (about 0.17 V on the NMOS side and 0.24 V on the
+PMOS side), and a small LVT branch on its
 own gate nodes that sets the steady-state transconductance. The design is in
 `netlist/sky130/ringamp.spice` with every size in `design/sky130/ringamp.json`; the layout is the Magic
 script `layout/sky130/ringamp.tcl`.
@@ -41,12 +42,13 @@ script `layout/sky130/ringamp.tcl`.
 | EN | input | power-on, active high |
 | AZ | input | auto-zero, active high; raise it with EN and hold it for 15 ns |
 
-Each cycle has three phases. With EN and AZ high the block powers up and auto-zeroes: after about 2 ns
-the stages are shorted input to output, VG and VOUT are reset to VCM and the output gates sample their
-biases. When AZ falls the loop amplifies, and VOUT settles to VCM minus four times the VIN step, 25 ns
+Each cycle has three phases. With EN and AZ high the block powers up and auto-zeroes: stages 1 and 2 are
+shorted input to output at once, and about 2 ns later VG and VOUT are reset to VCM and the output gates
+sample their biases. When AZ falls the loop amplifies, and VOUT settles to VCM minus four times the VIN step, 25 ns
 counted from the AZ edge. With EN low the stages and the output branches are off and VOUT floats on its
-load. The reference mirrors, the replica biases and the VDDA replica stay on in power-down (about 40 uA),
-so the wake-up time is the 15 ns auto-zero after any length of power-down.
+load. The reference mirrors, the replica biases and the VDDA2 replica stay on in power-down (about 40 uA),
+so the wake-up time is the 15 ns auto-zero. The first conversion after 10 us powered down is simulated;
+it settles to 0.1 % at every corner but ss_cold, where it reaches 0.112 % (see doc/ringamp_sky130.md).
 
 VOUT should be sampled before EN falls. As the stages switch off, the charge they couple into VG moves
 the floating output by a few mV (the wake bench prints it as hold_mv).
