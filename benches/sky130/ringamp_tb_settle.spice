@@ -37,9 +37,7 @@ CL vout 0 1p
 .control
 run
 
-* amplify edges of the measured cycles and their windows
-let tup = 3*125n - 100n
-let tdn = 4*125n - 100n
+* measured cycles: amplify edges at 275 ns (up) and 400 ns (down)
 
 * output at the edge and at 100 ns
 meas tran vup0 find v(vout) at=275n
