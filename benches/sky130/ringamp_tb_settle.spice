@@ -1,9 +1,12 @@
-* ringamp settle bench: gain of 4 into 1 pF, one 0.4 V output step up and one down after two warm-up cycles
-* Each cycle is 10 ns powered down, 15 ns power-on and auto-zero, 100 ns amplify. VIN steps 1 ns after
-* AZ falls and returns to VCM 5 ns into the next auto-zero. The 25 ns are counted from the AZ edge.
+* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py
+* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. The
+* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads
+* settle.dat and prints the figures.
+* warm-up: + - 0 + - - - - -
+* measured: + + + + + - - 0 + - + 0 -
 
-.param tpd=10n taz=15n tamp=100n tcyc=125n tvin=1n tret=5n
-.param vcm={vdd/2} dvin=0.1
+.param tpd=10n taz=15n tamp=40n tvin=1n tret=5n
+.param tcyc={tpd+taz+tamp} vcm={vdd/2} dvin=0.1
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -21,78 +24,40 @@ VIREF irefpin iref 0
 VEN en 0 pulse(0 {vdd} {tpd} 50p 50p {taz+tamp-50p} {tcyc})
 VAZ az 0 pulse(0 {vdd} {tpd} 50p 50p {taz-50p} {tcyc})
 
-* input: down 0.1 V in cycles 1 and 3 (output up), up 0.1 V in cycles 2 and 4
+* input, one line a cycle with a step
 VIN vin 0 pwl(0 {vcm}
-+ {1*tcyc-tamp+tvin} {vcm} {1*tcyc-tamp+tvin+50p} {vcm-dvin} {1*tcyc+tpd+tret} {vcm-dvin} {1*tcyc+tpd+tret+50p} {vcm}
-+ {2*tcyc-tamp+tvin} {vcm} {2*tcyc-tamp+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
-+ {3*tcyc-tamp+tvin} {vcm} {3*tcyc-tamp+tvin+50p} {vcm-dvin} {3*tcyc+tpd+tret} {vcm-dvin} {3*tcyc+tpd+tret+50p} {vcm}
-+ {4*tcyc-tamp+tvin} {vcm} {4*tcyc-tamp+tvin+50p} {vcm+dvin})
++ {0*tcyc+tpd+taz+tvin} {vcm} {0*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {1*tcyc+tpd+tret} {vcm-dvin} {1*tcyc+tpd+tret+50p} {vcm}
++ {1*tcyc+tpd+taz+tvin} {vcm} {1*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
++ {3*tcyc+tpd+taz+tvin} {vcm} {3*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {4*tcyc+tpd+tret} {vcm-dvin} {4*tcyc+tpd+tret+50p} {vcm}
++ {4*tcyc+tpd+taz+tvin} {vcm} {4*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {5*tcyc+tpd+tret} {vcm+dvin} {5*tcyc+tpd+tret+50p} {vcm}
++ {5*tcyc+tpd+taz+tvin} {vcm} {5*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {6*tcyc+tpd+tret} {vcm+dvin} {6*tcyc+tpd+tret+50p} {vcm}
++ {6*tcyc+tpd+taz+tvin} {vcm} {6*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {7*tcyc+tpd+tret} {vcm+dvin} {7*tcyc+tpd+tret+50p} {vcm}
++ {7*tcyc+tpd+taz+tvin} {vcm} {7*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {8*tcyc+tpd+tret} {vcm+dvin} {8*tcyc+tpd+tret+50p} {vcm}
++ {8*tcyc+tpd+taz+tvin} {vcm} {8*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {9*tcyc+tpd+tret} {vcm+dvin} {9*tcyc+tpd+tret+50p} {vcm}
++ {9*tcyc+tpd+taz+tvin} {vcm} {9*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {10*tcyc+tpd+tret} {vcm-dvin} {10*tcyc+tpd+tret+50p} {vcm}
++ {10*tcyc+tpd+taz+tvin} {vcm} {10*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {11*tcyc+tpd+tret} {vcm-dvin} {11*tcyc+tpd+tret+50p} {vcm}
++ {11*tcyc+tpd+taz+tvin} {vcm} {11*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {12*tcyc+tpd+tret} {vcm-dvin} {12*tcyc+tpd+tret+50p} {vcm}
++ {12*tcyc+tpd+taz+tvin} {vcm} {12*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {13*tcyc+tpd+tret} {vcm-dvin} {13*tcyc+tpd+tret+50p} {vcm}
++ {13*tcyc+tpd+taz+tvin} {vcm} {13*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {14*tcyc+tpd+tret} {vcm-dvin} {14*tcyc+tpd+tret+50p} {vcm}
++ {14*tcyc+tpd+taz+tvin} {vcm} {14*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {15*tcyc+tpd+tret} {vcm+dvin} {15*tcyc+tpd+tret+50p} {vcm}
++ {15*tcyc+tpd+taz+tvin} {vcm} {15*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {16*tcyc+tpd+tret} {vcm+dvin} {16*tcyc+tpd+tret+50p} {vcm}
++ {17*tcyc+tpd+taz+tvin} {vcm} {17*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {18*tcyc+tpd+tret} {vcm-dvin} {18*tcyc+tpd+tret+50p} {vcm}
++ {18*tcyc+tpd+taz+tvin} {vcm} {18*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {19*tcyc+tpd+tret} {vcm+dvin} {19*tcyc+tpd+tret+50p} {vcm}
++ {19*tcyc+tpd+taz+tvin} {vcm} {19*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {20*tcyc+tpd+tret} {vcm-dvin} {20*tcyc+tpd+tret+50p} {vcm}
++ {21*tcyc+tpd+taz+tvin} {vcm} {21*tcyc+tpd+taz+tvin+50p} {vcm+dvin})
 
 XDUT vdd vss vin vout vcm iref en az ringamp
 CL vout 0 1p
 
-.option method=gear reltol=1e-4
-.tran 0.1n 500n
+.option method=gear reltol=1e-4 klu
+.tran 0.1n {22*tcyc+1n}
 
 .control
 run
-
-* measured cycles: amplify edges at 275 ns (up) and 400 ns (down)
-
-* output at the edge and at 100 ns
-meas tran vup0 find v(vout) at=275n
-meas tran vup1 find v(vout) at=375n
-meas tran vdn0 find v(vout) at=400n
-meas tran vdn1 find v(vout) at=500n
-
-* largest deviation from the final value, from 25 ns on
-let devup = abs(v(vout) - vup1)
-let devdn = abs(v(vout) - vdn1)
-meas tran errup max devup from=300n to=375n
-meas tran errdn max devdn from=425n to=500n
-
-* last time the output is 0.1 % of 0.4 V away from its final value
-meas tran lastup when devup=0.4m cross=last from=275n to=375n
-meas tran lastdn when devdn=0.4m cross=last from=400n to=500n
-
-* supply current: VDD plus the reference input
 let isup = -i(VDD) + i(VIREF)
-meas tran iampup avg isup from=275n to=300n
-meas tran iampdn avg isup from=400n to=425n
-meas tran iazup avg isup from=260n to=275n
-meas tran iazdn avg isup from=385n to=400n
-meas tran ipdup avg isup from=255n to=260n
-meas tran ipddn avg isup from=380n to=385n
-
-let error_up = 100*errup/0.4
-let error_dn = 100*errdn/0.4
-let step_up = abs(vup1 - vup0)
-let step_dn = abs(vdn1 - vdn0)
-let settle_up = 1e9*(lastup - 275n)
-let settle_dn = 1e9*(lastdn - 400n)
-let gain = ((vup1 - vup0) - (vdn1 - vdn0))/(8*0.1)
-let gain_error = 100*abs(gain - 1)
-let ok = (error_up le 0.1) and (error_dn le 0.1) and (abs(step_up - 0.4) le 0.02) and (abs(step_dn - 0.4) le 0.02)
-
-echo "error_pct = $&error_up"
-echo "error_pct = $&error_dn"
-echo "step_v = $&step_up"
-echo "step_v = $&step_dn"
-echo "settle_ns = $&settle_up"
-echo "settle_ns = $&settle_dn"
-echo "gain_error_pct = $&gain_error"
-let current_up = 1e6*iampup
-let current_dn = 1e6*iampdn
-let az_up = 1e6*iazup
-let az_dn = 1e6*iazdn
-let pd_up = 1e6*ipdup
-let pd_dn = 1e6*ipddn
-echo "current_ua = $&current_up"
-echo "current_ua = $&current_dn"
-echo "az_current_ua = $&az_up"
-echo "az_current_ua = $&az_dn"
-echo "pd_current_ua = $&pd_up"
-echo "pd_current_ua = $&pd_dn"
-echo "settled = $&ok"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata settle.dat v(vout) v(vin) v(az) v(en) isup
 .endc
 .end

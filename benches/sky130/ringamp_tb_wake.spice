@@ -1,10 +1,13 @@
-* ringamp wake bench: first conversion after 10 us of power-down, and VOUT held while powered down
-* Two warm-up cycles, a 0.4 V step up that ends as EN falls at 375 ns, 10 us powered down with VIN
-* unchanged, then 15 ns power-on and auto-zero and a 0.4 V step down 1 ns after AZ falls.
+* ringamp wake bench: the first conversion after long power-downs; written by scripts/settle_bench.py
+* Warm-up and steady cycles as in the settle bench (40 ns of amplify), then each wake pair: VOUT
+* held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads
+* wake.dat and prints the figures.
+* warm-up: + - 0 + - - - - -
+* measured: + 0 - - 0 +
+* wake: 10u - 10u + 1m - 1m +
 
-.param tpd=10n taz=15n tamp=100n tcyc=125n tvin=1n tret=5n tidle=10u
-.param vcm={vdd/2} dvin=0.1
-.param twake={3*tcyc+tidle}
+.param tpd=10n taz=15n tamp=40n tvin=1n tret=5n
+.param tcyc={tpd+taz+tamp} vcm={vdd/2} dvin=0.1
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -18,56 +21,86 @@ VIRSUP irsup 0 {vdd}
 FIREF irsup irefpin VRSENSE 1
 VIREF irefpin iref 0
 
-* phases: three cycles, the long power-down, one more cycle
-VEN en 0 pwl(0 0
-+ {tpd} 0 {tpd+50p} {vdd} {tcyc} {vdd} {tcyc+50p} 0
-+ {tcyc+tpd} 0 {tcyc+tpd+50p} {vdd} {2*tcyc} {vdd} {2*tcyc+50p} 0
-+ {2*tcyc+tpd} 0 {2*tcyc+tpd+50p} {vdd} {3*tcyc} {vdd} {3*tcyc+50p} 0
-+ {twake} 0 {twake+50p} {vdd})
-VAZ az 0 pwl(0 0
-+ {tpd} 0 {tpd+50p} {vdd} {tpd+taz} {vdd} {tpd+taz+50p} 0
-+ {tcyc+tpd} 0 {tcyc+tpd+50p} {vdd} {tcyc+tpd+taz} {vdd} {tcyc+tpd+taz+50p} 0
-+ {2*tcyc+tpd} 0 {2*tcyc+tpd+50p} {vdd} {2*tcyc+tpd+taz} {vdd} {2*tcyc+tpd+taz+50p} 0
-+ {twake} 0 {twake+50p} {vdd} {twake+taz} {vdd} {twake+taz+50p} 0)
+.param tidle1=10u tidle2=1m
+.param twake1={15*tcyc}
+.param twake2={twake1+tidle1+taz+tamp}
+.param twake3={twake2+tidle1+taz+tamp}
+.param twake4={twake3+tidle2+taz+tamp}
+.param twake5={twake4+tidle2+taz+tamp}
 
-* input: down, up, down in the warm-up and held cycles, up after the wake
+* phases
+VEN en 0 pwl(0 0
++ {0*tcyc+tpd} 0 {0*tcyc+tpd+50p} {vdd} {0*tcyc+tpd+taz+tamp} {vdd} {0*tcyc+tpd+taz+tamp+50p} 0
++ {1*tcyc+tpd} 0 {1*tcyc+tpd+50p} {vdd} {1*tcyc+tpd+taz+tamp} {vdd} {1*tcyc+tpd+taz+tamp+50p} 0
++ {2*tcyc+tpd} 0 {2*tcyc+tpd+50p} {vdd} {2*tcyc+tpd+taz+tamp} {vdd} {2*tcyc+tpd+taz+tamp+50p} 0
++ {3*tcyc+tpd} 0 {3*tcyc+tpd+50p} {vdd} {3*tcyc+tpd+taz+tamp} {vdd} {3*tcyc+tpd+taz+tamp+50p} 0
++ {4*tcyc+tpd} 0 {4*tcyc+tpd+50p} {vdd} {4*tcyc+tpd+taz+tamp} {vdd} {4*tcyc+tpd+taz+tamp+50p} 0
++ {5*tcyc+tpd} 0 {5*tcyc+tpd+50p} {vdd} {5*tcyc+tpd+taz+tamp} {vdd} {5*tcyc+tpd+taz+tamp+50p} 0
++ {6*tcyc+tpd} 0 {6*tcyc+tpd+50p} {vdd} {6*tcyc+tpd+taz+tamp} {vdd} {6*tcyc+tpd+taz+tamp+50p} 0
++ {7*tcyc+tpd} 0 {7*tcyc+tpd+50p} {vdd} {7*tcyc+tpd+taz+tamp} {vdd} {7*tcyc+tpd+taz+tamp+50p} 0
++ {8*tcyc+tpd} 0 {8*tcyc+tpd+50p} {vdd} {8*tcyc+tpd+taz+tamp} {vdd} {8*tcyc+tpd+taz+tamp+50p} 0
++ {9*tcyc+tpd} 0 {9*tcyc+tpd+50p} {vdd} {9*tcyc+tpd+taz+tamp} {vdd} {9*tcyc+tpd+taz+tamp+50p} 0
++ {10*tcyc+tpd} 0 {10*tcyc+tpd+50p} {vdd} {10*tcyc+tpd+taz+tamp} {vdd} {10*tcyc+tpd+taz+tamp+50p} 0
++ {11*tcyc+tpd} 0 {11*tcyc+tpd+50p} {vdd} {11*tcyc+tpd+taz+tamp} {vdd} {11*tcyc+tpd+taz+tamp+50p} 0
++ {12*tcyc+tpd} 0 {12*tcyc+tpd+50p} {vdd} {12*tcyc+tpd+taz+tamp} {vdd} {12*tcyc+tpd+taz+tamp+50p} 0
++ {13*tcyc+tpd} 0 {13*tcyc+tpd+50p} {vdd} {13*tcyc+tpd+taz+tamp} {vdd} {13*tcyc+tpd+taz+tamp+50p} 0
++ {14*tcyc+tpd} 0 {14*tcyc+tpd+50p} {vdd} {14*tcyc+tpd+taz+tamp} {vdd} {14*tcyc+tpd+taz+tamp+50p} 0
++ {twake1+tidle1} 0 {twake1+tidle1+50p} {vdd} {twake1+tidle1+taz+tamp} {vdd} {twake1+tidle1+taz+tamp+50p} 0
++ {twake2+tidle1} 0 {twake2+tidle1+50p} {vdd} {twake2+tidle1+taz+tamp} {vdd} {twake2+tidle1+taz+tamp+50p} 0
++ {twake3+tidle2} 0 {twake3+tidle2+50p} {vdd} {twake3+tidle2+taz+tamp} {vdd} {twake3+tidle2+taz+tamp+50p} 0
++ {twake4+tidle2} 0 {twake4+tidle2+50p} {vdd} {twake4+tidle2+taz+tamp} {vdd} {twake4+tidle2+taz+tamp+50p} 0)
+VAZ az 0 pwl(0 0
++ {0*tcyc+tpd} 0 {0*tcyc+tpd+50p} {vdd} {0*tcyc+tpd+taz} {vdd} {0*tcyc+tpd+taz+50p} 0
++ {1*tcyc+tpd} 0 {1*tcyc+tpd+50p} {vdd} {1*tcyc+tpd+taz} {vdd} {1*tcyc+tpd+taz+50p} 0
++ {2*tcyc+tpd} 0 {2*tcyc+tpd+50p} {vdd} {2*tcyc+tpd+taz} {vdd} {2*tcyc+tpd+taz+50p} 0
++ {3*tcyc+tpd} 0 {3*tcyc+tpd+50p} {vdd} {3*tcyc+tpd+taz} {vdd} {3*tcyc+tpd+taz+50p} 0
++ {4*tcyc+tpd} 0 {4*tcyc+tpd+50p} {vdd} {4*tcyc+tpd+taz} {vdd} {4*tcyc+tpd+taz+50p} 0
++ {5*tcyc+tpd} 0 {5*tcyc+tpd+50p} {vdd} {5*tcyc+tpd+taz} {vdd} {5*tcyc+tpd+taz+50p} 0
++ {6*tcyc+tpd} 0 {6*tcyc+tpd+50p} {vdd} {6*tcyc+tpd+taz} {vdd} {6*tcyc+tpd+taz+50p} 0
++ {7*tcyc+tpd} 0 {7*tcyc+tpd+50p} {vdd} {7*tcyc+tpd+taz} {vdd} {7*tcyc+tpd+taz+50p} 0
++ {8*tcyc+tpd} 0 {8*tcyc+tpd+50p} {vdd} {8*tcyc+tpd+taz} {vdd} {8*tcyc+tpd+taz+50p} 0
++ {9*tcyc+tpd} 0 {9*tcyc+tpd+50p} {vdd} {9*tcyc+tpd+taz} {vdd} {9*tcyc+tpd+taz+50p} 0
++ {10*tcyc+tpd} 0 {10*tcyc+tpd+50p} {vdd} {10*tcyc+tpd+taz} {vdd} {10*tcyc+tpd+taz+50p} 0
++ {11*tcyc+tpd} 0 {11*tcyc+tpd+50p} {vdd} {11*tcyc+tpd+taz} {vdd} {11*tcyc+tpd+taz+50p} 0
++ {12*tcyc+tpd} 0 {12*tcyc+tpd+50p} {vdd} {12*tcyc+tpd+taz} {vdd} {12*tcyc+tpd+taz+50p} 0
++ {13*tcyc+tpd} 0 {13*tcyc+tpd+50p} {vdd} {13*tcyc+tpd+taz} {vdd} {13*tcyc+tpd+taz+50p} 0
++ {14*tcyc+tpd} 0 {14*tcyc+tpd+50p} {vdd} {14*tcyc+tpd+taz} {vdd} {14*tcyc+tpd+taz+50p} 0
++ {twake1+tidle1} 0 {twake1+tidle1+50p} {vdd} {twake1+tidle1+taz} {vdd} {twake1+tidle1+taz+50p} 0
++ {twake2+tidle1} 0 {twake2+tidle1+50p} {vdd} {twake2+tidle1+taz} {vdd} {twake2+tidle1+taz+50p} 0
++ {twake3+tidle2} 0 {twake3+tidle2+50p} {vdd} {twake3+tidle2+taz} {vdd} {twake3+tidle2+taz+50p} 0
++ {twake4+tidle2} 0 {twake4+tidle2+50p} {vdd} {twake4+tidle2+taz} {vdd} {twake4+tidle2+taz+50p} 0)
+
+* input, one line a cycle with a step
 VIN vin 0 pwl(0 {vcm}
-+ {1*tcyc-tamp+tvin} {vcm} {1*tcyc-tamp+tvin+50p} {vcm-dvin} {1*tcyc+tpd+tret} {vcm-dvin} {1*tcyc+tpd+tret+50p} {vcm}
-+ {2*tcyc-tamp+tvin} {vcm} {2*tcyc-tamp+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
-+ {3*tcyc-tamp+tvin} {vcm} {3*tcyc-tamp+tvin+50p} {vcm-dvin} {twake+tret} {vcm-dvin} {twake+tret+50p} {vcm}
-+ {twake+taz+tvin} {vcm} {twake+taz+tvin+50p} {vcm+dvin})
++ {0*tcyc+tpd+taz+tvin} {vcm} {0*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {1*tcyc+tpd+tret} {vcm-dvin} {1*tcyc+tpd+tret+50p} {vcm}
++ {1*tcyc+tpd+taz+tvin} {vcm} {1*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
++ {3*tcyc+tpd+taz+tvin} {vcm} {3*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {4*tcyc+tpd+tret} {vcm-dvin} {4*tcyc+tpd+tret+50p} {vcm}
++ {4*tcyc+tpd+taz+tvin} {vcm} {4*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {5*tcyc+tpd+tret} {vcm+dvin} {5*tcyc+tpd+tret+50p} {vcm}
++ {5*tcyc+tpd+taz+tvin} {vcm} {5*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {6*tcyc+tpd+tret} {vcm+dvin} {6*tcyc+tpd+tret+50p} {vcm}
++ {6*tcyc+tpd+taz+tvin} {vcm} {6*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {7*tcyc+tpd+tret} {vcm+dvin} {7*tcyc+tpd+tret+50p} {vcm}
++ {7*tcyc+tpd+taz+tvin} {vcm} {7*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {8*tcyc+tpd+tret} {vcm+dvin} {8*tcyc+tpd+tret+50p} {vcm}
++ {8*tcyc+tpd+taz+tvin} {vcm} {8*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {9*tcyc+tpd+tret} {vcm+dvin} {9*tcyc+tpd+tret+50p} {vcm}
++ {9*tcyc+tpd+taz+tvin} {vcm} {9*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {10*tcyc+tpd+tret} {vcm-dvin} {10*tcyc+tpd+tret+50p} {vcm}
++ {11*tcyc+tpd+taz+tvin} {vcm} {11*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {12*tcyc+tpd+tret} {vcm+dvin} {12*tcyc+tpd+tret+50p} {vcm}
++ {12*tcyc+tpd+taz+tvin} {vcm} {12*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {13*tcyc+tpd+tret} {vcm+dvin} {13*tcyc+tpd+tret+50p} {vcm}
++ {14*tcyc+tpd+taz+tvin} {vcm} {14*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {twake1+tidle1+tret} {vcm-dvin} {twake1+tidle1+tret+50p} {vcm}
++ {twake1+tidle1+taz+tvin} {vcm} {twake1+tidle1+taz+tvin+50p} {vcm+dvin} {twake2+tidle1+tret} {vcm+dvin} {twake2+tidle1+tret+50p} {vcm}
++ {twake2+tidle1+taz+tvin} {vcm} {twake2+tidle1+taz+tvin+50p} {vcm-dvin} {twake3+tidle2+tret} {vcm-dvin} {twake3+tidle2+tret+50p} {vcm}
++ {twake3+tidle2+taz+tvin} {vcm} {twake3+tidle2+taz+tvin+50p} {vcm+dvin} {twake4+tidle2+tret} {vcm+dvin} {twake4+tidle2+tret+50p} {vcm}
++ {twake4+tidle2+taz+tvin} {vcm} {twake4+tidle2+taz+tvin+50p} {vcm-dvin})
 
 XDUT vdd vss vin vout vcm iref en az ringamp
 CL vout 0 1p
 
-.option method=gear reltol=1e-4
-.tran 0.1n 10.49u 0 1n
+.option method=gear reltol=1e-4 klu
+.tran 0.1n {twake5+1n} 0 1u
 
 .control
 run
-
-* output held after EN falls at 375 ns
-meas tran vheld find v(vout) at=374.9n
-meas tran vafter find v(vout) at=475n
-meas tran vidle find v(vout) at=10.374u
-
-* first conversion after the wake, amplify edge at 10.39 us
-meas tran vw0 find v(vout) at=10.39u
-meas tran vw1 find v(vout) at=10.49u
-let devw = abs(v(vout) - vw1)
-meas tran errw max devw from=10.415u to=10.49u
 let isup = -i(VDD) + i(VIREF)
-meas tran ipdw avg isup from=10.3u to=10.375u
-
-let error_w = 100*errw/0.4
-let step_w = abs(vw1 - vw0)
-let hold = 1e3*abs(vafter - vheld)
-let idle_hold = 1e3*abs(vidle - vheld)
-let pd_w = 1e6*ipdw
-echo "error_pct = $&error_w"
-echo "step_v = $&step_w"
-echo "hold_mv = $&hold"
-echo "idle_hold_mv = $&idle_hold"
-echo "pd_current_ua = $&pd_w"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wake.dat v(vout) v(vin) v(az) v(en) isup
 .endc
 .end

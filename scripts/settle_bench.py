@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Writes the ring amplifier's settle and wake benches from their patterns."""
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from settle_measure import SYMBOLS, MeasureError, missing_histories, seconds  # noqa: E402
+
+# The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
+# smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
+WARMUP = "+ - 0 + - - - - -"
+MEASURED = "+ + + + + - - 0 + - + 0 -"
+LINE = "+ 0 - - 0 +"
+WAKES = "10u - 10u + 1m - 1m +"
+AMPLIFY = "40n"
+
+KITS = {
+    "sky130": "XRREF r06 rsense 0 sky130_fd_pr__res_xhigh_po W=0.35 L=16.3",
+}
+
+HEADER = """\
+.param tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
+.param tcyc={{tpd+taz+tamp}} vcm={{vdd/2}} dvin=0.1
+
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCM vcm 0 {{vcm}}
+
+* reference current: 0.6 V across a resistor of RDZ's type, mirrored into the IREF pin
+VR06 r06 0 0.6
+{resistor}
+VRSENSE rsense 0 0
+VIRSUP irsup 0 {{vdd}}
+FIREF irsup irefpin VRSENSE 1
+VIREF irefpin iref 0
+"""
+
+FOOTER = """\
+XDUT vdd vss vin vout vcm iref en az ringamp
+CL vout 0 1p
+
+.option method=gear reltol=1e-4 klu
+.tran {tran}
+
+.control
+run
+let isup = -i(VDD) + i(VIREF)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {data} v(vout) v(vin) v(az) v(en) isup{probes}
+.endc
+.end
+"""
+
+
+def vin_lines(starts, pds, symbols):
+    """VIN steps 1 ns after each amplify edge and returns to VCM 5 ns into the next auto-zero."""
+    lines = ["VIN vin 0 pwl(0 {vcm}"]
+    for index, symbol in enumerate(symbols):
+        sign = SYMBOLS[symbol]
+        if sign == 0:
+            continue
+        level = "{vcm+dvin}" if sign > 0 else "{vcm-dvin}"
+        step = f"{starts[index]}+{pds[index]}+taz+tvin"
+        back = f"{starts[index + 1]}+{pds[index + 1]}+tret" if index + 1 < len(starts) else None
+        points = [f"{{{step}}} {{vcm}}", f"{{{step}+50p}} {level}"]
+        if back:
+            points += [f"{{{back}}} {level}", f"{{{back}+50p}} {{vcm}}"]
+        lines.append("+ " + " ".join(points))
+    lines[-1] += ")"
+    return lines
+
+
+def phase_lines(name, starts, pds, high):
+    """A PWL phase that rises after each cycle's power-down and stays up for 'high'."""
+    lines = [f"{name} {name[1:].lower()} 0 pwl(0 0"]
+    for start, pd in zip(starts, pds):
+        rise = f"{start}+{pd}"
+        lines.append(f"+ {{{rise}}} 0 {{{rise}+50p}} {{vdd}} {{{rise}+{high}}} {{vdd}} {{{rise}+{high}+50p}} 0")
+    lines[-1] += ")"
+    return lines
+
+
+def check(warmup, measured):
+    missing = missing_histories(warmup, measured)
+    if missing:
+        raise MeasureError("the pattern misses the histories: " + ", ".join(missing))
+
+
+def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY, probes=()):
+    warmup, measured = warmup.split(), measured.split()
+    check(warmup, measured)
+    symbols = warmup + measured
+    starts = [f"{index}*tcyc" for index in range(len(symbols))]
+    text = [
+        "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py",
+        f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
+        "* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads",
+        "* settle.dat and prints the figures.",
+        "* warm-up: " + " ".join(warmup),
+        "* measured: " + " ".join(measured),
+        "",
+        HEADER.format(amplify=amplify, resistor=KITS[kit]),
+        "* phases",
+        "VEN en 0 pulse(0 {vdd} {tpd} 50p 50p {taz+tamp-50p} {tcyc})",
+        "VAZ az 0 pulse(0 {vdd} {tpd} 50p 50p {taz-50p} {tcyc})",
+        "",
+        "* input, one line a cycle with a step",
+        *vin_lines(starts, ["tpd"] * len(symbols), symbols),
+        "",
+        FOOTER.format(tran=f"0.1n {{{len(symbols)}*tcyc+1n}}", data="settle.dat", probes=probe_text(probes)),
+    ]
+    return "\n".join(text)
+
+
+def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLIFY, probes=()):
+    warmup, line, wakes = warmup.split(), line.split(), wakes.split()
+    pairs = list(zip(wakes[::2], wakes[1::2]))
+    for length, symbol in pairs:
+        seconds(length)
+        if symbol not in SYMBOLS:
+            raise MeasureError(f"'{symbol}' is not an output step")
+    lengths = sorted({length for length, _ in pairs}, key=seconds)
+    names = {length: f"tidle{index + 1}" for index, length in enumerate(lengths)}
+    symbols = warmup + line + [symbol for _, symbol in pairs]
+    steady = len(warmup) + len(line)
+    pds = ["tpd"] * steady + [names[length] for length, _ in pairs]
+    starts = [f"{index}*tcyc" for index in range(steady)] + [f"twake{index + 1}" for index in range(len(pairs))]
+    # each wake cycle starts where the one before ends, and waits its idle time powered down
+    wake_params = [f"twake1={{{steady}*tcyc}}"]
+    for index in range(1, len(pairs) + 1):
+        wake_params.append(f"twake{index + 1}={{twake{index}+{pds[steady + index - 1]}+taz+tamp}}")
+    params = " ".join(f"{name}={length}" for length, name in names.items())
+    text = [
+        "* ringamp wake bench: the first conversion after long power-downs; written by scripts/settle_bench.py",
+        f"* Warm-up and steady cycles as in the settle bench ({amplify[:-1]} ns of amplify), then each wake pair: VOUT",
+        "* held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads",
+        "* wake.dat and prints the figures.",
+        "* warm-up: " + " ".join(warmup),
+        "* measured: " + " ".join(line),
+        "* wake: " + " ".join(wakes),
+        "",
+        HEADER.format(amplify=amplify, resistor=KITS[kit]),
+        f".param {params}",
+        *(f".param {param}" for param in wake_params),
+        "",
+        "* phases",
+        *phase_lines("VEN", starts, pds, "taz+tamp"),
+        *phase_lines("VAZ", starts, pds, "taz"),
+        "",
+        "* input, one line a cycle with a step",
+        *vin_lines(starts, pds, symbols),
+        "",
+        # the step may grow through the long power-downs; the edges are breakpoints of the sources
+        FOOTER.format(tran=f"0.1n {{twake{len(pairs) + 1}+1n}} 0 1u", data="wake.dat", probes=probe_text(probes)),
+    ]
+    return "\n".join(text)
+
+
+def probe_text(probes):
+    return "".join(f" v(xdut.{node})" for node in probes)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", default="sky130", choices=sorted(KITS))
+    parser.add_argument("--out", default="benches", help="folder that receives KIT/ringamp_tb_*.spice")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.out) / args.kit
+    try:
+        decks = {"ringamp_tb_settle.spice": settle_deck(args.kit), "ringamp_tb_wake.spice": wake_deck(args.kit)}
+    except MeasureError as error:
+        print(f"settle_bench: {error}", file=sys.stderr)
+        return 1
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in decks.items():
+        (folder / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Figures of the ring amplifier's settle and wake benches, from the waveforms the deck writes.
+
+Every measured cycle gives an end-of-amplify value y (VOUT just before EN falls) for its input
+step x (VIN during amplify against VIN at the amplify edge). A straight line y = a + b x is fitted
+through all of them by least squares, so offset and linear gain drop out and whatever depends on
+the previous outputs stays in. The settling error of a cycle is the largest distance of VOUT from
+a + b x, from 25 ns after the amplify edge to the end of amplify, over 0.4 V. The gain error is
+b against the ideal -4, and history_mv the largest spread of y over the cycles that share a step.
+"""
+import argparse
+import bisect
+import os
+import sys
+
+STEP_V = 0.4
+LIMIT_PCT = 0.1
+STEP_RANGE = (0.38, 0.42)
+TAIL_LIMIT_PCT = 0.01
+SETTLE_FROM = 25e-9
+TAIL_WINDOW = 10e-9
+AMPLIFY_WINDOW = 25e-9
+PD_WINDOW = 5e-9
+END_MARGIN = 50e-12
+GAIN = -4.0
+DVIN = 0.1
+SYMBOLS = {"+": -1, "0": 0, "-": 1}
+RUN = 5
+COLUMNS = ("time", "v(vout)", "v(vin)", "v(az)", "v(en)", "isup")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# pattern
+
+def read_pattern(deck_text):
+    """The warm-up, measured and wake lines of a bench deck, as lists of words."""
+    found = {}
+    for line in deck_text.splitlines():
+        for key in ("warm-up", "measured", "wake"):
+            prefix = f"* {key}:"
+            if line.startswith(prefix):
+                if key in found:
+                    raise MeasureError(f"the deck has two '{key}' lines")
+                found[key] = line[len(prefix):].split()
+    for key in ("warm-up", "measured"):
+        if key not in found:
+            raise MeasureError(f"the deck has no '* {key}:' line")
+    for word in found["warm-up"] + found["measured"]:
+        if word not in SYMBOLS:
+            raise MeasureError(f"'{word}' is not an output step (+, 0 or -)")
+    wake = found.get("wake", [])
+    if len(wake) % 2:
+        raise MeasureError("the wake line must hold pairs of power-down length and step")
+    pairs = []
+    for length, symbol in zip(wake[::2], wake[1::2]):
+        if symbol not in SYMBOLS:
+            raise MeasureError(f"'{symbol}' is not an output step (+, 0 or -)")
+        pairs.append((length, symbol))
+    return found["warm-up"], found["measured"], pairs
+
+
+def required_histories():
+    names = []
+    for step in "+-":
+        opposite = "-" if step == "+" else "+"
+        for before in "-0+":
+            names.append(f"{step} after {before}")
+        names.append(f"{step} after {RUN} {opposite}")
+    names.append("0 measured")
+    return names
+
+
+def histories(warmup, measured):
+    """The histories that the measured cycles cover, named as required_histories() names them."""
+    sequence = warmup + measured
+    covered = set()
+    for index in range(len(warmup), len(sequence)):
+        step = sequence[index]
+        if step == "0":
+            covered.add("0 measured")
+            continue
+        if index == 0:
+            continue
+        covered.add(f"{step} after {sequence[index - 1]}")
+        opposite = "-" if step == "+" else "+"
+        if index >= RUN and all(word == opposite for word in sequence[index - RUN:index]):
+            covered.add(f"{step} after {RUN} {opposite}")
+    return covered
+
+
+def missing_histories(warmup, measured):
+    covered = histories(warmup, measured)
+    return [name for name in required_histories() if name not in covered]
+
+
+# waveforms
+
+def read_data(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where {len(names)} were expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise MeasureError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at * 1e9:.3f} ns lies outside the simulated time")
+    index = bisect.bisect_left(time, at)
+    if time[index] == at:
+        return values[index]
+    t0, t1 = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+
+
+def window(time, values, start, stop):
+    """The points from start to stop, with both ends interpolated."""
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+    points = [value_at(time, values, start)] + values[first:last] + [value_at(time, values, stop)]
+    times = [start] + time[first:last] + [stop]
+    return times, points
+
+
+def largest_deviation(time, values, start, stop, target):
+    return max(abs(value - target) for value in window(time, values, start, stop)[1])
+
+
+def mean(time, values, start, stop):
+    times, points = window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], points, points[1:]))
+    return area / (stop - start)
+
+
+def last_excursion(time, values, start, stop, target, band):
+    """The last time in [start, stop] at which VOUT is more than band from target, or start."""
+    times, points = window(time, values, start, stop)
+    for index in range(len(points) - 1, -1, -1):
+        if abs(points[index] - target) > band:
+            if index == len(points) - 1:
+                return times[index]
+            # cross back into the band between this point and the next
+            v0, v1 = points[index] - target, points[index + 1] - target
+            edge = band if v0 > 0 else -band
+            return times[index] + (times[index + 1] - times[index]) * (v0 - edge) / (v0 - v1)
+    return start
+
+
+def crossings(time, values, level, rising):
+    found = []
+    for index in range(1, len(time)):
+        v0, v1 = values[index - 1], values[index]
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            t0, t1 = time[index - 1], time[index]
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def cycles(data):
+    """(EN rising, AZ falling, EN falling) of every complete cycle."""
+    time = data["time"]
+    level = max(data["v(en)"]) / 2
+    if level <= 0:
+        raise MeasureError("EN never rises")
+    en_rise = crossings(time, data["v(en)"], level, True)
+    en_fall = crossings(time, data["v(en)"], level, False)
+    az_fall = crossings(time, data["v(az)"], level, False)
+    found = []
+    for rise in en_rise:
+        fall = next((t for t in en_fall if t > rise), None)
+        amplify = next((t for t in az_fall if t > rise), None)
+        if fall is None or amplify is None or amplify > fall:
+            break
+        found.append((rise, amplify, fall))
+    return found
+
+
+def fit_line(xs, ys):
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("the measured cycles need at least two different input steps")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+# figures
+
+def cycle_figures(data, edges, symbol, index):
+    """End value, input step and currents of one cycle, checked against its pattern symbol."""
+    time = data["time"]
+    vout = data["v(vout)"]
+    rise, edge, fall = edges
+    end = fall - END_MARGIN
+    vin_edge = value_at(time, data["v(vin)"], edge)
+    step = value_at(time, data["v(vin)"], (edge + end) / 2) - vin_edge
+    expected = SYMBOLS[symbol] * DVIN
+    if abs(step - expected) > 0.01 * DVIN:
+        raise MeasureError(f"cycle {index + 1}: VIN steps {step * 1e3:.1f} mV where the pattern "
+                           f"'{symbol}' asks {expected * 1e3:.1f} mV")
+    if end - edge < max(SETTLE_FROM, AMPLIFY_WINDOW, TAIL_WINDOW):
+        raise MeasureError(f"cycle {index + 1}: the amplify phase is shorter than {SETTLE_FROM * 1e9:.0f} ns")
+    return {
+        "symbol": symbol,
+        "rise": rise, "edge": edge, "end": end,
+        "x": step,
+        "start": value_at(time, vout, edge),
+        "y": value_at(time, vout, end),
+        "current": mean(time, data["isup"], edge, edge + AMPLIFY_WINDOW),
+        "az_current": mean(time, data["isup"], rise, edge),
+        "tail": largest_deviation(time, vout, end - TAIL_WINDOW, end, value_at(time, vout, end)),
+    }
+
+
+def error_of(data, cycle, line):
+    target = line[0] + line[1] * cycle["x"]
+    time, vout = data["time"], data["v(vout)"]
+    error = largest_deviation(time, vout, cycle["edge"] + SETTLE_FROM, cycle["end"], target)
+    last = last_excursion(time, vout, cycle["edge"], cycle["end"], target, LIMIT_PCT / 100 * STEP_V)
+    return 100 * error / STEP_V, 1e9 * (last - cycle["edge"])
+
+
+def history_spread(cycles_measured):
+    groups = {}
+    for cycle in cycles_measured:
+        groups.setdefault(cycle["symbol"], []).append(cycle["y"])
+    spreads = [max(ys) - min(ys) for ys in groups.values() if len(ys) > 1]
+    if not spreads:
+        raise MeasureError("no input step is measured twice, so no history spread")
+    return 1e3 * max(spreads)
+
+
+def pd_current(data, cycle):
+    return mean(data["time"], data["isup"], cycle["rise"] - PD_WINDOW, cycle["rise"])
+
+
+def settle_figures(data, warmup, measured):
+    edges = cycles(data)
+    sequence = warmup + measured
+    if len(edges) != len(sequence):
+        raise MeasureError(f"the run holds {len(edges)} complete cycles where the pattern has {len(sequence)}")
+    every = [cycle_figures(data, e, s, i) for i, (e, s) in enumerate(zip(edges, sequence))]
+    chosen = every[len(warmup):]
+    line = fit_line([c["x"] for c in chosen], [c["y"] for c in chosen])
+    figures = []
+    settled = True
+    for cycle in chosen:
+        error, settle = error_of(data, cycle, line)
+        cycle["error"], cycle["settle"] = error, settle
+        figures.append(("error_pct", error))
+        settled = settled and error <= LIMIT_PCT
+    for cycle in chosen:
+        if cycle["symbol"] != "0":
+            step = abs(cycle["y"] - cycle["start"])
+            figures.append(("step_v", step))
+            settled = settled and STEP_RANGE[0] <= step <= STEP_RANGE[1]
+    for cycle in chosen:
+        if cycle["symbol"] != "0":
+            figures.append(("settle_ns", cycle["settle"]))
+    tail = max(100 * c["tail"] / STEP_V for c in chosen)
+    figures.append(("tail_pct", tail))
+    settled = settled and tail <= TAIL_LIMIT_PCT
+    figures.append(("gain_error_pct", 100 * abs(line[1] / GAIN - 1)))
+    figures.append(("history_mv", history_spread(chosen)))
+    figures.extend(("current_ua", 1e6 * c["current"]) for c in chosen)
+    figures.extend(("az_current_ua", 1e6 * c["az_current"]) for c in chosen)
+    figures.extend(("pd_current_ua", 1e6 * pd_current(data, c)) for c in chosen)
+    figures.append(("settled", 1 if settled else 0))
+    return figures
+
+
+def seconds(text):
+    units = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    number = text.rstrip("pnum")
+    try:
+        return float(number) * units[text[len(number):]]
+    except (ValueError, KeyError):
+        raise MeasureError(f"'{text}' is not a time") from None
+
+
+def wake_figures(data, warmup, measured, wakes):
+    """Errors of the first conversion after each long power-down, against the steady-state line."""
+    edges = cycles(data)
+    sequence = warmup + measured + [symbol for _, symbol in wakes]
+    if len(edges) != len(sequence):
+        raise MeasureError(f"the run holds {len(edges)} complete cycles where the pattern has {len(sequence)}")
+    every = [cycle_figures(data, e, s, i) for i, (e, s) in enumerate(zip(edges, sequence))]
+    steady = every[len(warmup):len(warmup) + len(measured)]
+    woken = every[len(warmup) + len(measured):]
+    line = fit_line([c["x"] for c in steady], [c["y"] for c in steady])
+    time, vout = data["time"], data["v(vout)"]
+    figures = []
+    for cycle in steady + woken:
+        figures.append(("error_pct", error_of(data, cycle, line)[0]))
+    for cycle in steady + woken:
+        if cycle["symbol"] != "0":
+            figures.append(("step_v", abs(cycle["y"] - cycle["start"])))
+    for index, ((length, _), cycle) in enumerate(zip(wakes, woken)):
+        before = every[len(warmup) + len(measured) + index - 1]
+        idle = cycle["rise"] - (before["end"] + END_MARGIN)
+        if abs(idle - seconds(length)) > 0.01 * seconds(length):
+            raise MeasureError(f"the power-down before wake {index + 1} lasts {idle:.3g} s, not {length}")
+        held = before["y"]
+        figures.append(("hold_mv", 1e3 * abs(value_at(time, vout, before["end"] + 100e-9) - held)))
+        figures.append(("idle_hold_mv", 1e3 * abs(value_at(time, vout, cycle["rise"]) - held)))
+        figures.append(("pd_current_ua", 1e6 * pd_current(data, cycle)))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck", help="the bench deck, for its pattern")
+    parser.add_argument("data", nargs="?", help="the wrdata file (default: settle.dat or wake.dat in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.deck) as handle:
+            warmup, measured, wakes = read_pattern(handle.read())
+        default = "wake.dat" if wakes else "settle.dat"
+        path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
+        data = read_data(path)
+        if wakes:
+            figures = wake_figures(data, warmup, measured, wakes)
+        else:
+            figures = settle_figures(data, warmup, measured)
+    except (MeasureError, OSError) as error:
+        print(f"settle_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
