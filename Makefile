@@ -6,7 +6,7 @@ NETLIST := build/netlist/sky130/ringamp.spice
 GDS := build/layout/sky130/ringamp.gds
 CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
 
-.PHONY: all netlist layout test pytest pending clean
+.PHONY: all netlist layout benches test rc pytest pending clean
 
 all: netlist layout
 
@@ -17,6 +17,10 @@ layout: $(GDS)
 $(NETLIST): netlist/sky130/ringamp.spice $(DESIGN) scripts/fill_netlist.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/fill_netlist.py netlist/sky130/ringamp.spice $(DESIGN) $@
+
+# the benches are committed; this rewrites them from their patterns
+benches:
+	$(PYTHON) scripts/settle_bench.py --kit sky130
 
 $(GDS): layout/sky130/ringamp.tcl layout/sky130/lib.tcl $(DESIGN)
 	@mkdir -p $(@D)
@@ -33,6 +37,10 @@ test: all
 	echo "== done ($$(( $$(date +%s) - started )) s)"; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# wire resistance: not in CI for its run time; run on every change of a size or the layout
+rc: all
+	signoff run signoff/ringamp_sky130_rc.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -213,3 +213,57 @@ extracted netlist of this layout.
      - No change yet. Below saturation the stage current is set by the supply instead of IREF at ss;
        settling at ss_cold is what the specification asks.
      - settle bench at ss_cold and ss_hot
+
+Steady-state settling error
+---------------------------
+
+After the first cut, runs on its extraction showed that the settle bench flattered it: it stopped before
+the held bias lines had settled, always put a step after the opposite one, and ran without wire
+resistance. The new definition of the settling error and its bench were read by one reviewer who saw only
+the requirements and the plan and ran the schematic at ss_cold and tt (findings S1 to S5 of the
+architecture's design review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - A 1.5 us bench makes a configuration take 17 min on 2 cores, and wire resistance hours, because
+       a configuration makes 68 settle runs.
+     - high
+     - The locked configuration is judged on coupling capacitance with a 40 ns amplify phase and KLU.
+       Wire resistance has its own configuration, signoff/ringamp_sky130_rc.toml, at tt, ss_hot,
+       ss_cold and ff_hot, run by ``make rc``.
+     - the stage times that .ci/run prints; the resistive run named in doc/ringamp_sky130.md
+   * - S2
+     - A warm-up rule tested in each run doubles the runs, and a fixed count set at a fast corner
+       reads the ss_hot miss four times low.
+     - high
+     - The warm-up count is set from a recorded run at ss_cold (two more cycles change no error_pct
+       by more than 0.005 %) plus two cycles, and the warm-up has its own pattern.
+     - the recorded warm-up run in doc/ringamp_sky130.md
+   * - S3
+     - Four + outputs in a row crept up 0.23 mV at ss_cold, which a pattern of short runs never shows.
+     - medium
+     - The pattern puts each step after a run of five outputs of the other sign, and the warm-up ends
+       with such a run.
+     - tests/test_settle_bench.py (the deck's pattern is read back and every history is required)
+   * - S4
+     - The same step after a zero output is no fixed reference, since the zero cycle has a memory of
+       its own.
+     - medium
+     - error_pct is taken against the least-squares line through the end-of-amplify values of every
+       measured cycle, so offset and linear gain drop out and memory stays in.
+     - tests/test_settle_bench.py (memory just inside and outside the limit on the first and last
+       measured step; offset and gain error alone)
+   * - S5
+     - settled counted two steps, and step_v was printed for two only.
+     - medium
+     - error_pct and step_v are printed for every measured step, and settled needs all of them and
+       tail_pct within their limits.
+     - tests/test_settle_bench.py (one short step among long ones); settle_yield row

@@ -260,7 +260,7 @@ def history_spread(cycles_measured):
 
 
 def pd_current(data, cycle):
-    return mean(data["time"], data["isup"], cycle["rise"] - PD_WINDOW, cycle["rise"])
+    return mean(data["time"], data["isup"], cycle["rise"] - END_MARGIN - PD_WINDOW, cycle["rise"] - END_MARGIN)
 
 
 def settle_figures(data, warmup, measured):
@@ -331,7 +331,7 @@ def wake_figures(data, warmup, measured, wakes):
             raise MeasureError(f"the power-down before wake {index + 1} lasts {idle:.3g} s, not {length}")
         held = before["y"]
         figures.append(("hold_mv", 1e3 * abs(value_at(time, vout, before["end"] + 100e-9) - held)))
-        figures.append(("idle_hold_mv", 1e3 * abs(value_at(time, vout, cycle["rise"]) - held)))
+        figures.append(("idle_hold_mv", 1e3 * abs(value_at(time, vout, cycle["rise"] - 1e-9) - held)))
         figures.append(("pd_current_ua", 1e6 * pd_current(data, cycle)))
     return figures
 

@@ -1,57 +1,126 @@
-"""Synthetic stand-ins for the amplifier, to drive a bench's own measurements."""
+"""Synthetic amplifier outputs, to drive the benches' measurements."""
 import math
-import re
 
-EDGES = {"up": 275e-9, "down": 400e-9}
-
-
-def waveform(vcm, shapes, end=500e-9, step=0.1e-9):
-    """VOUT as PWL points: VCM until each measured edge, then that cycle's shape."""
-    times = []
-    values = []
-    for index in range(int(round(end / step)) + 1):
-        t = index * step
-        value = vcm
-        for name, edge in EDGES.items():
-            if edge <= t <= edge + 105e-9 and name in shapes:
-                value = vcm + shapes[name](t - edge)
-        times.append(t)
-        values.append(value)
-    return " ".join(f"{time:.5e} {value:.9f}" for time, value in zip(times, values))
+VCM = 0.9
+VDD = 1.8
+TPD, TAZ, TAMP, TVIN, TRET = 10e-9, 15e-9, 40e-9, 1e-9, 5e-9
+TCYC = TPD + TAZ + TAMP
+EDGE = 50e-12
+STEP = 0.1e-9
+SIGN = {"+": -1, "0": 0, "-": 1}
 
 
-def exponential(final, tau):
-    return lambda t: final * (1 - math.exp(-t / tau))
+def ramp(t, at, low, high):
+    """A 50 ps edge from low to high starting at 'at'."""
+    if t <= at:
+        return low
+    if t >= at + EDGE:
+        return high
+    return low + (high - low) * (t - at) / EDGE
 
 
-def with_bump(final, tau, bump, at, width=1e-9):
-    """Settles, then deviates by bump volts for a nanosecond at the given time."""
-    base = exponential(final, tau)
+class Case:
+    """One run of the settle or wake bench, cycle by cycle.
 
-    def shape(t):
-        extra = bump if at <= t < at + width else 0.0
-        return base(t) + extra
-    return shape
+    Each cycle k has a power-down of idle[k], auto-zero and amplify. VOUT rests at VCM + start[k]
+    through auto-zero, then settles exponentially from the VIN step on towards
+    VCM + offset + gain x + memory[k], plus whatever extra(k, t) adds at t after the amplify edge.
+    """
+
+    def __init__(self, symbols, idle=None, gain=-4.0, offset=0.0, tau=2e-9, supply_ua=150.0):
+        self.symbols = list(symbols)
+        self.idle = list(idle) if idle else [TPD] * len(self.symbols)
+        self.gain = gain
+        self.offset = offset
+        self.tau = tau
+        self.memory = [0.0] * len(self.symbols)
+        self.start = [0.0] * len(self.symbols)
+        self.extra = lambda k, t: 0.0
+        self.held = lambda k, t: 0.0
+        self.supply = lambda t: supply_ua * 1e-6
+        self.starts = []
+        at = 0.0
+        for pd in self.idle:
+            self.starts.append(at)
+            at += pd + TAZ + TAMP
+        self.stop = at + 1e-9
+
+    def final(self, k):
+        return VCM + self.offset + self.gain * SIGN[self.symbols[k]] * 0.1 + self.memory[k]
+
+    def phase(self, t):
+        """The cycle that t falls in, and the time since its amplify edge (negative before it)."""
+        k = max(0, min(len(self.starts) - 1, sum(1 for s in self.starts if s <= t) - 1))
+        return k, t - (self.starts[k] + self.idle[k] + TAZ)
+
+    def vout(self, t):
+        k, since = self.phase(t)
+        rise = self.starts[k] + self.idle[k]
+        if t < rise:
+            # powered down: VOUT holds the last end value, moved by held(k, t) after EN falls
+            return self.final(k - 1) + self.held(k, t - self.starts[k]) if k > 0 else VCM
+        rest = VCM + self.start[k]
+        if since < TVIN:
+            return rest + (self.extra(k, since) if since >= 0 else 0.0)
+        moving = since - TVIN
+        return rest + (self.final(k) - rest) * (1 - math.exp(-moving / self.tau)) + self.extra(k, since)
+
+    def en(self, t):
+        k, _ = self.phase(t)
+        rise = self.starts[k] + self.idle[k]
+        return ramp(t, rise, 0, VDD) if t < rise + TAZ else ramp(t, rise + TAZ + TAMP, VDD, 0)
+
+    def az(self, t):
+        k, _ = self.phase(t)
+        rise = self.starts[k] + self.idle[k]
+        return ramp(t, rise, 0, VDD) if t < rise + TAZ / 2 else ramp(t, rise + TAZ, VDD, 0)
+
+    def vin(self, t):
+        k, since = self.phase(t)
+        level = VCM + SIGN[self.symbols[k]] * 0.1
+        if since >= TVIN:
+            return ramp(t, self.starts[k] + self.idle[k] + TAZ + TVIN, VCM, level)
+        if k > 0 and t < self.starts[k] + self.idle[k] + TRET + EDGE:
+            previous = VCM + SIGN[self.symbols[k - 1]] * 0.1
+            return ramp(t, self.starts[k] + self.idle[k] + TRET, previous, VCM)
+        return VCM
+
+    def times(self, until=None):
+        """A 0.1 ns grid, with the idle stretches of long power-downs thinned out."""
+        stop = until if until is not None else self.stop
+        times = []
+        t = 0.0
+        while t <= stop:
+            times.append(t)
+            k, since = self.phase(t)
+            rise = self.starts[k] + self.idle[k]
+            inside = min(rise - t, t - self.starts[k])
+            t += 1e-6 if inside > 2e-6 else 10e-9 if inside > 200e-9 else STEP
+        return times
+
+    def data(self, until=None):
+        times = self.times(until)
+        return {
+            "time": times,
+            "v(vout)": [self.vout(t) for t in times],
+            "v(vin)": [self.vin(t) for t in times],
+            "v(az)": [self.az(t) for t in times],
+            "v(en)": [self.en(t) for t in times],
+            "isup": [self.supply(t) for t in times],
+        }
+
+    def write(self, path, until=None):
+        data = self.data(until)
+        names = list(data)
+        rows = [" ".join(names)]
+        for index in range(len(data["time"])):
+            rows.append(" ".join(f"{data[name][index]:.9e}" for name in names))
+        path.write_text("\n".join(rows) + "\n")
 
 
-def frozen():
-    return lambda t: 0.0
-
-
-def synthetic_deck(deck_text, vout_pwl, supply_ua=150.0, stop=None):
-    """The bench with its DUT replaced by a PWL output, a fixed supply load and an ideal reference resistor."""
-    lines = []
-    for line in deck_text.splitlines():
-        if line.startswith("XDUT "):
-            lines.append(f"VOUTX vout 0 pwl({vout_pwl})")
-            lines.append(f"ILOAD vdd 0 {supply_ua}u")
-            lines.append("RIREF iref 0 1k")
-            continue
-        if line.startswith("XRREF "):
-            lines.append("RREF r06 rsense 120k")
-            continue
-        if stop is not None and line.startswith(".tran"):
-            line = re.sub(r"^\.tran (\S+) (\S+)", rf".tran \1 {stop}", line)
-        lines.append(line)
-    lines.insert(1, ".param vdd=1.8")
-    return "\n".join(lines) + "\n"
+def figures(pairs):
+    """The measure's (name, value) pairs as name -> list of values."""
+    found = {}
+    for name, value in pairs:
+        found.setdefault(name, []).append(value)
+    return found

@@ -1,95 +1,251 @@
+import math
+import sys
+
 import pytest
 
-from conftest import run_deck
-from settle_case import exponential, frozen, synthetic_deck, waveform, with_bump
+from conftest import ROOT, run_deck
+from settle_case import VCM, Case, figures
 
-VCM = 0.9
+sys.path.insert(0, str(ROOT / "scripts"))
+import settle_bench  # noqa: E402
+import settle_measure  # noqa: E402
 
-
-@pytest.fixture(scope="module")
-def deck(root):
-    return (root / "benches/sky130/ringamp_tb_settle.spice").read_text()
-
-
-def measure(ngspice, tmp_path, deck, shapes, **options):
-    text = synthetic_deck(deck, waveform(VCM, shapes), **options)
-    result, figures = run_deck(ngspice, tmp_path, text)
-    return result, figures
+DECK = ROOT / "benches/sky130/ringamp_tb_settle.spice"
+WARMUP, MEASURED, _ = settle_measure.read_pattern(DECK.read_text())
+FIRST = len(WARMUP)
+LAST = len(WARMUP) + len(MEASURED) - 1
 
 
-def numbers(figures, name):
-    return [float(value) for value in figures[name]]
+def leverage(case, index):
+    """Share of a lone end-value shift that the fitted line absorbs at that cycle."""
+    xs = [settle_measure.SYMBOLS[s] * 0.1 for s in MEASURED]
+    x = xs[index - FIRST]
+    mean = sum(xs) / len(xs)
+    return 1 / len(xs) + (x - mean) ** 2 / sum((v - mean) ** 2 for v in xs)
 
 
-def test_clean_settling(ngspice, tmp_path, deck):
-    _, figures = measure(ngspice, tmp_path, deck,
-                         {"up": exponential(0.4, 2e-9), "down": exponential(-0.4, 2e-9)})
-    assert numbers(figures, "step_v") == pytest.approx([0.4, 0.4], abs=1e-4)
-    assert max(numbers(figures, "error_pct")) < 1e-3
-    # 0.1 % of 0.4 V is reached after tau ln(1000), 13.8 ns
-    assert numbers(figures, "settle_ns") == pytest.approx([13.8, 13.8], abs=0.3)
-    assert numbers(figures, "gain_error_pct")[0] == pytest.approx(0.0, abs=0.01)
-    assert numbers(figures, "settled") == [1.0]
+def measure(case):
+    return figures(settle_measure.settle_figures(case.data(), WARMUP, MEASURED))
 
 
-def test_supply_current_sense(ngspice, tmp_path, deck):
+def clean():
+    return Case(WARMUP + MEASURED)
+
+
+def test_clean_settling():
+    found = measure(clean())
+    steps = sum(1 for s in MEASURED if s != "0")
+    assert found["step_v"] == pytest.approx([0.4] * steps, abs=1e-4)
+    assert max(found["error_pct"]) < 1e-3
+    assert len(found["error_pct"]) == len(MEASURED)
+    # 0.1 % of 0.4 V is reached tau ln(1000) = 13.8 ns after the VIN step, 1 ns after the edge
+    assert found["settle_ns"] == pytest.approx([14.8] * steps, abs=0.2)
+    assert found["gain_error_pct"] == [pytest.approx(0.0, abs=0.01)]
+    assert found["history_mv"] == [pytest.approx(0.0, abs=0.01)]
+    assert found["settled"] == [1]
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("off_mv, settled", [(0.35, 1), (0.45, 0)])
+def test_memory_off_the_line(where, off_mv, settled):
+    # the end value moves by enough that, after the fit, it lies off_mv from the line
+    case = clean()
+    index = FIRST if where == "first" else LAST
+    case.memory[index] = off_mv * 1e-3 / (1 - leverage(case, index))
+    found = measure(case)
+    assert found["error_pct"][index - FIRST] == pytest.approx(off_mv / 4, rel=0.02)
+    assert found["settled"] == [settled]
+
+
+@pytest.mark.parametrize("offset, gain", [(0.01, 1.0), (0.0, 1.02), (0.005, 1.02)])
+def test_offset_and_gain_error_alone_pass(offset, gain):
+    case = Case(WARMUP + MEASURED, gain=-4 * gain, offset=offset)
+    found = measure(case)
+    assert max(found["error_pct"]) < 1e-3
+    assert found["gain_error_pct"] == [pytest.approx(100 * (gain - 1), abs=0.01)]
+    assert found["history_mv"] == [pytest.approx(0.0, abs=0.01)]
+    assert found["settled"] == [1]
+
+
+@pytest.mark.parametrize("step, settled", [(0.379, 0), (0.381, 1), (0.419, 1), (0.421, 0)])
+def test_step_of_one_history(step, settled):
+    # the reset leaves this cycle's VOUT away from VCM, so only its step is short or long
+    case = clean()
+    sequence = WARMUP + MEASURED
+    index = next(i for i in range(FIRST, LAST + 1) if sequence[i] == "+" and sequence[i - 1] == "0")
+    case.start[index] = 0.4 - step
+    found = measure(case)
+    steps = [s for s in MEASURED if s != "0"]
+    position = [i for i, s in enumerate(MEASURED) if s != "0"].index(index - FIRST)
+    assert found["step_v"][position] == pytest.approx(step, abs=2e-4)
+    assert len(found["step_v"]) == len(steps)
+    assert max(found["error_pct"]) < 1e-3
+    assert found["settled"] == [settled]
+
+
+def test_ringing_through_the_line_at_25_ns():
+    case = clean()
+
+    def ringing(k, t):
+        return 0.002 * math.sin(2 * math.pi * (t - 25e-9) / 4e-9) * math.exp(-t / 200e-9) if k == FIRST else 0.0
+    case.extra = ringing
+    found = measure(case)
+    assert found["error_pct"][0] > 0.3
+    assert found["settled"] == [0]
+
+
+@pytest.mark.parametrize("drift_uv, settled", [(35, 1), (45, 0)])
+def test_tail_limit(drift_uv, settled):
+    # a slow ramp over the last 10 ns of amplify, either side of 0.01 % of 0.4 V
+    case = clean()
+    case.extra = lambda k, t: drift_uv * 1e-6 * max(0.0, t - 30e-9) / 10e-9 if k == LAST else 0.0
+    found = measure(case)
+    assert found["tail_pct"] == [pytest.approx(drift_uv / 4000, rel=0.03)]
+    assert found["settled"] == [settled]
+
+
+@pytest.mark.parametrize("larger", ["first", "last"])
+def test_tail_is_the_worst_cycle(larger):
+    case = clean()
+    sizes = {FIRST: 20e-6, LAST: 30e-6} if larger == "last" else {FIRST: 30e-6, LAST: 20e-6}
+    case.extra = lambda k, t: sizes.get(k, 0.0) * max(0.0, t - 30e-9) / 10e-9
+    assert measure(case)["tail_pct"] == [pytest.approx(30e-6 / 0.4 * 100, rel=0.03)]
+
+
+@pytest.mark.parametrize("larger", ["+", "-"])
+def test_history_is_the_widest_spread(larger):
+    case = clean()
+    ups = [i for i, s in enumerate(WARMUP + MEASURED) if s == "+" and i >= FIRST]
+    downs = [i for i, s in enumerate(WARMUP + MEASURED) if s == "-" and i >= FIRST]
+    case.memory[ups[0]] = 3e-3 if larger == "+" else 2e-3
+    case.memory[downs[0]] = 2e-3 if larger == "+" else 3e-3
+    assert measure(case)["history_mv"] == [pytest.approx(3.0, abs=0.01)]
+
+
+def test_supply_current_windows():
+    # 100 uA in the first 25 ns of amplify, 200 uA in auto-zero, 20 uA powered down
+    case = clean()
+
+    def supply(t):
+        k, since = case.phase(t)
+        # switched a little inside each window, off the 0.1 ns grid's edges
+        if 0.2e-9 <= since < 24.8e-9:
+            return 100e-6 * 25 / 24.6
+        if -14.8e-9 <= since < -0.2e-9:
+            return 200e-6
+        return 20e-6
+    case.supply = supply
+    found = measure(case)
+    assert found["current_ua"] == pytest.approx([100] * len(MEASURED), rel=0.01)
+    assert found["az_current_ua"] == pytest.approx([200 * 14.6 / 15 + 20 * 0.4 / 15] * len(MEASURED), rel=0.01)
+    assert found["pd_current_ua"] == pytest.approx([20] * len(MEASURED), rel=0.01)
+
+
+def test_short_run_gives_no_figure(tmp_path, capsys):
+    case = clean()
+    path = tmp_path / "settle.dat"
+    case.write(path, until=case.stop - 20e-9)
+    assert settle_measure.main([str(DECK), str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "cycles" in captured.err
+
+
+def test_vin_against_the_pattern(tmp_path):
+    case = clean()
+    symbols = list(WARMUP + MEASURED)
+    symbols[LAST] = "+" if symbols[LAST] != "+" else "-"
+    case.symbols = symbols
+    with pytest.raises(settle_measure.MeasureError, match=f"cycle {LAST + 1}"):
+        measure(case)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: "", "empty"),
+    (lambda text: text.replace("isup", "ivdd", 1), "isup"),
+    (lambda text: text.replace("e-0", "x-0", 7), "not a number"),
+    (lambda text: text + "1.0 2.0\n", "values where"),
+    (lambda text: text + text.splitlines()[5] + "\n", "does not increase"),
+])
+def test_garbled_data_fails(tmp_path, capsys, damage, message):
+    path = tmp_path / "settle.dat"
+    clean().write(path)
+    path.write_text(damage(path.read_text()))
+    assert settle_measure.main([str(DECK), str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_missing_data_fails(tmp_path, capsys):
+    assert settle_measure.main([str(DECK), str(tmp_path / "none.dat")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_deck_pattern_covers_every_history():
+    assert settle_measure.missing_histories(WARMUP, MEASURED) == []
+
+
+@pytest.mark.parametrize("drop, missing", [
+    ("+ after 0", "+ after 0"),
+    ("run", "+ after 5 -"),
+])
+def test_missing_history_is_named(drop, missing):
+    warmup, measured = list(WARMUP), list(MEASURED)
+    if drop == "run":
+        warmup[-1] = "0"
+    else:
+        for index in range(1, len(measured)):
+            if measured[index] == "+" and measured[index - 1] == "0":
+                measured[index] = "-"
+    assert missing in settle_measure.missing_histories(warmup, measured)
+    with pytest.raises(settle_measure.MeasureError, match="histories"):
+        settle_bench.settle_deck(warmup=" ".join(warmup), measured=" ".join(measured))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* measured: + -\n", "warm-up"),
+    ("* warm-up: + -\n", "measured"),
+    ("* warm-up: + x\n* measured: + -\n", "'x'"),
+    ("* warm-up: +\n* warm-up: -\n* measured: + -\n", "two"),
+])
+def test_garbled_pattern_fails(text, message):
+    with pytest.raises(settle_measure.MeasureError, match=message):
+        settle_measure.read_pattern(text)
+
+
+def test_committed_decks_are_the_writer_output():
+    assert DECK.read_text() == settle_bench.settle_deck()
+    assert (ROOT / "benches/sky130/ringamp_tb_wake.spice").read_text() == settle_bench.wake_deck()
+
+
+def synthetic_deck(deck_text, vout_pwl, supply_ua):
+    """The bench with its DUT replaced by a PWL output, a fixed supply load and an ideal resistor."""
+    lines = [".param vdd=1.8"]
+    for line in deck_text.splitlines()[1:]:
+        if line.startswith("XDUT "):
+            line = f"VOUTX vout 0 pwl({vout_pwl})\nILOAD vdd 0 {supply_ua}u\nRIREF iref 0 1k"
+        elif line.startswith("XRREF "):
+            line = "RREF r06 rsense 120k"
+        lines.append(line)
+    return deck_text.splitlines()[0] + "\n" + "\n".join(lines) + "\n"
+
+
+def test_deck_writes_what_the_measure_reads(ngspice, tmp_path):
+    # the real deck and ngspice, with a stand-in for the amplifier
+    case = clean()
+    points = []
+    t = 0.0
+    while t <= case.stop:
+        points.append(f"{t:.5e} {case.vout(t):.9f}")
+        k, since = case.phase(t)
+        t += 0.1e-9 if 0 <= since < 20e-9 else 1e-9
+    result, _ = run_deck(ngspice, tmp_path, synthetic_deck(DECK.read_text(), " ".join(points), 150))
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = figures(settle_measure.settle_figures(settle_measure.read_data(tmp_path / "settle.dat"),
+                                                  WARMUP, MEASURED))
+    assert max(found["error_pct"]) < 0.01
+    assert found["step_v"] == pytest.approx([0.4] * len(found["step_v"]), abs=1e-3)
     # 150 uA drawn from VDD plus 0.6 V / 120 kohm into the reference pin
-    _, figures = measure(ngspice, tmp_path, deck,
-                         {"up": exponential(0.4, 2e-9), "down": exponential(-0.4, 2e-9)})
-    for name in ("current_ua", "az_current_ua", "pd_current_ua"):
-        assert numbers(figures, name) == pytest.approx([155.0, 155.0], rel=1e-3)
-
-
-@pytest.mark.parametrize("bump_mv, settled", [(0.39, 1.0), (0.41, 0.0)])
-def test_error_limit_edges(ngspice, tmp_path, deck, bump_mv, settled):
-    # a late excursion 30 ns after the edge, either side of 0.1 % of 0.4 V
-    shapes = {"up": with_bump(0.4, 2e-9, bump_mv * 1e-3, 30e-9),
-              "down": exponential(-0.4, 2e-9)}
-    _, figures = measure(ngspice, tmp_path, deck, shapes)
-    assert numbers(figures, "error_pct")[0] == pytest.approx(bump_mv / 4, rel=0.02)
-    assert numbers(figures, "settled") == [settled]
-
-
-def test_ringing_through_the_final_value(ngspice, tmp_path, deck):
-    # crossing the final value exactly at 25 ns must not pass
-    import math
-
-    def ringing(t):
-        return 0.4 + 0.002 * math.sin(2 * math.pi * (t - 25e-9) / 4e-9) * math.exp(-t / 200e-9)
-    _, figures = measure(ngspice, tmp_path, deck, {"up": ringing, "down": exponential(-0.4, 2e-9)})
-    assert numbers(figures, "error_pct")[0] > 0.3
-    assert numbers(figures, "settled") == [0.0]
-
-
-@pytest.mark.parametrize("final, settled", [(0.379, 0.0), (0.381, 1.0), (0.419, 1.0), (0.421, 0.0)])
-def test_step_limit_edges(ngspice, tmp_path, deck, final, settled):
-    shapes = {"up": exponential(final, 2e-9), "down": exponential(-0.4, 2e-9)}
-    _, figures = measure(ngspice, tmp_path, deck, shapes)
-    assert numbers(figures, "step_v")[0] == pytest.approx(final, abs=1e-4)
-    assert numbers(figures, "settled") == [settled]
-
-
-@pytest.mark.parametrize("bad", ["up", "down"])
-def test_either_step_spoils_settled(ngspice, tmp_path, deck, bad):
-    shapes = {"up": exponential(0.4, 2e-9), "down": exponential(-0.4, 2e-9)}
-    shapes[bad] = exponential(0.4 if bad == "up" else -0.4, 8e-9)
-    _, figures = measure(ngspice, tmp_path, deck, shapes)
-    errors = numbers(figures, "error_pct")
-    slow = 0 if bad == "up" else 1
-    assert errors[slow] > 0.1 > errors[1 - slow]
-    assert numbers(figures, "settled") == [0.0]
-
-
-def test_frozen_output(ngspice, tmp_path, deck):
-    _, figures = measure(ngspice, tmp_path, deck, {"up": frozen(), "down": frozen()})
-    assert numbers(figures, "step_v") == [0.0, 0.0]
-    assert numbers(figures, "error_pct") == [0.0, 0.0]
-    assert numbers(figures, "settled") == [0.0]
-
-
-def test_short_run_prints_no_number(ngspice, tmp_path, deck):
-    # a run that stops before the last window must not print a figure for it
-    shapes = {"up": exponential(0.4, 2e-9), "down": exponential(-0.4, 2e-9)}
-    _, figures = measure(ngspice, tmp_path, deck, shapes, stop="450n")
-    printed = figures.get("error_pct", [])
-    assert len([value for value in printed if value]) < 2
+    assert found["current_ua"] == pytest.approx([155.0] * len(MEASURED), rel=1e-3)
+    assert VCM == pytest.approx(0.9)

@@ -1,53 +1,85 @@
-import math
+import sys
 
 import pytest
 
-from conftest import run_deck
-from settle_case import synthetic_deck
+from conftest import ROOT
+from settle_case import TPD, Case, figures
 
-VCM = 0.9
-HELD = 375e-9
-EDGE = 10.39e-6
+sys.path.insert(0, str(ROOT / "scripts"))
+import settle_measure  # noqa: E402
 
-
-def wake_waveform(drift_mv, error_mv=0.0):
-    """VOUT held 0.4 V above VCM while powered down, drifting after EN falls, then a clean down step."""
-    points = [(0.0, VCM), (300e-9, VCM + 0.4), (HELD, VCM + 0.4),
-              (HELD + 100e-9, VCM + 0.4 + drift_mv * 1e-3), (EDGE - 20e-9, VCM + 0.4 + drift_mv * 1e-3),
-              (EDGE - 5e-9, VCM), (EDGE, VCM)]
-    step = 0.1e-9
-    for index in range(1, 1001):
-        t = index * step
-        value = VCM - 0.4 * (1 - math.exp(-t / 2e-9))
-        if 30e-9 <= t < 31e-9:
-            value += error_mv * 1e-3
-        points.append((EDGE + t, value))
-    return " ".join(f"{time:.6e} {value:.9f}" for time, value in points)
+DECK = ROOT / "benches/sky130/ringamp_tb_wake.spice"
+WARMUP, LINE, WAKES = settle_measure.read_pattern(DECK.read_text())
+STEADY = len(WARMUP) + len(LINE)
 
 
-@pytest.fixture(scope="module")
-def deck(root):
-    return (root / "benches/sky130/ringamp_tb_wake.spice").read_text()
+def wake_case():
+    symbols = WARMUP + LINE + [symbol for _, symbol in WAKES]
+    idle = [TPD] * STEADY + [settle_measure.seconds(length) for length, _ in WAKES]
+    return Case(symbols, idle=idle)
 
 
-def figures_of(ngspice, tmp_path, deck, vout, **options):
-    _, figures = run_deck(ngspice, tmp_path, synthetic_deck(deck, vout, **options))
-    return {name: [float(value) for value in values if value] for name, values in figures.items()}
+def measure(case):
+    return figures(settle_measure.wake_figures(case.data(), WARMUP, LINE, WAKES))
+
+
+def test_pattern_runs_every_power_down_length():
+    lengths = sorted({settle_measure.seconds(length) for length, _ in WAKES})
+    assert lengths == pytest.approx([10e-6, 1e-3])
+    # the steady cycles themselves follow 10 ns power-downs
+    assert len(LINE) >= 3
+    assert {symbol for _, symbol in WAKES} == {"+", "-"}
+
+
+def test_clean_wakes():
+    found = measure(wake_case())
+    assert max(found["error_pct"]) < 1e-3
+    assert len(found["error_pct"]) == len(LINE) + len(WAKES)
+    assert found["hold_mv"] == pytest.approx([0.0] * len(WAKES), abs=0.01)
+    assert found["step_v"] == pytest.approx([0.4] * len(found["step_v"]), abs=1e-4)
 
 
 @pytest.mark.parametrize("drift_mv", [0.39, 0.41])
-def test_hold_either_side_of_the_limit(ngspice, tmp_path, deck, drift_mv):
-    figures = figures_of(ngspice, tmp_path, deck, wake_waveform(drift_mv))
-    assert figures["hold_mv"][0] == pytest.approx(drift_mv, abs=0.005)
-    assert figures["step_v"][0] == pytest.approx(0.4, abs=1e-4)
+def test_hold_either_side_of_the_limit(drift_mv):
+    # VOUT moves within 50 ns of EN falling, then stays; only the last wake's power-down
+    case = wake_case()
+    last = len(case.symbols) - 1
+    case.held = lambda k, t: drift_mv * 1e-3 * min(1.0, t / 50e-9) if k == last else 0.0
+    found = measure(case)
+    assert found["hold_mv"][-1] == pytest.approx(drift_mv, abs=0.005)
+    assert found["hold_mv"][:-1] == pytest.approx([0.0] * (len(WAKES) - 1), abs=0.01)
+    assert found["idle_hold_mv"][-1] == pytest.approx(drift_mv, abs=0.005)
 
 
-@pytest.mark.parametrize("error_mv", [0.39, 0.41])
-def test_first_conversion_error(ngspice, tmp_path, deck, error_mv):
-    figures = figures_of(ngspice, tmp_path, deck, wake_waveform(0.0, error_mv))
-    assert figures["error_pct"][0] == pytest.approx(error_mv / 4, rel=0.02)
+@pytest.mark.parametrize("wake", [0, 3])
+@pytest.mark.parametrize("off_mv", [0.39, 0.41])
+def test_first_conversion_against_the_steady_line(wake, off_mv):
+    case = wake_case()
+    case.memory[STEADY + wake] = off_mv * 1e-3
+    found = measure(case)
+    assert found["error_pct"][len(LINE) + wake] == pytest.approx(off_mv / 4, rel=0.02)
+    others = found["error_pct"][:len(LINE) + wake] + found["error_pct"][len(LINE) + wake + 1:]
+    assert max(others) < 1e-3
 
 
-def test_short_run_prints_no_number(ngspice, tmp_path, deck):
-    figures = figures_of(ngspice, tmp_path, deck, wake_waveform(0.0), stop="10.45u")
-    assert not figures.get("error_pct")
+def test_short_run_gives_no_figure(tmp_path, capsys):
+    case = wake_case()
+    path = tmp_path / "wake.dat"
+    case.write(path, until=case.stop - 20e-9)
+    assert settle_measure.main([str(DECK), str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_wrong_power_down_length_fails():
+    case = wake_case()
+    case.idle[-1] = 0.5e-3
+    case.__init__(case.symbols, idle=case.idle)
+    with pytest.raises(settle_measure.MeasureError, match="power-down before wake 4"):
+        measure(case)
+
+
+@pytest.mark.parametrize("wake, message", [("10u", "pairs"), ("10u x", "'x'")])
+def test_garbled_wake_line_fails(wake, message):
+    text = "* warm-up: + -\n* measured: + 0 -\n* wake: " + wake + "\n"
+    with pytest.raises(settle_measure.MeasureError, match=message):
+        settle_measure.read_pattern(text)

@@ -1,16 +1,19 @@
 # modest-ring
 
 Analog blocks on open PDKs. The first one is a single-ended ring amplifier for SKY130: the residue
-amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. It settles a 0.4 V output step
-to 0.1 % within 25 ns and draws at most 300 uA while it amplifies. The sub-1 V bandgap that biases its
-deadzone, the SG13G2 versions and the sizing tool `ringsize` follow in later steps.
+amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its specification asks it to
+settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
+while it amplifies. The present design does not meet the settling error in periodic steady state:
+`signoff/pending` and `doc/ringamp_sky130.md` give the figures and their causes. The sub-1 V bandgap that
+biases its deadzone, the SG13G2 versions and the sizing tool `ringsize` follow in later steps.
 
 ## Commands
 
     make          # SKY130 ring amplifier: schematic netlist and hand layout, from source
     make test     # pytest, then signoff on every configuration, then the open items
 
-`make test` is what CI runs (`.ci/run`, which also installs the packages it needs).
+`make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
+amplifier's wire-resistance configuration, which does not fit in CI's time (see below).
 
 ## Tools
 
@@ -44,11 +47,11 @@ script `layout/sky130/ringamp.tcl`.
 
 Each cycle has three phases. With EN and AZ high the block powers up and auto-zeroes: stages 1 and 2 are
 shorted input to output at once, and about 2 ns later VG and VOUT are reset to VCM and the output gates
-sample their biases. When AZ falls the loop amplifies, and VOUT settles to VCM minus four times the VIN step, 25 ns
-counted from the AZ edge. With EN low the stages and the output branches are off and VOUT floats on its
-load. The reference mirrors, the replica biases and the VDDA2 replica stay on in power-down (about 40 uA),
-so the wake-up time is the 15 ns auto-zero. The first conversion after 10 us powered down is simulated;
-it settles to 0.1 % at every corner but ss_cold, where it reaches 0.112 % (see doc/ringamp_sky130.md).
+sample their biases. When AZ falls the loop amplifies, and VOUT moves to VCM minus four times the VIN step;
+the 25 ns of the specification count from the AZ edge. With EN low the stages and the output branches are
+off and VOUT floats on its load. The reference mirrors, the replica biases and the VDDA2 replica stay on
+in power-down (about 40 uA), so the wake-up time is the 15 ns auto-zero. The wake bench runs the first
+conversion after 10 us and after 1 ms powered down.
 
 VOUT should be sampled before EN falls. As the stages switch off, the charge they couple into VG moves
 the floating output by a few mV (the wake bench prints it as hold_mv).
