@@ -9,7 +9,7 @@ from settle_measure import SYMBOLS, MeasureError, missing_histories, seconds  # 
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
-WARMUP = "+ - 0 + - - - - -"
+WARMUP = "+ - 0 + - 0 + - - - - - -"
 MEASURED = "+ + + + + - - 0 + - + 0 -"
 LINE = "+ 0 - - 0 +"
 WAKES = "10u - 10u + 1m - 1m +"
@@ -48,7 +48,7 @@ run
 let isup = -i(VDD) + i(VIREF)
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata {data} v(vout) v(vin) v(az) v(en) isup{probes}
 .endc
 .end

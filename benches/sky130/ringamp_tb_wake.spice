@@ -2,7 +2,7 @@
 * Warm-up and steady cycles as in the settle bench (40 ns of amplify), then each wake pair: VOUT
 * held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads
 * wake.dat and prints the figures.
-* warm-up: + - 0 + - - - - -
+* warm-up: + - 0 + - 0 + - - - - - -
 * measured: + 0 - - 0 +
 * wake: 10u - 10u + 1m - 1m +
 
@@ -22,7 +22,7 @@ FIREF irsup irefpin VRSENSE 1
 VIREF irefpin iref 0
 
 .param tidle1=10u tidle2=1m
-.param twake1={15*tcyc}
+.param twake1={19*tcyc}
 .param twake2={twake1+tidle1+taz+tamp}
 .param twake3={twake2+tidle1+taz+tamp}
 .param twake4={twake3+tidle2+taz+tamp}
@@ -45,6 +45,10 @@ VEN en 0 pwl(0 0
 + {12*tcyc+tpd} 0 {12*tcyc+tpd+50p} {vdd} {12*tcyc+tpd+taz+tamp} {vdd} {12*tcyc+tpd+taz+tamp+50p} 0
 + {13*tcyc+tpd} 0 {13*tcyc+tpd+50p} {vdd} {13*tcyc+tpd+taz+tamp} {vdd} {13*tcyc+tpd+taz+tamp+50p} 0
 + {14*tcyc+tpd} 0 {14*tcyc+tpd+50p} {vdd} {14*tcyc+tpd+taz+tamp} {vdd} {14*tcyc+tpd+taz+tamp+50p} 0
++ {15*tcyc+tpd} 0 {15*tcyc+tpd+50p} {vdd} {15*tcyc+tpd+taz+tamp} {vdd} {15*tcyc+tpd+taz+tamp+50p} 0
++ {16*tcyc+tpd} 0 {16*tcyc+tpd+50p} {vdd} {16*tcyc+tpd+taz+tamp} {vdd} {16*tcyc+tpd+taz+tamp+50p} 0
++ {17*tcyc+tpd} 0 {17*tcyc+tpd+50p} {vdd} {17*tcyc+tpd+taz+tamp} {vdd} {17*tcyc+tpd+taz+tamp+50p} 0
++ {18*tcyc+tpd} 0 {18*tcyc+tpd+50p} {vdd} {18*tcyc+tpd+taz+tamp} {vdd} {18*tcyc+tpd+taz+tamp+50p} 0
 + {twake1+tidle1} 0 {twake1+tidle1+50p} {vdd} {twake1+tidle1+taz+tamp} {vdd} {twake1+tidle1+taz+tamp+50p} 0
 + {twake2+tidle1} 0 {twake2+tidle1+50p} {vdd} {twake2+tidle1+taz+tamp} {vdd} {twake2+tidle1+taz+tamp+50p} 0
 + {twake3+tidle2} 0 {twake3+tidle2+50p} {vdd} {twake3+tidle2+taz+tamp} {vdd} {twake3+tidle2+taz+tamp+50p} 0
@@ -65,6 +69,10 @@ VAZ az 0 pwl(0 0
 + {12*tcyc+tpd} 0 {12*tcyc+tpd+50p} {vdd} {12*tcyc+tpd+taz} {vdd} {12*tcyc+tpd+taz+50p} 0
 + {13*tcyc+tpd} 0 {13*tcyc+tpd+50p} {vdd} {13*tcyc+tpd+taz} {vdd} {13*tcyc+tpd+taz+50p} 0
 + {14*tcyc+tpd} 0 {14*tcyc+tpd+50p} {vdd} {14*tcyc+tpd+taz} {vdd} {14*tcyc+tpd+taz+50p} 0
++ {15*tcyc+tpd} 0 {15*tcyc+tpd+50p} {vdd} {15*tcyc+tpd+taz} {vdd} {15*tcyc+tpd+taz+50p} 0
++ {16*tcyc+tpd} 0 {16*tcyc+tpd+50p} {vdd} {16*tcyc+tpd+taz} {vdd} {16*tcyc+tpd+taz+50p} 0
++ {17*tcyc+tpd} 0 {17*tcyc+tpd+50p} {vdd} {17*tcyc+tpd+taz} {vdd} {17*tcyc+tpd+taz+50p} 0
++ {18*tcyc+tpd} 0 {18*tcyc+tpd+50p} {vdd} {18*tcyc+tpd+taz} {vdd} {18*tcyc+tpd+taz+50p} 0
 + {twake1+tidle1} 0 {twake1+tidle1+50p} {vdd} {twake1+tidle1+taz} {vdd} {twake1+tidle1+taz+50p} 0
 + {twake2+tidle1} 0 {twake2+tidle1+50p} {vdd} {twake2+tidle1+taz} {vdd} {twake2+tidle1+taz+50p} 0
 + {twake3+tidle2} 0 {twake3+tidle2+50p} {vdd} {twake3+tidle2+taz} {vdd} {twake3+tidle2+taz+50p} 0
@@ -76,14 +84,17 @@ VIN vin 0 pwl(0 {vcm}
 + {1*tcyc+tpd+taz+tvin} {vcm} {1*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
 + {3*tcyc+tpd+taz+tvin} {vcm} {3*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {4*tcyc+tpd+tret} {vcm-dvin} {4*tcyc+tpd+tret+50p} {vcm}
 + {4*tcyc+tpd+taz+tvin} {vcm} {4*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {5*tcyc+tpd+tret} {vcm+dvin} {5*tcyc+tpd+tret+50p} {vcm}
-+ {5*tcyc+tpd+taz+tvin} {vcm} {5*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {6*tcyc+tpd+tret} {vcm+dvin} {6*tcyc+tpd+tret+50p} {vcm}
-+ {6*tcyc+tpd+taz+tvin} {vcm} {6*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {7*tcyc+tpd+tret} {vcm+dvin} {7*tcyc+tpd+tret+50p} {vcm}
++ {6*tcyc+tpd+taz+tvin} {vcm} {6*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {7*tcyc+tpd+tret} {vcm-dvin} {7*tcyc+tpd+tret+50p} {vcm}
 + {7*tcyc+tpd+taz+tvin} {vcm} {7*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {8*tcyc+tpd+tret} {vcm+dvin} {8*tcyc+tpd+tret+50p} {vcm}
 + {8*tcyc+tpd+taz+tvin} {vcm} {8*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {9*tcyc+tpd+tret} {vcm+dvin} {9*tcyc+tpd+tret+50p} {vcm}
-+ {9*tcyc+tpd+taz+tvin} {vcm} {9*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {10*tcyc+tpd+tret} {vcm-dvin} {10*tcyc+tpd+tret+50p} {vcm}
++ {9*tcyc+tpd+taz+tvin} {vcm} {9*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {10*tcyc+tpd+tret} {vcm+dvin} {10*tcyc+tpd+tret+50p} {vcm}
++ {10*tcyc+tpd+taz+tvin} {vcm} {10*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {11*tcyc+tpd+tret} {vcm+dvin} {11*tcyc+tpd+tret+50p} {vcm}
 + {11*tcyc+tpd+taz+tvin} {vcm} {11*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {12*tcyc+tpd+tret} {vcm+dvin} {12*tcyc+tpd+tret+50p} {vcm}
 + {12*tcyc+tpd+taz+tvin} {vcm} {12*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {13*tcyc+tpd+tret} {vcm+dvin} {13*tcyc+tpd+tret+50p} {vcm}
-+ {14*tcyc+tpd+taz+tvin} {vcm} {14*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {twake1+tidle1+tret} {vcm-dvin} {twake1+tidle1+tret+50p} {vcm}
++ {13*tcyc+tpd+taz+tvin} {vcm} {13*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {14*tcyc+tpd+tret} {vcm-dvin} {14*tcyc+tpd+tret+50p} {vcm}
++ {15*tcyc+tpd+taz+tvin} {vcm} {15*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {16*tcyc+tpd+tret} {vcm+dvin} {16*tcyc+tpd+tret+50p} {vcm}
++ {16*tcyc+tpd+taz+tvin} {vcm} {16*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {17*tcyc+tpd+tret} {vcm+dvin} {17*tcyc+tpd+tret+50p} {vcm}
++ {18*tcyc+tpd+taz+tvin} {vcm} {18*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {twake1+tidle1+tret} {vcm-dvin} {twake1+tidle1+tret+50p} {vcm}
 + {twake1+tidle1+taz+tvin} {vcm} {twake1+tidle1+taz+tvin+50p} {vcm+dvin} {twake2+tidle1+tret} {vcm+dvin} {twake2+tidle1+tret+50p} {vcm}
 + {twake2+tidle1+taz+tvin} {vcm} {twake2+tidle1+taz+tvin+50p} {vcm-dvin} {twake3+tidle2+tret} {vcm-dvin} {twake3+tidle2+tret+50p} {vcm}
 + {twake3+tidle2+taz+tvin} {vcm} {twake3+tidle2+taz+tvin+50p} {vcm+dvin} {twake4+tidle2+tret} {vcm+dvin} {twake4+tidle2+tret+50p} {vcm}
@@ -100,7 +111,7 @@ run
 let isup = -i(VDD) + i(VIREF)
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 wrdata wake.dat v(vout) v(vin) v(az) v(en) isup
 .endc
 .end
