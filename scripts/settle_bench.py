@@ -9,7 +9,7 @@ from settle_measure import SYMBOLS, MeasureError, missing_histories, seconds  # 
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
-WARMUP = "+ - 0 + - 0 + - - - - - -"
+WARMUP = "+ - - - - - -"
 MEASURED = "+ + + + + - - 0 + - + 0 -"
 LINE = "+ 0 - - 0 +"
 WAKES = "10u - 10u + 1m - 1m +"
@@ -20,7 +20,7 @@ KITS = {
 }
 
 HEADER = """\
-.param tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
+.param tstart=15n tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
 .param tcyc={{tpd+taz+tamp}} vcm={{vdd/2}} dvin=0.1
 
 VDD vdd 0 {{vdd}}
@@ -36,11 +36,15 @@ FIREF irsup irefpin VRSENSE 1
 VIREF irefpin iref 0
 """
 
+# The DC point is taken with EN and AZ high, as a block that has been powered, so that the held
+# lines start from their sources and not from wherever ngspice leaves a floating node.
+PHASES = "* phases: auto-zero from the DC point until tstart, then the cycles"
+
 FOOTER = """\
 XDUT vdd vss vin vout vcm iref en az ringamp
 CL vout 0 1p
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 {options}klu
 .tran {tran}
 
 .control
@@ -74,8 +78,8 @@ def vin_lines(starts, pds, symbols):
 
 
 def phase_lines(name, starts, pds, high):
-    """A PWL phase that rises after each cycle's power-down and stays up for 'high'."""
-    lines = [f"{name} {name[1:].lower()} 0 pwl(0 0"]
+    """A PWL phase, high until tstart, then rising after each cycle's power-down for 'high'."""
+    lines = [f"{name} {name[1:].lower()} 0 pwl(0 {{vdd}} {{tstart}} {{vdd}} {{tstart+50p}} 0"]
     for start, pd in zip(starts, pds):
         rise = f"{start}+{pd}"
         lines.append(f"+ {{{rise}}} 0 {{{rise}+50p}} {{vdd}} {{{rise}+{high}}} {{vdd}} {{{rise}+{high}+50p}} 0")
@@ -93,7 +97,7 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
     warmup, measured = warmup.split(), measured.split()
     check(warmup, measured)
     symbols = warmup + measured
-    starts = [f"{index}*tcyc" for index in range(len(symbols))]
+    starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
     text = [
         "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py",
         f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
@@ -103,14 +107,14 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
         "* measured: " + " ".join(measured),
         "",
         HEADER.format(amplify=amplify, resistor=KITS[kit]),
-        "* phases",
-        "VEN en 0 pulse(0 {vdd} {tpd} 50p 50p {taz+tamp-50p} {tcyc})",
-        "VAZ az 0 pulse(0 {vdd} {tpd} 50p 50p {taz-50p} {tcyc})",
+        PHASES,
+        *phase_lines("VEN", starts, ["tpd"] * len(symbols), "taz+tamp"),
+        *phase_lines("VAZ", starts, ["tpd"] * len(symbols), "taz"),
         "",
         "* input, one line a cycle with a step",
         *vin_lines(starts, ["tpd"] * len(symbols), symbols),
         "",
-        FOOTER.format(tran=f"0.1n {{{len(symbols)}*tcyc+1n}}", data="settle.dat", probes=probe_text(probes)),
+        FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data="settle.dat", probes=probe_text(probes)),
     ]
     return "\n".join(text)
 
@@ -127,9 +131,9 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
     symbols = warmup + line + [symbol for _, symbol in pairs]
     steady = len(warmup) + len(line)
     pds = ["tpd"] * steady + [names[length] for length, _ in pairs]
-    starts = [f"{index}*tcyc" for index in range(steady)] + [f"twake{index + 1}" for index in range(len(pairs))]
+    starts = [f"tstart+{index}*tcyc" for index in range(steady)] + [f"twake{index + 1}" for index in range(len(pairs))]
     # each wake cycle starts where the one before ends, and waits its idle time powered down
-    wake_params = [f"twake1={{{steady}*tcyc}}"]
+    wake_params = [f"twake1={{tstart+{steady}*tcyc}}"]
     for index in range(1, len(pairs) + 1):
         wake_params.append(f"twake{index + 1}={{twake{index}+{pds[steady + index - 1]}+taz+tamp}}")
     params = " ".join(f"{name}={length}" for length, name in names.items())
@@ -146,15 +150,16 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
         f".param {params}",
         *(f".param {param}" for param in wake_params),
         "",
-        "* phases",
+        PHASES,
         *phase_lines("VEN", starts, pds, "taz+tamp"),
         *phase_lines("VAZ", starts, pds, "taz"),
         "",
         "* input, one line a cycle with a step",
         *vin_lines(starts, pds, symbols),
         "",
-        # the step may grow through the long power-downs; the edges are breakpoints of the sources
-        FOOTER.format(tran=f"0.1n {{twake{len(pairs) + 1}+1n}} 0 1u", data="wake.dat", probes=probe_text(probes)),
+        # The step may grow through the long power-downs. trtol=0.3 keeps the active cycles within
+        # 0.007 % of a run held to 0.1 ns steps throughout, where the default trtol was 0.15 % off.
+        FOOTER.format(tran=f"0.1n {{twake{len(pairs) + 1}+1n}} 0 1u", options="trtol=0.3 ", data="wake.dat", probes=probe_text(probes)),
     ]
     return "\n".join(text)
 

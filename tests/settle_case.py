@@ -3,7 +3,7 @@ import math
 
 VCM = 0.9
 VDD = 1.8
-TPD, TAZ, TAMP, TVIN, TRET = 10e-9, 15e-9, 40e-9, 1e-9, 5e-9
+TSTART, TPD, TAZ, TAMP, TVIN, TRET = 15e-9, 10e-9, 15e-9, 40e-9, 1e-9, 5e-9
 TCYC = TPD + TAZ + TAMP
 EDGE = 50e-12
 STEP = 0.1e-9
@@ -22,7 +22,8 @@ def ramp(t, at, low, high):
 class Case:
     """One run of the settle or wake bench, cycle by cycle.
 
-    Each cycle k has a power-down of idle[k], auto-zero and amplify. VOUT rests at VCM + start[k]
+    The run sits in auto-zero until TSTART. Each cycle k then has a power-down of idle[k],
+    auto-zero and amplify. VOUT rests at VCM + start[k]
     through auto-zero, then settles exponentially from the VIN step on towards
     VCM + offset + gain x + memory[k], plus whatever extra(k, t) adds at t after the amplify edge.
     """
@@ -39,7 +40,7 @@ class Case:
         self.held = lambda k, t: 0.0
         self.supply = lambda t: supply_ua * 1e-6
         self.starts = []
-        at = 0.0
+        at = TSTART
         for pd in self.idle:
             self.starts.append(at)
             at += pd + TAZ + TAMP
@@ -66,11 +67,15 @@ class Case:
         return rest + (self.final(k) - rest) * (1 - math.exp(-moving / self.tau)) + self.extra(k, since)
 
     def en(self, t):
+        if t < TSTART + EDGE:
+            return ramp(t, TSTART, VDD, 0)
         k, _ = self.phase(t)
         rise = self.starts[k] + self.idle[k]
         return ramp(t, rise, 0, VDD) if t < rise + TAZ else ramp(t, rise + TAZ + TAMP, VDD, 0)
 
     def az(self, t):
+        if t < TSTART + EDGE:
+            return ramp(t, TSTART, VDD, 0)
         k, _ = self.phase(t)
         rise = self.starts[k] + self.idle[k]
         return ramp(t, rise, 0, VDD) if t < rise + TAZ / 2 else ramp(t, rise + TAZ, VDD, 0)

@@ -35,8 +35,8 @@ def test_unequal_lengths_fail():
 
 
 def test_pattern_of_the_committed_count():
-    # the committed warm-up is the 13-cycle pattern of the recorded run
-    assert warmup_record.warmup_pattern(13) == settle_bench.WARMUP
+    # the committed warm-up is the 7-cycle pattern of the recorded run
+    assert warmup_record.warmup_pattern(7) == settle_bench.WARMUP
     with pytest.raises(settle_measure.MeasureError):
         warmup_record.warmup_pattern(4)
 

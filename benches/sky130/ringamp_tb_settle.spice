@@ -2,10 +2,10 @@
 * Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. The
 * steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads
 * settle.dat and prints the figures.
-* warm-up: + - 0 + - 0 + - - - - - -
+* warm-up: + - - - - - -
 * measured: + + + + + - - 0 + - + 0 -
 
-.param tpd=10n taz=15n tamp=40n tvin=1n tret=5n
+.param tstart=15n tpd=10n taz=15n tamp=40n tvin=1n tret=5n
 .param tcyc={tpd+taz+tamp} vcm={vdd/2} dvin=0.1
 
 VDD vdd 0 {vdd}
@@ -20,40 +20,76 @@ VIRSUP irsup 0 {vdd}
 FIREF irsup irefpin VRSENSE 1
 VIREF irefpin iref 0
 
-* phases
-VEN en 0 pulse(0 {vdd} {tpd} 50p 50p {taz+tamp-50p} {tcyc})
-VAZ az 0 pulse(0 {vdd} {tpd} 50p 50p {taz-50p} {tcyc})
+* phases: auto-zero from the DC point until tstart, then the cycles
+VEN en 0 pwl(0 {vdd} {tstart} {vdd} {tstart+50p} 0
++ {tstart+0*tcyc+tpd} 0 {tstart+0*tcyc+tpd+50p} {vdd} {tstart+0*tcyc+tpd+taz+tamp} {vdd} {tstart+0*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+1*tcyc+tpd} 0 {tstart+1*tcyc+tpd+50p} {vdd} {tstart+1*tcyc+tpd+taz+tamp} {vdd} {tstart+1*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+2*tcyc+tpd} 0 {tstart+2*tcyc+tpd+50p} {vdd} {tstart+2*tcyc+tpd+taz+tamp} {vdd} {tstart+2*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+3*tcyc+tpd} 0 {tstart+3*tcyc+tpd+50p} {vdd} {tstart+3*tcyc+tpd+taz+tamp} {vdd} {tstart+3*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+4*tcyc+tpd} 0 {tstart+4*tcyc+tpd+50p} {vdd} {tstart+4*tcyc+tpd+taz+tamp} {vdd} {tstart+4*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+5*tcyc+tpd} 0 {tstart+5*tcyc+tpd+50p} {vdd} {tstart+5*tcyc+tpd+taz+tamp} {vdd} {tstart+5*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+6*tcyc+tpd} 0 {tstart+6*tcyc+tpd+50p} {vdd} {tstart+6*tcyc+tpd+taz+tamp} {vdd} {tstart+6*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+7*tcyc+tpd} 0 {tstart+7*tcyc+tpd+50p} {vdd} {tstart+7*tcyc+tpd+taz+tamp} {vdd} {tstart+7*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+8*tcyc+tpd} 0 {tstart+8*tcyc+tpd+50p} {vdd} {tstart+8*tcyc+tpd+taz+tamp} {vdd} {tstart+8*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+9*tcyc+tpd} 0 {tstart+9*tcyc+tpd+50p} {vdd} {tstart+9*tcyc+tpd+taz+tamp} {vdd} {tstart+9*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+10*tcyc+tpd} 0 {tstart+10*tcyc+tpd+50p} {vdd} {tstart+10*tcyc+tpd+taz+tamp} {vdd} {tstart+10*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+11*tcyc+tpd} 0 {tstart+11*tcyc+tpd+50p} {vdd} {tstart+11*tcyc+tpd+taz+tamp} {vdd} {tstart+11*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+12*tcyc+tpd} 0 {tstart+12*tcyc+tpd+50p} {vdd} {tstart+12*tcyc+tpd+taz+tamp} {vdd} {tstart+12*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+13*tcyc+tpd} 0 {tstart+13*tcyc+tpd+50p} {vdd} {tstart+13*tcyc+tpd+taz+tamp} {vdd} {tstart+13*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+14*tcyc+tpd} 0 {tstart+14*tcyc+tpd+50p} {vdd} {tstart+14*tcyc+tpd+taz+tamp} {vdd} {tstart+14*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+15*tcyc+tpd} 0 {tstart+15*tcyc+tpd+50p} {vdd} {tstart+15*tcyc+tpd+taz+tamp} {vdd} {tstart+15*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+16*tcyc+tpd} 0 {tstart+16*tcyc+tpd+50p} {vdd} {tstart+16*tcyc+tpd+taz+tamp} {vdd} {tstart+16*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+17*tcyc+tpd} 0 {tstart+17*tcyc+tpd+50p} {vdd} {tstart+17*tcyc+tpd+taz+tamp} {vdd} {tstart+17*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+18*tcyc+tpd} 0 {tstart+18*tcyc+tpd+50p} {vdd} {tstart+18*tcyc+tpd+taz+tamp} {vdd} {tstart+18*tcyc+tpd+taz+tamp+50p} 0
++ {tstart+19*tcyc+tpd} 0 {tstart+19*tcyc+tpd+50p} {vdd} {tstart+19*tcyc+tpd+taz+tamp} {vdd} {tstart+19*tcyc+tpd+taz+tamp+50p} 0)
+VAZ az 0 pwl(0 {vdd} {tstart} {vdd} {tstart+50p} 0
++ {tstart+0*tcyc+tpd} 0 {tstart+0*tcyc+tpd+50p} {vdd} {tstart+0*tcyc+tpd+taz} {vdd} {tstart+0*tcyc+tpd+taz+50p} 0
++ {tstart+1*tcyc+tpd} 0 {tstart+1*tcyc+tpd+50p} {vdd} {tstart+1*tcyc+tpd+taz} {vdd} {tstart+1*tcyc+tpd+taz+50p} 0
++ {tstart+2*tcyc+tpd} 0 {tstart+2*tcyc+tpd+50p} {vdd} {tstart+2*tcyc+tpd+taz} {vdd} {tstart+2*tcyc+tpd+taz+50p} 0
++ {tstart+3*tcyc+tpd} 0 {tstart+3*tcyc+tpd+50p} {vdd} {tstart+3*tcyc+tpd+taz} {vdd} {tstart+3*tcyc+tpd+taz+50p} 0
++ {tstart+4*tcyc+tpd} 0 {tstart+4*tcyc+tpd+50p} {vdd} {tstart+4*tcyc+tpd+taz} {vdd} {tstart+4*tcyc+tpd+taz+50p} 0
++ {tstart+5*tcyc+tpd} 0 {tstart+5*tcyc+tpd+50p} {vdd} {tstart+5*tcyc+tpd+taz} {vdd} {tstart+5*tcyc+tpd+taz+50p} 0
++ {tstart+6*tcyc+tpd} 0 {tstart+6*tcyc+tpd+50p} {vdd} {tstart+6*tcyc+tpd+taz} {vdd} {tstart+6*tcyc+tpd+taz+50p} 0
++ {tstart+7*tcyc+tpd} 0 {tstart+7*tcyc+tpd+50p} {vdd} {tstart+7*tcyc+tpd+taz} {vdd} {tstart+7*tcyc+tpd+taz+50p} 0
++ {tstart+8*tcyc+tpd} 0 {tstart+8*tcyc+tpd+50p} {vdd} {tstart+8*tcyc+tpd+taz} {vdd} {tstart+8*tcyc+tpd+taz+50p} 0
++ {tstart+9*tcyc+tpd} 0 {tstart+9*tcyc+tpd+50p} {vdd} {tstart+9*tcyc+tpd+taz} {vdd} {tstart+9*tcyc+tpd+taz+50p} 0
++ {tstart+10*tcyc+tpd} 0 {tstart+10*tcyc+tpd+50p} {vdd} {tstart+10*tcyc+tpd+taz} {vdd} {tstart+10*tcyc+tpd+taz+50p} 0
++ {tstart+11*tcyc+tpd} 0 {tstart+11*tcyc+tpd+50p} {vdd} {tstart+11*tcyc+tpd+taz} {vdd} {tstart+11*tcyc+tpd+taz+50p} 0
++ {tstart+12*tcyc+tpd} 0 {tstart+12*tcyc+tpd+50p} {vdd} {tstart+12*tcyc+tpd+taz} {vdd} {tstart+12*tcyc+tpd+taz+50p} 0
++ {tstart+13*tcyc+tpd} 0 {tstart+13*tcyc+tpd+50p} {vdd} {tstart+13*tcyc+tpd+taz} {vdd} {tstart+13*tcyc+tpd+taz+50p} 0
++ {tstart+14*tcyc+tpd} 0 {tstart+14*tcyc+tpd+50p} {vdd} {tstart+14*tcyc+tpd+taz} {vdd} {tstart+14*tcyc+tpd+taz+50p} 0
++ {tstart+15*tcyc+tpd} 0 {tstart+15*tcyc+tpd+50p} {vdd} {tstart+15*tcyc+tpd+taz} {vdd} {tstart+15*tcyc+tpd+taz+50p} 0
++ {tstart+16*tcyc+tpd} 0 {tstart+16*tcyc+tpd+50p} {vdd} {tstart+16*tcyc+tpd+taz} {vdd} {tstart+16*tcyc+tpd+taz+50p} 0
++ {tstart+17*tcyc+tpd} 0 {tstart+17*tcyc+tpd+50p} {vdd} {tstart+17*tcyc+tpd+taz} {vdd} {tstart+17*tcyc+tpd+taz+50p} 0
++ {tstart+18*tcyc+tpd} 0 {tstart+18*tcyc+tpd+50p} {vdd} {tstart+18*tcyc+tpd+taz} {vdd} {tstart+18*tcyc+tpd+taz+50p} 0
++ {tstart+19*tcyc+tpd} 0 {tstart+19*tcyc+tpd+50p} {vdd} {tstart+19*tcyc+tpd+taz} {vdd} {tstart+19*tcyc+tpd+taz+50p} 0)
 
 * input, one line a cycle with a step
 VIN vin 0 pwl(0 {vcm}
-+ {0*tcyc+tpd+taz+tvin} {vcm} {0*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {1*tcyc+tpd+tret} {vcm-dvin} {1*tcyc+tpd+tret+50p} {vcm}
-+ {1*tcyc+tpd+taz+tvin} {vcm} {1*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {2*tcyc+tpd+tret} {vcm+dvin} {2*tcyc+tpd+tret+50p} {vcm}
-+ {3*tcyc+tpd+taz+tvin} {vcm} {3*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {4*tcyc+tpd+tret} {vcm-dvin} {4*tcyc+tpd+tret+50p} {vcm}
-+ {4*tcyc+tpd+taz+tvin} {vcm} {4*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {5*tcyc+tpd+tret} {vcm+dvin} {5*tcyc+tpd+tret+50p} {vcm}
-+ {6*tcyc+tpd+taz+tvin} {vcm} {6*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {7*tcyc+tpd+tret} {vcm-dvin} {7*tcyc+tpd+tret+50p} {vcm}
-+ {7*tcyc+tpd+taz+tvin} {vcm} {7*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {8*tcyc+tpd+tret} {vcm+dvin} {8*tcyc+tpd+tret+50p} {vcm}
-+ {8*tcyc+tpd+taz+tvin} {vcm} {8*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {9*tcyc+tpd+tret} {vcm+dvin} {9*tcyc+tpd+tret+50p} {vcm}
-+ {9*tcyc+tpd+taz+tvin} {vcm} {9*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {10*tcyc+tpd+tret} {vcm+dvin} {10*tcyc+tpd+tret+50p} {vcm}
-+ {10*tcyc+tpd+taz+tvin} {vcm} {10*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {11*tcyc+tpd+tret} {vcm+dvin} {11*tcyc+tpd+tret+50p} {vcm}
-+ {11*tcyc+tpd+taz+tvin} {vcm} {11*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {12*tcyc+tpd+tret} {vcm+dvin} {12*tcyc+tpd+tret+50p} {vcm}
-+ {12*tcyc+tpd+taz+tvin} {vcm} {12*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {13*tcyc+tpd+tret} {vcm+dvin} {13*tcyc+tpd+tret+50p} {vcm}
-+ {13*tcyc+tpd+taz+tvin} {vcm} {13*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {14*tcyc+tpd+tret} {vcm-dvin} {14*tcyc+tpd+tret+50p} {vcm}
-+ {14*tcyc+tpd+taz+tvin} {vcm} {14*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {15*tcyc+tpd+tret} {vcm-dvin} {15*tcyc+tpd+tret+50p} {vcm}
-+ {15*tcyc+tpd+taz+tvin} {vcm} {15*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {16*tcyc+tpd+tret} {vcm-dvin} {16*tcyc+tpd+tret+50p} {vcm}
-+ {16*tcyc+tpd+taz+tvin} {vcm} {16*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {17*tcyc+tpd+tret} {vcm-dvin} {17*tcyc+tpd+tret+50p} {vcm}
-+ {17*tcyc+tpd+taz+tvin} {vcm} {17*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {18*tcyc+tpd+tret} {vcm-dvin} {18*tcyc+tpd+tret+50p} {vcm}
-+ {18*tcyc+tpd+taz+tvin} {vcm} {18*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {19*tcyc+tpd+tret} {vcm+dvin} {19*tcyc+tpd+tret+50p} {vcm}
-+ {19*tcyc+tpd+taz+tvin} {vcm} {19*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {20*tcyc+tpd+tret} {vcm+dvin} {20*tcyc+tpd+tret+50p} {vcm}
-+ {21*tcyc+tpd+taz+tvin} {vcm} {21*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {22*tcyc+tpd+tret} {vcm-dvin} {22*tcyc+tpd+tret+50p} {vcm}
-+ {22*tcyc+tpd+taz+tvin} {vcm} {22*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {23*tcyc+tpd+tret} {vcm+dvin} {23*tcyc+tpd+tret+50p} {vcm}
-+ {23*tcyc+tpd+taz+tvin} {vcm} {23*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {24*tcyc+tpd+tret} {vcm-dvin} {24*tcyc+tpd+tret+50p} {vcm}
-+ {25*tcyc+tpd+taz+tvin} {vcm} {25*tcyc+tpd+taz+tvin+50p} {vcm+dvin})
++ {tstart+0*tcyc+tpd+taz+tvin} {vcm} {tstart+0*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+1*tcyc+tpd+tret} {vcm-dvin} {tstart+1*tcyc+tpd+tret+50p} {vcm}
++ {tstart+1*tcyc+tpd+taz+tvin} {vcm} {tstart+1*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+2*tcyc+tpd+tret} {vcm+dvin} {tstart+2*tcyc+tpd+tret+50p} {vcm}
++ {tstart+2*tcyc+tpd+taz+tvin} {vcm} {tstart+2*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+3*tcyc+tpd+tret} {vcm+dvin} {tstart+3*tcyc+tpd+tret+50p} {vcm}
++ {tstart+3*tcyc+tpd+taz+tvin} {vcm} {tstart+3*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+4*tcyc+tpd+tret} {vcm+dvin} {tstart+4*tcyc+tpd+tret+50p} {vcm}
++ {tstart+4*tcyc+tpd+taz+tvin} {vcm} {tstart+4*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+5*tcyc+tpd+tret} {vcm+dvin} {tstart+5*tcyc+tpd+tret+50p} {vcm}
++ {tstart+5*tcyc+tpd+taz+tvin} {vcm} {tstart+5*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+6*tcyc+tpd+tret} {vcm+dvin} {tstart+6*tcyc+tpd+tret+50p} {vcm}
++ {tstart+6*tcyc+tpd+taz+tvin} {vcm} {tstart+6*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+7*tcyc+tpd+tret} {vcm+dvin} {tstart+7*tcyc+tpd+tret+50p} {vcm}
++ {tstart+7*tcyc+tpd+taz+tvin} {vcm} {tstart+7*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+8*tcyc+tpd+tret} {vcm-dvin} {tstart+8*tcyc+tpd+tret+50p} {vcm}
++ {tstart+8*tcyc+tpd+taz+tvin} {vcm} {tstart+8*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+9*tcyc+tpd+tret} {vcm-dvin} {tstart+9*tcyc+tpd+tret+50p} {vcm}
++ {tstart+9*tcyc+tpd+taz+tvin} {vcm} {tstart+9*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+10*tcyc+tpd+tret} {vcm-dvin} {tstart+10*tcyc+tpd+tret+50p} {vcm}
++ {tstart+10*tcyc+tpd+taz+tvin} {vcm} {tstart+10*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+11*tcyc+tpd+tret} {vcm-dvin} {tstart+11*tcyc+tpd+tret+50p} {vcm}
++ {tstart+11*tcyc+tpd+taz+tvin} {vcm} {tstart+11*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+12*tcyc+tpd+tret} {vcm-dvin} {tstart+12*tcyc+tpd+tret+50p} {vcm}
++ {tstart+12*tcyc+tpd+taz+tvin} {vcm} {tstart+12*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+13*tcyc+tpd+tret} {vcm+dvin} {tstart+13*tcyc+tpd+tret+50p} {vcm}
++ {tstart+13*tcyc+tpd+taz+tvin} {vcm} {tstart+13*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+14*tcyc+tpd+tret} {vcm+dvin} {tstart+14*tcyc+tpd+tret+50p} {vcm}
++ {tstart+15*tcyc+tpd+taz+tvin} {vcm} {tstart+15*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+16*tcyc+tpd+tret} {vcm-dvin} {tstart+16*tcyc+tpd+tret+50p} {vcm}
++ {tstart+16*tcyc+tpd+taz+tvin} {vcm} {tstart+16*tcyc+tpd+taz+tvin+50p} {vcm+dvin} {tstart+17*tcyc+tpd+tret} {vcm+dvin} {tstart+17*tcyc+tpd+tret+50p} {vcm}
++ {tstart+17*tcyc+tpd+taz+tvin} {vcm} {tstart+17*tcyc+tpd+taz+tvin+50p} {vcm-dvin} {tstart+18*tcyc+tpd+tret} {vcm-dvin} {tstart+18*tcyc+tpd+tret+50p} {vcm}
++ {tstart+19*tcyc+tpd+taz+tvin} {vcm} {tstart+19*tcyc+tpd+taz+tvin+50p} {vcm+dvin})
 
 XDUT vdd vss vin vout vcm iref en az ringamp
 CL vout 0 1p
 
 .option method=gear reltol=1e-4 klu
-.tran 0.1n {26*tcyc+1n}
+.tran 0.1n {tstart+20*tcyc+1n}
 
 .control
 run

@@ -63,8 +63,8 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 | design/sky130/ | device sizes, sized by hand for now |
 | netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
 | layout/sky130/ | Magic Tcl layouts and their drawing library |
-| benches/sky130/ | ngspice testbenches that signoff runs |
+| benches/sky130/ | ngspice testbenches that signoff runs, written by `make benches` |
 | signoff/ | configurations, the locked limits and the open items |
-| scripts/ | netlist filler |
+| scripts/ | netlist filler, bench writer, the benches' measurements, the warm-up record |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
 | doc/ | datasheet (doc/ringamp_sky130.md) and the design review |
