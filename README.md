@@ -13,7 +13,8 @@ biases its deadzone, the SG13G2 versions and the sizing tool `ringsize` follow i
     make test     # pytest, then signoff on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
-amplifier's wire-resistance configuration, which does not fit in CI's time (see below).
+amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
+run it after every change of a size or the layout (doc/ringamp_sky130.md gives its figures).
 
 ## Tools
 
@@ -52,6 +53,13 @@ the 25 ns of the specification count from the AZ edge. With EN low the stages an
 off and VOUT floats on its load. The reference mirrors, the replica biases and the VDDA2 replica stay on
 in power-down (about 40 uA), so the wake-up time is the 15 ns auto-zero. The wake bench runs the first
 conversion after 10 us and after 1 ms powered down.
+
+The settle bench runs the block as the ADC does, cycle after cycle: seven warm-up cycles, then thirteen
+measured ones whose steps follow every previous output and runs of five of the other sign.
+`scripts/settle_measure.py` fits a straight line through the end-of-amplify values against the input
+steps and takes each cycle's settling error against that line, so offset and gain drop out while any
+memory of earlier residues stays in. The wake bench measures the conversions after 10 us and 1 ms powered
+down against the same kind of line.
 
 VOUT should be sampled before EN falls. As the stages switch off, the charge they couple into VG moves
 the floating output by a few mV (the wake bench prints it as hold_mv).

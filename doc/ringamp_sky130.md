@@ -1,23 +1,25 @@
 # Ring amplifier on SKY130: datasheet
 
 The residue amplifier of a two-step SAR ADC: a closed-loop gain of 4 into 1 pF, three inverting stages
-with auto-zero, and a dual-deadzone output stage. Every figure below is from
-`signoff run signoff/ringamp_sky130.toml` on commit 14362b0, on the netlist that Magic extracted from the
-hand layout (wiring capacitance included), at the seven corners of the specification and over 40
-mismatch samples. The table follows signoff's spec/table.md of that run; later commits did not change the
-design.
+with auto-zero, and a dual-deadzone output stage. The design has not changed since commit 14362b0. What
+changed is the bench, which now runs the amplifier as the ADC does, cycle after cycle and after every
+history of residues. On that bench the design misses its settling error at every corner but ff_cold.
+
+Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
+d9c1b7e, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
+corners of the specification and over 40 mismatch samples.
 
 ## Specification
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| settle_error | at most 0.1 | 0.0923 | % | ss_hot | met |
-| mean_current | at most 300 | 291.9 | uA | ff_hot | met |
-| settle_yield | at least 0.95 | 1.00 |  | tt, 1.62 V, 40 samples | met |
-| settle_step | 0.38 to 0.42 | 0.3844 | V | ss_cold | met |
-| settle_time (stretch) | at most 20 | 24.8 | ns | ss_hot | missed |
-| gain_error (stretch) | at most 0.2 | 2.23 | % | ff_hot | missed |
-| az_current (stretch) | at most 300 | 336.7 | uA | ff_hot | missed |
+| settle_error | at most 0.1 | 1.54 | % | ss_cold | missed |
+| mean_current | at most 300 | 290.0 | uA | ff_hot | met |
+| settle_yield | at least 0.95 | 0 |  | tt, 1.62 V, 40 samples | missed |
+| settle_step | 0.38 to 0.42 | 0.3869 | V | ff_hot | met |
+| settle_time (stretch) | at most 20 | 39.95 | ns | tt | missed |
+| gain_error (stretch) | at most 0.2 | 2.08 | % | ff_hot | missed |
+| az_current (stretch) | at most 300 | 337.0 | uA | ff_hot | missed |
 | pd_current (stretch) | at most 2 | 48.7 | uA | ff_hot | missed |
 | noise (stretch) | at most 150 |  | uVrms |  | not measured |
 | area (stretch) | at most 20000 | 22337 | um2 | bounding box | missed |
@@ -26,24 +28,214 @@ The project adds three rows of its own, from the wake bench:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| wake_error | at most 0.1 | 0.112 | % | ss_cold | missed |
-| wake_step | 0.38 to 0.42 | 0.3935 | V | sf | met |
-| hold (stretch) | at most 0.4 | 6.6 | mV | ff_hot | missed |
+| wake_error | at most 0.1 | 3.51 | % | ff_hot, after 1 ms | missed |
+| wake_step | 0.38 to 0.42 | 0.3726 | V | ff_hot, after 1 ms | missed |
+| hold (stretch) | at most 0.4 | 9.96 | mV | ff_hot | missed |
 
-DRC (KLayout deck and Magic's full rules), LVS and extraction pass. Each of the three deliberate faults
-(deadzone shorted, output widths halved, auto-zero sense swapped) fails the row it names.
+DRC (KLayout deck and Magic's full rules), LVS and extraction pass. The fault az_sense_swapped fails
+settle_step. The faults deadzone_short and halved_output name settle_error, which already misses without
+them, so signoff cannot judge them, and they stay open in signoff/pending until the design meets the row.
 
-## Open figures
+Per corner, from the same run:
 
-Every binding row holds at the seven corners and over the 40 mismatch samples, with little margin:
-settle_error reaches 0.092 % at ss_hot, settle_step 0.384 V at ss_cold and the mean current 292 uA at
-ff_hot. The first conversion after 10 us of power-down misses the project's own wake_error row at ss_cold
-(0.112 %), where the up step rings a few ns longer than in steady cycling. The gain error of 1.4 to 2.2 %
-comes from the low DC loop gain (stage 1 carries a diode load to keep its pole above the crossover) and is
-common to both steps. signoff/pending lists each open item with what was tried.
+| corner | settle_error (%) | history_mv | tail_pct | gain_error (%) | mean current (uA) |
+|---|---|---|---|---|---|
+| tt | 0.393 | 2.43 | 0.017 | 1.22 | 238.7 |
+| ss_hot | 0.664 | 3.07 | 0.045 | 1.16 | 207.2 |
+| ss_cold | 1.542 | 10.46 | 0.012 | 0.76 | 180.8 |
+| ff_hot | 0.381 | 0.72 | 0.051 | 2.08 | 290.0 |
+| ff_cold | 0.120 | 0.78 | 0.003 | 1.36 | 278.0 |
+| sf | 0.449 | 2.80 | 0.016 | 1.27 | 235.3 |
+| fs | 0.257 | 1.52 | 0.032 | 1.27 | 242.2 |
+
+tail_pct exceeds its 0.01 % at every corner but ff_cold, so the output still moves in the last 10 ns of
+the 40 ns amplify phase.
+
+## Benches
+
+### Settle bench
+
+Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. VIN steps 0.1 V
+1 ns after AZ falls and returns to VCM 5 ns after EN rises. The run starts with the DC point taken in
+auto-zero (EN and AZ high until 15 ns), so that the held bias lines start from their sources. Seven
+warm-up cycles (+ - - - - - -) are followed by thirteen measured cycles (+ + + + + - - 0 + - + 0 -),
+where + is an output step of +0.4 V and 0 a zero residue. The measured cycles put each step after a +,
+a 0, a - and a run of five of the other sign, and `tests/test_settle_bench.py` reads the pattern back from
+the deck and fails when a history is missing. A run is 1.3 us of simulated time.
+
+`scripts/settle_bench.py` writes the deck and `scripts/settle_measure.py`, signoff's post script, reads
+the waveforms it leaves. The end-of-amplify value of every measured cycle is taken 50 ps before EN falls,
+and a least-squares line is fitted through these values against the input steps. Offset and linear gain
+drop out of the fit, and whatever depends on the previous outputs stays in. For every measured cycle the
+bench prints error_pct, the largest distance of VOUT from the line from 25 ns after the amplify edge to
+the end of amplify, over 0.4 V. For every step it prints step_v and settle_ns. It also prints tail_pct
+(the largest change of VOUT over the last 10 ns of amplify, worst cycle), gain_error_pct (the slope
+against -4), history_mv (the largest spread of the end value over cycles with the same step), the three
+currents of every measured cycle, and settled, which is 1 only when every error_pct is within 0.1 %,
+every step_v within 0.38 to 0.42 V and tail_pct within 0.01 %. settle_ns is the full 39.95 ns where
+VOUT never stays within 0.1 % of the line.
+
+### Warm-up count
+
+The warm-up count was set by `scripts/warmup_record.py` at ss_cold, the corner that converged slowest,
+on the extraction of commit d9c1b7e with reltol 1e-5 and 0.05 ns steps. Each warm-up is a mixed prefix
+and five - outputs. The rule takes the smallest count after which two more cycles change no measured
+error_pct by more than 0.005 %, and adds two.
+
+| warm-up cycles | 5 | 7 | 9 | 11 |
+|---|---|---|---|---|
+| largest change against two more | 0.0023 % | 0.0011 % | 0.0007 % | |
+
+So the count is 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4
+and 0.1 ns steps two runs differ by about 0.005 % from solver noise alone (KLU against the default
+solver, or 0.1 ns against 0.05 ns steps). An earlier record from a DC point with EN low gave 11 + 2 cycles,
+because ngspice started the floating bias lines near mid-supply (VBN at 0.90 V against 0.446 V at tt).
+After 15 warm-up cycles its figures agreed with the present ones within 0.002 %.
+
+### Wake bench
+
+The wake bench runs the same warm-up, six steady cycles (+ 0 - - 0 +) that give the line, and then four
+conversions after long power-downs: 10 us then -, 10 us then +, 1 ms then -, 1 ms then +. Each conversion
+is measured against the line of the steady cycles, which themselves follow 10 ns power-downs, so
+wake_error covers all three lengths. VIN keeps its last value through the power-down. The step limit is
+1 us, so that a millisecond costs little, with trtol 0.3: on a deck with the two 10 us wakes at tt, the
+errors stayed within 0.007 % of a run held to 0.1 ns steps throughout (516 s against 84 s), where the
+default trtol was 0.15 % off.
+
+| corner | steady cycles | after 10 us (-, +) | after 1 ms (-, +) | VOUT change over 1 ms |
+|---|---|---|---|---|
+| tt | 0.418 | 0.655, 1.236 | 0.670, 1.167 | 68 mV |
+| ss_hot | 0.509 | 0.893, 1.750 | 1.239, 2.327 | 603 mV |
+| ss_cold | 1.335 | 0.377, 1.719 | 0.732, 1.677 | 10 mV |
+| ff_hot | 0.283 | 1.600, 1.728 | 3.081, 3.509 | 1222 mV |
+| ff_cold | 0.129 | 0.557, 0.701 | 0.539, 0.672 | 13 mV |
+| sf | 0.429 | 0.869, 1.451 | 0.626, 1.106 | 14 mV |
+| fs | 0.229 | 0.535, 0.998 | 1.134, 1.613 | 433 mV |
+
+The first conversion after a power-down misses more than a steady one even after 10 us, and by 1 ms the
+hot corners leak VOUT far away and the error grows to 3.5 %. The up step after 1 ms at ff_hot is 0.373 V,
+so wake_step misses too.
+
+### Checks of the bench
+
+The new figures were compared once with runs of the first cut. With the amplify phase set to 100 ns
+(`signoff sim signoff/ringamp_sky130.toml settle --corner CORNER --samples 0 --at tamp=100n` on commit
+d9c1b7e, then `scripts/settle_crosscheck.py`):
+
+| figure | earlier run | this bench |
+|---|---|---|
+| ss_hot, up step after - + against its own end value, from 25 ns | 0.166 % | 0.170 % |
+| ss_cold, up step after a zero output less up step after one - output | 10.6 mV | 10.48 mV |
+
+The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py` and
+`tests/test_wake_bench.py`, and one of those tests runs the real deck through ngspice with a stand-in
+for the amplifier.
+
+## Wire resistance
+
+`signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) extracts wire resistance and runs the settle
+bench at tt, ss_hot, ss_cold and ff_hot against settle_error, mean_current and settle_step. settle_yield
+is left out, since 40 resistive mismatch runs would take hours. One resistive run of the earlier 1.7 us
+deck took 396 s with KLU and 1409 s with the default solver, whose figures agreed with KLU's within
+0.003 %, against 75 s with coupling capacitance alone. Four corners take about 13 minutes of two cores,
+which CI cannot spare, so `make rc` runs the configuration, and it is run on every landing that changes a
+size or the layout.
+
+`signoff run signoff/ringamp_sky130_rc.toml` on commit d9c1b7e took 5 min 7 s on four cores (306 s of
+spec, the four corners in parallel):
+
+| corner | settle_error (%) | history_mv | least step_v (V) |
+|---|---|---|---|
+| tt | 0.406 | 2.60 | 0.3922 |
+| ss_hot | 0.786 | 3.22 | 0.3912 |
+| ss_cold | 0.986 | 6.27 | 0.3881 |
+| ff_hot | 0.492 | 1.06 | 0.3816 |
+
+mean_current is met (285.9 uA at ff_hot) and settle_step too (0.3816 V at ff_hot). Wire resistance makes
+the errors worse at tt, ss_hot and ff_hot and the memory smaller at ss_cold, whose settle_error falls
+from 1.54 % to 0.99 %.
+
+## Causes of the steady-state misses
+
+These were found with ngspice runs on the extraction of commit 0eaa128, using the settle bench with node
+probes, a DC point with EN low and a 40 ns amplify phase unless a row says otherwise. Runs marked
+diagnostic change one thing in a copy of the netlist or deck to locate a cause. They are not design
+changes, and widened switches were not laid out again.
+
+**The memory is the offset that stage 1 stores on CAZ1.** In auto-zero VG gets two kicks. The VOUT reset
+couples the previous output through CF as the switches close, and VIN's return to VCM couples through
+CIN about 2 ns after the internal switches close. Both depend on the previous output, and neither happens
+after a zero output. VG then relaxes through its reset switch, and the current through CAZ1 flows through
+the stage-1 short, so at the end of auto-zero X1 is still away from O1. The stage-1 short (0.42/0.15 um
+NMOS with a 0.42/0.35 um PMOS) measures 27 kohm at the trip point at ss_cold, 14 kohm at ss_hot and
+4.2 kohm at tt, since the PMOS adds almost nothing (455 kohm at ss_cold). The VG reset measures 11.6, 4.5
+and 2.3 kohm.
+
+| ss_cold | O1 - X1 at the end of auto-zero | VOUT at the end of amplify |
+|---|---|---|
+| + after + | 8.3 mV | 1.2068 V |
+| + after - | 11.0 mV | 1.1986 V |
+| + after 0 | 0.8 mV | 1.2091 V |
+
+| corner | run (diagnostic) | history_mv | settle_error (%) |
+|---|---|---|---|
+| ss_cold | as built | 10.4 | 1.53 |
+| ss_cold | auto-zero 25, 30, 45 ns | 0.60, 0.11, 0.02 | 0.118, 0.072, 0.057 |
+| ss_cold | stage-1 short 2, 4, 8 times wider | 4.0, 0.81, 0.55 | 0.59, 0.14, 0.096 |
+| ss_cold | VG reset 8 times wider | 4.3 | 0.75 |
+| ss_cold | both 8 times wider | 0.23 | 0.076 |
+| ss_cold | stage-2 short 8 times wider | 9.1 | 1.38 |
+| ss_cold | VDDA1 and VDDA2 ideal | 9.3 | 1.44 |
+| ss_cold | VBN, VBP, VBNS and VBPS ideal | 11.3 | 1.64 |
+| ss_cold | PG ideal | 10.4 | 1.55 |
+| tt | as built, stage-1 short 8x, VG reset 8x, auto-zero 45 ns | 2.4, 3.1, 0.62, 0.13 | 0.39, 0.49, 0.099, 0.034 |
+
+At ss_cold the stage-1 short limits, and at tt the VG reset does. The rails, PG and the held bias lines
+do not cause the memory. The fix is to size the stage-1 short and the VG reset from their on-resistance at
+ss_cold, so that both settle within the 15 ns auto-zero. Returning VIN 1 ns into power-down instead made
+the memory 26.7 mV, so when VIN returns is a condition of use.
+
+**The held bias lines drift from the DC start.** With EN low at the DC point, VBN, VBP, VBNS and VBPS
+float and ngspice places them near mid-supply. BEN refreshes them only while EN is high, through roughly
+50 kohm into about 1 pF, and each 65 ns cycle removes about 65 % of the error (VBN at the end of
+power-down at tt: 0.454, 0.448, 0.4466, 0.4461 and 0.4459 V in cycles 4 to 8). At ss_hot with a 100 ns
+amplify phase the first up step erred 8.6 % from the DC start and 0.098 % with the lines started at their
+steady values (diagnostic .ic). This is why the earlier bench, two cycles from the DC start, gave 0.042 %
+where steady state gives 0.166 %. The bench now takes its DC point in auto-zero. On chip the same drift
+follows power-up, so the first cycles after power-up must be discarded.
+
+**The ss_hot up step undershoots late.** Against its own final value, with 100 ns of amplify, the up step
+after a down step errs 0.170 %. It undershoots by 0.5 to 0.9 mV 24 to 28 ns after the edge as O2 rings.
+Each row below adds to the one above it (diagnostic).
+
+| ss_hot, 100 ns amplify | + after - (%) | - after - (%) |
+|---|---|---|
+| as built | 0.170 | 0.096 |
+| auto-zero 45 ns (history_mv 3.0 to 0.16) | 0.175 | 0.122 |
+| and ideal bias lines | 0.123 | 0.090 |
+| and ideal PG | 0.101 | 0.086 |
+| or, in place of PG, ideal VDDA1 and VDDA2 | 0.093 | 0.067 |
+
+At the end of auto-zero VBP sits 7 to 21 mV below its held value and VBPS about 15 mV below, because
+auto-zero connects O2P and O2PS, whose charge depends on the previous output, onto the lines, and BEN
+cannot restore them in time. An ideal VBPS 20 mV lower raised the error from 0.123 to 0.171 %. VDDA2
+falls about 6 mV during amplify. The fix is a larger hold capacitance or a lower-impedance refresh of VBP
+and VBPS in auto-zero, a steadier VDDA2, and then more damping of the up step.
+
+The pass devices have little room at ss_cold, where MPM1 is in triode:
+
+| corner | VDD - VDDA1 | MPM1 VSD, VDSAT | VDD - VDDA2 |
+|---|---|---|---|
+| ss_cold | 0.145 V | 0.125, 0.156 V | 0.136 V |
+| tt | 0.476 V | 0.443, 0.190 V | 0.457 V |
+| ss_hot | 0.307 V | 0.278, 0.198 V | 0.288 V |
+
+With ideal rails or an ideal PG the gain error at ss_cold falls from 0.76 % to 0.36 % or 0.33 %, so about
+half of it comes from the rails and PG moving with the output level, not from the loop gain alone.
 
 ## Use
 
-Raise EN and AZ together and hold AZ for 15 ns; step VIN no earlier than 1 ns after AZ falls. The 25 ns
-of settling count from the AZ edge. Sample VOUT before EN falls. IREF is 5 uA sunk into the block; the
-bias stays on while EN is low, so the wake-up time is the auto-zero alone.
+Raise EN and AZ together and hold AZ for 15 ns. Step VIN no earlier than 1 ns after AZ falls and return
+it to VCM 5 ns after EN rises, as the benches do; other return times are not characterised. The 25 ns of
+settling count from the AZ edge. Sample VOUT before EN falls. Discard the conversions of the first cycles
+after power-up. IREF is 5 uA sunk into the block, and the bias stays on while EN is low.
