@@ -122,7 +122,7 @@ lay::run {
     set plates [lmap point [lay::resolve CAP.A.top] {lindex $point 0}]
     set x [expr {[tcl::mathfunc::max {*}$plates] + 1.0 - [lindex $caz1 0]}]
     set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down}]
-    set stage1_n [group ptap STAGE1_N {SVGN S1N M1N MLN1 MENN1} [expr {[right $box] + 1.2}] $edge up]
+    set stage1_n [group ptap STAGE1_N {SVGN SVGD S1N S1D M1N MLN1 MENN1} [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up]
     set stage2_n [group ptap STAGE2_N {S2N M2N MENN2 SHN} [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up]
@@ -136,7 +136,7 @@ lay::run {
     set y [lay::channel CORE_N $core $core_n_tracks]
     set y [lay::channel CORE_P $y $core_p_tracks]
     set y [expr {$y + $channel_gap}]
-    set stage1_p [group ntap STAGE1_P {SVGP S1P M1P MLP1 MENP1} [lindex $stage1_n 0] $y down]
+    set stage1_p [group ntap STAGE1_P {M1P MLP1 MENP1} [lindex $stage1_n 0] $y down]
     set stage2_p [group ntap STAGE2_P {S2P M2P MENP2 SHP} \
                       [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down]
     set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down]
@@ -184,9 +184,9 @@ lay::run {
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
-    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGP.d} 1
-    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1P.d} 1
-    lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s S1P.s MLP1.d MLP1.g MLN1.d MLN1.g}
+    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGD.d SVGD.s} 1
+    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 1
+    lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s MLP1.d MLP1.g MLN1.d MLN1.g}
     lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
     lay::route O2 {CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d S2N.s S2P.s SHN.d SHP.d}
     lay::route O2P {CAZP.top MPL.g SPN.d SPP.d} 1
@@ -194,7 +194,7 @@ lay::run {
     lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d} 1
     lay::route O2NS {CAZNS.top MNS.g SNSN.d SNSP.d} 1
     lay::route VOUT {CAP.B.bottom MPL.d MPS.d MNS.d MNL.d SVON.d SVOP.d}
-    lay::route VCM {SVGN.s SVGP.s SVON.s SVOP.s}
+    lay::route VCM {SVGN.s SVON.s SVOP.s}
     lay::route S1P {MENP1.d M1P.s MLP1.s}
     lay::route S1N {M1N.s MLN1.s MENN1.d}
     lay::route S2P {MENP2.d M2P.s}
@@ -274,7 +274,7 @@ lay::run {
     lay::route G3M {MG3NA.s MG3NB.d}
     lay::route AZNB {MG3NA.d MG3PA.d MG3PB.d MI5N.g MI5P.g}
     lay::route AZI {MI5N.d MI5P.d MI6N.g MI6P.g SVGN.g SVON.g SPN.g SNN.g SPSN.g SNSN.g}
-    lay::route AZIB {MI6N.d MI6P.d SVGP.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
+    lay::route AZIB {MI6N.d MI6P.d SVGD.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
 
     # Pass gate sampling
     lay::route AZB {MI7N.d MI7P.d MG4NA.g MG4PA.g}
@@ -286,7 +286,7 @@ lay::run {
     lay::route G5M {MG5NA.s MG5NB.d}
     lay::route SHX {MG5NA.d MG5PA.d MG5PB.d MI8N.g MI8P.g}
     lay::route SH {MI8N.d MI8P.d MI9N.g MI9P.g S1N.g S2N.g}
-    lay::route SHB {MI9N.d MI9P.d S1P.g S2P.g}
+    lay::route SHB {MI9N.d MI9P.d S1D.g S2P.g}
 
     # Ports
     set index 1

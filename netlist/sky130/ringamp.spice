@@ -150,7 +150,7 @@ XMENNO SON ENO VSS VSS {MENNO}
 
 * auto-zero switches
 XSVGN VG AZI VCM VSS {SVGN}
-XSVGP VG AZIB VCM VDD {SVGP}
+XSVGD VG AZIB VG VSS {SVGD}
 XSVON VOUT AZI VCM VSS {SVON}
 XSVOP VOUT AZIB VCM VDD {SVOP}
 XSPN O2P AZI VBP VSS {SPN}
@@ -164,7 +164,7 @@ XSNSP O2NS AZIB VBNS VDD {SNSP}
 
 * stage shorts, closed in auto-zero
 XS1N X1 SH O1 VSS {S1N}
-XS1P X1 SHB O1 VDD {S1P}
+XS1D X1 SHB X1 VSS {S1D}
 XS2N X2 SH O2 VSS {S2N}
 XS2P X2 SHB O2 VDD {S2P}
 
