@@ -96,7 +96,7 @@ lay::run {
     # bias lines stay out of the span of VG.
     set x [expr {[right $cap_row] + $ring_gap}]
     set inner [expr {$lower - $channel_gap - $margin}]
-    set right [devices {MNREF MNC1 MNC2 MNC3 MNC4 MNR SBNN SBPN SBNSN SBPSN SPGN MRN} \
+    set right [devices {MNREF MNC1 MNC2 MNC3 MNC4 MNR SBNN SBPN SBNSN SBPSN MRN} \
                    [expr {$x + $margin}] $inner up]
 
     # Deadzone resistors
@@ -153,18 +153,24 @@ lay::run {
         MG5NA MG5NB MI8N MI9N
     }
     set pass_names {MPM1 MPMS1 MPM2 MPMS2 MPRP}
+    set sample_names {SPGN}
     set y [expr {[top [list $stage1_p $stage2_p $output_p]] + $ring_gap}]
-    set y [expr {$y + max([tallest $logic_names up], [tallest $pass_names up])}]
+    set y [expr {$y + max([tallest $logic_names up], [tallest $pass_names up], [tallest $sample_names up])}]
     set logic_n [group ptap LOGIC_N $logic_names 0.0 $y up]
 
     # VDDA pass device
     set pass [group ntap PASS $pass_names [expr {[right $logic_n] + $ring_gap}] $y up]
 
+    # PG sampling NMOS
+    # It sits beside the pass devices rather than with the bias NMOS, so that
+    # the held PG stays in the upper channels, clear of VOUT and O1.
+    set sample_n [group ptap SAMPLE_N $sample_names [expr {[right $pass] + $ring_gap}] $y up]
+
     # Upper channels
     # Pins from above and below that share a column would block each other's
     # stubs in one channel, so each row gets a channel of its own and nets
     # that reach both join on a metal4 spine.
-    set y [expr {[top [list $logic_n $pass $switch_p]] + $channel_gap}]
+    set y [expr {[top [list $logic_n $pass $sample_n $switch_p]] + $channel_gap}]
     set y [lay::channel UPPER_N $y $upper_n_tracks]
     set y [lay::channel UPPER_P $y $upper_p_tracks]
     set y [expr {$y + $channel_gap}]
@@ -211,7 +217,7 @@ lay::run {
         MNREF.b MNREF.s MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
         CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA1.d CDA1.s CDA2.d CDA2.s
         MENN1.b MENN1.s MENN2.b MENN2.s MENNO.b MENNO.s
-        SVON.b
+        SVON.b SPGN.b
     }
     lay::route VDD {
         MI1P.b MI1P.s MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
