@@ -267,3 +267,74 @@ architecture's design review).
      - error_pct and step_v are printed for every measured step, and settled needs all of them and
        tail_pct within their limits.
      - tests/test_settle_bench.py (one short step among long ones); settle_yield row
+
+Review of the steady-state fixes
+--------------------------------
+
+A reviewer who saw only the specification and the plan with six proposed changes worked these cases
+with small ngspice probes of their own sizing (rows E1 to E8). Changes 1 to 4 and 6 were built; change
+5, held pass gates on capacitors to their own rails, was the third recorded attempt and is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - Pass gates held on 0.5 pF to their own rails follow the rail steps at power-down and power-up
+       and drag the diode node PGD with them, so the sampled gate sits 17 to 32 mV low and the stage
+       current depends on the power-down length.
+     - high
+     - Change 5 dropped. On the extraction PG1 and PG2 crept down from cycle to cycle and the settling
+       error reached 3.3 % at tt (attempt 3, commit 318d19b); sampling only in the last 5 ns of
+       auto-zero made it worse.
+     - attempt 3 in doc/ringamp_sky130.md
+   * - E2
+     - By the plan's own figures the changes leave ss_hot at 0.15 % and the ff_hot current at
+       308 uA.
+     - high
+     - Not fixed. The built changes leave settle_error at 0.214 % (ff_hot), 0.120 % (fs) and 0.110 %
+       (ss_hot); the rows stay open with their analysis.
+     - signoff/pending, doc/ringamp_sky130.md
+   * - E3
+     - A standard-threshold PMOS half cannot sample VBPS near 0.88 V at ss and -40 C.
+     - high
+     - Confirmed on the extraction: O2PS ends auto-zero 1.5 mV short of VBPS at ss_cold, 0.3 mV
+       apart between histories, and ss_cold still settles to 0.074 %. An LVT PMOS leaks while O2PS
+       is above VDD at 85 C, and a 4 um NMOS half helped tt but hurt ss_cold and ss_hot, so the
+       standard-threshold half stays.
+     - settle bench at ss_cold (settle_error, settle_yield)
+   * - E4
+     - Body effect raises the 16/0.15 VG reset to about 820 ohm at ss_cold.
+     - medium
+     - Counted in the hand time constant (az_tau_ns, 1.5 ns against 1.53 ns simulated).
+     - tests/test_design_figures.py (auto-zero time constant)
+   * - E5
+     - Quarter-width dummies cancel only half the charge on an isolated node.
+     - low
+     - Kept: in the circuit the quarter-width dummies centre the output offset (step_v 0.388 to 0.410
+       V over the corners), where half-width ones overshot (0.35 to 0.44 V).
+     - settle_step row
+   * - E6
+     - The 14-finger pass device raises VDDA2 and cuts its headroom at ss_cold.
+     - medium
+     - Measured on the extraction: VDD - VDDA2 is 0.117 V at ss_cold (0.136 V before); ss_cold
+       settles to 0.074 %.
+     - settle bench at ss_cold
+   * - E7
+     - The plan gives no order for the switch edges.
+     - medium
+     - As built the stage shorts open on AZ about 0.1 ns before AZI opens the VG and VOUT resets and
+       the gate sampling switches; the pass gate is sampled in auto-zero and power-down. The datasheet
+       states it.
+     - doc/ringamp_sky130.md
+   * - E8
+     - Change 6 names PG only, and the MIM orientation of change 5 was not given.
+     - low
+     - PG runs in the upper channels only, clear of VOUT and O1 (2.1 and 1.9 fF before, none after);
+       other held lines still couple up to 2 fF to the output gates, listed in the datasheet.
+     - extraction of commit cdb983d

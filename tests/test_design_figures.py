@@ -65,3 +65,43 @@ def test_pass_device_ratio(operating_point, design):
     ratio = design["vdda_pass_ratio"]["MPM1"] + design["vdda_pass_ratio"]["MPM2"]
     assert operating_point["idiode"] == pytest.approx(design["iref_ua"] * 1e-6, rel=0.1)
     assert operating_point["ipass"] == pytest.approx(ratio * operating_point["idiode"], rel=0.1)
+
+
+def test_auto_zero_time_constant(root, ngspice, tmp_path, design):
+    # stage 1 in auto-zero at ss, -40 C, 1.62 V: VIN kicks VG and O1 settles with the hand time constant
+    netlist = root / "build/netlist/sky130/ringamp.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/sky130/ringamp.spice is missing: run make netlist")
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not models.exists():
+        pytest.fail(f"{models} is missing")
+    deck = f"""* stage-1 auto-zero settling
+.lib {models} ss
+.include {netlist}
+.temp -40
+VDD vdd 0 1.62
+VCM vcm 0 0.81
+IREF vdd iref 4.35u
+VEN en 0 1.62
+VAZ az 0 1.62
+VIN vin 0 pwl(0 0.81 5n 0.81 5.05n 0.91)
+XDUT vdd 0 vin vout vcm iref en az ringamp
+CL vout 0 1p
+.option method=gear reltol=1e-5
+.tran 0.01n 15n
+.control
+run
+let do1 = v(xdut.o1) - v(xdut.o1)[0]
+meas tran early find do1 at=7n
+meas tran late find do1 at=11n
+let tau_ns = 4/ln(early/late)
+echo "tau_ns = $&tau_ns"
+.endc
+.end
+"""
+    result, figures = run_deck(ngspice, tmp_path, deck)
+    if result.returncode != 0 or "tau_ns" not in figures:
+        pytest.fail("auto-zero run failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    simulated = float(figures["tau_ns"][0])
+    # tight enough to catch a factor of 2 either way
+    assert simulated == pytest.approx(design["az_tau_ns"]["ss_cold"], rel=0.35)
