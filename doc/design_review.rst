@@ -79,7 +79,9 @@ Architecture review
    * - R11
      - Standard-threshold switches at mid-rail showed up to 3 Mohm at ss and -40 C.
      - low
-     - Every mid-rail switch is an LVT transmission gate.
+     - Every mid-rail switch is an LVT transmission gate, except the VG reset and the stage-1 short,
+       which are LVT NMOS switches with dummies since this cut's steady-state fixes (row E4 and the
+       datasheet give their on-resistance at ss_cold).
      - settle bench at ss_cold (VOUT reaches VCM by the amplify edge); the tool's on-resistance
        check is not yet written
    * - R12
@@ -164,11 +166,12 @@ extracted netlist of this layout.
      - Minimal VG and X1 switches leave VG up to 59 mV from VCM at the end of auto-zero at ss_cold, so
        X1 is dragged off its trip point by an amount that depends on the previous step.
      - high
-     - Partly fixed. The VG reset PMOS is now 5 um wide, which also centres the output offset. On the
+     - Partly fixed in the first cut, where the VG reset PMOS was 5 um wide, which also centred the
+       output offset; since the steady-state fixes the reset is a 16/0.15 um NMOS with a dummy. On the
        extraction the larger offset came from elsewhere: the held pass-device gate PG coupled 5.6 fF to
        SHB, jumped about 8 mV as auto-zero ended and moved the stage-1 trip point through VDDA1, about
-       35 mV at the output; PG now runs on a quiet track. The history dependence itself is not measured.
-     - settle_step row; a bench with step patterns of both histories is not written
+       35 mV at the output; PG now runs on a quiet track in the upper channels.
+     - settle bench, whose pattern covers every history (history_mv)
    * - D3
      - Auto-zero that converges over several cycles makes the first conversion after a long power-down
        wrong.

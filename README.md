@@ -32,14 +32,16 @@ with auto-zero capacitors between them; a small diode-connected inverter sets th
 its pole stays well above the loop crossover. The output stage has a large standard-threshold branch for
 slewing, biased off at rest by the deadzone VDZ = IREF x RDZ (about 0.17 V on the NMOS side and 0.24 V on the
 PMOS side), and a small LVT branch on its
-own gate nodes that sets the steady-state transconductance. The design is in
+own gate nodes that sets the steady-state transconductance. The stage-1 short and the VG reset are NMOS
+switches with small dummies on the stored node, so that auto-zero settles within its 15 ns and leaves a
+charge that does not depend on the previous residue. The design is in
 `netlist/sky130/ringamp.spice` with every size in `design/sky130/ringamp.json`; the layout is the Magic
 script `layout/sky130/ringamp.tcl`.
 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V) |
-| VIN | input | bottom plate of CIN; may step no earlier than 1 ns after AZ falls |
+| VIN | input | bottom plate of CIN; steps no earlier than 1 ns after AZ falls and returns to VCM 5 ns after EN rises, as the benches run it |
 | VOUT | output | drives the 1 pF load and CF; high impedance while EN is low |
 | VCM | input | reset level, VDD/2 |
 | IREF | input | reference current, 5 uA sunk into the block |
@@ -48,7 +50,8 @@ script `layout/sky130/ringamp.tcl`.
 
 Each cycle has three phases. With EN and AZ high the block powers up and auto-zeroes: stages 1 and 2 are
 shorted input to output at once, and about 2 ns later VG and VOUT are reset to VCM and the output gates
-sample their biases. When AZ falls the loop amplifies, and VOUT moves to VCM minus four times the VIN step;
+sample their biases. When AZ falls the stage shorts open about 0.1 ns before the resets and the gate
+sampling switches. When AZ falls the loop amplifies, and VOUT moves to VCM minus four times the VIN step;
 the 25 ns of the specification count from the AZ edge. With EN low the stages and the output branches are
 off and VOUT floats on its load. The reference mirrors, the replica biases and the VDDA2 replica stay on
 in power-down (about 40 uA), so the wake-up time is the 15 ns auto-zero. The wake bench runs the first

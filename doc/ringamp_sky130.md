@@ -1,26 +1,27 @@
 # Ring amplifier on SKY130: datasheet
 
 The residue amplifier of a two-step SAR ADC: a closed-loop gain of 4 into 1 pF, three inverting stages
-with auto-zero, and a dual-deadzone output stage. The design has not changed since commit 14362b0. What
-changed is the bench, which now runs the amplifier as the ADC does, cycle after cycle and after every
-history of residues. On that bench the design misses its settling error at every corner but ff_cold.
+with auto-zero, and a dual-deadzone output stage. The bench runs it as the ADC does, cycle after cycle
+and after every history of residues. The present cut settles to 0.1 % at tt, sf, ss_cold and ff_cold,
+and misses at ff_hot, fs and ss_hot, where the current-fed stage rails recover too slowly and the loop
+rings. Those rows stay open in signoff/pending after three recorded attempts.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
-d9c1b7e, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
+df88de4, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
 corners of the specification and over 40 mismatch samples.
 
 ## Specification
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| settle_error | at most 0.1 | 1.54 | % | ss_cold | missed |
-| mean_current | at most 300 | 290.0 | uA | ff_hot | met |
-| settle_yield | at least 0.95 | 0 |  | tt, 1.62 V, 40 samples | missed |
-| settle_step | 0.38 to 0.42 | 0.3869 | V | ff_hot | met |
-| settle_time (stretch) | at most 20 | 39.95 | ns | tt | missed |
-| gain_error (stretch) | at most 0.2 | 2.08 | % | ff_hot | missed |
-| az_current (stretch) | at most 300 | 337.0 | uA | ff_hot | missed |
-| pd_current (stretch) | at most 2 | 48.7 | uA | ff_hot | missed |
+| settle_error | at most 0.1 | 0.214 | % | ff_hot | missed |
+| mean_current | at most 300 | 289.7 | uA | ff_hot | met |
+| settle_yield | at least 0.95 | 0.575 |  | tt, 1.62 V, 40 samples | missed |
+| settle_step | 0.38 to 0.42 | 0.3882 | V | ss_cold | met |
+| settle_time (stretch) | at most 20 | 39.95 | ns | ff_hot | missed |
+| gain_error (stretch) | at most 0.2 | 0.86 | % | ff_hot | missed |
+| az_current (stretch) | at most 300 | 339.0 | uA | ff_hot | missed |
+| pd_current (stretch) | at most 2 | 48.6 | uA | ff_hot | missed |
 | noise (stretch) | at most 150 |  | uVrms |  | not measured |
 | area (stretch) | at most 20000 | 22337 | um2 | bounding box | missed |
 
@@ -28,28 +29,96 @@ The project adds three rows of its own, from the wake bench:
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| wake_error | at most 0.1 | 3.51 | % | ff_hot, after 1 ms | missed |
-| wake_step | 0.38 to 0.42 | 0.3726 | V | ff_hot, after 1 ms | missed |
-| hold (stretch) | at most 0.4 | 9.96 | mV | ff_hot | missed |
+| wake_error | at most 0.1 | 3.90 | % | ff_hot, after 1 ms | missed |
+| wake_step | 0.38 to 0.42 | 0.3799 | V | ss_hot | missed |
+| hold (stretch) | at most 0.4 | 8.84 | mV | ff_hot | missed |
 
 DRC (KLayout deck and Magic's full rules), LVS and extraction pass. The fault az_sense_swapped fails
-settle_step. The faults deadzone_short and halved_output name settle_error, which already misses without
-them, so signoff cannot judge them, and they stay open in signoff/pending until the design meets the row.
+settle_step. The faults deadzone_short and halved_output fail settle_error too (0.342 % at ss_cold and
+4.13 % at ff_hot), but the row already misses without them, so signoff cannot judge them, and they stay
+open in signoff/pending until the design meets the row.
 
 Per corner, from the same run:
 
 | corner | settle_error (%) | history_mv | tail_pct | gain_error (%) | mean current (uA) |
 |---|---|---|---|---|---|
-| tt | 0.393 | 2.43 | 0.017 | 1.22 | 238.7 |
-| ss_hot | 0.664 | 3.07 | 0.045 | 1.16 | 207.2 |
-| ss_cold | 1.542 | 10.46 | 0.012 | 0.76 | 180.8 |
-| ff_hot | 0.381 | 0.72 | 0.051 | 2.08 | 290.0 |
-| ff_cold | 0.120 | 0.78 | 0.003 | 1.36 | 278.0 |
-| sf | 0.449 | 2.80 | 0.016 | 1.27 | 235.3 |
-| fs | 0.257 | 1.52 | 0.032 | 1.27 | 242.2 |
+| tt | 0.086 | 0.33 | 0.003 | 0.42 | 237.9 |
+| ss_hot | 0.110 | 0.34 | 0.016 | 0.29 | 205.2 |
+| ss_cold | 0.074 | 0.29 | 0.009 | 0.25 | 177.3 |
+| ff_hot | 0.214 | 0.59 | 0.069 | 0.86 | 289.7 |
+| ff_cold | 0.072 | 0.26 | 0.006 | 0.62 | 277.4 |
+| sf | 0.093 | 0.37 | 0.004 | 0.47 | 234.1 |
+| fs | 0.120 | 0.36 | 0.011 | 0.37 | 241.7 |
 
-tail_pct exceeds its 0.01 % at every corner but ff_cold, so the output still moves in the last 10 ns of
-the 40 ns amplify phase.
+Over the 40 mismatch samples at tt and 1.62 V the largest error_pct has a mean of 0.089 % and a standard
+deviation of 0.048 %. Thirteen samples exceed 0.1 % and fourteen exceed the 0.01 % tail limit (up to
+0.072 %), so 23 of 40 settle.
+
+## Changes of this cut
+
+The first cut's memory came from auto-zero that did not finish in 15 ns (section "Causes found on the
+first cut"). This cut changes the switches and the rail split and keeps the architecture's nodes and
+phases:
+
+| change | reason |
+|---|---|
+| VG reset: LVT NMOS 16/0.15 um with a 4/0.15 um dummy on VG driven by AZIB, no PMOS half | settles VG with about 1.5 ns at ss_cold; an LVT PMOS of the same resistance carries about 16 times the channel charge |
+| stage-1 short: LVT NMOS 4/0.15 um with a 1/0.15 um dummy on X1 driven by SHB, no PMOS half | the old 0.42 um gate measured 27 kohm at ss_cold |
+| standard-threshold PMOS halves on O2P and O2PS, NMOS halves on O2N and O2NS | those gates swing about 0.3 V past a rail while the output slews, and the LVT halves conducted at 85 C |
+| pass fingers 19 for VDDA1 and 14 for VDDA2, of 33 | stage 2's rail recovers faster at ss_hot |
+| PG routed in the upper channels only | it coupled 2.1 fF to VOUT and 1.9 fF to O1 |
+
+The dummies are a quarter of the switch width. On an isolated node a half-width dummy cancels the charge
+(design review row E5), but in the circuit the quarter-width ones centre the output offset (step_v 0.388
+to 0.410 V over the corners) where half-width ones overshot (0.35 to 0.44 V).
+
+Stage 1's auto-zero time constant at ss_cold was worked by hand from the operating point (design file,
+az_tau_ns): the VG reset's 828 ohm against CIN + CF + CAZ1 = 1.79 pF gives 1.5 ns, and the short settles
+X1 with 0.36 ns behind it. A VIN kick in auto-zero on the schematic settles O1 with 1.53 ns
+(tests/test_design_figures.py).
+
+### Recorded attempts
+
+All figures are settle_error at the seven corners on the extraction with coupling capacitance, from
+`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the commit named.
+
+| attempt | commit | change | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| first cut | d9c1b7e | | 0.393 | 0.664 | 1.542 | 0.381 | 0.120 | 0.449 | 0.257 | 290.0 uA |
+| 1 | a4189f1 | switches as above, VG reset 8 um | 0.094 | 0.212 | 0.074 | 0.217 | 0.108 | 0.090 | 0.097 | 289.4 uA |
+| 2 | cdb983d | VG reset 16 um, finger split, PG routing | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
+| 3 | 318d19b | attempt 2 with pass gates held on 0.5 pF to their own rails, halved replica copies | 3.305 | 1.558 | 0.361 | 3.094 | 4.096 | 7.870 | 0.896 | 293.7 uA |
+
+Attempt 2 is the present design. Attempt 3 was built on diagnostic runs where the held gates followed
+their rails through ideal capacitors (ff_hot 0.116 % with a tail of 0.003 %, but 308 uA). Laid out, the
+gates dragged the diode node PGD with the rail steps at power-down and power-up (design review row E1):
+PGD ended auto-zero 13 mV below its DC level, PG1 and PG2 crept down from cycle to cycle, and the
+halved replica copies moved VBN from 0.446 V to 0.295 V at tt.
+
+### What holds the remaining misses
+
+Diagnostic runs on attempt 1's extraction (commit a4189f1) with the two couplings into PG deleted, and
+ideal elements put into copies of the netlist, locate them:
+
+| run (diagnostic) | ff_hot | ss_hot |
+|---|---|---|
+| as extracted | 0.180 % | 0.204 % |
+| VDDA1 and VDDA2 ideal | 0.054 % | 0.103 % |
+| VDDA1 and VDDA2 as 1 kohm to their steady values | 0.051 % | 0.187 % |
+| VBP, VBN, VBPS and VBNS ideal | 0.170 % | 0.179 % |
+| PG ideal | 0.156 % | 0.227 % |
+
+The rails are current-fed, so only each stage's own conductance (about 0.2 mS for stage 2) restores them,
+with about 9 ns on 1.6 pF. They move 36 to 80 mV while the output slews and settle to a level that
+depends on the output, which gives the tails at both hot corners and most of ff_hot's memory. A rail
+impedance of about 1 kohm would remove them. Doubling or halving the rail capacitor made both corners
+worse. With stiff rails ss_hot still rings: a small charge kick shows a damping of about 0.3 at 65 MHz,
+against 0.8 at ff_hot, and a smaller stage gain, a smaller small branch or a wider deadzone each made it
+worse. fs (0.120 %) was not analysed separately. Each run edits a copy of the extracted netlist and is a
+diagnostic, not a design.
+
+The next cut therefore needs low-impedance rails (a regulated VDDA, or a stage topology whose trip point
+does not follow its rail), and then more damping at ss_hot, within the ff_hot current.
 
 ## Benches
 
@@ -77,18 +146,20 @@ VOUT never stays within 0.1 % of the line.
 
 ### Warm-up count
 
-The warm-up count was set by `scripts/warmup_record.py` at ss_cold, the corner that converged slowest,
-on the extraction of commit d9c1b7e with reltol 1e-5 and 0.05 ns steps. Each warm-up is a mixed prefix
-and five - outputs. The rule takes the smallest count after which two more cycles change no measured
-error_pct by more than 0.005 %, and adds two.
+The warm-up count is set by `scripts/warmup_record.py` at ss_cold, the corner that converged slowest,
+with reltol 1e-5 and 0.05 ns steps. Each warm-up is a mixed prefix and five - outputs. The rule takes the
+smallest count after which two more cycles change no measured error_pct by more than 0.005 %, and adds
+two. It was recorded on the extraction of commit d9c1b7e (the first cut) and again on that of commit
+cdb983d (the present design):
 
-| warm-up cycles | 5 | 7 | 9 | 11 |
-|---|---|---|---|---|
-| largest change against two more | 0.0023 % | 0.0011 % | 0.0007 % | |
+| warm-up cycles | 5 | 7 | 9 |
+|---|---|---|---|
+| largest change against two more, d9c1b7e | 0.0023 % | 0.0011 % | 0.0007 % |
+| largest change against two more, cdb983d | 0.0024 % | 0.0030 % | |
 
-So the count is 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4
-and 0.1 ns steps two runs differ by about 0.005 % from solver noise alone (KLU against the default
-solver, or 0.1 ns against 0.05 ns steps). An earlier record from a DC point with EN low gave 11 + 2 cycles,
+Both give 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4 and
+0.1 ns steps two runs differ by about 0.005 % from solver noise alone (KLU against the default solver,
+or 0.1 ns against 0.05 ns steps). An earlier record from a DC point with EN low gave 11 + 2 cycles,
 because ngspice started the floating bias lines near mid-supply (VBN at 0.90 V against 0.446 V at tt).
 After 15 warm-up cycles its figures agreed with the present ones within 0.002 %.
 
@@ -104,17 +175,22 @@ default trtol was 0.15 % off.
 
 | corner | steady cycles | after 10 us (-, +) | after 1 ms (-, +) | VOUT change over 1 ms |
 |---|---|---|---|---|
-| tt | 0.418 | 0.655, 1.236 | 0.670, 1.167 | 68 mV |
-| ss_hot | 0.509 | 0.893, 1.750 | 1.239, 2.327 | 603 mV |
-| ss_cold | 1.335 | 0.377, 1.719 | 0.732, 1.677 | 10 mV |
-| ff_hot | 0.283 | 1.600, 1.728 | 3.081, 3.509 | 1222 mV |
-| ff_cold | 0.129 | 0.557, 0.701 | 0.539, 0.672 | 13 mV |
-| sf | 0.429 | 0.869, 1.451 | 0.626, 1.106 | 14 mV |
-| fs | 0.229 | 0.535, 0.998 | 1.134, 1.613 | 433 mV |
+| tt | 0.053 | 1.309, 1.409 | 1.419, 1.432 | 72 mV |
+| ss_hot | 0.132 | 1.533, 1.953 | 2.686, 2.683 | 613 mV |
+| ss_cold | 0.084 | 0.445, 0.508 | 0.440, 0.454 | 9 mV |
+| ff_hot | 0.201 | 2.357, 2.367 | 3.877, 3.901 | 1222 mV |
+| ff_cold | 0.050 | 0.757, 0.768 | 0.757, 0.748 | 13 mV |
+| sf | 0.057 | 1.531, 1.626 | 1.357, 1.371 | 14 mV |
+| fs | 0.137 | 1.138, 1.257 | 2.091, 2.109 | 431 mV |
 
-The first conversion after a power-down misses more than a steady one even after 10 us, and by 1 ms the
-hot corners leak VOUT far away and the error grows to 3.5 %. The up step after 1 ms at ff_hot is 0.373 V,
-so wake_step misses too.
+The first conversion after a power-down misses by far more than a steady one, even after 10 us at tt.
+Diagnostic runs on attempt 1's extraction at tt show why: in a 10 ns power-down the rails jump 55 to 70
+mV as the stage and pass switches open, and auto-zero brings them back, while in a long power-down VDDA2
+relaxes instead to the level its replica sets (1.349 V against 1.381 V after 10 ns at tt) and is still
+2.5 mV short at the end of auto-zero, which moves stage 2's trip point. The held pass gate PG adds to it,
+because its short refresh in a steady cycle never reaches the diode's level while a long power-down does
+(with PG driven ideally from PGD the error after 10 us fell from 1.1 % to 0.34 % at tt). At the hot
+corners VOUT and the held charges also leak. wake_step misses at ss_hot (0.3799 V).
 
 ### Checks of the bench
 
@@ -141,23 +217,23 @@ deck took 396 s with KLU and 1409 s with the default solver, whose figures agree
 which CI cannot spare, so `make rc` runs the configuration, and it is run on every landing that changes a
 size or the layout.
 
-`signoff run signoff/ringamp_sky130_rc.toml` on commit d9c1b7e took 5 min 7 s on four cores (306 s of
-spec, the four corners in parallel):
+`signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit df88de4 took 6 min 24 s on four cores
+(383 s of spec, the four corners in parallel):
 
-| corner | settle_error (%) | history_mv | least step_v (V) |
-|---|---|---|---|
-| tt | 0.406 | 2.60 | 0.3922 |
-| ss_hot | 0.786 | 3.22 | 0.3912 |
-| ss_cold | 0.986 | 6.27 | 0.3881 |
-| ff_hot | 0.492 | 1.06 | 0.3816 |
+| corner | settle_error (%) | history_mv | tail_pct | least step_v (V) | mean current (uA) |
+|---|---|---|---|---|---|
+| tt | 0.107 | 0.44 | 0.011 | 0.3836 | 233.7 |
+| ss_hot | 0.142 | 0.47 | 0.031 | 0.3857 | 200.8 |
+| ss_cold | 0.112 | 0.23 | 0.038 | 0.3853 | 170.1 |
+| ff_hot | 0.265 | 0.79 | 0.088 | 0.3822 | 284.1 |
 
-mean_current is met (285.9 uA at ff_hot) and settle_step too (0.3816 V at ff_hot). Wire resistance makes
-the errors worse at tt, ss_hot and ff_hot and the memory smaller at ss_cold, whose settle_error falls
-from 1.54 % to 0.99 %.
+settle_step and mean_current are met. Wire resistance adds 0.02 to 0.05 % at every corner, and the first
+cut on the same configuration (commit d9c1b7e) gave 0.41, 0.79, 0.99 and 0.49 %.
 
-## Causes of the steady-state misses
+## Causes found on the first cut
 
-These were found with ngspice runs on the extraction of commit 0eaa128, using the settle bench with node
+These were found on the first cut, before the changes above, with ngspice runs on the extraction of
+commit 0eaa128, using the settle bench with node
 probes, a DC point with EN low and a 40 ns amplify phase unless a row says otherwise. Runs marked
 diagnostic change one thing in a copy of the netlist or deck to locate a cause. They are not design
 changes, and widened switches were not laid out again.
@@ -236,6 +312,8 @@ half of it comes from the rails and PG moving with the output level, not from th
 ## Use
 
 Raise EN and AZ together and hold AZ for 15 ns. Step VIN no earlier than 1 ns after AZ falls and return
-it to VCM 5 ns after EN rises, as the benches do; other return times are not characterised. The 25 ns of
-settling count from the AZ edge. Sample VOUT before EN falls. Discard the conversions of the first cycles
-after power-up. IREF is 5 uA sunk into the block, and the bias stays on while EN is low.
+it to VCM 5 ns after EN rises, as the benches do; other return times are not characterised. When AZ falls
+the stage shorts open about 0.1 ns before AZI opens the VG and VOUT resets and the output-gate sampling
+switches, and the pass gates are sampled through auto-zero and power-down. The 25 ns of settling count
+from the AZ edge. Sample VOUT before EN falls. Discard the conversions of the first cycles after power-up
+and after a long power-down. IREF is 5 uA sunk into the block, and the bias stays on while EN is low.
