@@ -98,23 +98,34 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
     check(warmup, measured)
     symbols = warmup + measured
     starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
-    text = [
+    title = [
         "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py",
         f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
         "* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads",
         "* settle.dat and prints the figures.",
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(measured),
+    ]
+    footer = FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data="settle.dat",
+                           probes=probe_text(probes))
+    return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer)
+
+
+def deck_text(title, kit, amplify, params, starts, pds, symbols, footer):
+    """Title, supplies and reference, any extra parameters, the phases, VIN and the footer."""
+    text = [
+        *title,
         "",
         HEADER.format(amplify=amplify, resistor=KITS[kit]),
+        *params,
         PHASES,
-        *phase_lines("VEN", starts, ["tpd"] * len(symbols), "taz+tamp"),
-        *phase_lines("VAZ", starts, ["tpd"] * len(symbols), "taz"),
+        *phase_lines("VEN", starts, pds, "taz+tamp"),
+        *phase_lines("VAZ", starts, pds, "taz"),
         "",
         "* input, one line a cycle with a step",
-        *vin_lines(starts, ["tpd"] * len(symbols), symbols),
+        *vin_lines(starts, pds, symbols),
         "",
-        FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data="settle.dat", probes=probe_text(probes)),
+        footer,
     ]
     return "\n".join(text)
 
@@ -137,7 +148,7 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
     for index in range(1, len(pairs) + 1):
         wake_params.append(f"twake{index + 1}={{twake{index}+{pds[steady + index - 1]}+taz+tamp}}")
     params = " ".join(f"{name}={length}" for length, name in names.items())
-    text = [
+    title = [
         "* ringamp wake bench: the first conversion after long power-downs; written by scripts/settle_bench.py",
         f"* Warm-up and steady cycles as in the settle bench ({amplify[:-1]} ns of amplify), then each wake pair: VOUT",
         "* held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads",
@@ -145,23 +156,13 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(line),
         "* wake: " + " ".join(wakes),
-        "",
-        HEADER.format(amplify=amplify, resistor=KITS[kit]),
-        f".param {params}",
-        *(f".param {param}" for param in wake_params),
-        "",
-        PHASES,
-        *phase_lines("VEN", starts, pds, "taz+tamp"),
-        *phase_lines("VAZ", starts, pds, "taz"),
-        "",
-        "* input, one line a cycle with a step",
-        *vin_lines(starts, pds, symbols),
-        "",
-        # The step may grow through the long power-downs. trtol=0.3 keeps the active cycles within
-        # 0.007 % of a run held to 0.1 ns steps throughout, where the default trtol was 0.15 % off.
-        FOOTER.format(tran=f"0.1n {{twake{len(pairs) + 1}+1n}} 0 1u", options="trtol=0.3 ", data="wake.dat", probes=probe_text(probes)),
     ]
-    return "\n".join(text)
+    # The step may grow through the long power-downs. trtol=0.3 keeps the active cycles within
+    # 0.007 % of a run held to 0.1 ns steps throughout, where the default trtol was 0.15 % off.
+    footer = FOOTER.format(tran=f"0.1n {{twake{len(pairs) + 1}+1n}} 0 1u", options="trtol=0.3 ", data="wake.dat",
+                           probes=probe_text(probes))
+    extra = [f".param {params}", *(f".param {param}" for param in wake_params), ""]
+    return deck_text(title, kit, amplify, extra, starts, pds, symbols, footer)
 
 
 def probe_text(probes):

@@ -45,15 +45,11 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("data")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         warmup, measured, _ = measure.read_pattern(pathlib.Path(args.deck).read_text())
-        figures = crosscheck(measure.read_data(args.data), warmup, measured)
-    except (OSError, measure.MeasureError) as error:
-        print(f"settle_crosscheck: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return crosscheck(measure.read_data(args.data), warmup, measured)
+    return measure.report("settle_crosscheck", compute)
 
 
 if __name__ == "__main__":

@@ -336,27 +336,33 @@ def wake_figures(data, warmup, measured, wakes):
     return figures
 
 
+def report(name, compute):
+    """Prints the figures that compute() returns; an error prints none and gives status 1."""
+    try:
+        figures = compute()
+    except (MeasureError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for label, value in figures:
+        print(f"{label} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", help="the bench deck, for its pattern")
     parser.add_argument("data", nargs="?", help="the wrdata file (default: settle.dat or wake.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         with open(args.deck) as handle:
             warmup, measured, wakes = read_pattern(handle.read())
         default = "wake.dat" if wakes else "settle.dat"
-        path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
-        data = read_data(path)
+        data = read_data(args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default))
         if wakes:
-            figures = wake_figures(data, warmup, measured, wakes)
-        else:
-            figures = settle_figures(data, warmup, measured)
-    except (MeasureError, OSError) as error:
-        print(f"settle_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+            return wake_figures(data, warmup, measured, wakes)
+        return settle_figures(data, warmup, measured)
+    return report("settle_measure", compute)
 
 
 if __name__ == "__main__":
