@@ -149,6 +149,8 @@ XMNL VOUT O2N SON VSS {MNL}
 XMENNO SON ENO VSS VSS {MENNO}
 
 * auto-zero switches
+* The VG reset and the stage-1 short are NMOS only, each with a quarter-width dummy on the stored
+* node driven by the complement; in the circuit a quarter, not a half, centres the output offset.
 XSVGN VG AZI VCM VSS {SVGN}
 XSVGD VG AZIB VG VSS {SVGD}
 XSVON VOUT AZI VCM VSS {SVON}
