@@ -8,7 +8,8 @@ rings. Those rows stay open in signoff/pending after three recorded attempts.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 df88de4, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
-corners of the specification and over 40 mismatch samples.
+corners of the specification and over 40 mismatch samples. Later commits changed documents, comments
+and the bench writer's code, not the design or the decks.
 
 ## Specification
 
