@@ -1,4 +1,4 @@
-# modest-ring: SKY130 ring amplifier, netlist and layout from source
+# modest-ring: gm/ID tables of both kits, SKY130 ring amplifier netlist and layout, from source
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := design/sky130/ringamp.json
@@ -6,9 +6,22 @@ NETLIST := build/netlist/sky130/ringamp.spice
 GDS := build/layout/sky130/ringamp.gds
 CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
 
-.PHONY: all netlist layout benches test rc pytest pending clean
+TABLES := build/tables/sky130/.stamp build/tables/sg13g2/.stamp
 
-all: netlist layout
+.PHONY: all netlist layout tables benches test rc pytest pending benchmark clean
+
+all: tables netlist layout
+
+tables: $(TABLES)
+
+build/tables/%/.stamp: ringsize/*.py $(wildcard signoff/*.limits.toml)
+	$(PYTHON) -m ringsize tables --kit $*
+	@touch $@
+
+# one kit's tables from scratch on two jobs, timed by the command itself
+benchmark:
+	rm -rf build/benchmark
+	$(PYTHON) -m ringsize tables --kit sky130 --jobs 2 --out build/benchmark/tables | tail -n 1
 
 netlist: $(NETLIST)
 

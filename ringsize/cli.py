@@ -1,0 +1,47 @@
+"""The ringsize command."""
+import argparse
+import os
+import pathlib
+import sys
+
+from . import kits, tables
+from .lookup import TableError
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def tables_command(args):
+    kit = kits.kit(args.kit)
+    known = kits.corners(args.root, kit.name)
+    chosen = args.corner or sorted(known)
+    unknown = [name for name in chosen if name not in known]
+    if unknown:
+        raise kits.KitError(f"kit {kit.name} has no corner {', '.join(unknown)}; its corners are {', '.join(sorted(known))}")
+    written, seconds = tables.build(kit, {name: known[name] for name in chosen}, args.out, args.jobs)
+    for path in written:
+        print(path)
+    print(f"ringsize tables: {len(written)} tables for {kit.name} at {len(chosen)} corners "
+          f"in {seconds:.0f} s with {args.jobs} jobs")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ringsize", description="Sizing tool of the modest-ring blocks.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    measure = commands.add_parser("tables", help="measure the gm/ID and bipolar tables of a kit with ngspice")
+    measure.add_argument("--kit", required=True, help="sky130 or sg13g2")
+    measure.add_argument("--corner", action="append", help="a corner of signoff/*_KIT.limits.toml (default: all)")
+    measure.add_argument("--out", default="build/tables", help="folder that receives KIT/DEVICE_CORNER.npz")
+    measure.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once, one thread each")
+    measure.add_argument("--root", default=".", help="the project, for its signoff limits files")
+    args = parser.parse_args(argv)
+    try:
+        return tables_command(args)
+    except (kits.KitError, TableError) as error:
+        print(f"ringsize: {error}", file=sys.stderr)
+        return 1

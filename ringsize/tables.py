@@ -1,0 +1,187 @@
+"""Measures the MOS and bipolar tables of one kit with ngspice, one deck and one thread per corner."""
+import concurrent.futures
+import os
+import pathlib
+import shutil
+import subprocess
+import tempfile
+import time
+
+import numpy
+
+from .kits import QUANTITIES, KitError
+from .lookup import TableError
+
+VGS_STEP = 0.025
+VDS_STEP = 0.05
+VDS_FIRST = 0.05
+VSB = (0.0, 0.1, 0.2, 0.3)
+LOG_CURRENT = (-8.0, -4.0, 0.05)
+TEMPERATURES = (-40.0, -20.0, 0.0, 27.0, 50.0, 85.0, 125.0)
+
+
+def grid(first, last, step):
+    """first, first + step, ... up to last, never beyond it."""
+    count = int(numpy.floor((last - first) / step + 1e-9)) + 1
+    return numpy.round(first + step * numpy.arange(count), 6)
+
+
+def instances(kit):
+    """(instance name, device, length) of every MOS in the deck."""
+    found = []
+    for index, mos in enumerate(kit.mos):
+        for number, length in enumerate(mos.lengths):
+            found.append((f"m{index}l{number}", mos, length))
+    return found
+
+
+def deck(kit, corner, settings):
+    vgs = grid(0.0, kit.vmax, VGS_STEP)
+    vds = grid(VDS_FIRST, kit.vmax, VDS_STEP)
+    lines = [f"* ringsize tables: {kit.name} {corner}", *kit.models(settings["process"]),
+             f".temp {settings['temp']}", ""]
+    lines += [
+        "* NMOS from g, d and b; PMOS from their negatives, with the source on ground",
+        "VG g 0 0", f"VD d 0 {VDS_FIRST}", "VB b 0 0",
+        "EGP gp 0 g 0 -1", "EDP dp 0 d 0 -1", "EBP bp 0 b 0 -1",
+    ]
+    values = []
+    for instance, mos, length in instances(kit):
+        nodes = "d g 0 b" if mos.polarity > 0 else "dp gp 0 bp"
+        lines.append(kit.mos_line(instance, nodes, mos, length))
+        for quantity in QUANTITIES:
+            values += kit.values(instance, mos, quantity)
+    lines += [
+        "",
+        "* bipolar fed with 10^v(x) A",
+        "VX x 0 -6",
+        "BQ 0 e I=pow(10, v(x))",
+        *kit.bipolar_lines("e", settings),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(g) v(d) v(x) v(e) " + " ".join(values),
+    ]
+    for index, vsb in enumerate(VSB):
+        lines += [
+            f"alter VB dc={-vsb}",
+            f"dc VG {vgs[0]} {vgs[-1]} {VGS_STEP} VD {vds[0]} {vds[-1]} {VDS_STEP}",
+            f"wrdata mos{index}.dat v(g) v(d) " + " ".join(values),
+        ]
+    first, last, step = LOG_CURRENT
+    for index, temperature in enumerate(TEMPERATURES):
+        lines += [
+            f"option temp={temperature}",
+            f"dc VX {first} {last} {step}",
+            f"wrdata bjt{index}.dat v(x) v(e)",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), values
+
+
+def read_columns(path, expected):
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"ngspice wrote no {path}: {error.strerror}") from None
+    names = lines[0].split() if lines else []
+    if names[1:] != expected:
+        raise TableError(f"{path}: columns {names[1:4]}... where {expected[:3]}... were expected")
+    try:
+        rows = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise TableError(f"{path}: a value is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise TableError(f"{path}: ragged rows")
+    return rows[:, 1:]
+
+
+def measure_corner(kit, corner, settings, folder):
+    """Runs one corner's deck; returns {device: arrays} and the bipolar arrays."""
+    text, values = deck(kit, corner, settings)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *kit.spiceinit()]) + "\n")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise TableError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK_ROOT=str(kit.pdk()))
+    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TableError(f"ngspice failed at {corner}, see {folder / 'ngspice.out'}")
+
+    vgs = grid(0.0, kit.vmax, VGS_STEP)
+    vds = grid(VDS_FIRST, kit.vmax, VDS_STEP)
+    shape = (len(vds), len(vgs))
+    planes = []
+    for index in range(len(VSB)):
+        rows = read_columns(folder / f"mos{index}.dat", ["v(g)", "v(d)", *values])
+        if rows.shape[0] != shape[0] * shape[1]:
+            raise TableError(f"{folder}/mos{index}.dat holds {rows.shape[0]} points, not {shape[0] * shape[1]}")
+        sweep = rows.reshape(shape[0], shape[1], -1)
+        if not (numpy.allclose(sweep[0, :, 0], vgs, atol=1e-6) and numpy.allclose(sweep[:, 0, 1], vds, atol=1e-6)):
+            raise TableError(f"{folder}/mos{index}.dat does not hold the expected VGS and VDS grid")
+        planes.append(sweep[:, :, 2:])
+    data = numpy.stack(planes)
+    devices = {}
+    column = 0
+    for instance, mos, length in instances(kit):
+        entry = devices.setdefault(mos.name, {"lengths": [], **{q: [] for q in QUANTITIES}})
+        entry["lengths"].append(length)
+        for quantity in QUANTITIES:
+            parts = len(kit.values(instance, mos, quantity))
+            # magnitudes, summed over the parts (intrinsic and overlap), so that NMOS and PMOS read alike
+            entry[quantity].append(numpy.abs(data[:, :, :, column:column + parts]).sum(axis=3))
+            column += parts
+
+    currents = grid(*LOG_CURRENT)
+    vbe = []
+    for index in range(len(TEMPERATURES)):
+        rows = read_columns(folder / f"bjt{index}.dat", ["v(x)", "v(e)"])
+        if rows.shape[0] != len(currents) or not numpy.allclose(rows[:, 0], currents, atol=1e-6):
+            raise TableError(f"{folder}/bjt{index}.dat does not hold the expected current grid")
+        vbe.append(rows[:, 1])
+    return devices, numpy.array(vbe), vgs, vds
+
+
+def save(path, **arrays):
+    # written beside the target and renamed, so that a failed run leaves no table behind
+    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".npz")
+    os.close(handle)
+    try:
+        numpy.savez_compressed(temporary, **arrays)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+
+
+def build(kit, corners, out, jobs):
+    """Measures every corner, then writes DEVICE_CORNER.npz for each MOS device and the bipolar."""
+    if not corners:
+        raise KitError("no corner to measure")
+    started = time.monotonic()
+    folder = pathlib.Path(out) / kit.name
+    work = folder / "work"
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        runs = {name: pool.submit(measure_corner, kit, name, settings, work / name)
+                for name, settings in sorted(corners.items())}
+        results = {name: run.result() for name, run in runs.items()}
+    written = []
+    for name, (devices, vbe, vgs, vds) in results.items():
+        process, temp = corners[name]["process"], corners[name]["temp"]
+        for mos in kit.mos:
+            entry = devices[mos.name]
+            arrays = {quantity: numpy.stack(entry[quantity]) for quantity in QUANTITIES}
+            path = folder / f"{mos.name}_{name}.npz"
+            save(path, kind="mos", kit=kit.name, device=mos.name, corner=name, process=process,
+                 temp=temp, width=mos.width, polarity=mos.polarity, length=numpy.array(entry["lengths"]),
+                 vsb=numpy.array(VSB), vds=vds, vgs=vgs, **arrays)
+            written.append(path)
+        path = folder / f"{kit.bipolar}_{name}.npz"
+        save(path, kind="bipolar", kit=kit.name, device=kit.bipolar, corner=name, process=process,
+             temperature=numpy.array(TEMPERATURES), log_current=grid(*LOG_CURRENT), vbe=vbe)
+        written.append(path)
+    return written, time.monotonic() - started

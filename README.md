@@ -1,15 +1,16 @@
 # modest-ring
 
-Analog blocks on open PDKs. The first one is a single-ended ring amplifier for SKY130: the residue
+Analog blocks on open PDKs, and the sizing tool `ringsize` that starts from gm/ID tables it measures
+with ngspice on each kit. The first block is a single-ended ring amplifier for SKY130: the residue
 amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its specification asks it to
 settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
 while it amplifies. The present design does not meet the settling error in periodic steady state:
 `signoff/pending` and `doc/ringamp_sky130.md` give the figures and their causes. The sub-1 V bandgap that
-biases its deadzone, the SG13G2 versions and the sizing tool `ringsize` follow in later steps.
+biases its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands
 
-    make          # SKY130 ring amplifier: schematic netlist and hand layout, from source
+    make          # gm/ID tables of both kits, then the SKY130 ring amplifier's netlist and hand layout
     make test     # pytest, then signoff on every configuration, then the open items
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
@@ -23,6 +24,27 @@ SKY130 kit under `$PDK_ROOT/sky130A`. `signoff` judges every block after extract
 parasitic extraction and the specification at every corner and over mismatch. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints at the end.
+
+## The tables
+
+`ringsize tables --kit sky130` (or `sg13g2`) measures, with one ngspice run and one thread per corner,
+every MOS device the designs use (nfet_01v8, pfet_01v8 and their LVT versions on SKY130; sg13_lv_nmos
+and sg13_lv_pmos on SG13G2) at W = 10 um over the kit's lengths, VGS, VDS and VSB from 0 to 0.3 V, and
+the bandgap's bipolar (pnp_05v5 W3p40L3p40 or npn13G2) as VBE against current and temperature from -40 C
+to 125 C. The corners are those of `signoff/*_KIT.limits.toml`. Each table is
+`build/tables/KIT/DEVICE_CORNER.npz`, rebuilt by `make tables` and not committed. The gate capacitances
+include the overlap. `make benchmark` times one kit from scratch on two jobs (91 s for SKY130 on this
+machine).
+
+    from ringsize.lookup import MosTable, BipolarTable
+    nmos = MosTable.load("build/tables", "sky130", "nfet_01v8", "tt")
+    nmos.vgs(12.0, 0.5, 0.6, 0.1)              # VGS at gm/ID = 12 /V, L = 0.5 um, VDS 0.6 V, VSB 0.1 V
+    nmos.density(12.0, 0.5, 0.6)               # ID/W in A/um
+    nmos.lookup("gm/gds", 12.0, 0.5, 0.6)      # any stored quantity or ratio of two
+    BipolarTable.load("build/tables", "sky130", "pnp_05v5_W3p40L3p40", "tt").vbe(1e-6, 27.0)
+
+A lookup interpolates and never extrapolates: a device, corner, length or bias outside a table is an
+error that names the file and the value.
 
 ## The ring amplifier
 
@@ -71,6 +93,7 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 
 | path | contents |
 |---|---|
+| ringsize/ | the sizing tool: tables and their lookup |
 | design/sky130/ | device sizes, sized by hand for now |
 | netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
 | layout/sky130/ | Magic Tcl layouts and their drawing library |
