@@ -19,8 +19,9 @@ run it after every change of a size or the layout (doc/ringamp_sky130.md gives i
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen, KLayout and the sign-off command `signoff` on PATH, and the
-SKY130 kit under `$PDK_ROOT/sky130A`. `signoff` judges every block after extraction: DRC, LVS,
+The project needs ngspice, Magic, Netgen, KLayout and the sign-off command `signoff` on PATH, the SKY130
+and SG13G2 kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), and Python 3.11 with NumPy; `pip install .`
+installs the tool with its command `ringsize`. `signoff` judges every block after extraction: DRC, LVS,
 parasitic extraction and the specification at every corner and over mismatch. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints at the end.
