@@ -21,7 +21,9 @@ build/tables/%/.stamp: ringsize/*.py $(wildcard signoff/*.limits.toml)
 # one kit's tables from scratch on two jobs, timed by the command itself
 benchmark:
 	rm -rf build/benchmark
-	$(PYTHON) -m ringsize tables --kit sky130 --jobs 2 --out build/benchmark/tables | tail -n 1
+	mkdir -p build/benchmark
+	$(PYTHON) -m ringsize tables --kit sky130 --jobs 2 --out build/benchmark/tables > build/benchmark/tables.out
+	tail -n 1 build/benchmark/tables.out
 
 netlist: $(NETLIST)
 
