@@ -111,15 +111,54 @@ ideal elements put into copies of the netlist, locate them:
 
 The rails are current-fed, so only each stage's own conductance (about 0.2 mS for stage 2) restores them,
 with about 9 ns on 1.6 pF. They move 36 to 80 mV while the output slews and settle to a level that
-depends on the output, which gives the tails at both hot corners and most of ff_hot's memory. A rail
-impedance of about 1 kohm would remove them. Doubling or halving the rail capacitor made both corners
-worse. With stiff rails ss_hot still rings: a small charge kick shows a damping of about 0.3 at 65 MHz,
+depends on the output, which gives the tails at both hot corners and most of ff_hot's memory. On
+attempt 1 a rail impedance of about 1 kohm removed them at ff_hot; on the present cut it holds neither
+ss_hot nor ss_cold (next section). Doubling or halving the rail capacitor made both corners worse. With
+stiff rails ss_hot still rang on attempt 1: a small charge kick showed a damping of about 0.3 at 65 MHz,
 against 0.8 at ff_hot, and a smaller stage gain, a smaller small branch or a wider deadzone each made it
-worse. fs (0.120 %) was not analysed separately. Each run edits a copy of the extracted netlist and is a
-diagnostic, not a design.
+worse. fs (0.120 %) was not analysed on attempt 1; in the rail study below it falls to 0.025 % with both
+rails held. Each run edits a copy of the extracted netlist and is a diagnostic, not a design.
 
 The next cut therefore needs low-impedance rails (a regulated VDDA, or a stage topology whose trip point
 does not follow its rail), and then more damping at ss_hot, within the ff_hot current.
+
+### Rail study on the present cut
+
+The rail study ran copies of the settle decks that signoff wrote in its whole run on df88de4, one corner
+per core, with signoff's ngspice start-up settings, each scored by scripts/settle_measure.py. The
+unedited copies give signoff's settle_error at all seven corners. Each edit changes only a copy of the
+extracted netlist, so each row is a diagnostic, not a design. An ideal source is set to that rail's mean
+end-of-amplify value at that corner in the unedited run. Blank cells were not run.
+
+| edit of the copy | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current |
+|---|---|---|---|---|---|---|---|---|
+| none | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
+| VDDA1 and VDDA2 held by ideal sources | 0.030 | 0.050 | 0.104 | 0.056 | 0.037 | 0.033 | 0.025 | 290.1 uA |
+| the same sources through 300 ohm | | 0.065 | 0.131 | 0.058 | | | | 290.1 uA |
+| the same sources through 1 kohm | | 0.120 | 0.183 | 0.048 | | | | 290.0 uA |
+| VDDA1 alone held by an ideal source | | 0.128 | | 0.086 | | | 0.071 | 289.9 uA |
+| VDDA2 alone held by an ideal source | | 0.158 | | 0.065 | | | 0.065 | 289.8 uA |
+| a flipped voltage follower on each rail | 2.574 | 2.602 | 0.194 | 0.999 | | | | 373.3 uA |
+| pass fingers mirroring a diode that a PMOS from the rail robs | 0.106 | 0.414 | 0.150 | 0.079 | | | | 359.4 uA |
+
+- Both rails matter. Held stiff together, every corner but ss_cold settles to 0.056 % or less; either
+  one alone leaves ss_hot above 0.1 %.
+- ss_cold gets worse as its rails get stiffer: 0.104 % with ideal sources, 0.131 % through 300 ohm and
+  0.183 % through 1 kohm, against 0.074 % as built. Its pass devices keep only about 0.16 V, so its
+  rails already sit near VDD. With a fixed rail the loop settles later (settle_ns 21.3 to 25.4 ns against
+  18.5 to 22.5 ns as built), and the steps that follow a -0.4 V output reach 0.095 to 0.104 %.
+- 300 ohm holds the hot corners (ss_hot 0.065 %, ff_hot 0.058 %); 1 kohm does not hold ss_hot.
+- Two transistor regulators were tried, each still with an ideal reference. In the first, each rail's
+  pass fingers take their gate from a node that a 5 uA sink pulls down and a 2/0.5 um PMOS from the rail
+  pulls up, the PMOS's gate one VSG below the reference: its rails rang with a period of 10 to 12 ns. In
+  the second, each rail's pass fingers mirror their own diode, and a PMOS from the rail takes part of the
+  diode's 10 uA sink current: it held ff_hot to 0.079 % but missed at ss_hot by 0.414 % with a tail of
+  0.19 %. Both moved the rails off their reference and drew 70 to 85 uA more at ff_hot, against the
+  10 uA left under the 300 uA limit.
+
+The next cut therefore needs, at the hot corners, a regulator per rail as stiff as about 300 ohm for
+about 10 uA, and enough speed at ss_cold that it settles with rails that no longer follow VDD; or a stage
+whose trip point does not follow its rail. Either is an architecture change, reviewed before it is built.
 
 ## Benches
 
