@@ -158,12 +158,12 @@ end-of-amplify value at that corner in the unedited run. Blank cells were not ru
 
 A hand estimate suggests why the first rang and the second left a tail at ss_hot. A regulator acts as a
 transconductance G0 from the rail with one inner pole wp, in parallel with the stage's conductance g and
-the rail capacitor C. The rail then has two poles with a damping zeta = (wp + g/C) / (2 sqrt((g + G0) wp / C)). For 300 ohm (G0 = 3.3 mS) on 1.6 pF
-with g = 0.2 mS, zeta = 0.5 needs wp of about 2 Grad/s (310 MHz) and zeta = 0.7 about 4 Grad/s; on 5 pF,
-zeta = 0.5 needs about 0.6 Grad/s (100 MHz). The inner node is the pass fingers' gate, about 0.1 pF, so
-2 Grad/s takes about 0.2 mS there, some 13 uA at a gm/ID of 15, per rail and before the device that senses
-the rail, against the 10 uA left under the limit at ff_hot. This estimate was not checked against a
-simulation.
+the rail capacitor C. The rail then has two poles with a damping
+zeta = (wp + g/C) / (2 sqrt((g + G0) wp / C)). For 300 ohm (G0 = 3.3 mS) on 1.6 pF with g = 0.2 mS,
+zeta = 0.5 needs wp of about 2 Grad/s (310 MHz) and zeta = 0.7 about 4 Grad/s; on 5 pF, zeta = 0.5 needs
+about 0.6 Grad/s (100 MHz). The inner node is the pass fingers' gate, about 0.1 pF, so 2 Grad/s takes
+about 0.2 mS there, some 13 uA at a gm/ID of 15, per rail and before the device that senses the rail,
+against the 10 uA left under the limit at ff_hot. This estimate was not checked against a simulation.
 
 The next cut therefore needs either a stage whose trip point does not follow its rail, or current found
 elsewhere for a regulator of about 300 ohm per rail, with a larger rail capacitor; and in both cases
