@@ -34,8 +34,8 @@ and sg13_lv_pmos on SG13G2) at W = 10 um over the kit's lengths, VGS, VDS and VS
 the bandgap's bipolar (pnp_05v5 W3p40L3p40 or npn13G2) as VBE against current and temperature from -40 C
 to 125 C. The corners are those of `signoff/*_KIT.limits.toml`. Each table is
 `build/tables/KIT/DEVICE_CORNER.npz`, rebuilt by `make tables` and not committed. The gate capacitances
-include the overlap. `make benchmark` times one kit from scratch on two jobs (91 s for SKY130 on this
-machine).
+include the overlap. `make benchmark` times one kit from scratch on two jobs: 71 s for SKY130 in a run
+on commit d1d7c82, pinned to two cores with taskset on an otherwise idle machine.
 
     from ringsize.lookup import MosTable, BipolarTable
     nmos = MosTable.load("build/tables", "sky130", "nfet_01v8", "tt")
