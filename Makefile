@@ -8,7 +8,7 @@ CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
 
 TABLES := build/tables/sky130/.stamp build/tables/sg13g2/.stamp
 
-.PHONY: all netlist layout tables benches test rc pytest pending benchmark clean
+.PHONY: all netlist layout tables benches test rc residue pytest pending benchmark clean
 
 all: tables netlist layout
 
@@ -56,6 +56,10 @@ test: all
 # wire resistance: not in CI for its run time; run on every change of a size or the layout
 rc: all
 	signoff run signoff/ringamp_sky130_rc.toml
+
+# small residues after full outputs of the other sign: not in CI for its seven corners
+residue: all
+	signoff run signoff/ringamp_sky130_residue.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the ring amplifier's settle and wake benches from their patterns."""
+"""Writes the ring amplifier's settle, wake and residue benches from their patterns."""
 import argparse
+import decimal
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from settle_measure import SYMBOLS, MeasureError, missing_histories, seconds  # noqa: E402
+from settle_measure import GAIN, SYMBOLS, MeasureError, missing_histories, seconds, sized_step  # noqa: E402
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
@@ -13,6 +14,7 @@ WARMUP = "+ - - - - - -"
 MEASURED = "+ + + + + - - 0 + - + 0 -"
 LINE = "+ 0 - - 0 +"
 WAKES = "10u - 10u + 1m - 1m +"
+RESIDUES = "- +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2"
 AMPLIFY = "40n"
 
 KITS = {
@@ -59,14 +61,23 @@ wrdata {data} v(vout) v(vin) v(az) v(en) isup{probes}
 """
 
 
+def vin_level(symbol):
+    """VIN through amplify, or None for a zero step."""
+    if symbol not in SYMBOLS:
+        return f"{{vcm{sized_step(symbol) / decimal.Decimal(GAIN):+f}}}"
+    sign = SYMBOLS[symbol]
+    if sign == 0:
+        return None
+    return "{vcm+dvin}" if sign > 0 else "{vcm-dvin}"
+
+
 def vin_lines(starts, pds, symbols):
     """VIN steps 1 ns after each amplify edge and returns to VCM 5 ns into the next auto-zero."""
     lines = ["VIN vin 0 pwl(0 {vcm}"]
     for index, symbol in enumerate(symbols):
-        sign = SYMBOLS[symbol]
-        if sign == 0:
+        level = vin_level(symbol)
+        if level is None:
             continue
-        level = "{vcm+dvin}" if sign > 0 else "{vcm-dvin}"
         step = f"{starts[index]}+{pds[index]}+taz+tvin"
         back = f"{starts[index + 1]}+{pds[index + 1]}+tret" if index + 1 < len(starts) else None
         points = [f"{{{step}}} {{vcm}}", f"{{{step}+50p}} {level}"]
@@ -96,8 +107,6 @@ def check(warmup, measured):
 def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY, probes=()):
     warmup, measured = warmup.split(), measured.split()
     check(warmup, measured)
-    symbols = warmup + measured
-    starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
     title = [
         "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py",
         f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
@@ -106,6 +115,25 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(measured),
     ]
+    return periodic_deck(title, kit, warmup + measured, amplify, probes)
+
+
+def residue_deck(kit="sky130", warmup=WARMUP, measured=RESIDUES, amplify=AMPLIFY, probes=()):
+    warmup, measured = warmup.split(), measured.split()
+    title = [
+        "* ringamp residue bench: small steps after full outputs of the other sign; written by scripts/settle_bench.py",
+        f"* Cycles as in the settle bench ({amplify[:-1]} ns of amplify). A word such as -0.05 is an output",
+        "* step in volts, VIN moving a quarter of it the other way, and + and - are the full 0.4 V steps.",
+        "* scripts/settle_measure.py reads settle.dat and prints the figures.",
+        "* warm-up: " + " ".join(warmup),
+        "* measured: " + " ".join(measured),
+    ]
+    return periodic_deck(title, kit, warmup + measured, amplify, probes)
+
+
+def periodic_deck(title, kit, symbols, amplify, probes):
+    """Cycles back to back, each after a power-down of tpd, into settle.dat."""
+    starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
     footer = FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data="settle.dat",
                            probes=probe_text(probes))
     return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer)
@@ -135,8 +163,7 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
     pairs = list(zip(wakes[::2], wakes[1::2]))
     for length, symbol in pairs:
         seconds(length)
-        if symbol not in SYMBOLS:
-            raise MeasureError(f"'{symbol}' is not an output step")
+        vin_level(symbol)
     lengths = sorted({length for length, _ in pairs}, key=seconds)
     names = {length: f"tidle{index + 1}" for index, length in enumerate(lengths)}
     symbols = warmup + line + [symbol for _, symbol in pairs]
@@ -176,7 +203,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.out) / args.kit
     try:
-        decks = {"ringamp_tb_settle.spice": settle_deck(args.kit), "ringamp_tb_wake.spice": wake_deck(args.kit)}
+        decks = {
+            "ringamp_tb_settle.spice": settle_deck(args.kit),
+            "ringamp_tb_wake.spice": wake_deck(args.kit),
+            "ringamp_tb_residue.spice": residue_deck(args.kit),
+        }
     except MeasureError as error:
         print(f"settle_bench: {error}", file=sys.stderr)
         return 1

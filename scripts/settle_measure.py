@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the ring amplifier's settle and wake benches, from the waveforms the deck writes.
+"""Figures of the ring amplifier's settle, residue and wake benches, from the waveforms the deck writes.
 
 Every measured cycle gives an end-of-amplify value y (VOUT just before EN falls) for its input
 step x (VIN during amplify against VIN at the amplify edge). A straight line y = a + b x is fitted
@@ -7,10 +7,16 @@ through all of them by least squares, so offset and linear gain drop out and wha
 the previous outputs stays in. The settling error of a cycle is the largest distance of VOUT from
 a + b x, from 25 ns after the amplify edge to the end of amplify, over 0.4 V. The gain error is
 b against the ideal -4, and history_mv the largest spread of y over the cycles that share a step.
+
+A pattern word is + or - for a full output step of 0.4 V, 0 for a zero residue, or a signed size in
+volts such as -0.05, with VIN moving a quarter of it the other way. Sized steps get error_pct like
+every cycle, still over 0.4 V, but step_v and settle_ns are printed for the full steps only.
 """
 import argparse
 import bisect
+import decimal
 import os
+import re
 import sys
 
 STEP_V = 0.4
@@ -25,6 +31,8 @@ END_MARGIN = 50e-12
 GAIN = -4.0
 DVIN = 0.1
 SYMBOLS = {"+": -1, "0": 0, "-": 1}
+FULL = ("+", "-")
+SIZED = re.compile(r"[+-](\d*\.)?\d+")
 RUN = 5
 COLUMNS = ("time", "v(vout)", "v(vin)", "v(az)", "v(en)", "isup")
 
@@ -34,6 +42,25 @@ class MeasureError(Exception):
 
 
 # pattern
+
+def sized_step(word):
+    """The output step in volts of a sized word such as +0.05 or -0.2, exactly as written."""
+    if not SIZED.fullmatch(word):
+        raise MeasureError(f"'{word}' is not an output step (+, 0, - or a signed size in volts such as -0.05)")
+    step = decimal.Decimal(word)
+    if step == 0:
+        raise MeasureError(f"'{word}' is a zero output step, which the pattern writes as 0")
+    if abs(step) > decimal.Decimal(str(STEP_V)):
+        raise MeasureError(f"'{word}' is larger than the full output step of {STEP_V} V")
+    return step
+
+
+def vin_step(word):
+    """The VIN step in volts that a pattern word asks for."""
+    if word in SYMBOLS:
+        return SYMBOLS[word] * DVIN
+    return float(sized_step(word)) / GAIN
+
 
 def read_pattern(deck_text):
     """The warm-up, measured and wake lines of a bench deck, as lists of words."""
@@ -49,15 +76,13 @@ def read_pattern(deck_text):
         if key not in found:
             raise MeasureError(f"the deck has no '* {key}:' line")
     for word in found["warm-up"] + found["measured"]:
-        if word not in SYMBOLS:
-            raise MeasureError(f"'{word}' is not an output step (+, 0 or -)")
+        vin_step(word)
     wake = found.get("wake", [])
     if len(wake) % 2:
         raise MeasureError("the wake line must hold pairs of power-down length and step")
     pairs = []
     for length, symbol in zip(wake[::2], wake[1::2]):
-        if symbol not in SYMBOLS:
-            raise MeasureError(f"'{symbol}' is not an output step (+, 0 or -)")
+        vin_step(symbol)
         pairs.append((length, symbol))
     return found["warm-up"], found["measured"], pairs
 
@@ -223,8 +248,8 @@ def cycle_figures(data, edges, symbol, index):
     end = fall - END_MARGIN
     vin_edge = value_at(time, data["v(vin)"], edge)
     step = value_at(time, data["v(vin)"], (edge + end) / 2) - vin_edge
-    expected = SYMBOLS[symbol] * DVIN
-    if abs(step - expected) > 0.01 * DVIN:
+    expected = vin_step(symbol)
+    if abs(step - expected) > 0.01 * (abs(expected) or DVIN):
         raise MeasureError(f"cycle {index + 1}: VIN steps {step * 1e3:.1f} mV where the pattern "
                            f"'{symbol}' asks {expected * 1e3:.1f} mV")
     if end - edge < max(SETTLE_FROM, AMPLIFY_WINDOW, TAIL_WINDOW):
@@ -279,12 +304,12 @@ def settle_figures(data, warmup, measured):
         figures.append(("error_pct", error))
         settled = settled and error <= LIMIT_PCT
     for cycle in chosen:
-        if cycle["symbol"] != "0":
+        if cycle["symbol"] in FULL:
             step = abs(cycle["y"] - cycle["start"])
             figures.append(("step_v", step))
             settled = settled and STEP_RANGE[0] <= step <= STEP_RANGE[1]
     for cycle in chosen:
-        if cycle["symbol"] != "0":
+        if cycle["symbol"] in FULL:
             figures.append(("settle_ns", cycle["settle"]))
     tail = max(100 * c["tail"] / STEP_V for c in chosen)
     figures.append(("tail_pct", tail))
@@ -322,7 +347,7 @@ def wake_figures(data, warmup, measured, wakes):
     for cycle in steady + woken:
         figures.append(("error_pct", error_of(data, cycle, line)[0]))
     for cycle in steady + woken:
-        if cycle["symbol"] != "0":
+        if cycle["symbol"] in FULL:
             figures.append(("step_v", abs(cycle["y"] - cycle["start"])))
     for index, ((length, _), cycle) in enumerate(zip(wakes, woken)):
         before = every[len(warmup) + len(measured) + index - 1]

@@ -10,6 +10,13 @@ STEP = 0.1e-9
 SIGN = {"+": -1, "0": 0, "-": 1}
 
 
+def vin_step(symbol):
+    """+, 0 and - move VIN by 0.1 V; a sized word such as +0.05 is an output step in volts."""
+    if symbol in SIGN:
+        return SIGN[symbol] * 0.1
+    return -float(symbol) / 4
+
+
 def ramp(t, at, low, high):
     """A 50 ps edge from low to high starting at 'at'."""
     if t <= at:
@@ -47,7 +54,7 @@ class Case:
         self.stop = at + 1e-9
 
     def final(self, k):
-        return VCM + self.offset + self.gain * SIGN[self.symbols[k]] * 0.1 + self.memory[k]
+        return VCM + self.offset + self.gain * vin_step(self.symbols[k]) + self.memory[k]
 
     def phase(self, t):
         """The cycle that t falls in, and the time since its amplify edge (negative before it)."""
@@ -82,11 +89,11 @@ class Case:
 
     def vin(self, t):
         k, since = self.phase(t)
-        level = VCM + SIGN[self.symbols[k]] * 0.1
+        level = VCM + vin_step(self.symbols[k])
         if since >= TVIN:
             return ramp(t, self.starts[k] + self.idle[k] + TAZ + TVIN, VCM, level)
         if k > 0 and t < self.starts[k] + self.idle[k] + TRET + EDGE:
-            previous = VCM + SIGN[self.symbols[k - 1]] * 0.1
+            previous = VCM + vin_step(self.symbols[k - 1])
             return ramp(t, self.starts[k] + self.idle[k] + TRET, previous, VCM)
         return VCM
 

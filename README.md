@@ -16,6 +16,8 @@ biases its deadzone, the SG13G2 versions and the sizing from the tables follow i
 `make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
 run it after every change of a size or the layout (doc/ringamp_sky130.md gives its figures).
+`make residue` runs the residue bench (output steps below 0.4 V, each after a full output of the other
+sign) at the seven corners and is also left out of CI.
 
 ## Tools
 

@@ -242,6 +242,28 @@ because its short refresh in a steady cycle never reaches the diode's level whil
 (with PG driven ideally from PGD the error after 10 us fell from 1.1 % to 0.34 % at tt). At the hot
 corners VOUT and the held charges also leak. wake_step misses at ss_hot (0.3799 V).
 
+### Residue bench
+
+The settle bench steps the output by a full 0.4 V or not at all, while the ADC hands the amplifier every
+residue up to 0.4 V. The residue bench runs the same warm-up and then sixteen measured cycles:
+
+    - +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2
+
+A word such as -0.05 is an output step in volts, and VIN moves a quarter of it the other way (12.5 mV up
+for -0.05). Each small residue follows a full output of the other sign, the largest history that works
+against it, and the sizes are run in both directions. The eight full steps between them give the
+line fit its spread of input and give history_mv, since each small residue is measured once.
+
+error_pct is printed for every measured cycle and is still taken over 0.4 V, so a small step that does
+not move at all shows as roughly its size over 0.4 V. step_v and settle_ns are printed for the full steps
+only, because settle_step holds every printed step_v within 0.38 to 0.42 V.
+
+The bench has its own configuration, `signoff/ringamp_sky130_residue.toml` (name
+ringamp_sky130-residue), on the extraction with coupling capacitance at the seven corners of the
+specification. Its rows are residue_error (every error_pct at most 0.1 %) and residue_current (every
+current_ua at most 300 uA). `make residue` runs it. It is not part of CI, because CI runs on two cores and
+has no room for seven more runs. Its figures are given under "Changes of this cut".
+
 ### Checks of the bench
 
 The new figures were compared once with runs of the first cut. With the amplify phase set to 100 ns
@@ -253,9 +275,9 @@ d9c1b7e, then `scripts/settle_crosscheck.py`):
 | ss_hot, up step after - + against its own end value, from 25 ns | 0.166 % | 0.170 % |
 | ss_cold, up step after a zero output less up step after one - output | 10.6 mV | 10.48 mV |
 
-The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py` and
-`tests/test_wake_bench.py`, and one of those tests runs the real deck through ngspice with a stand-in
-for the amplifier.
+The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py`,
+`tests/test_wake_bench.py` and `tests/test_residue_bench.py`, and two of those tests run the settle and
+residue decks through ngspice with a stand-in for the amplifier.
 
 ## Wire resistance
 
