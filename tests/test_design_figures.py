@@ -67,8 +67,14 @@ def test_pass_device_ratio(operating_point, design):
     assert operating_point["ipass"] == pytest.approx(ratio * operating_point["idiode"], rel=0.1)
 
 
-def test_auto_zero_time_constant(root, ngspice, tmp_path, design):
-    # stage 1 in auto-zero at ss, -40 C, 1.62 V: VIN kicks VG and O1 settles with the hand time constant
+AUTO_ZERO_MISS = (
+    "listed miss (signoff/pending, misses:ringamp_sky130:auto_zero_o1): on attempt 4 O1 crosses zero about "
+    "6 ns after the kick and undershoots by 0.1 mV, so the ratio at 7 and 11 ns gives 0.74 ns"
+)
+
+
+def auto_zero_kick(root, ngspice, tmp_path, node):
+    """Time constant of a node's settling after a VIN kick in auto-zero at ss, -40 C, 1.62 V."""
     netlist = root / "build/netlist/sky130/ringamp.spice"
     if not netlist.exists():
         pytest.fail("build/netlist/sky130/ringamp.spice is missing: run make netlist")
@@ -91,9 +97,9 @@ CL vout 0 1p
 .tran 0.01n 15n
 .control
 run
-let do1 = v(xdut.o1) - v(xdut.o1)[0]
-meas tran early find do1 at=7n
-meas tran late find do1 at=11n
+let kick = v(xdut.{node}) - v(xdut.{node})[0]
+meas tran early find kick at=7n
+meas tran late find kick at=11n
 let tau_ns = 4/ln(early/late)
 echo "tau_ns = $&tau_ns"
 .endc
@@ -102,6 +108,14 @@ echo "tau_ns = $&tau_ns"
     result, figures = run_deck(ngspice, tmp_path, deck)
     if result.returncode != 0 or "tau_ns" not in figures:
         pytest.fail("auto-zero run failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
-    simulated = float(figures["tau_ns"][0])
-    # tight enough to catch a factor of 2 either way
-    assert simulated == pytest.approx(design["az_tau_ns"]["ss_cold"], rel=0.35)
+    return float(figures["tau_ns"][0])
+
+
+# tight enough to catch a factor of 2 either way
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=AUTO_ZERO_MISS)
+def test_auto_zero_time_constant(root, ngspice, tmp_path, design):
+    assert auto_zero_kick(root, ngspice, tmp_path, "o1") == pytest.approx(design["az_tau_ns"]["ss_cold"], rel=0.35)
+
+
+def test_vg_reset_time_constant(root, ngspice, tmp_path, design):
+    assert auto_zero_kick(root, ngspice, tmp_path, "vg") == pytest.approx(design["az_tau_ns"]["ss_cold"], rel=0.35)

@@ -2,86 +2,105 @@
 
 The residue amplifier of a two-step SAR ADC: a closed-loop gain of 4 into 1 pF, three inverting stages
 with auto-zero, and a dual-deadzone output stage. The bench runs it as the ADC does, cycle after cycle
-and after every history of residues. The present cut settles to 0.1 % at tt, sf, ss_cold and ff_cold,
-and misses at ff_hot, fs and ss_hot, where the current-fed stage rails recover too slowly and the loop
-rings. Those rows stay open in signoff/pending after three recorded attempts.
+and after every history of residues. The present cut (attempt 4) settles to 0.1 % at all seven corners
+on the extraction with coupling capacitance. It still misses settle_yield, because five of the 40
+mismatch samples ring a little past the 0.01 % tail limit, and settle_error with wire resistance
+(0.198 % at ss_cold). Small down steps after a full up output ring past 0.1 % at ss_hot, ss_cold and
+ff_hot, and the first conversion after a long power-down misses. Those rows stay open in
+signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
-df88de4, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
-corners of the specification and over 40 mismatch samples. Later commits changed documents, comments
-and the bench writer's code, not the design or the decks.
+f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
+corners of the specification and over 40 mismatch samples. Later commits added the residue bench and
+changed documents, not the design or the settle and wake decks.
 
 ## Specification
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| settle_error | at most 0.1 | 0.214 | % | ff_hot | missed |
-| mean_current | at most 300 | 289.7 | uA | ff_hot | met |
-| settle_yield | at least 0.95 | 0.575 |  | tt, 1.62 V, 40 samples | missed |
-| settle_step | 0.38 to 0.42 | 0.3882 | V | ss_cold | met |
-| settle_time (stretch) | at most 20 | 39.95 | ns | ff_hot | missed |
-| gain_error (stretch) | at most 0.2 | 0.86 | % | ff_hot | missed |
-| az_current (stretch) | at most 300 | 339.0 | uA | ff_hot | missed |
-| pd_current (stretch) | at most 2 | 48.6 | uA | ff_hot | missed |
+| settle_error | at most 0.1 | 0.090 | % | ss_cold | met |
+| mean_current | at most 300 | 289.3 | uA | ff_hot | met |
+| settle_yield | at least 0.95 | 0.875 |  | tt, 1.62 V, 40 samples | missed |
+| settle_step | 0.38 to 0.42 | 0.3858 | V | ss_cold | met |
+| settle_time (stretch) | at most 20 | 24.84 | ns | ss_cold | missed |
+| gain_error (stretch) | at most 0.2 | 0.63 | % | ff_hot | missed |
+| az_current (stretch) | at most 300 | 349.1 | uA | ff_hot | missed |
+| pd_current (stretch) | at most 2 | 47.7 | uA | ff_hot | missed |
 | noise (stretch) | at most 150 |  | uVrms |  | not measured |
-| area (stretch) | at most 20000 | 22337 | um2 | bounding box | missed |
+| area (stretch) | at most 20000 | 22078 | um2 | bounding box | missed |
 
-The project adds three rows of its own, from the wake bench:
+The project adds three rows of its own from the wake bench, and two from the residue bench (its own
+configuration, `make residue` on commit 34e12b1, the design of f417cad):
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| wake_error | at most 0.1 | 3.90 | % | ff_hot, after 1 ms | missed |
-| wake_step | 0.38 to 0.42 | 0.3799 | V | ss_hot | missed |
-| hold (stretch) | at most 0.4 | 8.84 | mV | ff_hot | missed |
+| wake_error | at most 0.1 | 1.73 | % | ss_hot, after 10 us | missed |
+| wake_step | 0.38 to 0.42 | 0.3814 | V | ss_hot | met |
+| hold (stretch) | at most 0.4 | 9.69 | mV | ff_hot | missed |
+| residue_error | at most 0.1 | 0.126 | % | ss_hot, -0.2 V after + | missed |
+| residue_current | at most 300 | 289.0 | uA | ff_hot | met |
 
-DRC (KLayout deck and Magic's full rules), LVS and extraction pass. The fault az_sense_swapped fails
-settle_step. The faults deadzone_short and halved_output fail settle_error too (0.342 % at ss_cold and
-4.13 % at ff_hot), but the row already misses without them, so signoff cannot judge them, and they stay
-open in signoff/pending until the design meets the row.
+DRC (KLayout deck and Magic's full rules), LVS and extraction pass. Each fault fails the row it names with
+the design at full strength: az_sense_swapped gives a step of 0.99 V at ff_cold (settle_step),
+deadzone_short 9.69 % at ss_cold and halved_output 0.830 % at ss_hot (settle_error).
 
 Per corner, from the same run:
 
 | corner | settle_error (%) | history_mv | tail_pct | gain_error (%) | mean current (uA) |
 |---|---|---|---|---|---|
-| tt | 0.086 | 0.33 | 0.003 | 0.42 | 237.9 |
-| ss_hot | 0.110 | 0.34 | 0.016 | 0.29 | 205.2 |
-| ss_cold | 0.074 | 0.29 | 0.009 | 0.25 | 177.3 |
-| ff_hot | 0.214 | 0.59 | 0.069 | 0.86 | 289.7 |
-| ff_cold | 0.072 | 0.26 | 0.006 | 0.62 | 277.4 |
-| sf | 0.093 | 0.37 | 0.004 | 0.47 | 234.1 |
-| fs | 0.120 | 0.36 | 0.011 | 0.37 | 241.7 |
+| tt | 0.060 | 0.24 | 0.004 | 0.31 | 235.5 |
+| ss_hot | 0.076 | 0.33 | 0.022 | 0.20 | 204.4 |
+| ss_cold | 0.090 | 0.29 | 0.016 | 0.17 | 178.7 |
+| ff_hot | 0.062 | 0.35 | 0.012 | 0.63 | 289.3 |
+| ff_cold | 0.051 | 0.36 | 0.001 | 0.45 | 273.7 |
+| sf | 0.054 | 0.34 | 0.001 | 0.37 | 230.9 |
+| fs | 0.061 | 0.27 | 0.009 | 0.27 | 240.9 |
 
-Over the 40 mismatch samples at tt and 1.62 V the largest error_pct has a mean of 0.089 % and a standard
-deviation of 0.048 %. Thirteen samples exceed 0.1 % and fourteen exceed the 0.01 % tail limit (up to
-0.072 %), so 23 of 40 settle.
+Over the 40 mismatch samples at tt and 1.62 V the largest error_pct has a mean of 0.056 % and a standard
+deviation of 0.018 %, and no sample exceeds 0.1 % (the largest is 0.095 %). Five samples exceed the
+0.01 % tail limit (0.0102 to 0.0144 %), so 35 of 40 settle. In each of them the up steps ring with a
+period of about 10 ns, and at 55 ns into amplify, where the tail window opens, VOUT is still 0.04 to
+0.06 mV from its end value. The margin at the corners is thin as well: ss_cold has 0.090 % against the
+aim of 0.08 %, and at ss_cold, ss_hot and ff_hot the tail exceeds 0.01 % although the settling error is
+met.
 
 ## Changes of this cut
 
 The first cut's memory came from auto-zero that did not finish in 15 ns (section "Causes found on the
-first cut"). This cut changes the switches and the rail split and keeps the architecture's nodes and
-phases:
+first cut"). Attempts 1 and 2 changed the switches and the rail split and kept the architecture's nodes
+and phases:
 
 | change | reason |
 |---|---|
 | VG reset: LVT NMOS 16/0.15 um with a 4/0.15 um dummy on VG driven by AZIB, no PMOS half | settles VG with about 1.5 ns at ss_cold; an LVT PMOS of the same resistance carries about 16 times the channel charge |
 | stage-1 short: LVT NMOS 4/0.15 um with a 1/0.15 um dummy on X1 driven by SHB, no PMOS half | the old 0.42 um gate measured 27 kohm at ss_cold |
 | standard-threshold PMOS halves on O2P and O2PS, NMOS halves on O2N and O2NS | those gates swing about 0.3 V past a rail while the output slews, and the LVT halves conducted at 85 C |
-| pass fingers 19 for VDDA1 and 14 for VDDA2, of 33 | stage 2's rail recovers faster at ss_hot |
 | PG routed in the upper channels only | it coupled 2.1 fF to VOUT and 1.9 fF to O1 |
 
+Attempt 4 changes three sizes and nothing else:
+
+| change | reason |
+|---|---|
+| stage-1 diode load MLP1 1.625/0.35 um and MLN1 0.81/0.15 um, 0.65 of the earlier width | stage 1's gain at the auto-zero point at ss_cold rises from 6.9 to 9.4 (gm1 over the output conductance), so stage 2's trip point, which moves with VDDA2, counts less at the input |
+| pass devices and their diode 8/0.5 um a finger instead of 2/0.5 um, 16 fingers for VDDA1 and 14 for VDDA2 | the same mirror ratio at a quarter of the current density, so that at ss_cold the pass devices keep their current with about 0.16 V of room; with the higher gain alone ss_cold rang |
+| rail capacitors CDA1 and CDA2 8.1/13.5 um instead of 13.5/13.5 um | the rails recover faster after the output slews |
+
 The dummies are a quarter of the switch width. On an isolated node a half-width dummy cancels the charge
-(design review row E5), but in the circuit the quarter-width ones centre the output offset (step_v 0.388
-to 0.410 V over the corners) where half-width ones overshot (0.35 to 0.44 V).
+(design review row E5), but in the circuit the quarter-width ones centre the output offset (step_v 0.386
+to 0.413 V over the corners) where half-width ones overshot (0.35 to 0.44 V on attempt 2).
 
 Stage 1's auto-zero time constant at ss_cold was worked by hand from the operating point (design file,
 az_tau_ns): the VG reset's 828 ohm against CIN + CF + CAZ1 = 1.79 pF gives 1.5 ns, and the short settles
-X1 with 0.36 ns behind it. A VIN kick in auto-zero on the schematic settles O1 with 1.53 ns
-(tests/test_design_figures.py).
+X1 with 0.36 ns behind it. After a VIN kick in auto-zero on the schematic, VG settles with 1.79 ns
+(tests/test_design_figures.py, held within 35 % of the hand figure). On attempt 2 the same test read O1
+and gave 1.53 ns. On attempt 4 O1 crosses zero about 6 ns after the kick and undershoots by 0.1 mV, so the
+ratio of its values at 7 and 11 ns gives 0.74 ns, and that test stays in as a listed miss.
 
 ### Recorded attempts
 
 All figures are settle_error at the seven corners on the extraction with coupling capacitance, from
-`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the commit named.
+`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the commit named, except attempt 4,
+whose row is the whole run above.
 
 | attempt | commit | change | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -89,17 +108,58 @@ All figures are settle_error at the seven corners on the extraction with couplin
 | 1 | a4189f1 | switches as above, VG reset 8 um | 0.094 | 0.212 | 0.074 | 0.217 | 0.108 | 0.090 | 0.097 | 289.4 uA |
 | 2 | cdb983d | VG reset 16 um, finger split, PG routing | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
 | 3 | 318d19b | attempt 2 with pass gates held on 0.5 pF to their own rails, halved replica copies | 3.305 | 1.558 | 0.361 | 3.094 | 4.096 | 7.870 | 0.896 | 293.7 uA |
+| 4 | f417cad | attempt 2 with the three sizes above | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 uA |
 
-Attempt 2 is the present design. Attempt 3 was built on diagnostic runs where the held gates followed
-their rails through ideal capacitors (ff_hot 0.116 % with a tail of 0.003 %, but 308 uA). Laid out, the
-gates dragged the diode node PGD with the rail steps at power-down and power-up (design review row E1):
-PGD ended auto-zero 13 mV below its DC level, PG1 and PG2 crept down from cycle to cycle, and the
-halved replica copies moved VBN from 0.446 V to 0.295 V at tt.
+Attempt 3 was built on diagnostic runs where the held gates followed their rails through ideal
+capacitors (ff_hot 0.116 % with a tail of 0.003 %, but 308 uA). Laid out, the gates dragged the diode
+node PGD with the rail steps at power-down and power-up (design review row E1): PGD ended auto-zero 13 mV
+below its DC level, PG1 and PG2 crept down from cycle to cycle, and the halved replica copies moved VBN
+from 0.446 V to 0.295 V at tt.
+
+Attempt 4 came from copies of attempt 2's extraction first, where a size was changed in the netlist
+(diagnostic, scored like the rail study below). Halving the stage-1 diode load took ff_hot to 0.068 % and
+fs to 0.070 %, but ss_hot rang to 0.156 % and ss_cold to 0.286 %; 0.7 of the width left ff_hot, ss_hot and fs
+near 0.1 % and ss_cold at 0.133 %, and pass fingers three times as wide brought ss_cold back to
+0.079 %. A diode-connected inverter of the stage-1 load's size on stage 2's rail took ss_hot to
+0.169 %, and stage 2 twice as wide took fs to 0.346 %. The sizes were then swept on the layout itself.
+Each row below changed the design file of d3cc9d9, drew and extracted the layout, and ran
+`signoff sim signoff/ringamp_sky130.toml settle --samples 0`. W is per finger for the pass devices:
+
+| diode load | pass W, fingers 1/2 | CDA1, CDA2 W (um) | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.7 | 6, 17/14 | 13.5, 13.5 | 0.070 | 0.115 | 0.095 | 0.090 | 0.062 | 0.103 | 0.094 | 290.9 |
+| 0.75 | 6, 17/14 | 13.5, 13.5 | 0.064 | 0.116 | 0.107 | 0.116 | 0.067 | 0.099 | 0.077 | 290.9 |
+| 0.65 | 6, 17/14 | 13.5, 13.5 | 0.083 | 0.119 | 0.095 | 0.088 | 0.085 | 0.086 | 0.079 | 290.9 |
+| 0.7 | 6, 17/14 | 8.1, 8.1 | 0.049 | 0.083 | 0.102 | 0.073 | 0.054 | 0.074 | 0.095 | 291.2 |
+| 0.7 | 6, 17/14 | 6.075, 6.075 | 0.090 | 0.120 | 0.118 | 0.091 | 0.054 | 0.060 | 0.062 | 291.4 |
+| 0.7 | 6, 17/14 | 8.1, 6.075 | 0.085 | 0.116 | 0.110 | 0.072 | 0.050 | 0.078 | 0.072 | 291.3 |
+| 0.7 | 6, 17/14 | 6.075, 8.1 | 0.054 | 0.085 | 0.105 | 0.071 | 0.081 | 0.058 | 0.058 | 291.3 |
+| 0.75 | 6, 17/14 | 8.1, 8.1 | 0.094 | 0.114 | 0.094 | 0.096 | 0.060 | 0.063 | 0.087 | 291.3 |
+| 0.7 | 6, 18/13 | 8.1, 8.1 | 0.059 | 0.090 | 0.100 | 0.097 | 0.057 | 0.044 | 0.074 | 290.9 |
+| 0.7 | 8, 16/14 | 8.1, 8.1 | 0.059 | 0.084 | 0.089 | 0.085 | 0.046 | 0.059 | 0.066 | 289.3 |
+| 0.7 | 10, 15/14 | 8.1, 8.1 | 0.065 | 0.102 | 0.097 | 0.068 | 0.053 | 0.046 | 0.074 | 285.9 |
+| 0.7 | 8, 16/14 | 6.075, 8.1 | 0.061 | 0.080 | 0.086 | 0.077 | 0.054 | 0.061 | 0.089 | 289.4 |
+| 0.65 | 8, 16/14 | 8.1, 8.1 | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 |
+| 0.65 | 8, 16/14 | 6.075, 8.1 | 0.054 | 0.086 | 0.093 | 0.072 | 0.041 | 0.062 | 0.051 | 289.4 |
+
+The last but one row is attempt 4. Neighbouring rows differ by 0.01 to 0.04 % at a corner, and not
+always in the same direction, so the figures carry that much uncertainty against a small change of the
+layout. Larger rail capacitors slowed the rails: 1.5 times CDA2 on a copy of attempt 2's extraction,
+edited to sizes near the first row's, gave 0.25 to 0.33 % at ff_hot, ss_hot and fs.
 
 ### What holds the remaining misses
 
+The rails still drive what is left. On attempt 2 (df88de4) the current-fed rails VDDA1 and VDDA2
+recovered with about 9 ns on 1.6 pF, since only each stage's own conductance (about 0.2 mS for stage 2)
+restores them, and they moved 36 to 80 mV while the output slewed. Attempt 4 makes stage 2's rail count
+less and the rails faster, and the settling error is met, but the up steps at tt and 1.62 V still ring
+out over the last 15 ns of amplify in some mismatch samples, and the tails at ss_cold, ss_hot and ff_hot
+are 0.012 to 0.022 %. The small down steps of the residue bench ring with the same period, and wire
+resistance doubles the error at ss_cold and triples it at ff_hot. The rail study below, on attempt 2,
+shows what stiff rails would give.
+
 Diagnostic runs on attempt 1's extraction (commit a4189f1) with the two couplings into PG deleted, and
-ideal elements put into copies of the netlist, locate them:
+ideal elements put into copies of the netlist:
 
 | run (diagnostic) | ff_hot | ss_hot |
 |---|---|---|
@@ -109,20 +169,12 @@ ideal elements put into copies of the netlist, locate them:
 | VBP, VBN, VBPS and VBNS ideal | 0.170 % | 0.179 % |
 | PG ideal | 0.156 % | 0.227 % |
 
-The rails are current-fed, so only each stage's own conductance (about 0.2 mS for stage 2) restores them,
-with about 9 ns on 1.6 pF. They move 36 to 80 mV while the output slews and settle to a level that
-depends on the output, which gives the tails at both hot corners and most of ff_hot's memory. On
-attempt 1 a rail impedance of about 1 kohm removed them at ff_hot; on the present cut it holds neither
-ss_hot nor ss_cold (next section). Doubling or halving the rail capacitor made both corners worse. With
-stiff rails ss_hot still rang on attempt 1: a small charge kick showed a damping of about 0.3 at 65 MHz,
-against 0.8 at ff_hot, and a smaller stage gain, a smaller small branch or a wider deadzone each made it
-worse. fs (0.120 %) was not analysed on attempt 1; in the rail study below it falls to 0.025 % with both
-rails held. Each run edits a copy of the extracted netlist and is a diagnostic, not a design.
+Doubling or halving the rail capacitor on attempt 1 made both corners worse. With stiff rails ss_hot
+still rang on attempt 1: a small charge kick showed a damping of about 0.3 at 65 MHz, against 0.8 at
+ff_hot, and a smaller stage gain, a smaller small branch or a wider deadzone each made it worse. Each run
+edits a copy of the extracted netlist and is a diagnostic, not a design.
 
-The next cut therefore needs low-impedance rails (a regulated VDDA, or a stage topology whose trip point
-does not follow its rail), and then more damping at ss_hot, within the ff_hot current.
-
-### Rail study on the present cut
+### Rail study on attempt 2
 
 The rail study ran copies of the settle decks that signoff wrote in its whole run on df88de4, one corner
 per core, with signoff's ngspice start-up settings, each scored by scripts/settle_measure.py. The
@@ -165,10 +217,11 @@ about 0.6 Grad/s (100 MHz). The inner node is the pass fingers' gate, about 0.1 
 about 0.2 mS there, some 13 uA at a gm/ID of 15, per rail and before the device that senses the rail,
 against the 10 uA left under the limit at ff_hot. This estimate was not checked against a simulation.
 
-The next cut therefore needs either a stage whose trip point does not follow its rail, or current found
-elsewhere for a regulator of about 300 ohm per rail, with a larger rail capacitor; and in both cases
-enough speed at ss_cold that it settles with rails that no longer follow VDD. Either is an architecture
-change and gets a design review before it is built.
+Stiff rails would need either a stage whose trip point does not follow its rail, or current found
+elsewhere for a regulator of about 300 ohm per rail, and in both cases more speed at ss_cold, since it
+settles later with rails that no longer follow VDD. Either is an architecture change and would get a
+design review before it is built. Attempt 4 took neither path and changed sizes only, so the tails that
+stiff rails would remove are still there.
 
 ## Benches
 
@@ -225,13 +278,13 @@ default trtol was 0.15 % off.
 
 | corner | steady cycles | after 10 us (-, +) | after 1 ms (-, +) | VOUT change over 1 ms |
 |---|---|---|---|---|
-| tt | 0.053 | 1.309, 1.409 | 1.419, 1.432 | 72 mV |
-| ss_hot | 0.132 | 1.533, 1.953 | 2.686, 2.683 | 613 mV |
-| ss_cold | 0.084 | 0.445, 0.508 | 0.440, 0.454 | 9 mV |
-| ff_hot | 0.201 | 2.357, 2.367 | 3.877, 3.901 | 1222 mV |
-| ff_cold | 0.050 | 0.757, 0.768 | 0.757, 0.748 | 13 mV |
-| sf | 0.057 | 1.531, 1.626 | 1.357, 1.371 | 14 mV |
-| fs | 0.137 | 1.138, 1.257 | 2.091, 2.109 | 431 mV |
+| tt | 0.043 | 1.173, 1.217 | 1.157, 1.170 | 74 mV |
+| ss_hot | 0.071 | 1.505, 1.730 | 1.671, 1.616 | 629 mV |
+| ss_cold | 0.109 | 0.669, 0.722 | 0.645, 0.671 | 10 mV |
+| ff_hot | 0.068 | 1.395, 1.382 | 1.598, 1.652 | 1215 mV |
+| ff_cold | 0.018 | 0.816, 0.820 | 0.787, 0.795 | 13 mV |
+| sf | 0.040 | 1.204, 1.249 | 1.110, 1.135 | 15 mV |
+| fs | 0.068 | 1.158, 1.166 | 1.315, 1.293 | 447 mV |
 
 The first conversion after a power-down misses by far more than a steady one, even after 10 us at tt.
 Diagnostic runs on attempt 1's extraction at tt show why: in a 10 ns power-down the rails jump 55 to 70
@@ -240,7 +293,10 @@ relaxes instead to the level its replica sets (1.349 V against 1.381 V after 10 
 2.5 mV short at the end of auto-zero, which moves stage 2's trip point. The held pass gate PG adds to it,
 because its short refresh in a steady cycle never reaches the diode's level while a long power-down does
 (with PG driven ideally from PGD the error after 10 us fell from 1.1 % to 0.34 % at tt). At the hot
-corners VOUT and the held charges also leak. wake_step misses at ss_hot (0.3799 V).
+corners VOUT and the held charges also leak. On attempt 4 the first conversion after 10 us or 1 ms
+errs 0.645 to 1.73 %, against 0.44 to 3.90 % on attempt 2, and wake_step is met (0.3814 V at ss_hot,
+against 0.3799 V). One steady cycle of the wake bench errs 0.109 % at ss_cold: the line there is fitted
+through six cycles of a different pattern, so it is not the settle bench's figure.
 
 ### Residue bench
 
@@ -262,7 +318,28 @@ The bench has its own configuration, `signoff/ringamp_sky130_residue.toml` (name
 ringamp_sky130-residue), on the extraction with coupling capacitance at the seven corners of the
 specification. Its rows are residue_error (every error_pct at most 0.1 %) and residue_current (every
 current_ua at most 300 uA). `make residue` runs it. It is not part of CI, because CI runs on two cores and
-has no room for seven more runs. Its figures are given under "Changes of this cut".
+has no room for seven more runs.
+
+`signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of f417cad) took 220 s
+of spec on four cores:
+
+| corner | worst error_pct (%) | cycle | tail_pct | history_mv |
+|---|---|---|---|---|
+| tt | 0.055 | + after -0.05 | 0.004 | 0.15 |
+| ss_hot | 0.126 | -0.2 after + | 0.036 | 0.25 |
+| ss_cold | 0.101 | -0.1 after + | 0.023 | 0.12 |
+| ff_hot | 0.107 | -0.2 after + | 0.012 | 0.26 |
+| ff_cold | 0.057 | + after +0.2 | 0.001 | 0.31 |
+| sf | 0.059 | +0.1 after - | 0.002 | 0.29 |
+| fs | 0.087 | - after +0.05 | 0.009 | 0.29 |
+
+Four cycles exceed 0.1 %, all of them small down steps after a full up output: -0.1 V (0.125 %) and
+-0.2 V (0.126 %) at ss_hot, -0.1 V at ss_cold (0.101 %) and -0.2 V at ff_hot (0.107 %). They are not
+memory, since each ends within 0.11 mV of the line. They ring: at ss_hot the -0.1 V step is 0.50 mV
+from the line 25 ns after the edge and crosses it about 5 ns later, with a period near 10 ns. A small
+step is settled by the small branch alone once the large branch has switched off, so it shows the
+damping of the linear loop, which is lowest at ss_hot (section "What holds the remaining misses"). The
+full steps of the same run stay within 0.064 % at ss_hot.
 
 ### Checks of the bench
 
@@ -289,18 +366,22 @@ deck took 396 s with KLU and 1409 s with the default solver, whose figures agree
 which CI cannot spare, so `make rc` runs the configuration, and it is run on every landing that changes a
 size or the layout.
 
-`signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit df88de4 took 6 min 24 s on four cores
-(383 s of spec, the four corners in parallel):
+`signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit 34e12b1, the design of f417cad, took
+444 s of spec on four cores, the four corners in parallel:
 
 | corner | settle_error (%) | history_mv | tail_pct | least step_v (V) | mean current (uA) |
 |---|---|---|---|---|---|
-| tt | 0.107 | 0.44 | 0.011 | 0.3836 | 233.7 |
-| ss_hot | 0.142 | 0.47 | 0.031 | 0.3857 | 200.8 |
-| ss_cold | 0.112 | 0.23 | 0.038 | 0.3853 | 170.1 |
-| ff_hot | 0.265 | 0.79 | 0.088 | 0.3822 | 284.1 |
+| tt | 0.055 | 0.13 | 0.004 | 0.3825 | 230.2 |
+| ss_hot | 0.1005 | 0.36 | 0.039 | 0.3836 | 199.6 |
+| ss_cold | 0.198 | 0.20 | 0.047 | 0.3825 | 171.4 |
+| ff_hot | 0.185 | 0.81 | 0.011 | 0.3826 | 282.0 |
 
-settle_step and mean_current are met. Wire resistance adds 0.02 to 0.05 % at every corner, and the first
-cut on the same configuration (commit d9c1b7e) gave 0.41, 0.79, 0.99 and 0.49 %.
+settle_step and mean_current are met, and settle_error misses at ss_hot, ss_cold and ff_hot. Wire
+resistance adds far more to attempt 4 than it added to attempt 2 (df88de4: 0.107, 0.142, 0.112 and
+0.265 % in the same order): 0.11 to 0.12 % at ss_cold and ff_hot against 0.02 to 0.05 % before. We have not
+located it. The wider pass fingers and the narrower rail capacitors both change the rail wiring, so the
+rails are the first place to look. The first cut on the same configuration (commit d9c1b7e) gave 0.41,
+0.79, 0.99 and 0.49 %.
 
 ## Causes found on the first cut
 
