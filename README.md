@@ -4,8 +4,10 @@ Analog blocks on open PDKs, and the sizing tool `ringsize` that starts from gm/I
 with ngspice on each kit. The first block is a single-ended ring amplifier for SKY130: the residue
 amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its specification asks it to
 settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
-while it amplifies. The present design does not meet the settling error in periodic steady state:
-`signoff/pending` and `doc/ringamp_sky130.md` give the figures and their causes. The sub-1 V bandgap that
+while it amplifies. The present design meets the settling error in periodic steady state at the seven
+corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
+and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures and
+their causes. The sub-1 V bandgap that
 biases its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands
@@ -83,7 +85,8 @@ in power-down (about 40 uA), so the wake-up time is the 15 ns auto-zero. The wak
 conversion after 10 us and after 1 ms powered down.
 
 The settle bench runs the block as the ADC does, cycle after cycle: seven warm-up cycles, then thirteen
-measured ones whose steps follow every previous output and runs of five of the other sign.
+measured ones whose steps follow every previous output and runs of five of the other sign. The residue
+bench runs output steps of 0.02 to 0.2 V in both directions, each after a full output of the other sign.
 `scripts/settle_measure.py` fits a straight line through the end-of-amplify values against the input
 steps and takes each cycle's settling error against that line, so offset and gain drop out while any
 memory of earlier residues stays in. The wake bench measures the conversions after 10 us and 1 ms powered

@@ -252,19 +252,26 @@ VOUT never stays within 0.1 % of the line.
 The warm-up count is set by `scripts/warmup_record.py` at ss_cold, the corner that converged slowest,
 with reltol 1e-5 and 0.05 ns steps. Each warm-up is a mixed prefix and five - outputs. The rule takes the
 smallest count after which two more cycles change no measured error_pct by more than 0.005 %, and adds
-two. It was recorded on the extraction of commit d9c1b7e (the first cut) and again on that of commit
-cdb983d (the present design):
+two. It was recorded on the extraction of commit d9c1b7e (the first cut), on that of commit cdb983d
+(attempt 2) and on that of f417cad (attempt 4, `scripts/warmup_record.py` on the ss_cold folder of the
+whole run, counts 5, 7 and 9, 185 s on three cores):
 
 | warm-up cycles | 5 | 7 | 9 |
 |---|---|---|---|
 | largest change against two more, d9c1b7e | 0.0023 % | 0.0011 % | 0.0007 % |
 | largest change against two more, cdb983d | 0.0024 % | 0.0030 % | |
+| largest change against two more, f417cad | 0.0020 % | 0.0008 % | |
 
-Both give 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4 and
+All three give 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4 and
 0.1 ns steps two runs differ by about 0.005 % from solver noise alone (KLU against the default solver,
 or 0.1 ns against 0.05 ns steps). An earlier record from a DC point with EN low gave 11 + 2 cycles,
 because ngspice started the floating bias lines near mid-supply (VBN at 0.90 V against 0.446 V at tt).
 After 15 warm-up cycles its figures agreed with the present ones within 0.002 %.
+
+On attempt 4 the solver settings move the figure itself by more than that. The record's largest
+error_pct at ss_cold is 0.071 %, against 0.090 % in signoff's run with the bench's own settings, on the
+same measured pattern after a different warm-up. We have not looked into which of the two settings
+moves it. signoff's run counts, and its figures stand in this datasheet.
 
 ### Wake bench
 
