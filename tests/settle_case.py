@@ -121,6 +121,16 @@ class Case:
             "isup": [self.supply(t) for t in times],
         }
 
+    def vout_pwl(self):
+        """VOUT as PWL points, 0.1 ns apart over the first 20 ns of amplify and 1 ns elsewhere."""
+        points = []
+        t = 0.0
+        while t <= self.stop:
+            points.append(f"{t:.5e} {self.vout(t):.9f}")
+            _, since = self.phase(t)
+            t += 0.1e-9 if 0 <= since < 20e-9 else 1e-9
+        return " ".join(points)
+
     def write(self, path, until=None):
         data = self.data(until)
         names = list(data)

@@ -118,14 +118,7 @@ def test_main_reads_settle_dat(tmp_path, monkeypatch, capsys):
 
 def test_deck_writes_what_the_measure_reads(ngspice, tmp_path):
     # the real deck and ngspice, with a stand-in for the amplifier
-    case = clean()
-    points = []
-    t = 0.0
-    while t <= case.stop:
-        points.append(f"{t:.5e} {case.vout(t):.9f}")
-        k, since = case.phase(t)
-        t += 0.1e-9 if 0 <= since < 20e-9 else 1e-9
-    result, _ = run_deck(ngspice, tmp_path, synthetic_deck(DECK.read_text(), " ".join(points), 150))
+    result, _ = run_deck(ngspice, tmp_path, synthetic_deck(DECK.read_text(), clean().vout_pwl(), 150))
     assert result.returncode == 0, result.stdout[-2000:]
     found = figures(settle_measure.settle_figures(settle_measure.read_data(tmp_path / "settle.dat"),
                                                   WARMUP, MEASURED))
