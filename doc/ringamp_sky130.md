@@ -147,6 +147,22 @@ always in the same direction, so the figures carry that much uncertainty against
 layout. Larger rail capacitors slowed the rails: 1.5 times CDA2 on a copy of attempt 2's extraction,
 edited to sizes near the first row's, gave 0.25 to 0.33 % at ff_hot, ss_hot and fs.
 
+After the whole run of attempt 4, a smaller CAZ2 was tried against its remaining misses. On copies of
+its extraction (diagnostic), CAZ2 of 11 or 12 um instead of 14 um brought the ringing mismatch sample 38
+at tt and 1.62 V under the tail limit (0.0069 and 0.0095 %) and the residue bench's worst cycle at ss_hot
+to 0.086 and 0.101 %, while ideal rails alone did not stop the ringing (tail 0.0101 %, residue 0.092 %)
+and a diode load on stage 2 made every case worse. Laid out, every smaller CAZ2 cost ff_hot
+(`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the design file of a10d81d so edited):
+
+| CAZ2 (um) | diode load | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| 11 | 0.65 | 0.067 | 0.113 | 0.071 | 0.165 | 0.059 | 0.073 | 0.098 |
+| 12 | 0.65 | 0.080 | 0.098 | 0.084 | 0.126 | 0.051 | 0.072 | 0.084 |
+| 12 | 0.6 | 0.055 | 0.061 | 0.083 | 0.103 | 0.060 | 0.047 | 0.053 |
+| 13 | 0.65 | 0.058 | 0.074 | 0.089 | 0.1003 | 0.067 | 0.064 | 0.085 |
+
+None of them was taken further; their yield and residue figures were not run on the layout.
+
 ### What holds the remaining misses
 
 The rails still drive what is left. On attempt 2 (df88de4) the current-fed rails VDDA1 and VDDA2
