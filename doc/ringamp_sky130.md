@@ -11,8 +11,9 @@ signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
-corners of the specification and over 40 mismatch samples. Later commits added the residue bench and
-changed documents, not the design or the settle and wake decks.
+corners of the specification and over 40 mismatch samples. Later commits added the residue bench, taught
+the measure its sized steps and changed documents and tests, but no size and neither the settle nor the
+wake deck.
 
 ## Specification
 
@@ -77,7 +78,7 @@ and phases:
 | standard-threshold PMOS halves on O2P and O2PS, NMOS halves on O2N and O2NS | those gates swing about 0.3 V past a rail while the output slews, and the LVT halves conducted at 85 C |
 | PG routed in the upper channels only | it coupled 2.1 fF to VOUT and 1.9 fF to O1 |
 
-Attempt 4 changes three sizes and nothing else:
+Attempt 4 changes three groups of sizes and nothing else:
 
 | change | reason |
 |---|---|
@@ -87,7 +88,7 @@ Attempt 4 changes three sizes and nothing else:
 
 The dummies are a quarter of the switch width. On an isolated node a half-width dummy cancels the charge
 (design review row E5), but in the circuit the quarter-width ones centre the output offset (step_v 0.386
-to 0.413 V over the corners) where half-width ones overshot (0.35 to 0.44 V on attempt 2).
+to 0.413 V over the corners) where half-width ones overshot (0.35 to 0.44 V in the trial that chose them).
 
 Stage 1's auto-zero time constant at ss_cold was worked by hand from the operating point (design file,
 az_tau_ns): the VG reset's 828 ohm against CIN + CF + CAZ1 = 1.79 pF gives 1.5 ns, and the short settles
@@ -108,7 +109,7 @@ whose row is the whole run above.
 | 1 | a4189f1 | switches as above, VG reset 8 um | 0.094 | 0.212 | 0.074 | 0.217 | 0.108 | 0.090 | 0.097 | 289.4 uA |
 | 2 | cdb983d | VG reset 16 um, finger split, PG routing | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
 | 3 | 318d19b | attempt 2 with pass gates held on 0.5 pF to their own rails, halved replica copies | 3.305 | 1.558 | 0.361 | 3.094 | 4.096 | 7.870 | 0.896 | 293.7 uA |
-| 4 | f417cad | attempt 2 with the three sizes above | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 uA |
+| 4 | f417cad | attempt 2 with the three groups of sizes above | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 uA |
 
 Attempt 3 was built on diagnostic runs where the held gates followed their rails through ideal
 capacitors (ff_hot 0.116 % with a tail of 0.003 %, but 308 uA). Laid out, the gates dragged the diode
@@ -150,8 +151,7 @@ edited to sizes near the first row's, gave 0.25 to 0.33 % at ff_hot, ss_hot and 
 After the whole run of attempt 4, a smaller CAZ2 was tried against its remaining misses. On copies of
 its extraction (diagnostic), CAZ2 of 11 or 12 um instead of 14 um brought the ringing mismatch sample 38
 at tt and 1.62 V under the tail limit (0.0069 and 0.0095 %) and the residue bench's worst cycle at ss_hot
-to 0.086 and 0.101 %, while ideal rails alone did not stop the ringing (tail 0.0101 %, residue 0.092 %)
-and a diode load on stage 2 made every case worse. Laid out, every smaller CAZ2 cost ff_hot
+to 0.086 and 0.101 %, while a diode load on stage 2 made every case worse. Laid out, every smaller CAZ2 cost ff_hot
 (`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the design file of a10d81d so edited):
 
 | CAZ2 (um) | diode load | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
@@ -165,14 +165,22 @@ None of them was taken further; their yield and residue figures were not run on 
 
 ### What holds the remaining misses
 
-The rails still drive what is left. On attempt 2 (df88de4) the current-fed rails VDDA1 and VDDA2
-recovered with about 9 ns on 1.6 pF, since only each stage's own conductance (about 0.2 mS for stage 2)
-restores them, and they moved 36 to 80 mV while the output slewed. Attempt 4 makes stage 2's rail count
-less and the rails faster, and the settling error is met, but the up steps at tt and 1.62 V still ring
-out over the last 15 ns of amplify in some mismatch samples, and the tails at ss_cold, ss_hot and ff_hot
-are 0.012 to 0.022 %. The small down steps of the residue bench ring with the same period, and wire
-resistance doubles the error at ss_cold and triples it at ff_hot. The rail study below, on attempt 2,
-shows what stiff rails would give.
+On attempt 2 (df88de4) the current-fed rails VDDA1 and VDDA2 held most of the misses. They recovered
+with about 9 ns on 1.6 pF, since only each stage's own conductance (about 0.2 mS for stage 2) restores
+them, and they moved 36 to 80 mV while the output slewed. Attempt 4 makes stage 2's rail count less and
+the rails faster, and the settling error is met. What is left rings: the up steps at tt and 1.62 V in
+five mismatch samples, the small down steps of the residue bench at ss_hot, ss_cold and ff_hot, and the
+tails of 0.012 to 0.022 % at ss_cold, ss_hot and ff_hot.
+
+On attempt 4 the rails no longer carry most of it. With both rails held by ideal sources at their mean
+end-of-amplify values, on copies of its extraction (diagnostic), mismatch sample 38 kept a tail of
+0.0101 % (0.0144 % as built), the residue bench's worst cycle at ss_hot fell only to 0.092 % (0.126 %),
+and ss_cold rose from 0.090 to 0.157 %. Through 300 ohm the tail of sample 38 (0.0154 %), the residue
+cycle (0.167 %) and ss_cold (0.252 %) were all worse than as built. The
+remaining ringing is the damping of the loop itself, which is lowest at ss_hot. Wire resistance doubles
+the error at ss_cold and triples it at ff_hot, for a reason not located yet.
+
+The runs below are older and locate the rail misses of attempts 1 and 2.
 
 Diagnostic runs on attempt 1's extraction (commit a4189f1) with the two couplings into PG deleted, and
 ideal elements put into copies of the netlist:
