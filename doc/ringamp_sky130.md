@@ -366,7 +366,7 @@ of spec on four cores:
 
 Four cycles exceed 0.1 %, all of them small down steps after a full up output: -0.1 V (0.125 %) and
 -0.2 V (0.126 %) at ss_hot, -0.1 V at ss_cold (0.101 %) and -0.2 V at ff_hot (0.107 %). They are not
-memory, since each ends within 0.11 mV of the line. They ring: at ss_hot the -0.1 V step is 0.50 mV
+memory, since at ss_hot each ends within 0.11 mV of the line. They ring: at ss_hot the -0.1 V step is 0.50 mV
 from the line 25 ns after the edge and crosses it about 5 ns later, with a period near 10 ns. A small
 step is settled by the small branch alone once the large branch has switched off, so it shows the
 damping of the linear loop, which is lowest at ss_hot (section "What holds the remaining misses"). The
