@@ -41,11 +41,27 @@ class Kit:
 
 
 class Sky130(Kit):
-    def models(self, process):
-        lib = self.pdk() / "sky130A/libs.tech/combined/sky130.lib.spice"
-        if not lib.exists():
-            raise KitError(f"{lib} is missing")
-        return [f".lib {lib} {process}"]
+    def models(self, settings):
+        """The model lines of a corner, composed as signoff composes them, res and cap included."""
+        folder = self.pdk() / "sky130A/libs.tech/combined"
+        if not (folder / "sky130.lib.spice").exists():
+            raise KitError(f"{folder / 'sky130.lib.spice'} is missing")
+        process = settings["process"]
+        res = {"high": "high", "low": "low"}.get(settings.get("res"), "nom")
+        cap = {"high": "high", "low": "low"}.get(settings.get("cap"), "nom")
+        rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+        lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        names = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+                 f"continuous/parameters_cap_{cap}.spice"]
+        names += [f"continuous/models_{part}.spice" for part in
+                  ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        names += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                  f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+        for name in names:
+            if not (folder / name).exists():
+                raise KitError(f"{folder / name} is missing")
+        return lines + [f".include {folder / name}" for name in names]
 
     def spiceinit(self):
         return []
@@ -70,8 +86,11 @@ class Sg13g2(Kit):
             raise KitError(f"{folder} is missing")
         return folder
 
-    def models(self, process):
-        return [f".lib cornerMOSlv.lib mos_{process}"]
+    def models(self, settings):
+        lines = [f".lib cornerMOSlv.lib mos_{settings['process']}"]
+        lines.append(f".lib cornerRES.lib res_{settings.get('res', 'typ')}")
+        lines.append(f".lib cornerCAP.lib cap_{settings.get('cap', 'typ')}")
+        return lines
 
     def spiceinit(self):
         # the kit's own .spiceinit needs $PDK; these are its lines with the paths written out
@@ -126,7 +145,7 @@ def kit(name):
 
 
 def corners(root, kit_name):
-    """Corner name -> {process, temp, and hbt where given}, from the signoff limits files of the kit."""
+    """Corner name -> {process, vdd, temp, and res, cap and hbt where given}, from the kit's limits files."""
     found = {}
     files = sorted(pathlib.Path(root, "signoff").glob(f"*_{kit_name}.limits.toml"))
     if not files:
@@ -138,12 +157,13 @@ def corners(root, kit_name):
             raise KitError(f"{path}: {error}") from None
         for corner in spec.get("corner", []):
             try:
-                entry = {"process": corner["process"], "temp": float(corner["temp"])}
-                if "hbt" in corner:
-                    entry["hbt"] = corner["hbt"]
+                entry = {"process": corner["process"], "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
+                for key in ("res", "cap", "hbt"):
+                    if key in corner:
+                        entry[key] = corner[key]
                 name = corner["name"]
             except (KeyError, TypeError, ValueError):
-                raise KitError(f"{path}: a corner lacks its name, process or temp") from None
+                raise KitError(f"{path}: a corner lacks its name, process, vdd or temp") from None
             if found.get(name, entry) != entry:
                 raise KitError(f"{path}: corner {name} is {entry}, elsewhere {found[name]}")
             found[name] = entry

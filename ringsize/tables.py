@@ -38,7 +38,7 @@ def instances(kit):
 def deck(kit, corner, settings):
     vgs = grid(0.0, kit.vmax, VGS_STEP)
     vds = grid(VDS_FIRST, kit.vmax, VDS_STEP)
-    lines = [f"* ringsize tables: {kit.name} {corner}", *kit.models(settings["process"]),
+    lines = [f"* ringsize tables: {kit.name} {corner}", *kit.models(settings),
              f".temp {settings['temp']}", ""]
     lines += [
         "* NMOS from g, d and b; PMOS from their negatives, with the source on ground",

@@ -199,8 +199,9 @@ def test_unknown_corner_writes_nothing(tmp_path, capsys):
 
 def test_corners_come_from_the_limits_files():
     found = kits.corners(ROOT, "sky130")
-    assert found["ss_cold"] == {"process": "ss", "temp": -40.0}
-    assert found["ss"] == {"process": "ss", "temp": 27.0}
+    assert found["ss_cold"] == {"process": "ss", "vdd": 1.62, "temp": -40.0, "res": "high", "cap": "high"}
+    assert found["ss"] == {"process": "ss", "vdd": 1.62, "temp": 27.0, "res": "high", "cap": "high"}
+    assert found["tt"] == {"process": "tt", "vdd": 1.8, "temp": 27.0}
     assert kits.corners(ROOT, "sg13g2")["ff"]["hbt"] == "bcs"
 
 
