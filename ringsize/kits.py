@@ -1,6 +1,7 @@
 """The process kits the tables are measured on: models, devices and how ngspice names their values."""
 import os
 import pathlib
+import re
 import tomllib
 from dataclasses import dataclass
 
@@ -9,7 +10,9 @@ class KitError(Exception):
     pass
 
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+# cdb and csb are the drain and source junctions of a lone finger, with its diffusion drawn as the
+# netlists draw it
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb")
 
 
 @dataclass(frozen=True)
@@ -21,11 +24,22 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class Passive:
+    name: str
+    widths: tuple
+    lengths: tuple
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     vmax: float
     mos: tuple
     bipolar: str
+    resistors: tuple = ()
+    capacitors: tuple = ()
+    # the benches' IREF: volts across a resistor of the deadzone's type (name, W, L, volts)
+    reference: tuple = ()
 
     def pdk(self):
         root = os.environ.get("PDK_ROOT")
@@ -38,6 +52,12 @@ class Kit:
             if mos.name == name:
                 return mos
         raise KitError(f"kit {self.name} has no MOS device {name}")
+
+    def passive(self, name):
+        for passive in self.resistors + self.capacitors:
+            if passive.name == name:
+                return passive
+        raise KitError(f"kit {self.name} has no resistor or capacitor {name}")
 
 
 class Sky130(Kit):
@@ -67,12 +87,29 @@ class Sky130(Kit):
         return []
 
     def mos_line(self, instance, nodes, mos, length):
-        return f"X{instance} {nodes} sky130_fd_pr__{mos.name} W={mos.width} L={length} nf=1"
+        # drain and source diffusion of a lone finger, 0.29 um long, as the netlists draw it
+        area = f"{0.29 * mos.width:.4g}"
+        perimeter = f"{2 * (mos.width + 0.29):.4g}"
+        return (f"X{instance} {nodes} sky130_fd_pr__{mos.name} W={mos.width} L={length} nf=1 "
+                f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
     def values(self, instance, mos, quantity):
-        # BSIM4 reports the intrinsic capacitances; the overlap comes as cgso and cgdo
-        name = {"gmb": ["gmbs"], "cgg": ["cgg", "cgso", "cgdo"], "cgs": ["cgs", "cgso"], "cgd": ["cgd", "cgdo"]}
+        # BSIM4 reports the intrinsic capacitances; the overlap comes as cgso and cgdo, the junctions
+        # as capbd and capbs
+        name = {"gmb": ["gmbs"], "cgg": ["cgg", "cgso", "cgdo"], "cgs": ["cgs", "cgso"], "cgd": ["cgd", "cgdo"],
+                "cdb": ["capbd"], "csb": ["capbs"]}
         return [f"@m.x{instance}.msky130_fd_pr__{mos.name}[{part}]" for part in name.get(quantity, [quantity])]
+
+    def resistor_line(self, instance, a, b, passive, width, length):
+        return f"XR{instance} {a} {b} 0 sky130_fd_pr__{passive.name} W={width} L={length}"
+
+    def capacitor_line(self, instance, a, b, passive, width, length):
+        return f"XC{instance} {a} {b} sky130_fd_pr__{passive.name} W={width} L={length} m=1"
+
+    def vth_sigma(self, device, width, length, copies=1):
+        """Threshold mismatch (1 sigma, V) of one device, from the kit's own Pelgrom coefficient."""
+        path = self.pdk() / "sky130A/libs.tech/combined/continuous/models_global.spice"
+        return pelgrom(path, f"sw_mm_vth0_sky130_fd_pr__{device}") / (width * length * copies) ** 0.5
 
     def bipolar_lines(self, node, corner):
         # emitter fed, base and collector on ground
@@ -103,9 +140,22 @@ class Sg13g2(Kit):
         return f"X{instance} {nodes} sg13_{mos.name} w={mos.width}u l={length}u ng=1"
 
     def values(self, instance, mos, quantity):
-        # PSP reports intrinsic gate capacitance; the overlap comes as cgsol and cgdol
-        name = {"id": ["ids"], "cgg": ["cgg", "cgsol", "cgdol"], "cgs": ["cgs", "cgsol"], "cgd": ["cgd", "cgdol"]}
+        # PSP reports intrinsic gate capacitance; the overlap comes as cgsol and cgdol, the junctions
+        # as cjd and cjs
+        name = {"id": ["ids"], "cgg": ["cgg", "cgsol", "cgdol"], "cgs": ["cgs", "cgsol"], "cgd": ["cgd", "cgdol"],
+                "cdb": ["cjd"], "csb": ["cjs"]}
         return [f"@n.x{instance}.nsg13_{mos.name}[{part}]" for part in name.get(quantity, [quantity])]
+
+    def resistor_line(self, instance, a, b, passive, width, length):
+        return f"XR{instance} {a} {b} 0 {passive.name} w={width}u l={length}u"
+
+    def capacitor_line(self, instance, a, b, passive, width, length):
+        return f"XC{instance} {a} {b} {passive.name} w={width}u l={length}u"
+
+    def vth_sigma(self, device, width, length, copies=1):
+        """Threshold mismatch (1 sigma, V) of one device, from the kit's own Pelgrom coefficient."""
+        path = self.folder() / "models/sg13g2_moslv_mismatch.lib"
+        return pelgrom(path, f"sg13g2_{device}_delvto_mm") / (width * length * copies) ** 0.5
 
     def bipolar_lines(self, node, corner):
         # collector and base together; the self-heating node starts at no rise, which spares gmin
@@ -114,10 +164,23 @@ class Sg13g2(Kit):
                 f"XQ1 {node} {node} 0 0 {self.bipolar}", ".nodeset v(xq1.t)=0"]
 
 
+def pelgrom(path, name):
+    """A mismatch coefficient in V um, as the kit's model file defines it."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"\b{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise KitError(f"{path} does not define {name}")
+    return float(match.group(1))
+
+
+# vmax is the top of the VGS and VDS grids, a grid step at or above the highest supply
 KITS = {
     "sky130": Sky130(
         name="sky130",
-        vmax=1.98,
+        vmax=2.0,
         mos=(
             Mos("nfet_01v8", 1, (0.15, 0.5, 1.0, 2.0)),
             Mos("pfet_01v8", -1, (0.15, 0.35, 0.5, 1.0, 2.0)),
@@ -125,15 +188,20 @@ KITS = {
             Mos("pfet_01v8_lvt", -1, (0.35, 0.5, 1.0)),
         ),
         bipolar="pnp_05v5_W3p40L3p40",
+        resistors=(Passive("res_xhigh_po", (0.35, 0.69, 1.41), (1.0, 2.0, 5.0, 10.0, 20.0, 40.0)),),
+        capacitors=(Passive("cap_mim_m3_1", (2.0, 5.0, 10.0, 20.0, 30.0), (2.0, 5.0, 10.0, 20.0, 30.0)),),
+        reference=("res_xhigh_po", 0.35, 16.3, 0.6),
     ),
     "sg13g2": Sg13g2(
         name="sg13g2",
-        vmax=1.32,
+        vmax=1.35,
         mos=(
             Mos("lv_nmos", 1, (0.13, 0.5, 1.0, 2.0)),
             Mos("lv_pmos", -1, (0.13, 0.5, 1.0, 2.0)),
         ),
         bipolar="npn13G2",
+        resistors=(Passive("rhigh", (0.5, 1.0, 2.0), (1.0, 2.0, 5.0, 10.0, 20.0, 40.0)),),
+        capacitors=(Passive("cap_cmim", (2.0, 5.0, 10.0, 20.0, 30.0), (2.0, 5.0, 10.0, 20.0, 30.0)),),
     ),
 }
 

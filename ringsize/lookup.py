@@ -16,6 +16,7 @@ from .kits import QUANTITIES
 
 MOS_KEYS = ("kind", "kit", "device", "corner", "width", "length", "vsb", "vds", "vgs", *QUANTITIES)
 BIPOLAR_KEYS = ("kind", "kit", "device", "corner", "temperature", "log_current", "vbe")
+PASSIVE_KEYS = ("kind", "kit", "device", "corner", "width", "length", "value")
 # gm/ID is taken where the current is above this share of the curve's largest, clear of the
 # solver's floor at VGS = 0
 CURRENT_FLOOR = 1e-7
@@ -181,3 +182,36 @@ class BipolarTable:
         table = self.data["vbe"]
         low = blend(table, row, row_weight, 0)
         return float(low[column] + column_weight * (low[min(column + 1, len(low) - 1)] - low[column]))
+
+
+class PassiveTable:
+    """Resistance or capacitance of one kit device over its drawn width and length.
+
+    A capacitor interpolates bilinearly in W and L, which is exact for area and perimeter terms. A
+    resistor must be drawn at one of the measured widths and interpolates linearly in L.
+    """
+
+    def __init__(self, path, kind):
+        self.path, self.data = read(path, PASSIVE_KEYS, kind)
+        self.kind = kind
+        shape = (len(self.data["width"]), len(self.data["length"]))
+        if self.data["value"].shape != shape:
+            raise TableError(f"{self.path}: value has shape {self.data['value'].shape}, not {shape}")
+
+    @classmethod
+    def load(cls, folder, kit, device, corner, kind):
+        return cls(pathlib.Path(folder) / kit / f"{device}_{corner}.npz", kind)
+
+    def value(self, width, length):
+        widths = numpy.asarray(self.data["width"], dtype=float)
+        column, column_weight = bracket(self.path, "L", self.data["length"], length)
+        if self.kind == "resistor":
+            matches = numpy.flatnonzero(numpy.abs(widths - width) < 1e-6)
+            if len(matches) == 0:
+                raise TableError(f"{self.path}: W = {width:g} is not a measured width "
+                                 f"({', '.join(f'{w:g}' for w in widths)})")
+            row = blend(self.data["value"], int(matches[0]), 0.0, 0)
+        else:
+            index, weight = bracket(self.path, "W", widths, width)
+            row = blend(self.data["value"], index, weight, 0)
+        return float(blend(row, column, column_weight, 0))

@@ -13,11 +13,35 @@ from .kits import QUANTITIES, KitError
 from .lookup import TableError
 
 VGS_STEP = 0.025
-VDS_STEP = 0.05
-VDS_FIRST = 0.05
-VSB = (0.0, 0.1, 0.2, 0.3)
+# VDS in two sweeps: fine steps through triode and the knee, coarse ones in saturation
+VDS_SEGMENTS = ((0.05, 0.3, 0.05), (0.4, None, 0.1))
+VDS_FIRST = VDS_SEGMENTS[0][0]
+# a stage PMOS on an internal rail sits up to about 0.6 V above its bulk, and the weak half of a
+# transmission gate up to a threshold from the far rail
+VSB_STEPS = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0)
 LOG_CURRENT = (-8.0, -4.0, 0.05)
 TEMPERATURES = (-40.0, -20.0, 0.0, 27.0, 50.0, 85.0, 125.0)
+PASSIVE_VOLTS = 0.1
+PASSIVE_HERTZ = 1e6
+
+
+def vds_segments(kit):
+    """(first, last, step) of each VDS sweep, the last reaching the kit's vmax."""
+    found = []
+    for first, last, step in VDS_SEGMENTS:
+        if last is None:
+            last = first + step * numpy.ceil((kit.vmax - first) / step - 1e-9)
+        found.append((first, round(float(last), 6), step))
+    return found
+
+
+def vds_grid(kit):
+    return numpy.concatenate([grid(*segment) for segment in vds_segments(kit)])
+
+
+def vsb_grid(kit):
+    steps = [value for value in VSB_STEPS if value < kit.vmax - 1e-9]
+    return numpy.array(steps + [kit.vmax])
 
 
 def grid(first, last, step):
@@ -35,9 +59,42 @@ def instances(kit):
     return found
 
 
+def passives(kit):
+    """(passive, width, length) of every resistor and every capacitor in the deck."""
+    resistors = [(passive, width, length) for passive in kit.resistors
+                 for width in passive.widths for length in passive.lengths]
+    capacitors = [(passive, width, length) for passive in kit.capacitors
+                  for width in passive.widths for length in passive.lengths]
+    return resistors, capacitors
+
+
+def passive_values(folder, kit):
+    """Resistance (ohm) and capacitance (F) of every passive in the deck, in deck order."""
+    resistors, capacitors = passives(kit)
+    found = {}
+    if resistors:
+        rows = read_columns(folder / "res.dat", [f"i(VR{index})" for index in range(len(resistors))])
+        if rows.shape[0] != 1:
+            raise TableError(f"{folder}/res.dat holds {rows.shape[0]} rows, not one operating point")
+        found["resistor"] = [PASSIVE_VOLTS / abs(current) for current in rows[0]]
+    if capacitors:
+        names = []
+        for index in range(len(capacitors)):
+            names += [f"i(VC{index})", f"i(VC{index})"]
+        rows = read_columns(folder / "cap.dat", names)
+        if rows.shape[0] != 1:
+            raise TableError(f"{folder}/cap.dat holds {rows.shape[0]} rows, not one frequency")
+        # the columns pair up as real and imaginary parts of each current
+        found["capacitor"] = [abs(rows[0][2 * index + 1]) / (2 * numpy.pi * PASSIVE_HERTZ)
+                              for index in range(len(capacitors))]
+    for kind, values in found.items():
+        if not all(numpy.isfinite(value) and value > 0 for value in values):
+            raise TableError(f"{folder}: a {kind} value is not a positive number")
+    return found
+
+
 def deck(kit, corner, settings):
     vgs = grid(0.0, kit.vmax, VGS_STEP)
-    vds = grid(VDS_FIRST, kit.vmax, VDS_STEP)
     lines = [f"* ringsize tables: {kit.name} {corner}", *kit.models(settings),
              f".temp {settings['temp']}", ""]
     lines += [
@@ -51,6 +108,13 @@ def deck(kit, corner, settings):
         lines.append(kit.mos_line(instance, nodes, mos, length))
         for quantity in QUANTITIES:
             values += kit.values(instance, mos, quantity)
+    resistors, capacitors = passives(kit)
+    currents = [f"i(VR{index})" for index in range(len(resistors))] + [f"i(VC{index})" for index in range(len(capacitors))]
+    lines += ["", "* resistors across 0.1 V and capacitors driven in AC"]
+    for index, (passive, width, length) in enumerate(resistors):
+        lines += [f"VR{index} r{index} 0 {PASSIVE_VOLTS}", kit.resistor_line(index, f"r{index}", "0", passive, width, length)]
+    for index, (passive, width, length) in enumerate(capacitors):
+        lines += [f"VC{index} c{index} 0 dc 0 ac 1", kit.capacitor_line(index, f"c{index}", "0", passive, width, length)]
     lines += [
         "",
         "* bipolar fed with 10^v(x) A",
@@ -61,14 +125,21 @@ def deck(kit, corner, settings):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(g) v(d) v(x) v(e) " + " ".join(values),
+        "save v(g) v(d) v(x) v(e) " + " ".join(values + currents),
     ]
-    for index, vsb in enumerate(VSB):
-        lines += [
-            f"alter VB dc={-vsb}",
-            f"dc VG {vgs[0]} {vgs[-1]} {VGS_STEP} VD {vds[0]} {vds[-1]} {VDS_STEP}",
-            f"wrdata mos{index}.dat v(g) v(d) " + " ".join(values),
-        ]
+    for index, vsb in enumerate(vsb_grid(kit)):
+        lines.append(f"alter VB dc={-vsb}")
+        for part, (first, last, step) in enumerate(vds_segments(kit)):
+            lines += [
+                f"dc VG {vgs[0]} {vgs[-1]} {VGS_STEP} VD {first} {last} {step}",
+                f"wrdata mos{index}_{part}.dat v(g) v(d) " + " ".join(values),
+            ]
+    # passives at the corner's own temperature, before the bipolar sweeps change it
+    if resistors:
+        lines += ["op", "wrdata res.dat " + " ".join(f"i(VR{index})" for index in range(len(resistors)))]
+    if capacitors:
+        lines += [f"ac lin 1 {PASSIVE_HERTZ} {PASSIVE_HERTZ}",
+                  "wrdata cap.dat " + " ".join(f"i(VC{index})" for index in range(len(capacitors)))]
     first, last, step = LOG_CURRENT
     for index, temperature in enumerate(TEMPERATURES):
         lines += [
@@ -113,16 +184,20 @@ def measure_corner(kit, corner, settings, folder):
         raise TableError(f"ngspice failed at {corner}, see {folder / 'ngspice.out'}")
 
     vgs = grid(0.0, kit.vmax, VGS_STEP)
-    vds = grid(VDS_FIRST, kit.vmax, VDS_STEP)
-    shape = (len(vds), len(vgs))
+    vds = vds_grid(kit)
     planes = []
-    for index in range(len(VSB)):
-        rows = read_columns(folder / f"mos{index}.dat", ["v(g)", "v(d)", *values])
-        if rows.shape[0] != shape[0] * shape[1]:
-            raise TableError(f"{folder}/mos{index}.dat holds {rows.shape[0]} points, not {shape[0] * shape[1]}")
-        sweep = rows.reshape(shape[0], shape[1], -1)
+    for index in range(len(vsb_grid(kit))):
+        parts = []
+        for part, segment in enumerate(vds_segments(kit)):
+            path = folder / f"mos{index}_{part}.dat"
+            rows = read_columns(path, ["v(g)", "v(d)", *values])
+            shape = (len(grid(*segment)), len(vgs))
+            if rows.shape[0] != shape[0] * shape[1]:
+                raise TableError(f"{path} holds {rows.shape[0]} points, not {shape[0] * shape[1]}")
+            parts.append(rows.reshape(shape[0], shape[1], -1))
+        sweep = numpy.concatenate(parts)
         if not (numpy.allclose(sweep[0, :, 0], vgs, atol=1e-6) and numpy.allclose(sweep[:, 0, 1], vds, atol=1e-6)):
-            raise TableError(f"{folder}/mos{index}.dat does not hold the expected VGS and VDS grid")
+            raise TableError(f"{folder}/mos{index}_*.dat do not hold the expected VGS and VDS grid")
         planes.append(sweep[:, :, 2:])
     data = numpy.stack(planes)
     devices = {}
@@ -143,7 +218,7 @@ def measure_corner(kit, corner, settings, folder):
         if rows.shape[0] != len(currents) or not numpy.allclose(rows[:, 0], currents, atol=1e-6):
             raise TableError(f"{folder}/bjt{index}.dat does not hold the expected current grid")
         vbe.append(rows[:, 1])
-    return devices, numpy.array(vbe), vgs, vds
+    return devices, numpy.array(vbe), vgs, vds, passive_values(folder, kit)
 
 
 def save(path, **arrays):
@@ -170,7 +245,8 @@ def build(kit, corners, out, jobs):
                 for name, settings in sorted(corners.items())}
         results = {name: run.result() for name, run in runs.items()}
     written = []
-    for name, (devices, vbe, vgs, vds) in results.items():
+    resistors, capacitors = passives(kit)
+    for name, (devices, vbe, vgs, vds, values) in results.items():
         process, temp = corners[name]["process"], corners[name]["temp"]
         for mos in kit.mos:
             entry = devices[mos.name]
@@ -178,8 +254,17 @@ def build(kit, corners, out, jobs):
             path = folder / f"{mos.name}_{name}.npz"
             save(path, kind="mos", kit=kit.name, device=mos.name, corner=name, process=process,
                  temp=temp, width=mos.width, polarity=mos.polarity, length=numpy.array(entry["lengths"]),
-                 vsb=numpy.array(VSB), vds=vds, vgs=vgs, **arrays)
+                 vsb=vsb_grid(kit), vds=vds, vgs=vgs, **arrays)
             written.append(path)
+        for kind, members in (("resistor", resistors), ("capacitor", capacitors)):
+            for passive in {member[0] for member in members}:
+                chosen = [index for index, member in enumerate(members) if member[0] == passive]
+                measured = numpy.array([values[kind][index] for index in chosen])
+                path = folder / f"{passive.name}_{name}.npz"
+                save(path, kind=kind, kit=kit.name, device=passive.name, corner=name, process=process, temp=temp,
+                     width=numpy.array(passive.widths), length=numpy.array(passive.lengths),
+                     value=measured.reshape(len(passive.widths), len(passive.lengths)))
+                written.append(path)
         path = folder / f"{kit.bipolar}_{name}.npz"
         save(path, kind="bipolar", kit=kit.name, device=kit.bipolar, corner=name, process=process,
              temperature=numpy.array(TEMPERATURES), log_current=grid(*LOG_CURRENT), vbe=vbe)

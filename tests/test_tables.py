@@ -122,8 +122,8 @@ def test_sky130_headroom_of_the_plan(device, length, figure):
 
 @pytest.mark.parametrize("name, inside, outside", [
     ("L", 0.15, 0.149), ("L", 2.0, 2.01),
-    ("VDS", 0.05, 0.049), ("VDS", 1.95, 1.96),
-    ("VSB", 0.0, -0.001), ("VSB", 0.3, 0.301),
+    ("VDS", 0.05, 0.049), ("VDS", 2.0, 2.01),
+    ("VSB", 0.0, -0.001), ("VSB", 2.0, 2.001),
 ])
 def test_mos_table_edges(name, inside, outside):
     mos = table("sky130", "nfet_01v8", "tt")
@@ -214,7 +214,7 @@ def synthetic(path, peaks):
     current = 1e-6 * numpy.exp(numpy.cumsum(ratio) * 0.01)
     shape = (1, 1, 1, len(vgs))
     arrays = {"id": current.reshape(shape), "gm": (ratio * current).reshape(shape)}
-    for name in ("gds", "gmb", "cgg", "cgs", "cgd"):
+    for name in ("gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb"):
         arrays[name] = numpy.ones(shape)
     numpy.savez(path, kind="mos", kit="nokit", device="toy", corner="toy", width=1.0, length=numpy.array([1.0]),
                 vsb=numpy.array([0.0]), vds=numpy.array([0.5]), vgs=vgs, **arrays)
