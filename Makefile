@@ -7,6 +7,8 @@ GDS := build/layout/sky130/ringamp.gds
 CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
 
 TABLES := build/tables/sky130/.stamp build/tables/sg13g2/.stamp
+# the bench writer and the measure live in ringsize too, but no table depends on them
+TABLE_SOURCES := $(filter-out ringsize/benches.py ringsize/measure.py,$(wildcard ringsize/*.py))
 
 .PHONY: all netlist layout tables benches test rc residue pytest pending benchmark clean
 
@@ -14,7 +16,7 @@ all: tables netlist layout
 
 tables: $(TABLES)
 
-build/tables/%/.stamp: ringsize/*.py $(wildcard signoff/*.limits.toml)
+build/tables/%/.stamp: $(TABLE_SOURCES) $(wildcard signoff/*.limits.toml)
 	$(PYTHON) -m ringsize tables --kit $*
 	@touch $@
 
@@ -35,7 +37,7 @@ $(NETLIST): netlist/sky130/ringamp.spice $(DESIGN) scripts/fill_netlist.py
 
 # the benches are committed; this rewrites them from their patterns
 benches:
-	$(PYTHON) scripts/settle_bench.py --kit sky130
+	$(PYTHON) -m ringsize.benches --kit sky130
 
 $(GDS): layout/sky130/ringamp.tcl layout/sky130/lib.tcl $(DESIGN)
 	@mkdir -p $(@D)

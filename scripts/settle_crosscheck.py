@@ -10,8 +10,8 @@ import argparse
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import settle_measure as measure  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from ringsize import measure  # noqa: E402
 
 
 def find(sequence, start, history):

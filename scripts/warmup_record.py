@@ -14,9 +14,9 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import settle_bench  # noqa: E402
-import settle_measure  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from ringsize import benches  # noqa: E402
+from ringsize import measure  # noqa: E402
 
 TOLERANCE_PCT = 0.005
 MARGIN = 2
@@ -24,9 +24,9 @@ MIX = "+ - 0 + - 0 + - 0 + - 0 + - 0"
 
 
 def warmup_pattern(count):
-    if count < settle_measure.RUN or count - settle_measure.RUN > len(MIX.split()):
-        raise settle_measure.MeasureError(f"no warm-up pattern of {count} cycles")
-    return " ".join(MIX.split()[:count - settle_measure.RUN] + ["-"] * settle_measure.RUN)
+    if count < measure.RUN or count - measure.RUN > len(MIX.split()):
+        raise measure.MeasureError(f"no warm-up pattern of {count} cycles")
+    return " ".join(MIX.split()[:count - measure.RUN] + ["-"] * measure.RUN)
 
 
 def warmup_count(errors):
@@ -38,12 +38,12 @@ def warmup_count(errors):
         change = max(abs(a - b) for a, b in zip(errors[count], errors[count + 2], strict=True))
         if change <= TOLERANCE_PCT:
             return count + MARGIN
-    raise settle_measure.MeasureError(
+    raise measure.MeasureError(
         f"no count of {', '.join(map(str, counts))} is followed by a change within {TOLERANCE_PCT} %")
 
 
 def run(folder, header, cells, count):
-    deck = settle_bench.settle_deck(warmup=warmup_pattern(count))
+    deck = benches.settle_deck(warmup=warmup_pattern(count))
     body = deck.split("\n", 1)[1]
     body = body.replace("reltol=1e-4", "reltol=1e-5")
     body = re.sub(r"^\.tran 0\.1n", ".tran 0.05n", body, flags=re.M)
@@ -53,10 +53,10 @@ def run(folder, header, cells, count):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
-        raise settle_measure.MeasureError(f"ngspice failed in {folder}")
-    warmup, measured, _ = settle_measure.read_pattern(deck)
-    data = settle_measure.read_data(folder / "settle.dat")
-    return [value for name, value in settle_measure.settle_figures(data, warmup, measured) if name == "error_pct"]
+        raise measure.MeasureError(f"ngspice failed in {folder}")
+    warmup, measured, _ = measure.read_pattern(deck)
+    data = measure.read_data(folder / "settle.dat")
+    return [value for name, value in measure.settle_figures(data, warmup, measured) if name == "error_pct"]
 
 
 def main(argv=None):
@@ -72,7 +72,7 @@ def main(argv=None):
         cells = (corner / "cells.spice").read_text()
         mark = ".include cells.spice"
         if mark not in source:
-            raise settle_measure.MeasureError(f"{corner / 'run.sp'} does not include cells.spice")
+            raise measure.MeasureError(f"{corner / 'run.sp'} does not include cells.spice")
         header = source[:source.index(mark) + len(mark)]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             jobs = {count: pool.submit(run, pathlib.Path(args.out) / f"w{count}", header, cells, count)
@@ -81,7 +81,7 @@ def main(argv=None):
         for count in sorted(errors):
             print(f"warm-up {count:2d}: " + " ".join(f"{value:.4f}" for value in errors[count]))
         chosen = warmup_count(errors)
-    except (OSError, settle_measure.MeasureError) as error:
+    except (OSError, measure.MeasureError) as error:
         print(f"warmup_record: {error}", file=sys.stderr)
         return 1
     print(f"warm-up count = {chosen}")

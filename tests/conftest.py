@@ -2,10 +2,13 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+# ahead of any installed copy of ringsize, which lacks the benches and the measure
+sys.path.insert(0, str(ROOT))
 FIGURE = re.compile(r"^([a-z_]+) = (\S*)\s*$")
 
 

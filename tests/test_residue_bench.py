@@ -1,31 +1,27 @@
 import re
-import sys
 
 import pytest
 
 from conftest import ROOT, run_deck
 from settle_case import Case, figures
 from test_settle_bench import synthetic_deck
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import settle_bench  # noqa: E402
-import settle_measure  # noqa: E402
+from ringsize import benches, measure
 
 DECK = ROOT / "benches/sky130/ringamp_tb_residue.spice"
-WARMUP, MEASURED, _ = settle_measure.read_pattern(DECK.read_text())
+WARMUP, MEASURED, _ = measure.read_pattern(DECK.read_text())
 FIRST = len(WARMUP)
 FULL = [i for i, word in enumerate(MEASURED) if word in ("+", "-")]
 
 
 def leverage(index):
     """Share of a lone end-value shift that the fitted line absorbs at that cycle."""
-    xs = [settle_measure.vin_step(word) for word in MEASURED]
+    xs = [measure.vin_step(word) for word in MEASURED]
     mean = sum(xs) / len(xs)
     return 1 / len(xs) + (xs[index] - mean) ** 2 / sum((x - mean) ** 2 for x in xs)
 
 
-def measure(case):
-    return figures(settle_measure.settle_figures(case.data(), WARMUP, MEASURED))
+def score(case):
+    return figures(measure.settle_figures(case.data(), WARMUP, MEASURED))
 
 
 def clean():
@@ -33,9 +29,9 @@ def clean():
 
 
 def test_committed_deck_is_the_writer_output():
-    assert WARMUP == settle_bench.WARMUP.split()
-    assert MEASURED == settle_bench.RESIDUES.split()
-    assert DECK.read_text() == settle_bench.residue_deck()
+    assert WARMUP == benches.WARMUP.split()
+    assert MEASURED == benches.RESIDUES.split()
+    assert DECK.read_text() == benches.residue_deck()
 
 
 def test_each_residue_follows_a_full_output_of_the_other_sign():
@@ -52,7 +48,7 @@ def test_each_residue_follows_a_full_output_of_the_other_sign():
 
 
 def test_clean_run():
-    found = measure(clean())
+    found = score(clean())
     assert len(found["error_pct"]) == len(MEASURED)
     assert max(found["error_pct"]) < 1e-3
     assert found["step_v"] == pytest.approx([0.4] * len(FULL), abs=1e-4)
@@ -67,7 +63,7 @@ def test_sized_step_off_the_line(word, off_mv, settled):
     case = clean()
     index = MEASURED.index(word)
     case.memory[FIRST + index] = off_mv * 1e-3 / (1 - leverage(index))
-    found = measure(case)
+    found = score(case)
     assert found["error_pct"][index] == pytest.approx(off_mv / 4, rel=0.02)
     assert found["settled"] == [settled]
 
@@ -78,7 +74,7 @@ def test_frozen_small_step(word):
     case = clean()
     index = MEASURED.index(word)
     case.memory[FIRST + index] = -float(word)
-    found = measure(case)
+    found = score(case)
     size_pct = 100 * abs(float(word)) / 0.4
     assert found["error_pct"][index] == pytest.approx(size_pct * (1 - leverage(index)), rel=0.01)
     assert found["error_pct"][index] > 0.9 * size_pct
@@ -90,27 +86,27 @@ def test_vin_against_the_pattern(word, other):
     case = clean()
     index = FIRST + MEASURED.index(word)
     case.symbols[index] = other
-    with pytest.raises(settle_measure.MeasureError, match=f"cycle {index + 1}"):
-        measure(case)
+    with pytest.raises(measure.MeasureError, match=f"cycle {index + 1}"):
+        score(case)
 
 
 @pytest.mark.parametrize("word", ["+x", "++0.1", "0.1", "+0", "-0.0", "+0.41", "+1e-2", "-inf"])
 def test_garbled_word_fails(word):
-    with pytest.raises(settle_measure.MeasureError, match=re.escape(f"'{word}'")):
-        settle_measure.read_pattern(f"* warm-up: + -\n* measured: + {word} -\n")
-    with pytest.raises(settle_measure.MeasureError, match=re.escape(f"'{word}'")):
-        settle_bench.residue_deck(measured=f"- {word} +")
+    with pytest.raises(measure.MeasureError, match=re.escape(f"'{word}'")):
+        measure.read_pattern(f"* warm-up: + -\n* measured: + {word} -\n")
+    with pytest.raises(measure.MeasureError, match=re.escape(f"'{word}'")):
+        benches.residue_deck(measured=f"- {word} +")
 
 
 @pytest.mark.parametrize("word, step", [("+", -0.1), ("0", 0.0), ("-", 0.1), ("+0.4", -0.1), ("-.05", 0.0125)])
 def test_word_sizes(word, step):
-    assert settle_measure.vin_step(word) == pytest.approx(step, abs=1e-12)
+    assert measure.vin_step(word) == pytest.approx(step, abs=1e-12)
 
 
 def test_main_reads_settle_dat(tmp_path, monkeypatch, capsys):
     clean().write(tmp_path / "settle.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert settle_measure.main([str(DECK)]) == 0
+    assert measure.main([str(DECK)]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert sum(1 for line in printed if line.startswith("error_pct = ")) == len(MEASURED)
     assert "settled = 1" in printed
@@ -120,7 +116,7 @@ def test_deck_writes_what_the_measure_reads(ngspice, tmp_path):
     # the real deck and ngspice, with a stand-in for the amplifier
     result, _ = run_deck(ngspice, tmp_path, synthetic_deck(DECK.read_text(), clean().vout_pwl(), 150))
     assert result.returncode == 0, result.stdout[-2000:]
-    found = figures(settle_measure.settle_figures(settle_measure.read_data(tmp_path / "settle.dat"),
+    found = figures(measure.settle_figures(measure.read_data(tmp_path / "settle.dat"),
                                                   WARMUP, MEASURED))
     assert max(found["error_pct"]) < 0.01
     assert len(found["step_v"]) == len(FULL)

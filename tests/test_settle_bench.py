@@ -1,31 +1,27 @@
 import math
-import sys
 
 import pytest
 
 from conftest import ROOT, run_deck
 from settle_case import VCM, Case, figures
-
-sys.path.insert(0, str(ROOT / "scripts"))
-import settle_bench  # noqa: E402
-import settle_measure  # noqa: E402
+from ringsize import benches, measure
 
 DECK = ROOT / "benches/sky130/ringamp_tb_settle.spice"
-WARMUP, MEASURED, _ = settle_measure.read_pattern(DECK.read_text())
+WARMUP, MEASURED, _ = measure.read_pattern(DECK.read_text())
 FIRST = len(WARMUP)
 LAST = len(WARMUP) + len(MEASURED) - 1
 
 
 def leverage(case, index):
     """Share of a lone end-value shift that the fitted line absorbs at that cycle."""
-    xs = [settle_measure.SYMBOLS[s] * 0.1 for s in MEASURED]
+    xs = [measure.SYMBOLS[s] * 0.1 for s in MEASURED]
     x = xs[index - FIRST]
     mean = sum(xs) / len(xs)
     return 1 / len(xs) + (x - mean) ** 2 / sum((v - mean) ** 2 for v in xs)
 
 
-def measure(case):
-    return figures(settle_measure.settle_figures(case.data(), WARMUP, MEASURED))
+def score(case):
+    return figures(measure.settle_figures(case.data(), WARMUP, MEASURED))
 
 
 def clean():
@@ -33,7 +29,7 @@ def clean():
 
 
 def test_clean_settling():
-    found = measure(clean())
+    found = score(clean())
     steps = sum(1 for s in MEASURED if s != "0")
     assert found["step_v"] == pytest.approx([0.4] * steps, abs=1e-4)
     assert max(found["error_pct"]) < 1e-3
@@ -52,7 +48,7 @@ def test_memory_off_the_line(where, off_mv, settled):
     case = clean()
     index = FIRST if where == "first" else LAST
     case.memory[index] = off_mv * 1e-3 / (1 - leverage(case, index))
-    found = measure(case)
+    found = score(case)
     assert found["error_pct"][index - FIRST] == pytest.approx(off_mv / 4, rel=0.02)
     assert found["settled"] == [settled]
 
@@ -60,7 +56,7 @@ def test_memory_off_the_line(where, off_mv, settled):
 @pytest.mark.parametrize("offset, gain", [(0.01, 1.0), (0.0, 1.02), (0.005, 1.02)])
 def test_offset_and_gain_error_alone_pass(offset, gain):
     case = Case(WARMUP + MEASURED, gain=-4 * gain, offset=offset)
-    found = measure(case)
+    found = score(case)
     assert max(found["error_pct"]) < 1e-3
     assert found["gain_error_pct"] == [pytest.approx(100 * (gain - 1), abs=0.01)]
     assert found["history_mv"] == [pytest.approx(0.0, abs=0.01)]
@@ -74,7 +70,7 @@ def test_step_of_one_history(step, settled):
     sequence = WARMUP + MEASURED
     index = next(i for i in range(FIRST, LAST + 1) if sequence[i] == "+" and sequence[i - 1] == "0")
     case.start[index] = 0.4 - step
-    found = measure(case)
+    found = score(case)
     steps = [s for s in MEASURED if s != "0"]
     position = [i for i, s in enumerate(MEASURED) if s != "0"].index(index - FIRST)
     assert found["step_v"][position] == pytest.approx(step, abs=2e-4)
@@ -89,7 +85,7 @@ def test_ringing_through_the_line_at_25_ns():
     def ringing(k, t):
         return 0.002 * math.sin(2 * math.pi * (t - 25e-9) / 4e-9) * math.exp(-t / 200e-9) if k == FIRST else 0.0
     case.extra = ringing
-    found = measure(case)
+    found = score(case)
     assert found["error_pct"][0] > 0.3
     assert found["settled"] == [0]
 
@@ -99,7 +95,7 @@ def test_tail_limit(drift_uv, settled):
     # a slow ramp over the last 10 ns of amplify, either side of 0.01 % of 0.4 V
     case = clean()
     case.extra = lambda k, t: drift_uv * 1e-6 * max(0.0, t - 30e-9) / 10e-9 if k == LAST else 0.0
-    found = measure(case)
+    found = score(case)
     assert found["tail_pct"] == [pytest.approx(drift_uv / 4000, rel=0.03)]
     assert found["settled"] == [settled]
 
@@ -109,7 +105,7 @@ def test_tail_is_the_worst_cycle(larger):
     case = clean()
     sizes = {FIRST: 20e-6, LAST: 30e-6} if larger == "last" else {FIRST: 30e-6, LAST: 20e-6}
     case.extra = lambda k, t: sizes.get(k, 0.0) * max(0.0, t - 30e-9) / 10e-9
-    assert measure(case)["tail_pct"] == [pytest.approx(30e-6 / 0.4 * 100, rel=0.03)]
+    assert score(case)["tail_pct"] == [pytest.approx(30e-6 / 0.4 * 100, rel=0.03)]
 
 
 @pytest.mark.parametrize("larger", ["+", "-"])
@@ -119,7 +115,7 @@ def test_history_is_the_widest_spread(larger):
     downs = [i for i, s in enumerate(WARMUP + MEASURED) if s == "-" and i >= FIRST]
     case.memory[ups[0]] = 3e-3 if larger == "+" else 2e-3
     case.memory[downs[0]] = 2e-3 if larger == "+" else 3e-3
-    assert measure(case)["history_mv"] == [pytest.approx(3.0, abs=0.01)]
+    assert score(case)["history_mv"] == [pytest.approx(3.0, abs=0.01)]
 
 
 def test_supply_current_windows():
@@ -135,7 +131,7 @@ def test_supply_current_windows():
             return 200e-6
         return 20e-6
     case.supply = supply
-    found = measure(case)
+    found = score(case)
     assert found["current_ua"] == pytest.approx([100] * len(MEASURED), rel=0.01)
     assert found["az_current_ua"] == pytest.approx([200 * 14.6 / 15 + 20 * 0.4 / 15] * len(MEASURED), rel=0.01)
     assert found["pd_current_ua"] == pytest.approx([20] * len(MEASURED), rel=0.01)
@@ -145,7 +141,7 @@ def test_short_run_gives_no_figure(tmp_path, capsys):
     case = clean()
     path = tmp_path / "settle.dat"
     case.write(path, until=case.stop - 20e-9)
-    assert settle_measure.main([str(DECK), str(path)]) == 1
+    assert measure.main([str(DECK), str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "cycles" in captured.err
@@ -156,8 +152,8 @@ def test_vin_against_the_pattern(tmp_path):
     symbols = list(WARMUP + MEASURED)
     symbols[LAST] = "+" if symbols[LAST] != "+" else "-"
     case.symbols = symbols
-    with pytest.raises(settle_measure.MeasureError, match=f"cycle {LAST + 1}"):
-        measure(case)
+    with pytest.raises(measure.MeasureError, match=f"cycle {LAST + 1}"):
+        score(case)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -171,19 +167,19 @@ def test_garbled_data_fails(tmp_path, capsys, damage, message):
     path = tmp_path / "settle.dat"
     clean().write(path)
     path.write_text(damage(path.read_text()))
-    assert settle_measure.main([str(DECK), str(path)]) == 1
+    assert measure.main([str(DECK), str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
 
 
 def test_missing_data_fails(tmp_path, capsys):
-    assert settle_measure.main([str(DECK), str(tmp_path / "none.dat")]) == 1
+    assert measure.main([str(DECK), str(tmp_path / "none.dat")]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_deck_pattern_covers_every_history():
-    assert settle_measure.missing_histories(WARMUP, MEASURED) == []
+    assert measure.missing_histories(WARMUP, MEASURED) == []
 
 
 @pytest.mark.parametrize("drop, missing", [
@@ -198,9 +194,9 @@ def test_missing_history_is_named(drop, missing):
         for index in range(1, len(measured)):
             if measured[index] == "+" and measured[index - 1] == "0":
                 measured[index] = "-"
-    assert missing in settle_measure.missing_histories(warmup, measured)
-    with pytest.raises(settle_measure.MeasureError, match="histories"):
-        settle_bench.settle_deck(warmup=" ".join(warmup), measured=" ".join(measured))
+    assert missing in measure.missing_histories(warmup, measured)
+    with pytest.raises(measure.MeasureError, match="histories"):
+        benches.settle_deck(warmup=" ".join(warmup), measured=" ".join(measured))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -210,13 +206,13 @@ def test_missing_history_is_named(drop, missing):
     ("* warm-up: +\n* warm-up: -\n* measured: + -\n", "two"),
 ])
 def test_garbled_pattern_fails(text, message):
-    with pytest.raises(settle_measure.MeasureError, match=message):
-        settle_measure.read_pattern(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_pattern(text)
 
 
 def test_committed_decks_are_the_writer_output():
-    assert DECK.read_text() == settle_bench.settle_deck()
-    assert (ROOT / "benches/sky130/ringamp_tb_wake.spice").read_text() == settle_bench.wake_deck()
+    assert DECK.read_text() == benches.settle_deck()
+    assert (ROOT / "benches/sky130/ringamp_tb_wake.spice").read_text() == benches.wake_deck()
 
 
 def synthetic_deck(deck_text, vout_pwl, supply_ua):
@@ -235,7 +231,7 @@ def test_deck_writes_what_the_measure_reads(ngspice, tmp_path):
     # the real deck and ngspice, with a stand-in for the amplifier
     result, _ = run_deck(ngspice, tmp_path, synthetic_deck(DECK.read_text(), clean().vout_pwl(), 150))
     assert result.returncode == 0, result.stdout[-2000:]
-    found = figures(settle_measure.settle_figures(settle_measure.read_data(tmp_path / "settle.dat"),
+    found = figures(measure.settle_figures(measure.read_data(tmp_path / "settle.dat"),
                                                   WARMUP, MEASURED))
     assert max(found["error_pct"]) < 0.01
     assert found["step_v"] == pytest.approx([0.4] * len(found["step_v"]), abs=1e-3)

@@ -7,9 +7,9 @@ from settle_case import Case, figures
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import settle_crosscheck  # noqa: E402
-import settle_measure  # noqa: E402
+from ringsize import measure  # noqa: E402
 
-WARMUP, MEASURED, _ = settle_measure.read_pattern((ROOT / "benches/sky130/ringamp_tb_settle.spice").read_text())
+WARMUP, MEASURED, _ = measure.read_pattern((ROOT / "benches/sky130/ringamp_tb_settle.spice").read_text())
 SEQUENCE = WARMUP + MEASURED
 
 
@@ -36,5 +36,5 @@ def test_own_error_of_the_up_step_after_down(bump_mv):
 
 
 def test_missing_history_fails():
-    with pytest.raises(settle_measure.MeasureError, match="after '0'"):
+    with pytest.raises(measure.MeasureError, match="after '0'"):
         settle_crosscheck.find(list("+-+-+-"), 2, ["0"])

@@ -5,8 +5,7 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "scripts"))
-import settle_bench  # noqa: E402
-import settle_measure  # noqa: E402
+from ringsize import benches, measure  # noqa: E402
 import warmup_record  # noqa: E402
 
 
@@ -25,7 +24,7 @@ def test_largest_change_of_any_cycle_counts(where):
 
 
 def test_no_convergence_fails():
-    with pytest.raises(settle_measure.MeasureError, match="no count"):
+    with pytest.raises(measure.MeasureError, match="no count"):
         warmup_record.warmup_count({9: [0.3], 11: [0.2], 13: [0.1]})
 
 
@@ -36,8 +35,8 @@ def test_unequal_lengths_fail():
 
 def test_pattern_of_the_committed_count():
     # the committed warm-up is the 7-cycle pattern of the recorded run
-    assert warmup_record.warmup_pattern(7) == settle_bench.WARMUP
-    with pytest.raises(settle_measure.MeasureError):
+    assert warmup_record.warmup_pattern(7) == benches.WARMUP
+    with pytest.raises(measure.MeasureError):
         warmup_record.warmup_pattern(4)
 
 

@@ -1,7 +1,7 @@
-* ringamp residue bench: small steps after full outputs of the other sign; written by scripts/settle_bench.py
+* ringamp residue bench: small steps after full outputs of the other sign; written by ringsize/benches.py
 * Cycles as in the settle bench (40 ns of amplify). A word such as -0.05 is an output
 * step in volts, VIN moving a quarter of it the other way, and + and - are the full 0.4 V steps.
-* scripts/settle_measure.py reads settle.dat and prints the figures.
+* ringsize/measure.py reads settle.dat and prints the figures.
 * warm-up: + - - - - - -
 * measured: - +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2
 

@@ -1,6 +1,6 @@
-* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py
+* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by ringsize/benches.py
 * Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. The
-* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads
+* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. ringsize/measure.py reads
 * settle.dat and prints the figures.
 * warm-up: + - - - - - -
 * measured: + + + + + - - 0 + - + 0 -

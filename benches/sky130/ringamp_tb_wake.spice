@@ -1,6 +1,6 @@
-* ringamp wake bench: the first conversion after long power-downs; written by scripts/settle_bench.py
+* ringamp wake bench: the first conversion after long power-downs; written by ringsize/benches.py
 * Warm-up and steady cycles as in the settle bench (40 ns of amplify), then each wake pair: VOUT
-* held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads
+* held for the power-down length, and the conversion that follows. ringsize/measure.py reads
 * wake.dat and prints the figures.
 * warm-up: + - - - - - -
 * measured: + 0 - - 0 +

@@ -1,12 +1,10 @@
-#!/usr/bin/env python3
 """Writes the ring amplifier's settle, wake and residue benches from their patterns."""
 import argparse
 import decimal
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from settle_measure import GAIN, SYMBOLS, MeasureError, missing_histories, seconds, sized_step  # noqa: E402
+from .measure import GAIN, SYMBOLS, MeasureError, missing_histories, seconds, sized_step
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
@@ -108,9 +106,9 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
     warmup, measured = warmup.split(), measured.split()
     check(warmup, measured)
     title = [
-        "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by scripts/settle_bench.py",
+        "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by ringsize/benches.py",
         f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
-        "* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. scripts/settle_measure.py reads",
+        "* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. ringsize/measure.py reads",
         "* settle.dat and prints the figures.",
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(measured),
@@ -121,10 +119,10 @@ def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
 def residue_deck(kit="sky130", warmup=WARMUP, measured=RESIDUES, amplify=AMPLIFY, probes=()):
     warmup, measured = warmup.split(), measured.split()
     title = [
-        "* ringamp residue bench: small steps after full outputs of the other sign; written by scripts/settle_bench.py",
+        "* ringamp residue bench: small steps after full outputs of the other sign; written by ringsize/benches.py",
         f"* Cycles as in the settle bench ({amplify[:-1]} ns of amplify). A word such as -0.05 is an output",
         "* step in volts, VIN moving a quarter of it the other way, and + and - are the full 0.4 V steps.",
-        "* scripts/settle_measure.py reads settle.dat and prints the figures.",
+        "* ringsize/measure.py reads settle.dat and prints the figures.",
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(measured),
     ]
@@ -176,9 +174,9 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
         wake_params.append(f"twake{index + 1}={{twake{index}+{pds[steady + index - 1]}+taz+tamp}}")
     params = " ".join(f"{name}={length}" for length, name in names.items())
     title = [
-        "* ringamp wake bench: the first conversion after long power-downs; written by scripts/settle_bench.py",
+        "* ringamp wake bench: the first conversion after long power-downs; written by ringsize/benches.py",
         f"* Warm-up and steady cycles as in the settle bench ({amplify[:-1]} ns of amplify), then each wake pair: VOUT",
-        "* held for the power-down length, and the conversion that follows. scripts/settle_measure.py reads",
+        "* held for the power-down length, and the conversion that follows. ringsize/measure.py reads",
         "* wake.dat and prints the figures.",
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(line),
@@ -209,7 +207,7 @@ def main(argv=None):
             "ringamp_tb_residue.spice": residue_deck(args.kit),
         }
     except MeasureError as error:
-        print(f"settle_bench: {error}", file=sys.stderr)
+        print(f"benches: {error}", file=sys.stderr)
         return 1
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in decks.items():

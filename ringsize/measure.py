@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Figures of the ring amplifier's settle, residue and wake benches, from the waveforms the deck writes.
 
 Every measured cycle gives an end-of-amplify value y (VOUT just before EN falls) for its input
@@ -387,7 +386,7 @@ def main(argv=None):
         if wakes:
             return wake_figures(data, warmup, measured, wakes)
         return settle_figures(data, warmup, measured)
-    return report("settle_measure", compute)
+    return report("measure", compute)
 
 
 if __name__ == "__main__":

@@ -87,7 +87,7 @@ conversion after 10 us and after 1 ms powered down.
 The settle bench runs the block as the ADC does, cycle after cycle: seven warm-up cycles, then thirteen
 measured ones whose steps follow every previous output and runs of five of the other sign. The residue
 bench runs output steps of 0.02 to 0.2 V in both directions, each after a full output of the other sign.
-`scripts/settle_measure.py` fits a straight line through the end-of-amplify values against the input
+`ringsize/measure.py` fits a straight line through the end-of-amplify values against the input
 steps and takes each cycle's settling error against that line, so offset and gain drop out while any
 memory of earlier residues stays in. The wake bench measures the conversions after 10 us and 1 ms powered
 down against the same kind of line.
@@ -99,12 +99,12 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 
 | path | contents |
 |---|---|
-| ringsize/ | the sizing tool: tables and their lookup |
+| ringsize/ | the sizing tool (tables and their lookup), the bench writer and the benches' measure |
 | design/sky130/ | device sizes, sized by hand for now |
 | netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
 | layout/sky130/ | Magic Tcl layouts and their drawing library |
 | benches/sky130/ | ngspice testbenches that signoff runs, written by `make benches` |
 | signoff/ | configurations, the locked limits and the open items |
-| scripts/ | netlist filler, bench writer, the benches' measurements, the warm-up record |
+| scripts/ | netlist filler, the warm-up record, the cross-check against the first cut |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
 | doc/ | datasheet (doc/ringamp_sky130.md) and the design review |

@@ -259,7 +259,7 @@ where + is an output step of +0.4 V and 0 a zero residue. The measured cycles pu
 a 0, a - and a run of five of the other sign, and `tests/test_settle_bench.py` reads the pattern back from
 the deck and fails when a history is missing. A run is 1.3 us of simulated time.
 
-`scripts/settle_bench.py` writes the deck and `scripts/settle_measure.py`, signoff's post script, reads
+`ringsize/benches.py` writes the deck and `ringsize/measure.py`, signoff's post script, reads
 the waveforms it leaves. The end-of-amplify value of every measured cycle is taken 50 ps before EN falls,
 and a least-squares line is fitted through these values against the input steps. Offset and linear gain
 drop out of the fit, and whatever depends on the previous outputs stays in. For every measured cycle the
