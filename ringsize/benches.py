@@ -1,10 +1,10 @@
-"""Writes the ring amplifier's settle, wake and residue benches from their patterns."""
+"""Writes the ring amplifier's settle, wake, residue and supply benches from their patterns."""
 import argparse
 import decimal
 import pathlib
 import sys
 
-from .measure import GAIN, SYMBOLS, MeasureError, missing_histories, seconds, sized_step
+from .measure import GAIN, SYMBOLS, MeasureError, missing_histories, read_supply, seconds, sized_step
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
@@ -13,6 +13,7 @@ MEASURED = "+ + + + + - - 0 + - + 0 -"
 LINE = "+ 0 - - 0 +"
 WAKES = "10u - 10u + 1m - 1m +"
 RESIDUES = "- +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2"
+SUPPLY = "10m 37meg"
 AMPLIFY = "40n"
 
 KITS = {
@@ -23,7 +24,7 @@ HEADER = """\
 .param tstart=15n tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
 .param tcyc={{tpd+taz+tamp}} vcm={{vdd/2}} dvin=0.1
 
-VDD vdd 0 {{vdd}}
+VDD vdd 0 {vdd_source}
 VSS vss 0 0
 VCM vcm 0 {{vcm}}
 
@@ -129,20 +130,38 @@ def residue_deck(kit="sky130", warmup=WARMUP, measured=RESIDUES, amplify=AMPLIFY
     return periodic_deck(title, kit, warmup + measured, amplify, probes)
 
 
-def periodic_deck(title, kit, symbols, amplify, probes):
-    """Cycles back to back, each after a power-down of tpd, into settle.dat."""
+def supply_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY, supply=SUPPLY, probes=()):
+    warmup, measured = warmup.split(), measured.split()
+    check(warmup, measured)
+    amplitude, frequency = read_supply("* supply: " + supply)
+    title = [
+        "* ringamp supply bench: the settle bench with a sine on VDD; written by ringsize/benches.py",
+        f"* Cycles as in the settle bench ({amplify[:-1]} ns of amplify), with a {amplitude * 1e3:g} mV sine at "
+        f"{frequency * 1e-6:g} MHz on VDD from t = 0",
+        "* and every other source as there. ringsize/measure.py reads supply.dat and prints the figure.",
+        "* warm-up: " + " ".join(warmup),
+        "* measured: " + " ".join(measured),
+        "* supply: " + supply,
+    ]
+    return periodic_deck(title, kit, warmup + measured, amplify, probes, supply)
+
+
+def periodic_deck(title, kit, symbols, amplify, probes, supply=None):
+    """Cycles back to back, each after a power-down of tpd, into settle.dat, or supply.dat with a sine on VDD."""
     starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
-    footer = FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data="settle.dat",
-                           probes=probe_text(probes))
-    return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer)
+    vdd_source, data, columns = "{vdd}", "settle.dat", probe_text(probes)
+    if supply:
+        vdd_source, data, columns = f"sin({{vdd}} {supply})", "supply.dat", " v(vdd)" + columns
+    footer = FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data=data, probes=columns)
+    return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer, vdd_source)
 
 
-def deck_text(title, kit, amplify, params, starts, pds, symbols, footer):
+def deck_text(title, kit, amplify, params, starts, pds, symbols, footer, vdd_source="{vdd}"):
     """Title, supplies and reference, any extra parameters, the phases, VIN and the footer."""
     text = [
         *title,
         "",
-        HEADER.format(amplify=amplify, resistor=KITS[kit]),
+        HEADER.format(amplify=amplify, resistor=KITS[kit], vdd_source=vdd_source),
         *params,
         PHASES,
         *phase_lines("VEN", starts, pds, "taz+tamp"),
@@ -205,6 +224,7 @@ def main(argv=None):
             "ringamp_tb_settle.spice": settle_deck(args.kit),
             "ringamp_tb_wake.spice": wake_deck(args.kit),
             "ringamp_tb_residue.spice": residue_deck(args.kit),
+            "ringamp_tb_supply.spice": supply_deck(args.kit),
         }
     except MeasureError as error:
         print(f"benches: {error}", file=sys.stderr)

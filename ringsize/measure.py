@@ -1,4 +1,4 @@
-"""Figures of the ring amplifier's settle, residue and wake benches, from the waveforms the deck writes.
+"""Figures of the ring amplifier's settle, residue, wake and supply benches, from the waveforms the deck writes.
 
 Every measured cycle gives an end-of-amplify value y (VOUT just before EN falls) for its input
 step x (VIN during amplify against VIN at the amplify edge). A straight line y = a + b x is fitted
@@ -10,10 +10,14 @@ b against the ideal -4, and history_mv the largest spread of y over the cycles t
 A pattern word is + or - for a full output step of 0.4 V, 0 for a zero residue, or a signed size in
 volts such as -0.05, with VIN moving a quarter of it the other way. Sized steps get error_pct like
 every cycle, still over 0.4 V, but step_v and settle_ns are printed for the full steps only.
+
+The supply bench runs the settle pattern with a sine on VDD, and vout_per_vdd is the largest of those
+distances over every measured cycle, divided by the sine's amplitude rather than by 0.4 V.
 """
 import argparse
 import bisect
 import decimal
+import math
 import os
 import re
 import sys
@@ -34,6 +38,9 @@ FULL = ("+", "-")
 SIZED = re.compile(r"[+-](\d*\.)?\d+")
 RUN = 5
 COLUMNS = ("time", "v(vout)", "v(vin)", "v(az)", "v(en)", "isup")
+SUPPLY_COLUMN = "v(vdd)"
+RIPPLE_TOLERANCE = 0.01
+SCALES = {"meg": 1e6, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
 
 class MeasureError(Exception):
@@ -86,6 +93,22 @@ def read_pattern(deck_text):
     return found["warm-up"], found["measured"], pairs
 
 
+def read_supply(deck_text):
+    """The sine that a supply deck puts on VDD, as (amplitude in volts, frequency in hertz), or None."""
+    found = [line[len("* supply:"):].split() for line in deck_text.splitlines() if line.startswith("* supply:")]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise MeasureError("the deck has two 'supply' lines")
+    if len(found[0]) != 2:
+        raise MeasureError("the supply line must hold the sine's amplitude and frequency, such as 10m 37meg")
+    amplitude = spice_value(found[0][0], "a voltage")
+    frequency = spice_value(found[0][1], "a frequency")
+    if amplitude <= 0 or frequency <= 0:
+        raise MeasureError("the sine on VDD needs a positive amplitude and frequency")
+    return amplitude, frequency
+
+
 def required_histories():
     names = []
     for step in "+-":
@@ -122,7 +145,7 @@ def missing_histories(warmup, measured):
 
 # waveforms
 
-def read_data(path):
+def read_data(path, extra=()):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -132,7 +155,7 @@ def read_data(path):
     if not lines:
         raise MeasureError(f"{path} is empty")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in COLUMNS + tuple(extra) if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
     columns = {name: [] for name in names}
@@ -265,12 +288,32 @@ def cycle_figures(data, edges, symbol, index):
     }
 
 
+def checked_cycles(data, sequence):
+    """cycle_figures() of every complete cycle, which must be as many as the pattern has."""
+    edges = cycles(data)
+    if len(edges) != len(sequence):
+        raise MeasureError(f"the run holds {len(edges)} complete cycles where the pattern has {len(sequence)}")
+    return [cycle_figures(data, e, s, i) for i, (e, s) in enumerate(zip(edges, sequence))]
+
+
+def line_through(chosen):
+    return fit_line([c["x"] for c in chosen], [c["y"] for c in chosen])
+
+
+def on_line(cycle, line):
+    return line[0] + line[1] * cycle["x"]
+
+
+def deviation(data, cycle, line):
+    """Largest distance in volts of VOUT from the line, from SETTLE_FROM after the amplify edge to the end."""
+    return largest_deviation(data["time"], data["v(vout)"], cycle["edge"] + SETTLE_FROM, cycle["end"],
+                             on_line(cycle, line))
+
+
 def error_of(data, cycle, line):
-    target = line[0] + line[1] * cycle["x"]
-    time, vout = data["time"], data["v(vout)"]
-    error = largest_deviation(time, vout, cycle["edge"] + SETTLE_FROM, cycle["end"], target)
-    last = last_excursion(time, vout, cycle["edge"], cycle["end"], target, LIMIT_PCT / 100 * STEP_V)
-    return 100 * error / STEP_V, 1e9 * (last - cycle["edge"])
+    last = last_excursion(data["time"], data["v(vout)"], cycle["edge"], cycle["end"], on_line(cycle, line),
+                          LIMIT_PCT / 100 * STEP_V)
+    return 100 * deviation(data, cycle, line) / STEP_V, 1e9 * (last - cycle["edge"])
 
 
 def history_spread(cycles_measured):
@@ -288,13 +331,8 @@ def pd_current(data, cycle):
 
 
 def settle_figures(data, warmup, measured):
-    edges = cycles(data)
-    sequence = warmup + measured
-    if len(edges) != len(sequence):
-        raise MeasureError(f"the run holds {len(edges)} complete cycles where the pattern has {len(sequence)}")
-    every = [cycle_figures(data, e, s, i) for i, (e, s) in enumerate(zip(edges, sequence))]
-    chosen = every[len(warmup):]
-    line = fit_line([c["x"] for c in chosen], [c["y"] for c in chosen])
+    chosen = checked_cycles(data, warmup + measured)[len(warmup):]
+    line = line_through(chosen)
     figures = []
     settled = True
     for cycle in chosen:
@@ -322,25 +360,28 @@ def settle_figures(data, warmup, measured):
     return figures
 
 
-def seconds(text):
-    units = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    number = text.rstrip("pnum")
+def spice_value(text, what):
+    """A number with an optional scale suffix of SPICE, such as 10u, 1m or 37meg."""
+    suffix = next(suffix for suffix in SCALES if text.endswith(suffix))
     try:
-        return float(number) * units[text[len(number):]]
-    except (ValueError, KeyError):
-        raise MeasureError(f"'{text}' is not a time") from None
+        value = float(text[:len(text) - len(suffix)]) * SCALES[suffix]
+    except ValueError:
+        raise MeasureError(f"'{text}' is not {what}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"'{text}' is not {what}")
+    return value
+
+
+def seconds(text):
+    return spice_value(text, "a time")
 
 
 def wake_figures(data, warmup, measured, wakes):
     """Errors of the first conversion after each long power-down, against the steady-state line."""
-    edges = cycles(data)
-    sequence = warmup + measured + [symbol for _, symbol in wakes]
-    if len(edges) != len(sequence):
-        raise MeasureError(f"the run holds {len(edges)} complete cycles where the pattern has {len(sequence)}")
-    every = [cycle_figures(data, e, s, i) for i, (e, s) in enumerate(zip(edges, sequence))]
+    every = checked_cycles(data, warmup + measured + [symbol for _, symbol in wakes])
     steady = every[len(warmup):len(warmup) + len(measured)]
     woken = every[len(warmup) + len(measured):]
-    line = fit_line([c["x"] for c in steady], [c["y"] for c in steady])
+    line = line_through(steady)
     time, vout = data["time"], data["v(vout)"]
     figures = []
     for cycle in steady + woken:
@@ -360,6 +401,28 @@ def wake_figures(data, warmup, measured, wakes):
     return figures
 
 
+def ripple(data):
+    """Amplitude and frequency of the sine on VDD, from its extremes and its rising mid-level crossings."""
+    vdd = data[SUPPLY_COLUMN]
+    high, low = max(vdd), min(vdd)
+    rising = crossings(data["time"], vdd, (high + low) / 2, True)
+    if len(rising) < 2:
+        raise MeasureError("VDD carries no sine")
+    return (high - low) / 2, (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def supply_figures(data, warmup, measured, supply):
+    """The settle pattern's largest distance from the line, over the amplitude of the sine on VDD."""
+    amplitude, frequency = supply
+    found = ripple(data)
+    if abs(found[0] / amplitude - 1) > RIPPLE_TOLERANCE or abs(found[1] / frequency - 1) > RIPPLE_TOLERANCE:
+        raise MeasureError(f"VDD carries {found[0] * 1e3:.3g} mV at {found[1] * 1e-6:.4g} MHz where the deck "
+                           f"names {amplitude * 1e3:.3g} mV at {frequency * 1e-6:.4g} MHz")
+    chosen = checked_cycles(data, warmup + measured)[len(warmup):]
+    line = line_through(chosen)
+    return [("vout_per_vdd", max(deviation(data, cycle, line) for cycle in chosen) / amplitude)]
+
+
 def report(name, compute):
     """Prints the figures that compute() returns; an error prints none and gives status 1."""
     try:
@@ -375,17 +438,24 @@ def report(name, compute):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", help="the bench deck, for its pattern")
-    parser.add_argument("data", nargs="?", help="the wrdata file (default: settle.dat or wake.dat in $SIGNOFF_DIR)")
+    parser.add_argument("data", nargs="?",
+                        help="the wrdata file (default: settle.dat, wake.dat or supply.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
     def compute():
         with open(args.deck) as handle:
-            warmup, measured, wakes = read_pattern(handle.read())
-        default = "wake.dat" if wakes else "settle.dat"
-        data = read_data(args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default))
+            text = handle.read()
+        warmup, measured, wakes = read_pattern(text)
+        supply = read_supply(text)
+        if wakes and supply:
+            raise MeasureError("the deck has both a wake and a supply line")
+        default = "wake.dat" if wakes else "supply.dat" if supply else "settle.dat"
+        path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
         if wakes:
-            return wake_figures(data, warmup, measured, wakes)
-        return settle_figures(data, warmup, measured)
+            return wake_figures(read_data(path), warmup, measured, wakes)
+        if supply:
+            return supply_figures(read_data(path, extra=(SUPPLY_COLUMN,)), warmup, measured, supply)
+        return settle_figures(read_data(path), warmup, measured)
     return report("measure", compute)
 
 

@@ -27,12 +27,13 @@ def ramp(t, at, low, high):
 
 
 class Case:
-    """One run of the settle or wake bench, cycle by cycle.
+    """One run of the settle, wake or supply bench, cycle by cycle.
 
     The run sits in auto-zero until TSTART. Each cycle k then has a power-down of idle[k],
     auto-zero and amplify. VOUT rests at VCM + start[k]
     through auto-zero, then settles exponentially from the VIN step on towards
     VCM + offset + gain x + memory[k], plus whatever extra(k, t) adds at t after the amplify edge.
+    When vdd(t) is set, the data carry the supply bench's v(vdd) column.
     """
 
     def __init__(self, symbols, idle=None, gain=-4.0, offset=0.0, tau=2e-9, supply_ua=150.0):
@@ -46,6 +47,7 @@ class Case:
         self.extra = lambda k, t: 0.0
         self.held = lambda k, t: 0.0
         self.supply = lambda t: supply_ua * 1e-6
+        self.vdd = None
         self.starts = []
         at = TSTART
         for pd in self.idle:
@@ -112,7 +114,7 @@ class Case:
 
     def data(self, until=None):
         times = self.times(until)
-        return {
+        data = {
             "time": times,
             "v(vout)": [self.vout(t) for t in times],
             "v(vin)": [self.vin(t) for t in times],
@@ -120,6 +122,9 @@ class Case:
             "v(en)": [self.en(t) for t in times],
             "isup": [self.supply(t) for t in times],
         }
+        if self.vdd:
+            data["v(vdd)"] = [self.vdd(t) for t in times]
+        return data
 
     def vout_pwl(self):
         """VOUT as PWL points, 0.1 ns apart over the first 20 ns of amplify and 1 ns elsewhere."""
