@@ -90,7 +90,8 @@ bench runs output steps of 0.02 to 0.2 V in both directions, each after a full o
 `ringsize/measure.py` fits a straight line through the end-of-amplify values against the input
 steps and takes each cycle's settling error against that line, so offset and gain drop out while any
 memory of earlier residues stays in. The wake bench measures the conversions after 10 us and 1 ms powered
-down against the same kind of line.
+down against the same kind of line. The supply bench runs the settle pattern with a 10 mV sine at 37 MHz
+on VDD and prints the largest distance from the line over the 10 mV (vout_per_vdd).
 
 VOUT should be sampled before EN falls. As the stages switch off, the charge they couple into VG moves
 the floating output by a few mV (the wake bench prints it as hold_mv).

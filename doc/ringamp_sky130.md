@@ -11,9 +11,10 @@ signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
-corners of the specification and over 40 mismatch samples. Later commits added the residue bench, taught
-the measure its sized steps and changed documents and tests, but no size and neither the settle nor the
-wake deck.
+corners of the specification and over 40 mismatch samples. Later commits added the residue and supply
+benches, taught the measure its sized steps, moved the bench writer and the measure into ringsize and
+changed documents and tests, but no size and nothing in the settle and wake decks beyond the comment
+lines that name their writer and measure.
 
 ## Specification
 
@@ -29,6 +30,9 @@ wake deck.
 | pd_current (stretch) | at most 2 | 47.7 | uA | ff_hot | missed |
 | noise (stretch) | at most 150 |  | uVrms |  | not measured |
 | area (stretch) | at most 20000 | 22078 | um2 | bounding box | missed |
+| supply_rejection (stretch) | at most 0.1 | 0.261 | V/V | ss_cold | missed |
+
+supply_rejection comes from the supply bench on commit eab15b3 (section "Supply bench").
 
 The project adds three rows of its own from the wake bench, and two from the residue bench (its own
 configuration, `make residue` on commit 34e12b1, the design of f417cad):
@@ -372,6 +376,41 @@ step is settled by the small branch alone once the large branch has switched off
 damping of the linear loop, which is lowest at ss_hot (section "What holds the remaining misses"). The
 full steps of the same run stay within 0.064 % at ss_hot.
 
+### Supply bench
+
+The supply bench is the settle bench with a 10 mV sine at 37 MHz on VDD from t = 0. The warm-up, the
+measured pattern, the phases, VCM and the supply of the reference mirror are those of the settle deck, so
+only the amplifier's VDD pin sees the sine. A cycle of 65 ns holds 2.405 periods, so each measured cycle
+meets the sine 0.405 of a period later than the one before. The measure fits the settle bench's line and
+prints vout_per_vdd, the largest distance of VOUT from it over every measured cycle, from 25 ns after the
+amplify edge to the end of amplify, divided by 0.01 V. It reads v(vdd) back from the waveforms and
+prints nothing unless the sine there is within 1 % of the amplitude and frequency on the deck's
+`* supply:` line. Without the sine the same distance is error_pct times 0.4 V/V on this scale.
+
+`signoff sim signoff/ringamp_sky130.toml supply --corner CORNER --samples 0` on commit eab15b3 (the
+design of f417cad), one corner a run and two runs at a time. The ngspice times are read from the file
+times in each run folder:
+
+| corner | vout_per_vdd (V/V) | worst cycle | time after the edge (ns) | ngspice (s) |
+|---|---|---|---|---|
+| tt | 0.187 | 7 (-) | 39.95 | 28.8 |
+| ss_hot | 0.197 | 3 (+) | 39.95 | 26.0 |
+| ss_cold | 0.261 | 5 (+) | 39.33 | 28.8 |
+| ff_hot | 0.145 | 12 (0) | 39.95 | 35.8 |
+| ff_cold | 0.181 | 7 (-) | 39.95 | 34.0 |
+| sf | 0.167 | 3 (+) | 39.95 | 35.2 |
+| fs | 0.194 | 7 (-) | 39.95 | 33.4 |
+
+The settle bench run the same way at ss_cold gives 0.0895 %, which is 0.036 V/V on this scale, so the
+sine accounts for most of the 0.261 V/V. At six corners the largest distance is the end value itself:
+with the sine on VDD the end-of-amplify values scatter about the line, the farthest by 1.45 mV (ff_hot)
+to 2.61 mV (ss_cold). The cause is not located yet. The row misses at every corner, and these figures are the baseline that later cuts
+must not exceed.
+
+At tt, one run each with extraction took 36 s for the settle bench (33.1 s of ngspice), 44 s for the
+wake bench (41.7 s) and 32 s for the supply bench (28.8 s). `signoff run` now runs the supply bench at
+the seven corners as well, about 3.5 minutes of one core.
+
 ### Checks of the bench
 
 The new figures were compared once with runs of the first cut. With the amplify phase set to 100 ns
@@ -384,8 +423,8 @@ d9c1b7e, then `scripts/settle_crosscheck.py`):
 | ss_cold, up step after a zero output less up step after one - output | 10.6 mV | 10.48 mV |
 
 The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py`,
-`tests/test_wake_bench.py` and `tests/test_residue_bench.py`, and two of those tests run the settle and
-residue decks through ngspice with a stand-in for the amplifier.
+`tests/test_wake_bench.py`, `tests/test_residue_bench.py` and `tests/test_supply_bench.py`, and three of
+those tests run the settle, residue and supply decks through ngspice with a stand-in for the amplifier.
 
 ## Wire resistance
 
