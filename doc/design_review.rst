@@ -80,8 +80,8 @@ Architecture review
      - Standard-threshold switches at mid-rail showed up to 3 Mohm at ss and -40 C.
      - low
      - Every mid-rail switch is an LVT transmission gate, except the VG reset and the stage-1 short,
-       which are LVT NMOS switches with dummies since this cut's steady-state fixes (row E4 and the
-       datasheet give their on-resistance at ss_cold).
+       which are LVT NMOS switches with dummies since this cut's steady-state fixes (row E4 and
+       doc/ringamp_sky130_notes.md give their on-resistance at ss_cold).
      - settle bench at ss_cold (VOUT reaches VCM by the amplify edge); the tool's on-resistance
        check is not yet written
    * - R12
@@ -242,14 +242,15 @@ architecture's design review).
      - The locked configuration is judged on coupling capacitance with a 40 ns amplify phase and KLU.
        Wire resistance has its own configuration, signoff/ringamp_sky130_rc.toml, at tt, ss_hot,
        ss_cold and ff_hot, run by ``make rc``.
-     - the stage times that .ci/run prints; the resistive run named in doc/ringamp_sky130.md
+     - the stage times that .ci/run prints; the resistive runs named in doc/ringamp_sky130.md and
+       doc/ringamp_sky130_notes.md
    * - S2
      - A warm-up rule tested in each run doubles the runs, and a fixed count set at a fast corner
        reads the ss_hot miss four times low.
      - high
      - The warm-up count is set from a recorded run at ss_cold (two more cycles change no error_pct
        by more than 0.005 %) plus two cycles, and the warm-up has its own pattern.
-     - the recorded warm-up run in doc/ringamp_sky130.md
+     - the recorded warm-up run in doc/ringamp_sky130_notes.md
    * - S3
      - Four + outputs in a row crept up 0.23 mV at ss_cold, which a pattern of short runs never shows.
      - medium
@@ -295,14 +296,14 @@ with small ngspice probes of their own sizing (rows E1 to E8). Changes 1 to 4 an
      - Change 5 dropped. On the extraction PG1 and PG2 crept down from cycle to cycle and the settling
        error reached 3.3 % at tt (attempt 3, commit 318d19b); sampling only in the last 5 ns of
        auto-zero made it worse.
-     - attempt 3 in doc/ringamp_sky130.md
+     - attempt 3 in doc/ringamp_sky130_notes.md
    * - E2
      - By the plan's own figures the changes leave ss_hot at 0.15 % and the ff_hot current at
        308 uA.
      - high
      - Not fixed. The built changes leave settle_error at 0.214 % (ff_hot), 0.120 % (fs) and 0.110 %
        (ss_hot); the rows stay open with their analysis.
-     - signoff/pending, doc/ringamp_sky130.md
+     - signoff/pending, doc/ringamp_sky130_notes.md
    * - E3
      - A standard-threshold PMOS half cannot sample VBPS near 0.88 V at ss and -40 C.
      - high

@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from settle_measure import GAIN, SYMBOLS, MeasureError, missing_histories, seconds, sized_step  # noqa: E402
 
-# The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
+# The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130_notes.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
 WARMUP = "+ - - - - - -"
 MEASURED = "+ + + + + - - 0 + - + 0 -"

@@ -6,8 +6,8 @@ amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its spe
 settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
 while it amplifies. The present design meets the settling error in periodic steady state at the seven
 corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
-and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures and
-their causes. The sub-1 V bandgap that
+and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures, and
+`doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The sub-1 V bandgap that
 biases its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands
@@ -107,4 +107,4 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 | signoff/ | configurations, the locked limits and the open items |
 | scripts/ | netlist filler, bench writer, the benches' measurements, the warm-up record |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
-| doc/ | datasheet (doc/ringamp_sky130.md) and the design review |
+| doc/ | datasheet (doc/ringamp_sky130.md), its notes on attempts and diagnostic runs (doc/ringamp_sky130_notes.md), and the design review |

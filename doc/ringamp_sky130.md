@@ -15,6 +15,46 @@ corners of the specification and over 40 mismatch samples. Later commits added t
 the measure its sized steps and changed documents and tests, but no size and neither the settle nor the
 wake deck.
 
+## Design
+
+Three inverting stages close a loop through CIN = 4 CF (1 pF and 250 fF of MIM units). Stage 1 is an
+LVT inverter behind CAZ1, which sits between the virtual ground VG and the inverter input X1, and a small
+diode-connected inverter (MLP1, MLN1) on its output O1 sets its gain. Stage 2 is a second LVT inverter
+behind CAZ2, and its output O2 is the middle node. Stages 1 and 2 run from their own internal rails
+VDDA1 and VDDA2, each with a MOS capacitor (CDA1, CDA2) and fed by pass fingers that mirror IREF. The
+pass gate PG is held on its capacitor in amplify, so the stage currents follow IREF rather than the
+corner.
+
+The output stage has two branches. The large standard-threshold branch (MPL, MNL) slews the output and
+is biased off at rest by the deadzone VDZ = IREF x RDZ, about 0.17 V on the NMOS side and 0.24 V on the
+PMOS side. The small LVT branch (MPS, MNS) stays on and sets the steady-state transconductance. The four
+output gates hang from O2 on their own capacitors and sample the bias lines VBP, VBN, VBPS and VBNS in
+auto-zero, so at rest they sit at the deadzone biases whatever the trip points of stages 1 and 2. The
+bias lines come from replicas of the output devices and are held on capacitors while EN is low.
+
+The VG reset and the stage-1 short are LVT NMOS switches (16/0.15 um and 4/0.15 um) with quarter-width
+dummies on the stored node, driven by the complementary phase. At ss_cold the VG reset's 828 ohm
+against 1.79 pF gives stage 1 an auto-zero time constant of 1.5 ns by hand (az_tau_ns in the design
+file), and VG settles with 1.79 ns on the schematic (tests/test_design_figures.py). The notes give the
+working and the test on O1 that misses (section "Changes of this cut"). Every size is in
+`design/sky130/ringamp.json`, and the layout is the Magic script `layout/sky130/ringamp.tcl`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V) |
+| VIN | input | bottom plate of CIN |
+| VOUT | output | drives the 1 pF load and CF, high impedance while EN is low |
+| VCM | input | reset level, VDD/2 |
+| IREF | input | reference current, 5 uA sunk into the block |
+| EN | input | power-on, active high |
+| AZ | input | auto-zero, active high |
+
+| phase | EN | AZ | what happens |
+|---|---|---|---|
+| power-down | 0 | 0 | Stages and output branches are off, VOUT floats on its load and O2 is held at a replica inverter's trip point. The mirrors and replicas stay on (about 40 uA). |
+| auto-zero | 1 | 1 | Stages 1 and 2 are shorted at once. About 2 ns later VG and VOUT are reset to VCM and the output gates sample their biases. |
+| amplify | 1 | 0 | VOUT moves to VCM minus four times the VIN step. |
+
 ## Specification
 
 | row | limit | worst | unit | where | status |
@@ -45,6 +85,8 @@ DRC (KLayout deck and Magic's full rules), LVS and extraction pass. Each fault f
 the design at full strength: az_sense_swapped gives a step of 0.99 V at ff_cold (settle_step),
 deadzone_short 9.69 % at ss_cold and halved_output 0.830 % at ss_hot (settle_error).
 
+## Figures per corner
+
 Per corner, from the same run:
 
 | corner | settle_error (%) | history_mv | tail_pct | gain_error (%) | mean current (uA) |
@@ -65,247 +107,7 @@ period of about 10 ns, and at 55 ns into amplify, where the tail window opens, V
 aim of 0.08 %, and at ss_cold, ss_hot and ff_hot the tail exceeds 0.01 % although the settling error is
 met.
 
-## Changes of this cut
-
-The first cut's memory came from auto-zero that did not finish in 15 ns (section "Causes found on the
-first cut"). Attempts 1 and 2 changed the switches and the rail split and kept the architecture's nodes
-and phases:
-
-| change | reason |
-|---|---|
-| VG reset: LVT NMOS 16/0.15 um with a 4/0.15 um dummy on VG driven by AZIB, no PMOS half | settles VG with about 1.5 ns at ss_cold; an LVT PMOS of the same resistance carries about 16 times the channel charge |
-| stage-1 short: LVT NMOS 4/0.15 um with a 1/0.15 um dummy on X1 driven by SHB, no PMOS half | the old 0.42 um gate measured 27 kohm at ss_cold |
-| standard-threshold PMOS halves on O2P and O2PS, NMOS halves on O2N and O2NS | those gates swing about 0.3 V past a rail while the output slews, and the LVT halves conducted at 85 C |
-| PG routed in the upper channels only | it coupled 2.1 fF to VOUT and 1.9 fF to O1 |
-
-Attempt 4 changes three groups of sizes and nothing else:
-
-| change | reason |
-|---|---|
-| stage-1 diode load MLP1 1.625/0.35 um and MLN1 0.81/0.15 um, 0.65 of the earlier width | stage 1's gain at the auto-zero point at ss_cold rises from 6.9 to 9.4 (gm1 over the output conductance), so stage 2's trip point, which moves with VDDA2, counts less at the input |
-| pass devices and their diode 8/0.5 um a finger instead of 2/0.5 um, 16 fingers for VDDA1 and 14 for VDDA2 | the same mirror ratio at a quarter of the current density, so that at ss_cold the pass devices keep their current with about 0.16 V of room; with the higher gain alone ss_cold rang |
-| rail capacitors CDA1 and CDA2 8.1/13.5 um instead of 13.5/13.5 um | the rails recover faster after the output slews |
-
-The dummies are a quarter of the switch width. On an isolated node a half-width dummy cancels the charge
-(design review row E5), but in the circuit the quarter-width ones centre the output offset (step_v 0.386
-to 0.413 V over the corners) where half-width ones overshot (0.35 to 0.44 V in the trial that chose them).
-
-Stage 1's auto-zero time constant at ss_cold was worked by hand from the operating point (design file,
-az_tau_ns): the VG reset's 828 ohm against CIN + CF + CAZ1 = 1.79 pF gives 1.5 ns, and the short settles
-X1 with 0.36 ns behind it. After a VIN kick in auto-zero on the schematic, VG settles with 1.79 ns
-(tests/test_design_figures.py, held within 35 % of the hand figure). On attempt 2 the same test read O1
-and gave 1.53 ns. On attempt 4 O1 crosses zero about 6 ns after the kick and undershoots by 0.1 mV, so the
-ratio of its values at 7 and 11 ns gives 0.74 ns, and that test stays in as a listed miss.
-
-### Recorded attempts
-
-All figures are settle_error at the seven corners on the extraction with coupling capacitance, from
-`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the commit named, except attempt 4,
-whose row is the whole run above.
-
-| attempt | commit | change | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current |
-|---|---|---|---|---|---|---|---|---|---|---|
-| first cut | d9c1b7e | | 0.393 | 0.664 | 1.542 | 0.381 | 0.120 | 0.449 | 0.257 | 290.0 uA |
-| 1 | a4189f1 | switches as above, VG reset 8 um | 0.094 | 0.212 | 0.074 | 0.217 | 0.108 | 0.090 | 0.097 | 289.4 uA |
-| 2 | cdb983d | VG reset 16 um, finger split, PG routing | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
-| 3 | 318d19b | attempt 2 with pass gates held on 0.5 pF to their own rails, halved replica copies | 3.305 | 1.558 | 0.361 | 3.094 | 4.096 | 7.870 | 0.896 | 293.7 uA |
-| 4 | f417cad | attempt 2 with the three groups of sizes above | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 uA |
-
-Attempt 3 was built on diagnostic runs where the held gates followed their rails through ideal
-capacitors (ff_hot 0.116 % with a tail of 0.003 %, but 308 uA). Laid out, the gates dragged the diode
-node PGD with the rail steps at power-down and power-up (design review row E1): PGD ended auto-zero 13 mV
-below its DC level, PG1 and PG2 crept down from cycle to cycle, and the halved replica copies moved VBN
-from 0.446 V to 0.295 V at tt.
-
-Attempt 4 came from copies of attempt 2's extraction first, where a size was changed in the netlist
-(diagnostic, scored like the rail study below). Halving the stage-1 diode load took ff_hot to 0.068 % and
-fs to 0.070 %, but ss_hot rang to 0.156 % and ss_cold to 0.286 %; 0.7 of the width left ff_hot, ss_hot and fs
-near 0.1 % and ss_cold at 0.133 %, and pass fingers three times as wide brought ss_cold back to
-0.079 %. A diode-connected inverter of the stage-1 load's size on stage 2's rail took ss_hot to
-0.169 %, and stage 2 twice as wide took fs to 0.346 %. The sizes were then swept on the layout itself.
-Each row below changed the design file of d3cc9d9, drew and extracted the layout, and ran
-`signoff sim signoff/ringamp_sky130.toml settle --samples 0`. W is per finger for the pass devices:
-
-| diode load | pass W, fingers 1/2 | CDA1, CDA2 W (um) | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0.7 | 6, 17/14 | 13.5, 13.5 | 0.070 | 0.115 | 0.095 | 0.090 | 0.062 | 0.103 | 0.094 | 290.9 |
-| 0.75 | 6, 17/14 | 13.5, 13.5 | 0.064 | 0.116 | 0.107 | 0.116 | 0.067 | 0.099 | 0.077 | 290.9 |
-| 0.65 | 6, 17/14 | 13.5, 13.5 | 0.083 | 0.119 | 0.095 | 0.088 | 0.085 | 0.086 | 0.079 | 290.9 |
-| 0.7 | 6, 17/14 | 8.1, 8.1 | 0.049 | 0.083 | 0.102 | 0.073 | 0.054 | 0.074 | 0.095 | 291.2 |
-| 0.7 | 6, 17/14 | 6.075, 6.075 | 0.090 | 0.120 | 0.118 | 0.091 | 0.054 | 0.060 | 0.062 | 291.4 |
-| 0.7 | 6, 17/14 | 8.1, 6.075 | 0.085 | 0.116 | 0.110 | 0.072 | 0.050 | 0.078 | 0.072 | 291.3 |
-| 0.7 | 6, 17/14 | 6.075, 8.1 | 0.054 | 0.085 | 0.105 | 0.071 | 0.081 | 0.058 | 0.058 | 291.3 |
-| 0.75 | 6, 17/14 | 8.1, 8.1 | 0.094 | 0.114 | 0.094 | 0.096 | 0.060 | 0.063 | 0.087 | 291.3 |
-| 0.7 | 6, 18/13 | 8.1, 8.1 | 0.059 | 0.090 | 0.100 | 0.097 | 0.057 | 0.044 | 0.074 | 290.9 |
-| 0.7 | 8, 16/14 | 8.1, 8.1 | 0.059 | 0.084 | 0.089 | 0.085 | 0.046 | 0.059 | 0.066 | 289.3 |
-| 0.7 | 10, 15/14 | 8.1, 8.1 | 0.065 | 0.102 | 0.097 | 0.068 | 0.053 | 0.046 | 0.074 | 285.9 |
-| 0.7 | 8, 16/14 | 6.075, 8.1 | 0.061 | 0.080 | 0.086 | 0.077 | 0.054 | 0.061 | 0.089 | 289.4 |
-| 0.65 | 8, 16/14 | 8.1, 8.1 | 0.060 | 0.076 | 0.090 | 0.062 | 0.051 | 0.054 | 0.061 | 289.3 |
-| 0.65 | 8, 16/14 | 6.075, 8.1 | 0.054 | 0.086 | 0.093 | 0.072 | 0.041 | 0.062 | 0.051 | 289.4 |
-
-The last but one row is attempt 4. Neighbouring rows differ by 0.01 to 0.04 % at a corner, and not
-always in the same direction, so the figures carry that much uncertainty against a small change of the
-layout. Larger rail capacitors slowed the rails: 1.5 times CDA2 on a copy of attempt 2's extraction,
-edited to sizes near the first row's, gave 0.25 to 0.33 % at ff_hot, ss_hot and fs.
-
-After the whole run of attempt 4, a smaller CAZ2 was tried against its remaining misses. On copies of
-its extraction (diagnostic), CAZ2 of 11 or 12 um instead of 14 um brought the ringing mismatch sample 38
-at tt and 1.62 V under the tail limit (0.0069 and 0.0095 %) and the residue bench's worst cycle at ss_hot
-to 0.086 and 0.101 %, while a diode load on stage 2 made every case worse. Laid out, every smaller CAZ2 cost ff_hot
-(`signoff sim signoff/ringamp_sky130.toml settle --samples 0` on the design file of a10d81d so edited):
-
-| CAZ2 (um) | diode load | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
-|---|---|---|---|---|---|---|---|---|
-| 11 | 0.65 | 0.067 | 0.113 | 0.071 | 0.165 | 0.059 | 0.073 | 0.098 |
-| 12 | 0.65 | 0.080 | 0.098 | 0.084 | 0.126 | 0.051 | 0.072 | 0.084 |
-| 12 | 0.6 | 0.055 | 0.061 | 0.083 | 0.103 | 0.060 | 0.047 | 0.053 |
-| 13 | 0.65 | 0.058 | 0.074 | 0.089 | 0.1003 | 0.067 | 0.064 | 0.085 |
-
-None of them was taken further; their yield and residue figures were not run on the layout.
-
-### What holds the remaining misses
-
-On attempt 2 (df88de4) the current-fed rails VDDA1 and VDDA2 held most of the misses. They recovered
-with about 9 ns on 1.6 pF, since only each stage's own conductance (about 0.2 mS for stage 2) restores
-them, and they moved 36 to 80 mV while the output slewed. Attempt 4 makes stage 2's rail count less and
-the rails faster, and the settling error is met. What is left rings: the up steps at tt and 1.62 V in
-five mismatch samples, the small down steps of the residue bench at ss_hot, ss_cold and ff_hot, and the
-tails of 0.012 to 0.022 % at ss_cold, ss_hot and ff_hot.
-
-On attempt 4 the rails no longer carry most of it. With both rails held by ideal sources at their mean
-end-of-amplify values, on copies of its extraction (diagnostic), mismatch sample 38 kept a tail of
-0.0101 % (0.0144 % as built), the residue bench's worst cycle at ss_hot fell only to 0.092 % (0.126 %),
-and ss_cold rose from 0.090 to 0.157 %. Through 300 ohm the tail of sample 38 (0.0154 %), the residue
-cycle (0.167 %) and ss_cold (0.252 %) were all worse than as built. The
-remaining ringing is the damping of the loop itself, which is lowest at ss_hot. Wire resistance doubles
-the error at ss_cold and triples it at ff_hot, for a reason not located yet.
-
-The runs below are older and locate the rail misses of attempts 1 and 2.
-
-Diagnostic runs on attempt 1's extraction (commit a4189f1) with the two couplings into PG deleted, and
-ideal elements put into copies of the netlist:
-
-| run (diagnostic) | ff_hot | ss_hot |
-|---|---|---|
-| as extracted | 0.180 % | 0.204 % |
-| VDDA1 and VDDA2 ideal | 0.054 % | 0.103 % |
-| VDDA1 and VDDA2 as 1 kohm to their steady values | 0.051 % | 0.187 % |
-| VBP, VBN, VBPS and VBNS ideal | 0.170 % | 0.179 % |
-| PG ideal | 0.156 % | 0.227 % |
-
-Doubling or halving the rail capacitor on attempt 1 made both corners worse. With stiff rails ss_hot
-still rang on attempt 1: a small charge kick showed a damping of about 0.3 at 65 MHz, against 0.8 at
-ff_hot, and a smaller stage gain, a smaller small branch or a wider deadzone each made it worse. Each run
-edits a copy of the extracted netlist and is a diagnostic, not a design.
-
-### Rail study on attempt 2
-
-The rail study ran copies of the settle decks that signoff wrote in its whole run on df88de4, one corner
-per core, with signoff's ngspice start-up settings, each scored by scripts/settle_measure.py. The
-unedited copies give signoff's settle_error at all seven corners. Each edit changes only a copy of the
-extracted netlist, so each row is a diagnostic, not a design. An ideal source is set to that rail's mean
-end-of-amplify value at that corner in the unedited run. Blank cells were not run.
-
-| edit of the copy | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ff_hot current |
-|---|---|---|---|---|---|---|---|---|
-| none | 0.086 | 0.110 | 0.074 | 0.214 | 0.072 | 0.093 | 0.120 | 289.7 uA |
-| VDDA1 and VDDA2 held by ideal sources | 0.030 | 0.050 | 0.104 | 0.056 | 0.037 | 0.033 | 0.025 | 290.1 uA |
-| the same sources through 300 ohm | | 0.065 | 0.131 | 0.058 | | | | 290.1 uA |
-| the same sources through 1 kohm | | 0.120 | 0.183 | 0.048 | | | | 290.0 uA |
-| VDDA1 alone held by an ideal source | | 0.128 | | 0.086 | | | 0.071 | 289.9 uA |
-| VDDA2 alone held by an ideal source | | 0.158 | | 0.065 | | | 0.065 | 289.8 uA |
-| a flipped voltage follower on each rail | 2.574 | 2.602 | 0.194 | 0.999 | | | | 373.3 uA |
-| pass fingers mirroring a diode that a PMOS from the rail robs | 0.106 | 0.414 | 0.150 | 0.079 | | | | 359.4 uA |
-
-- Both rails matter. Held stiff together, every corner but ss_cold settles to 0.056 % or less; either
-  one alone leaves ss_hot above 0.1 %.
-- ss_cold gets worse as its rails get stiffer: 0.104 % with ideal sources, 0.131 % through 300 ohm and
-  0.183 % through 1 kohm, against 0.074 % as built. Its pass devices keep only about 0.16 V, so its
-  rails already sit near VDD. With a fixed rail the loop settles later (settle_ns 21.3 to 25.4 ns against
-  18.5 to 22.5 ns as built), and the steps that follow a -0.4 V output reach 0.095 to 0.104 %.
-- 300 ohm holds the hot corners (ss_hot 0.065 %, ff_hot 0.058 %); 1 kohm does not hold ss_hot.
-- Two transistor regulators were tried, each still with an ideal reference. In the first, each rail's
-  pass fingers take their gate from a node that a 5 uA sink pulls down and a 2/0.5 um PMOS from the rail
-  pulls up, the PMOS's gate one VSG below the reference: its rails rang with a period of 10 to 12 ns. In
-  the second, each rail's pass fingers mirror their own diode, and a PMOS from the rail takes part of the
-  diode's 10 uA sink current: it held ff_hot to 0.079 % but missed at ss_hot by 0.414 % with a tail of
-  0.19 %. Both moved the rails off their reference and drew 70 to 85 uA more at ff_hot, against the
-  10 uA left under the 300 uA limit.
-
-A hand estimate suggests why the first rang and the second left a tail at ss_hot. A regulator acts as a
-transconductance G0 from the rail with one inner pole wp, in parallel with the stage's conductance g and
-the rail capacitor C. The rail then has two poles with a damping
-zeta = (wp + g/C) / (2 sqrt((g + G0) wp / C)). For 300 ohm (G0 = 3.3 mS) on 1.6 pF with g = 0.2 mS,
-zeta = 0.5 needs wp of about 2 Grad/s (310 MHz) and zeta = 0.7 about 4 Grad/s; on 5 pF, zeta = 0.5 needs
-about 0.6 Grad/s (100 MHz). The inner node is the pass fingers' gate, about 0.1 pF, so 2 Grad/s takes
-about 0.2 mS there, some 13 uA at a gm/ID of 15, per rail and before the device that senses the rail,
-against the 10 uA left under the limit at ff_hot. This estimate was not checked against a simulation.
-
-Stiff rails would need either a stage whose trip point does not follow its rail, or current found
-elsewhere for a regulator of about 300 ohm per rail, and in both cases more speed at ss_cold, since it
-settles later with rails that no longer follow VDD. Either is an architecture change and would get a
-design review before it is built. Attempt 4 took neither path and changed sizes only, so the tails that
-stiff rails would remove are still there.
-
-## Benches
-
-### Settle bench
-
-Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. VIN steps 0.1 V
-1 ns after AZ falls and returns to VCM 5 ns after EN rises. The run starts with the DC point taken in
-auto-zero (EN and AZ high until 15 ns), so that the held bias lines start from their sources. Seven
-warm-up cycles (+ - - - - - -) are followed by thirteen measured cycles (+ + + + + - - 0 + - + 0 -),
-where + is an output step of +0.4 V and 0 a zero residue. The measured cycles put each step after a +,
-a 0, a - and a run of five of the other sign, and `tests/test_settle_bench.py` reads the pattern back from
-the deck and fails when a history is missing. A run is 1.3 us of simulated time.
-
-`scripts/settle_bench.py` writes the deck and `scripts/settle_measure.py`, signoff's post script, reads
-the waveforms it leaves. The end-of-amplify value of every measured cycle is taken 50 ps before EN falls,
-and a least-squares line is fitted through these values against the input steps. Offset and linear gain
-drop out of the fit, and whatever depends on the previous outputs stays in. For every measured cycle the
-bench prints error_pct, the largest distance of VOUT from the line from 25 ns after the amplify edge to
-the end of amplify, over 0.4 V. For every step it prints step_v and settle_ns. It also prints tail_pct
-(the largest change of VOUT over the last 10 ns of amplify, worst cycle), gain_error_pct (the slope
-against -4), history_mv (the largest spread of the end value over cycles with the same step), the three
-currents of every measured cycle, and settled, which is 1 only when every error_pct is within 0.1 %,
-every step_v within 0.38 to 0.42 V and tail_pct within 0.01 %. settle_ns is the full 39.95 ns where
-VOUT never stays within 0.1 % of the line.
-
-### Warm-up count
-
-The warm-up count is set by `scripts/warmup_record.py` at ss_cold, the corner that converged slowest,
-with reltol 1e-5 and 0.05 ns steps. Each warm-up is a mixed prefix and five - outputs. The rule takes the
-smallest count after which two more cycles change no measured error_pct by more than 0.005 %, and adds
-two. It was recorded on the extraction of commit d9c1b7e (the first cut), on that of commit cdb983d
-(attempt 2) and on that of f417cad (attempt 4, `scripts/warmup_record.py` on the ss_cold folder of the
-whole run, counts 5, 7 and 9, 185 s on three cores):
-
-| warm-up cycles | 5 | 7 | 9 |
-|---|---|---|---|
-| largest change against two more, d9c1b7e | 0.0023 % | 0.0011 % | 0.0007 % |
-| largest change against two more, cdb983d | 0.0024 % | 0.0030 % | |
-| largest change against two more, f417cad | 0.0020 % | 0.0008 % | |
-
-All three give 5 + 2 = 7. The solver settings matter here, because with the bench's own reltol of 1e-4 and
-0.1 ns steps two runs differ by about 0.005 % from solver noise alone (KLU against the default solver,
-or 0.1 ns against 0.05 ns steps). An earlier record from a DC point with EN low gave 11 + 2 cycles,
-because ngspice started the floating bias lines near mid-supply (VBN at 0.90 V against 0.446 V at tt).
-After 15 warm-up cycles its figures agreed with the present ones within 0.002 %.
-
-On attempt 4 the solver settings move the figure itself by more than that. The record's largest
-error_pct at ss_cold is 0.071 %, against 0.090 % in signoff's run with the bench's own settings, on the
-same measured pattern after a different warm-up. We have not looked into which of the two settings
-moves it. signoff's run counts, and its figures stand in this datasheet.
-
-### Wake bench
-
-The wake bench runs the same warm-up, six steady cycles (+ 0 - - 0 +) that give the line, and then four
-conversions after long power-downs: 10 us then -, 10 us then +, 1 ms then -, 1 ms then +. Each conversion
-is measured against the line of the steady cycles, which themselves follow 10 ns power-downs, so
-wake_error covers all three lengths. VIN keeps its last value through the power-down. The step limit is
-1 us, so that a millisecond costs little, with trtol 0.3: on a deck with the two 10 us wakes at tt, the
-errors stayed within 0.007 % of a run held to 0.1 ns steps throughout (516 s against 84 s), where the
-default trtol was 0.15 % off.
+The wake bench in the same run, with the errors in %:
 
 | corner | steady cycles | after 10 us (-, +) | after 1 ms (-, +) | VOUT change over 1 ms |
 |---|---|---|---|---|
@@ -317,42 +119,12 @@ default trtol was 0.15 % off.
 | sf | 0.040 | 1.204, 1.249 | 1.110, 1.135 | 15 mV |
 | fs | 0.068 | 1.158, 1.166 | 1.315, 1.293 | 447 mV |
 
-The first conversion after a power-down misses by far more than a steady one, even after 10 us at tt.
-Diagnostic runs on attempt 1's extraction at tt show why: in a 10 ns power-down the rails jump 55 to 70
-mV as the stage and pass switches open, and auto-zero brings them back, while in a long power-down VDDA2
-relaxes instead to the level its replica sets (1.349 V against 1.381 V after 10 ns at tt) and is still
-2.5 mV short at the end of auto-zero, which moves stage 2's trip point. The held pass gate PG adds to it,
-because its short refresh in a steady cycle never reaches the diode's level while a long power-down does
-(with PG driven ideally from PGD the error after 10 us fell from 1.1 % to 0.34 % at tt). At the hot
-corners VOUT and the held charges also leak. On attempt 4 the first conversion after 10 us or 1 ms
-errs 0.645 to 1.73 %, against 0.44 to 3.90 % on attempt 2, and wake_step is met (0.3814 V at ss_hot,
-against 0.3799 V). One steady cycle of the wake bench errs 0.109 % at ss_cold: the line there is fitted
-through six cycles of a different pattern, so it is not the settle bench's figure.
+The first conversion after 10 us or 1 ms errs 0.645 to 1.73 %, and wake_step is met (0.3814 V at
+ss_hot). The steady cycle at ss_cold is fitted through six cycles of a different pattern, so its
+0.109 % is not the settle bench's figure. The notes give the causes (section "Wake bench").
 
-### Residue bench
-
-The settle bench steps the output by a full 0.4 V or not at all, while the ADC hands the amplifier every
-residue up to 0.4 V. The residue bench runs the same warm-up and then sixteen measured cycles:
-
-    - +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2
-
-A word such as -0.05 is an output step in volts, and VIN moves a quarter of it the other way (12.5 mV up
-for -0.05). Each small residue follows a full output of the other sign, the largest history that works
-against it, and the sizes are run in both directions. The eight full steps between them give the
-line fit its spread of input and give history_mv, since each small residue is measured once.
-
-error_pct is printed for every measured cycle and is still taken over 0.4 V, so a small step that does
-not move at all shows as roughly its size over 0.4 V. step_v and settle_ns are printed for the full steps
-only, because settle_step holds every printed step_v within 0.38 to 0.42 V.
-
-The bench has its own configuration, `signoff/ringamp_sky130_residue.toml` (name
-ringamp_sky130-residue), on the extraction with coupling capacitance at the seven corners of the
-specification. Its rows are residue_error (every error_pct at most 0.1 %) and residue_current (every
-current_ua at most 300 uA). `make residue` runs it. It is not part of CI, because CI runs on two cores and
-has no room for seven more runs.
-
-`signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of f417cad) took 220 s
-of spec on four cores:
+For the residue bench, `signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of
+f417cad) took 220 s of spec on four cores:
 
 | corner | worst error_pct (%) | cycle | tail_pct | history_mv |
 |---|---|---|---|---|
@@ -365,40 +137,11 @@ of spec on four cores:
 | fs | 0.087 | - after +0.05 | 0.009 | 0.29 |
 
 Four cycles exceed 0.1 %, all of them small down steps after a full up output: -0.1 V (0.125 %) and
--0.2 V (0.126 %) at ss_hot, -0.1 V at ss_cold (0.101 %) and -0.2 V at ff_hot (0.107 %). They are not
-memory, since at ss_hot each ends within 0.11 mV of the line. They ring: at ss_hot the -0.1 V step is 0.50 mV
-from the line 25 ns after the edge and crosses it about 5 ns later, with a period near 10 ns. A small
-step is settled by the small branch alone once the large branch has switched off, so it shows the
-damping of the linear loop, which is lowest at ss_hot (section "What holds the remaining misses"). The
-full steps of the same run stay within 0.064 % at ss_hot.
+-0.2 V (0.126 %) at ss_hot, -0.1 V at ss_cold (0.101 %) and -0.2 V at ff_hot (0.107 %). They ring rather
+than remember the previous output (notes, section "Residue bench").
 
-### Checks of the bench
-
-The new figures were compared once with runs of the first cut. With the amplify phase set to 100 ns
-(`signoff sim signoff/ringamp_sky130.toml settle --corner CORNER --samples 0 --at tamp=100n` on commit
-d9c1b7e, then `scripts/settle_crosscheck.py`):
-
-| figure | earlier run | this bench |
-|---|---|---|
-| ss_hot, up step after - + against its own end value, from 25 ns | 0.166 % | 0.170 % |
-| ss_cold, up step after a zero output less up step after one - output | 10.6 mV | 10.48 mV |
-
-The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py`,
-`tests/test_wake_bench.py` and `tests/test_residue_bench.py`, and two of those tests run the settle and
-residue decks through ngspice with a stand-in for the amplifier.
-
-## Wire resistance
-
-`signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) extracts wire resistance and runs the settle
-bench at tt, ss_hot, ss_cold and ff_hot against settle_error, mean_current and settle_step. settle_yield
-is left out, since 40 resistive mismatch runs would take hours. One resistive run of the earlier 1.7 us
-deck took 396 s with KLU and 1409 s with the default solver, whose figures agreed with KLU's within
-0.003 %, against 75 s with coupling capacitance alone. Four corners take about 13 minutes of two cores,
-which CI cannot spare, so `make rc` runs the configuration, and it is run on every landing that changes a
-size or the layout.
-
-`signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit 34e12b1, the design of f417cad, took
-444 s of spec on four cores, the four corners in parallel:
+With wire resistance, `signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit 34e12b1, the
+design of f417cad, took 444 s of spec on four cores, the four corners in parallel:
 
 | corner | settle_error (%) | history_mv | tail_pct | least step_v (V) | mean current (uA) |
 |---|---|---|---|---|---|
@@ -408,96 +151,72 @@ size or the layout.
 | ff_hot | 0.185 | 0.81 | 0.011 | 0.3826 | 282.0 |
 
 settle_step and mean_current are met, and settle_error misses at ss_hot, ss_cold and ff_hot. Wire
-resistance adds far more to attempt 4 than it added to attempt 2 (df88de4: 0.107, 0.142, 0.112 and
-0.265 % in the same order): 0.11 to 0.12 % at ss_cold and ff_hot against 0.02 to 0.05 % before. We have not
-located it. The wider pass fingers and the narrower rail capacitors both change the rail wiring, so the
-rails are the first place to look. The first cut on the same configuration (commit d9c1b7e) gave 0.41,
-0.79, 0.99 and 0.49 %.
+resistance adds far more to attempt 4 than it added to attempt 2, and the cause is not located yet
+(notes, section "Wire resistance").
 
-## Causes found on the first cut
+## Benches
 
-These were found on the first cut, before the changes above, with ngspice runs on the extraction of
-commit 0eaa128, using the settle bench with node
-probes, a DC point with EN low and a 40 ns amplify phase unless a row says otherwise. Runs marked
-diagnostic change one thing in a copy of the netlist or deck to locate a cause. They are not design
-changes, and widened switches were not laid out again.
+### Settle bench
 
-**The memory is the offset that stage 1 stores on CAZ1.** In auto-zero VG gets two kicks. The VOUT reset
-couples the previous output through CF as the switches close, and VIN's return to VCM couples through
-CIN about 2 ns after the internal switches close. Both depend on the previous output, and neither happens
-after a zero output. VG then relaxes through its reset switch, and the current through CAZ1 flows through
-the stage-1 short, so at the end of auto-zero X1 is still away from O1. The stage-1 short (0.42/0.15 um
-NMOS with a 0.42/0.35 um PMOS) measures 27 kohm at the trip point at ss_cold, 14 kohm at ss_hot and
-4.2 kohm at tt, since the PMOS adds almost nothing (455 kohm at ss_cold). The VG reset measures 11.6, 4.5
-and 2.3 kohm.
+Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of amplify. VIN steps 0.1 V
+1 ns after AZ falls and returns to VCM 5 ns after EN rises. From a DC point taken in auto-zero (EN and AZ
+high until 15 ns), so that the held bias lines start from their sources, the deck runs seven warm-up
+cycles (+ - - - - - -) and thirteen measured cycles (+ + + + + - - 0 + - + 0 -), 1.3 us in all. Here +
+is an output step of +0.4 V and 0 a zero residue, and every step follows a +, a 0, a - and a run of five
+of the other sign. The warm-up count is the smallest after which two more cycles change no measured
+error_pct by more than 0.005 % at ss_cold, plus two (notes, section "Warm-up count").
 
-| ss_cold | O1 - X1 at the end of auto-zero | VOUT at the end of amplify |
-|---|---|---|
-| + after + | 8.3 mV | 1.2068 V |
-| + after - | 11.0 mV | 1.1986 V |
-| + after 0 | 0.8 mV | 1.2091 V |
+`scripts/settle_bench.py` writes the deck. `scripts/settle_measure.py`, signoff's post script, fits a
+least-squares line through the end-of-amplify values (50 ps before EN falls) against the input steps, so
+offset and linear gain drop out and memory stays in. It prints:
 
-| corner | run (diagnostic) | history_mv | settle_error (%) |
-|---|---|---|---|
-| ss_cold | as built | 10.4 | 1.53 |
-| ss_cold | auto-zero 25, 30, 45 ns | 0.60, 0.11, 0.02 | 0.118, 0.072, 0.057 |
-| ss_cold | stage-1 short 2, 4, 8 times wider | 4.0, 0.81, 0.55 | 0.59, 0.14, 0.096 |
-| ss_cold | VG reset 8 times wider | 4.3 | 0.75 |
-| ss_cold | both 8 times wider | 0.23 | 0.076 |
-| ss_cold | stage-2 short 8 times wider | 9.1 | 1.38 |
-| ss_cold | VDDA1 and VDDA2 ideal | 9.3 | 1.44 |
-| ss_cold | VBN, VBP, VBNS and VBPS ideal | 11.3 | 1.64 |
-| ss_cold | PG ideal | 10.4 | 1.55 |
-| tt | as built, stage-1 short 8x, VG reset 8x, auto-zero 45 ns | 2.4, 3.1, 0.62, 0.13 | 0.39, 0.49, 0.099, 0.034 |
+| name | meaning |
+|---|---|
+| error_pct | every measured cycle: the largest distance of VOUT from the line, from 25 ns after the amplify edge to the end of amplify, over 0.4 V |
+| step_v, settle_ns | every step, with settle_ns at the full 39.95 ns where VOUT never stays within 0.1 % of the line |
+| tail_pct | the largest change of VOUT over the last 10 ns of amplify, worst cycle |
+| gain_error_pct | the slope against -4 |
+| history_mv | the largest spread of the end value over cycles with the same step |
+| currents | the three currents of every measured cycle |
+| settled | 1 only when every error_pct is within 0.1 %, every step_v within 0.38 to 0.42 V and tail_pct within 0.01 % |
 
-At ss_cold the stage-1 short limits, and at tt the VG reset does. The rails, PG and the held bias lines
-do not cause the memory. The fix is to size the stage-1 short and the VG reset from their on-resistance at
-ss_cold, so that both settle within the 15 ns auto-zero. Returning VIN 1 ns into power-down instead made
-the memory 26.7 mV, so when VIN returns is a condition of use.
+`tests/test_settle_bench.py`, `tests/test_wake_bench.py` and `tests/test_residue_bench.py` test the
+measure on synthetic outputs, and the first reads the pattern back from the deck and fails when a history
+is missing. The notes compare the bench with runs of the first cut (section "Checks of the bench").
 
-**The held bias lines drift from the DC start.** With EN low at the DC point, VBN, VBP, VBNS and VBPS
-float and ngspice places them near mid-supply. BEN refreshes them only while EN is high, through roughly
-50 kohm into about 1 pF, and each 65 ns cycle removes about 65 % of the error (VBN at the end of
-power-down at tt: 0.454, 0.448, 0.4466, 0.4461 and 0.4459 V in cycles 4 to 8). At ss_hot with a 100 ns
-amplify phase the first up step erred 8.6 % from the DC start and 0.098 % with the lines started at their
-steady values (diagnostic .ic). This is why the earlier bench, two cycles from the DC start, gave 0.042 %
-where steady state gives 0.166 %. The bench now takes its DC point in auto-zero. On chip the same drift
-follows power-up, so the first cycles after power-up must be discarded.
+### Wake bench
 
-**The ss_hot up step undershoots late.** Against its own final value, with 100 ns of amplify, the up step
-after a down step errs 0.170 %. It undershoots by 0.5 to 0.9 mV 24 to 28 ns after the edge as O2 rings.
-Each row below adds to the one above it (diagnostic).
+After the same warm-up, six steady cycles (+ 0 - - 0 +) give the line, and four conversions follow long
+power-downs (10 us then -, 10 us then +, 1 ms then -, 1 ms then +). VIN keeps its last value through the
+power-down. The step limit is 1 us with trtol 0.3 (notes, section "Wake bench").
 
-| ss_hot, 100 ns amplify | + after - (%) | - after - (%) |
-|---|---|---|
-| as built | 0.170 | 0.096 |
-| auto-zero 45 ns (history_mv 3.0 to 0.16) | 0.175 | 0.122 |
-| and ideal bias lines | 0.123 | 0.090 |
-| and ideal PG | 0.101 | 0.086 |
-| or, in place of PG, ideal VDDA1 and VDDA2 | 0.093 | 0.067 |
+### Residue bench
 
-At the end of auto-zero VBP sits 7 to 21 mV below its held value and VBPS about 15 mV below, because
-auto-zero connects O2P and O2PS, whose charge depends on the previous output, onto the lines, and BEN
-cannot restore them in time. An ideal VBPS 20 mV lower raised the error from 0.123 to 0.171 %. VDDA2
-falls about 6 mV during amplify. The fix is a larger hold capacitance or a lower-impedance refresh of VBP
-and VBPS in auto-zero, a steadier VDDA2, and then more damping of the up step.
+After the same warm-up, sixteen measured cycles put every residue size, in both directions, after a full
+output of the other sign:
 
-The pass devices have little room at ss_cold, where MPM1 is in triode:
+    - +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2
 
-| corner | VDD - VDDA1 | MPM1 VSD, VDSAT | VDD - VDDA2 |
-|---|---|---|---|
-| ss_cold | 0.145 V | 0.125, 0.156 V | 0.136 V |
-| tt | 0.476 V | 0.443, 0.190 V | 0.457 V |
-| ss_hot | 0.307 V | 0.278, 0.198 V | 0.288 V |
+A word such as -0.05 is an output step in volts, and VIN moves a quarter of it the other way (12.5 mV up
+for -0.05). The eight full steps give the line its spread of input and give history_mv. error_pct is
+still taken over 0.4 V, and step_v and settle_ns are printed for the full steps only, since settle_step
+holds every printed step_v within 0.38 to 0.42 V. The configuration `signoff/ringamp_sky130_residue.toml`
+(name ringamp_sky130-residue) runs it on the extraction with coupling capacitance at the seven corners,
+against residue_error (every error_pct at most 0.1 %) and residue_current (every current_ua at most
+300 uA). `make residue` runs it outside CI, which has two cores and no room for seven more runs.
 
-With ideal rails or an ideal PG the gain error at ss_cold falls from 0.76 % to 0.36 % or 0.33 %, so about
-half of it comes from the rails and PG moving with the output level, not from the loop gain alone.
+### Wire resistance
+
+`signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) extracts wire resistance and runs the settle
+bench at tt, ss_hot, ss_cold and ff_hot against settle_error, mean_current and settle_step, without
+settle_yield. Four corners take about 13 minutes of two cores, so `make rc` runs it outside CI on every
+landing that changes a size or the layout (notes, section "Wire resistance").
 
 ## Use
 
 Raise EN and AZ together and hold AZ for 15 ns. Step VIN no earlier than 1 ns after AZ falls and return
-it to VCM 5 ns after EN rises, as the benches do; other return times are not characterised. When AZ falls
+it to VCM 5 ns after EN rises, as the benches do. Other return times are not characterised. When AZ falls
 the stage shorts open about 0.1 ns before AZI opens the VG and VOUT resets and the output-gate sampling
 switches, and the pass gates are sampled through auto-zero and power-down. The 25 ns of settling count
 from the AZ edge. Sample VOUT before EN falls. Discard the conversions of the first cycles after power-up
-and after a long power-down. IREF is 5 uA sunk into the block, and the bias stays on while EN is low.
+and after a long power-down. The bias stays on while EN is low.
