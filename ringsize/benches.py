@@ -6,7 +6,7 @@ import sys
 
 from .measure import GAIN, SYMBOLS, MeasureError, missing_histories, read_supply, seconds, sized_step
 
-# The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130.md: the
+# The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130_notes.md: the
 # smallest count after which two more cycles change no error_pct by more than 0.005 %, plus two.
 WARMUP = "+ - - - - - -"
 MEASURED = "+ + + + + - - 0 + - + 0 -"
