@@ -1,10 +1,13 @@
 """The ringsize command."""
 import argparse
+import json
 import os
 import pathlib
 import sys
+import time
 
 from . import kits, tables
+from .circuit import CircuitError
 from .lookup import TableError
 
 
@@ -30,6 +33,20 @@ def tables_command(args):
     return 0
 
 
+def loop_command(args):
+    from . import ringamp
+    started = time.monotonic()
+    results = ringamp.run(args.kit, args.design, args.corner, args.root, args.tables)
+    text = ringamp.report(args.kit, args.design, ringamp.AS_BUILT, results)
+    if args.json:
+        path = pathlib.Path(args.json)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(ringamp.figures(results), indent=1) + "\n")
+    print(text)
+    print(f"\nringsize loop: {len(results)} corners in {time.monotonic() - started:.1f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ringsize", description="Sizing tool of the modest-ring blocks.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,9 +56,19 @@ def main(argv=None):
     measure.add_argument("--out", default="build/tables", help="folder that receives KIT/DEVICE_CORNER.npz")
     measure.add_argument("--jobs", type=int, default=cores(), help="ngspice runs at once, one thread each")
     measure.add_argument("--root", default=".", help="the project, for its signoff limits files")
+    model = commands.add_parser("loop", help="the small-signal loop of a ring amplifier design at every corner")
+    model.add_argument("--kit", required=True, help="sky130 or sg13g2")
+    model.add_argument("design", help="design/KIT/ringamp.json")
+    model.add_argument("--corner", action="append", help="a corner of signoff/ringamp_KIT.limits.toml (default: all)")
+    model.add_argument("--tables", default="build/tables", help="folder that holds KIT/DEVICE_CORNER.npz")
+    model.add_argument("--root", default=".", help="the project, for its limits files and templates")
+    model.add_argument("--json", help="also write the predictions per corner to this file")
     args = parser.parse_args(argv)
+    from .ringamp import ModelError
     try:
+        if args.command == "loop":
+            return loop_command(args)
         return tables_command(args)
-    except (kits.KitError, TableError) as error:
+    except (kits.KitError, TableError, CircuitError, ModelError) as error:
         print(f"ringsize: {error}", file=sys.stderr)
         return 1
