@@ -26,6 +26,8 @@ benchmark:
 	mkdir -p build/benchmark
 	$(PYTHON) -m ringsize tables --kit sky130 --jobs 2 --out build/benchmark/tables > build/benchmark/tables.out
 	tail -n 1 build/benchmark/tables.out
+	$(PYTHON) -m ringsize loop --kit sky130 $(DESIGN) --tables build/benchmark/tables > build/benchmark/loop.out
+	tail -n 1 build/benchmark/loop.out
 
 netlist: $(NETLIST)
 

@@ -14,8 +14,8 @@ import numpy
 
 from . import circuit as circuits
 from . import kits
-from .loop import (Network, LoopError, crossover, describe, loop_gain, magnitude_at, poles, settling_pair,
-                   settling_time, step)
+from .loop import (Network, LoopError, crossover, describe, feedback_gain, poles, settling_pair, settling_time,
+                   step)
 
 LOAD = 1e-12
 RIPPLE_HERTZ = 37e6
@@ -55,7 +55,7 @@ def levels(en, az):
 @dataclass
 class Stage:
     name: str
-    input: str
+    inputs: tuple
     output: str
     gm: tuple
     current: str
@@ -79,8 +79,8 @@ class Topology:
 AS_BUILT = Topology(
     name="current-fed rails",
     stages=(
-        Stage("1", "X1", "O1", ("M1P", "M1N"), "MENP1", ("VDDA1",), ("MPM1", "M1P", "M1N")),
-        Stage("2", "X2", "O2", ("M2P", "M2N"), "MENP2", ("VDDA2",), ("MPM2", "M2P", "M2N")),
+        Stage("1", ("X1",), "O1", ("M1P", "M1N"), "MENP1", ("VDDA1",), ("MPM1", "M1P", "M1N")),
+        Stage("2", ("X2",), "O2", ("M2P", "M2N"), "MENP2", ("VDDA2",), ("MPM2", "M2P", "M2N")),
     ),
     output_devices=("MPS", "MNS", "MPL", "MNL"),
     output_current="MENPO",
@@ -119,6 +119,7 @@ class Result:
     offsets: dict = field(default_factory=dict)
     extremes: dict = field(default_factory=dict)
     ripple_amplify: float = float("nan")
+    output_trip: dict = field(default_factory=dict)
 
 
 def reference_current(kit, settings, tables):
@@ -172,21 +173,29 @@ def stage_figures(block, solution, network, stage):
     biases = solution.biases
     gm = sum(biases[name].values["gm"] for name in stage.gm)
     current = biases[stage.current].values["id"]
-    opened = network.forcing([stage.input])
-    values = opened.solve(0.0, {stage.input: 1.0})
+    opened = network.forcing(stage.inputs)
+    values = opened.solve(0.0, {node: 1.0 for node in stage.inputs})
     gain = -values[stage.output].real
     return {"name": stage.name, "current": current, "gm": gm, "gain": gain}
 
 
 def trip_sensitivity(network, stage, supplies):
     """d(trip point)/d(supply) of a stage, with its output held: the supply's short-circuit current over gm's."""
-    held = network.forcing([stage.input, stage.output] + [node for node in supplies if node not in network.forced])
+    held = network.forcing(list(stage.inputs) + [stage.output]
+                           + [node for node in supplies if node not in network.forced])
     found = {}
-    through_input = held.current_into(stage.output, 0.0, held.solve(0.0, {stage.input: 1.0}))
+    through_input = held.current_into(stage.output, 0.0, held.solve(0.0, {node: 1.0 for node in stage.inputs}))
     for supply, levels_of in supplies.items():
         values = held.solve(0.0, levels_of)
         found[supply] = -(held.current_into(stage.output, 0.0, values) / through_input).real
     return found
+
+
+def output_trip(network, stage, sensitivity):
+    """How far a stage's trip point moves per volt of its own output, through the supply nodes that follow it."""
+    held = network.forcing(list(stage.inputs) + [stage.output])
+    values = held.solve(0.0, {stage.output: 1.0})
+    return sum(value * values[node].real for node, value in sensitivity.items() if node in values and node != "VDD")
 
 
 def headroom(solution, names):
@@ -268,11 +277,13 @@ def powerdown_levels(block, vdd, amplify):
     return solution.voltages
 
 
-def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT):
+def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT, extremes=True):
     """The model at one corner, and its loop again at the extremes of the small branch's offset."""
     block = build(template, design, kit, corner, tables)
     iref = reference_current(kit, dict(settings, name=corner), tables)
-    result = analyse_block(block, settings, iref, topology, full=True)
+    result = analyse_block(block, settings, iref, topology, full=extremes)
+    if not extremes:
+        return result
     shifts = mismatch_offsets(kit, design, topology)
     # a negative threshold shift gives the small branch more current than its replica
     for label, sign in (("more", -1.0), ("less", 1.0)):
@@ -296,10 +307,7 @@ def analyse_block(block, settings, iref, topology, full):
     quiescent = amplify.biases[topology.output_current].values["id"]
     supply_current = supply_draw(block, amplify, vdd) + iref
 
-    first = topology.stages[0]
-    injection = [(amplify.biases[name].drain, amplify.biases[name].source, amplify.biases[name].values["gm"])
-                 for name in first.gm]
-    gain = loop_gain(network, injection, first.input, HERTZ)
+    gain = feedback_gain(network, "VOUT", "VG", HERTZ)
     times = numpy.linspace(0.0, STEP_WINDOW, 40001)
     try:
         crossing, margin = crossover(HERTZ, gain)
@@ -315,8 +323,7 @@ def analyse_block(block, settings, iref, topology, full):
     if not full:
         return result
 
-    opened = network.without([(row, first.input, sign * gm) for drain, source, gm in injection
-                              for row, sign in ((drain, 1.0), (source, -1.0))])
+    opened = network.forcing(["VOUT"])
     result.open_poles = poles(opened)
     result.closed_poles = poles(network)
     result.ripple_v_per_v, result.ripple_amplify = supply_ripple(block, autozero, amplify, network, vdd)
@@ -325,6 +332,7 @@ def analyse_block(block, settings, iref, topology, full):
         for rail in stage.rails:
             supplies[rail] = {rail: 1.0}
         result.trip[stage.name] = trip_sensitivity(network, stage, supplies)
+        result.output_trip[stage.name] = output_trip(network, stage, result.trip[stage.name])
     result.headroom = headroom(amplify, topology.saturated)
     down = powerdown_levels(block, vdd, amplify)
     result.held = held_excursions(block, amplify, network, topology, fixed, vdd, down)
@@ -529,3 +537,30 @@ def figures(results):
         }
         found[result.corner] = entry
     return found
+
+
+def damping_sensitivity(template, design, kit, corner, settings, tables, topology=AS_BUILT, factor=1.25):
+    """The change of the final settling's damping when each MOS or capacitor is made factor times larger.
+
+    A MOS is widened, a capacitor grows in area. Returns (name, zeta, change) from the largest change,
+    and the unchanged damping.
+    """
+    import copy
+    base = analyse(template, design, kit, corner, settings, tables, topology, extremes=False)
+    found = []
+    for group in ("mos", "mim"):
+        for name, entry in design.get(group, {}).items():
+            changed = copy.deepcopy(design)
+            if group == "mos":
+                changed[group][name]["W"] = entry["W"] * factor
+            else:
+                side = math.sqrt(factor)
+                changed[group][name].update(W=entry["W"] * side, L=entry["L"] * side)
+            try:
+                other = analyse(template, changed, kit, corner, settings, tables, topology, extremes=False)
+            except Exception as error:  # a change without an operating point is reported, not hidden
+                found.append((name, float("nan"), str(error).splitlines()[0]))
+                continue
+            found.append((name, other.zeta, other.zeta - base.zeta))
+    found.sort(key=lambda entry: -abs(entry[2]) if isinstance(entry[2], float) else 0.0)
+    return base.zeta, found
