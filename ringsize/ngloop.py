@@ -98,6 +98,7 @@ class Device:
 class Netlist:
     lines: list
     start: int
+    stop: int
     devices: list
 
     def nets(self):
@@ -137,7 +138,7 @@ def read_netlist(path):
         devices.append(Device(words[0], positional[-1].lower(), tuple(net.lower() for net in positional[:-1])))
     if not devices:
         raise LoopError(f"{path}: the ringamp subcircuit holds no devices")
-    return Netlist(lines, start, devices)
+    return Netlist(lines, start, stop, devices)
 
 
 def exposed_nodes():
@@ -159,12 +160,15 @@ def probe_copy(netlist, path):
 
     lines = list(netlist.lines)
     lines[netlist.start] = lines[netlist.start].rstrip() + " " + " ".join((PLATE,) + exposed_nodes())
-    for index in range(netlist.start + 1, len(lines)):
+    # The extraction also couples VOUT to VG by 13 fF of wiring beside CF. Left on VOUT it would be a
+    # second feedback path that the probe does not open, and at tt it cut the measured loop gain from
+    # about 700 to 18, so its VOUT end moves to the plate with CF's.
+    for index in range(netlist.start + 1, netlist.stop):
         words = lines[index].split()
-        if words and words[0] == feedback[0].name:
-            lines[index] = " ".join(PLATE if position and "=" not in word and word.lower() == "vout" else word
+        nodes = [word.lower() for word in words[1:3]]
+        if words and (words[0] == feedback[0].name or (words[0][0] in "cC" and sorted(nodes) == ["vg", "vout"])):
+            lines[index] = " ".join(PLATE if position in (1, 2) and word.lower() == "vout" else word
                                     for position, word in enumerate(words))
-            break
     path.write_text("\n".join(lines) + "\n")
 
 

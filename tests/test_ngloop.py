@@ -336,7 +336,8 @@ def test_probe_copy(tmp_path):
     assert lines[1].split()[10:] == [ngloop.PLATE, *ngloop.exposed_nodes()]
     assert "X15 vg cfplate sky130_fd_pr__cap_mim_m3_1 l=11 w=11" in lines
     assert "X8 VOUT o2ps sop VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5" in lines
-    assert "Cw1 VOUT vg 3.4e-16" in lines
+    assert "Cw1 cfplate vg 3.4e-16" in lines
+    assert "Cw0 vg VSS 1.2e-15" in lines
 
 
 @pytest.mark.parametrize("edit, message", [
