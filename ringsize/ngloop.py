@@ -38,7 +38,7 @@ ROLES = {
 }
 
 # The held nodes hang on 1e12 ohm. The smallest of them (O2PS and O2NS, about 50 fF) puts the
-# resistor's pole near 3 Hz, far below the 1 kHz the sweeps start at. What a node leaks in DC
+# resistor's pole at a few Hz, far below the 1 kHz the sweeps start at. What a node leaks in DC
 # (junctions, off switches, gmin) is a few pA, so volts across 1e12 ohm: it is measured first with
 # the node on an ideal source, and the resistor's source is offset by that current times 1e12 ohm.
 HOLD_OHMS = 1e12
@@ -162,7 +162,7 @@ def probe_copy(netlist, path):
     lines[netlist.start] = lines[netlist.start].rstrip() + " " + " ".join((PLATE,) + exposed_nodes())
     # The extraction also couples VOUT to VG by 13 fF of wiring beside CF. Left on VOUT it would be a
     # second feedback path that the probe does not open, and at tt it cut the measured loop gain from
-    # about 700 to 18, so its VOUT end moves to the plate with CF's.
+    # 334 to 18, so its VOUT end moves to the plate with CF's.
     for index in range(netlist.start + 1, netlist.stop):
         words = lines[index].split()
         nodes = [word.lower() for word in words[1:3]]
