@@ -4,6 +4,7 @@ import decimal
 import pathlib
 import sys
 
+from . import kits
 from .measure import GAIN, SYMBOLS, MeasureError, missing_histories, read_supply, seconds, sized_step
 
 # The warm-up count comes from the recorded run at ss_cold in doc/ringamp_sky130_notes.md: the
@@ -16,9 +17,15 @@ RESIDUES = "- +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2"
 SUPPLY = "10m 37meg"
 AMPLIFY = "40n"
 
-KITS = {
-    "sky130": "XRREF r06 rsense 0 sky130_fd_pr__res_xhigh_po W=0.35 L=16.3",
-}
+def reference_line(kit_name):
+    """The bench's reference resistor, of the kit's deadzone type, from the kit's own reference."""
+    kit = kits.kit(kit_name)
+    name, width, length, _ = kit.reference
+    return kit.resistor_line("REF", "r06", "rsense", kit.passive(name), width, length)
+
+
+# the kits whose benches are written; the SG13G2 amplifier has no bench yet
+BENCH_KITS = ("sky130",)
 
 HEADER = """\
 .param tstart=15n tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
@@ -161,7 +168,7 @@ def deck_text(title, kit, amplify, params, starts, pds, symbols, footer, vdd_sou
     text = [
         *title,
         "",
-        HEADER.format(amplify=amplify, resistor=KITS[kit], vdd_source=vdd_source),
+        HEADER.format(amplify=amplify, resistor=reference_line(kit), vdd_source=vdd_source),
         *params,
         PHASES,
         *phase_lines("VEN", starts, pds, "taz+tamp"),
@@ -215,7 +222,7 @@ def probe_text(probes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--kit", default="sky130", choices=sorted(KITS))
+    parser.add_argument("--kit", default="sky130", choices=BENCH_KITS)
     parser.add_argument("--out", default="benches", help="folder that receives KIT/ringamp_tb_*.spice")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.out) / args.kit

@@ -35,6 +35,7 @@ class Mos:
     width: float
     copies: int = 1
     shift: float = 0.0
+    fingers: int = 1
 
     @property
     def is_capacitor(self):
@@ -142,7 +143,7 @@ def mos_element(name, nodes, entry, kit):
     if width <= 0 or length <= 0 or fingers < 1 or copies < 1:
         raise CircuitError(f"{name}: W, L, nf and m must be positive")
     # W is the total over the fingers, and m copies sit in parallel
-    return Mos(name, *nodes, device, length, width, copies)
+    return Mos(name, *nodes, device, length, width, copies, fingers=fingers)
 
 
 def passive(tables, kit, entry, corner, kind):
@@ -200,6 +201,11 @@ class Devices:
         self.polarity = numpy.array([int(circuit.groups[(element.device, element.length)].table.data["polarity"])
                                      for element in self.mos])
         self.scale = numpy.array([element.width * element.copies for element in self.mos])
+        finger = numpy.array([element.width / element.fingers for element in self.mos])
+        index, weight, inside = self.bank.width_weights(finger)
+        self.finger = (index, weight)
+        self.outside_width = [(element, width) for element, width, flag in zip(self.mos, finger, inside)
+                              if not flag and not element.is_capacitor]
         self.capacitor = numpy.array([element.is_capacitor for element in self.mos], dtype=bool)
         # a MOS capacitor longer than the table is read at its longest length and scaled by area
         self.stretch = numpy.array([element.length / circuit.groups[(element.device, element.length)].length
@@ -215,6 +221,11 @@ class Devices:
         vgs = p * (vector[self.gate] - vector[source]) - shift
         vds = p * (vector[drain] - vector[source])
         vsb = p * (vector[source] - vector[self.bulk])
+        if strict and self.outside_width:
+            element, width = self.outside_width[0]
+            widths = self.bank.widths
+            raise TableError(f"{element.name}: a finger of {width:g} um lies outside the measured widths "
+                             f"({widths[0]:g} to {widths[-1]:g} um) of {element.device} at {self.corner}")
         if strict:
             active = ~self.capacitor
             problem = self.bank.outside(numpy.where(active, vgs, 0.0), numpy.where(active, vds, 0.1),
@@ -225,7 +236,7 @@ class Devices:
                 table = self.bank.groups[self.members[number]].table
                 raise TableError(f"{table.path}: {name} = {value:.4g} of {element.name} lies outside the table "
                                  f"({axis[0]:g} to {axis[-1]:g}) at {self.corner}")
-        values = self.bank.evaluate(self.members, vgs, vds, vsb)
+        values = self.bank.evaluate(self.members, vgs, vds, vsb, self.finger)
         for quantity in values:
             values[quantity] = values[quantity] * self.scale
         for quantity in ("id", "gm", "gds", "gmb"):
@@ -476,3 +487,130 @@ def small_signal(circuit, solution):
     _, conductance = kcl(circuit, solution.voltages, solution.biases, index)
     conductance = conductance + GMIN * numpy.eye(len(nodes))
     return nodes, conductance, capacitance(circuit, solution.biases, index)
+
+
+# reading an extracted netlist
+
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+
+
+def template_devices(template, design):
+    """name -> (kind, nodes, type) of every device of a template filled from a design file."""
+    found = {}
+    for line in template.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        match = FIELD.fullmatch(words[-1])
+        if not match:
+            continue
+        name, nodes = match.group(1), tuple(node.upper() for node in words[1:-1])
+        for kind in ("mos", "mim", "resistor"):
+            if name in design.get(kind, {}):
+                found[name] = (kind, nodes, design[kind][name]["type"])
+    return found
+
+
+def number(text, where):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        if text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except (ValueError, IndexError):
+        raise CircuitError(f"{where}: '{text}' is not a number") from None
+
+
+def parse_extracted(text, template, design, kit, corner, tables, drop=()):
+    """The elements of an extracted netlist, its fingers gathered under the template's device names.
+
+    A MOS, capacitor or resistor takes the name of the template device of the same type on the same
+    nets (drain and source either way round); the fingers of one device add up. Wiring capacitances
+    are kept as they are, parallel ones summed.
+    """
+    devices = template_devices(template, design)
+    prefix = f"sky130_fd_pr__" if kit.name == "sky130" else "sg13_"
+    mos_found, mim_found, resistor_found, wiring = {}, {}, {}, {}
+    unmatched = []
+    for number_line, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        where = f"extracted line {number_line}"
+        if words[0].upper().startswith("C") and len(words) >= 4:
+            a, b = sorted((words[1].upper(), words[2].upper()))
+            if a != b:
+                wiring[(a, b)] = wiring.get((a, b), 0.0) + number(words[3], where)
+            continue
+        if not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words if word.startswith(prefix)), None)
+        if model is None:
+            raise CircuitError(f"{where}: no {kit.name} device in '{line.strip()}'")
+        nodes = [word.upper() for word in words[1:words.index(model)]]
+        parameters = {key.lower(): value for key, value in PARAMETER.findall(line)}
+        kind = model[len(prefix):]
+        if kind.startswith("res_"):
+            base, _, width = kind.rpartition("_")
+            width = float(width.replace("p", ".")) if width.replace("p", "").isdigit() else number(parameters["w"], where)
+            name = match_device(devices, "resistor", base, nodes[:2])
+            value = PassiveTable.load(tables, kit.name, base, corner, "resistor").value(width, number(parameters["l"], where))
+            resistor_found.setdefault(name, []).append((nodes, value))
+            continue
+        if kind.startswith("cap_"):
+            if nodes[0] == nodes[1]:
+                continue
+            name = match_device(devices, "mim", kind, nodes[:2])
+            value = PassiveTable.load(tables, kit.name, kind, corner, "capacitor").value(
+                number(parameters["w"], where), number(parameters["l"], where))
+            mim_found.setdefault(name, []).append((nodes, value))
+            continue
+        kit.device(kind)
+        if len(nodes) != 4:
+            raise CircuitError(f"{where}: MOS with {len(nodes)} nodes")
+        name = match_device(devices, "mos", kind, nodes)
+        width, length = number(parameters["w"], where), number(parameters["l"], where)
+        copies = int(float(parameters.get("m", "1")))
+        if name is None:
+            unmatched.append(words[0])
+            name = words[0]
+        entry = mos_found.setdefault(name, {"nodes": nodes, "type": kind, "L": length, "W": 0.0, "fingers": 0})
+        if abs(entry["L"] - length) > 1e-9:
+            raise CircuitError(f"{where}: {name} has fingers of L {entry['L']:g} and {length:g}")
+        entry["W"] += width * copies
+        entry["fingers"] += copies
+    elements = []
+    for name, entry in mos_found.items():
+        if name in drop:
+            continue
+        nodes = entry["nodes"]
+        elements.append(Mos(name, *nodes, entry["type"], entry["L"], entry["W"], 1, fingers=entry["fingers"]))
+    for name, parts in mim_found.items():
+        elements.append(Capacitor(name, *parts[0][0][:2], sum(value for _, value in parts)))
+    for name, parts in resistor_found.items():
+        if len(parts) != 1:
+            raise CircuitError(f"the extraction holds {len(parts)} resistors for {name}")
+        elements.append(Resistor(name, *parts[0][0][:2], parts[0][1]))
+    for (a, b), value in wiring.items():
+        elements.append(Capacitor(f"CW_{a}_{b}", a, b, value))
+    missing = [name for name, (kind, _, _) in devices.items()
+               if kind == "mos" and name not in mos_found and name not in drop]
+    if missing:
+        raise CircuitError(f"the extraction has no device for {', '.join(sorted(missing)[:8])}")
+    circuit = Circuit(kit.name, corner, elements)
+    load_groups(circuit, kit, tables)
+    return circuit
+
+
+def match_device(devices, kind, device_type, nodes):
+    """The template device of this kind and type on these nets, or None."""
+    for name, (found_kind, found_nodes, found_type) in devices.items():
+        if found_kind != kind or found_type != device_type:
+            continue
+        if kind == "mos":
+            if found_nodes[1] == nodes[1] and found_nodes[3] == nodes[3] and \
+                    {found_nodes[0], found_nodes[2]} == {nodes[0], nodes[2]}:
+                return name
+        elif set(found_nodes[:2]) == set(nodes[:2]):
+            return name
+    return None

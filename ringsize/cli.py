@@ -36,7 +36,7 @@ def tables_command(args):
 def loop_command(args):
     from . import ringamp
     started = time.monotonic()
-    results = ringamp.run(args.kit, args.design, args.corner, args.root, args.tables)
+    results = ringamp.run(args.kit, args.design, args.corner, args.root, args.tables, netlist=args.netlist)
     text = ringamp.report(args.kit, args.design, ringamp.AS_BUILT, results)
     if args.json:
         path = pathlib.Path(args.json)
@@ -63,6 +63,8 @@ def main(argv=None):
     model.add_argument("--tables", default="build/tables", help="folder that holds KIT/DEVICE_CORNER.npz")
     model.add_argument("--root", default=".", help="the project, for its limits files and templates")
     model.add_argument("--json", help="also write the predictions per corner to this file")
+    model.add_argument("--netlist", help="an extracted netlist of the design, read in place of its template, "
+                                          "with its wiring capacitance")
     args = parser.parse_args(argv)
     from .ringamp import ModelError
     try:

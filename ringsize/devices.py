@@ -43,6 +43,13 @@ class Group:
                 plane = numpy.log(numpy.maximum(plane, FLOOR))
             planes.append(plane)
         self.planes = numpy.stack(planes)
+        # each quantity per um at another finger width over its value at the table's width, at VSB = 0,
+        # kept as a logarithm so that it multiplies
+        ratio = numpy.asarray(data["width_ratio"], dtype=float)
+        low = ratio[:, index]
+        ratio = low if weight == 0.0 else low + weight * (ratio[:, index + 1] - low)
+        self.widths = numpy.asarray(data["widths"], dtype=float)
+        self.ratios = numpy.log(numpy.maximum(ratio, FLOOR))
 
     def where(self, axis_number, values, name, strict):
         axis = self.axes[axis_number]
@@ -124,6 +131,21 @@ class Bank:
         self.groups = groups
         self.axes = first.axes
         self.planes = numpy.stack([group.planes for group in groups])
+        self.widths = first.widths
+        for group in groups[1:]:
+            if not numpy.allclose(group.widths, self.widths):
+                raise TableError(f"{group.table.path} and {first.table.path} have different widths")
+        self.ratios = numpy.stack([group.ratios for group in groups])
+
+    def width_weights(self, widths):
+        """Index and weight of each finger width between the measured ones, in log W, or None past them."""
+        axis = numpy.log(self.widths)
+        values = numpy.log(widths)
+        inside = (values >= axis[0] - 1e-9) & (values <= axis[-1] + 1e-9)
+        values = numpy.clip(values, axis[0], axis[-1])
+        index = numpy.clip(numpy.searchsorted(axis, values) - 1, 0, len(axis) - 2)
+        weight = numpy.clip((values - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0)
+        return index, weight, inside
 
     def where(self, axis_number, values):
         axis = self.axes[axis_number]
@@ -146,8 +168,9 @@ class Bank:
                 return number, name, float(values[number]), axis
         return None
 
-    def evaluate(self, members, vgs, vds, vsb):
-        """Quantities per um of width for devices of the given group numbers, as (device, quantity)."""
+    def evaluate(self, members, vgs, vds, vsb, width=None):
+        """Quantities per um of width for devices of the given group numbers, as (device, quantity);
+        width = (index, weight) of each device's finger width among the measured ones."""
         vsb = numpy.maximum(vsb, 0.0)
         first = self.axes[1][0]
         (i, wi), (j, wj), (k, wk) = (self.where(0, vsb), self.where(1, numpy.maximum(vds, first)),
@@ -158,10 +181,22 @@ class Bank:
             for dj, fj in ((0, 1 - wj), (1, wj)):
                 for dk, fk in ((0, 1 - wk), (1, wk)):
                     found = found + (fi * fj * fk)[:, None] * planes[members, :, i + di, j + dj, k + dk]
+        scale = 0.0
+        if width is not None:
+            w, ww = width
+            ratios = self.ratios
+            for dw, fw in ((0, 1 - ww), (1, ww)):
+                for dj, fj in ((0, 1 - wj), (1, wj)):
+                    for dk, fk in ((0, 1 - wk), (1, wk)):
+                        scale = scale + (fw * fj * fk)[:, None] * ratios[members, w + dw, :, j + dj, k + dk]
+        else:
+            scale = numpy.zeros_like(found)
         values = {}
         for number, quantity in enumerate(QUANTITIES):
-            column = found[:, number]
-            values[quantity] = numpy.exp(column) if quantity in LOGARITHMIC else column
+            if quantity in LOGARITHMIC:
+                values[quantity] = numpy.exp(found[:, number] + scale[:, number])
+            else:
+                values[quantity] = found[:, number] * numpy.exp(scale[:, number])
         triode = vds < first
         if numpy.any(triode):
             current, output = values["id"], values["gds"]

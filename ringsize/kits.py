@@ -36,6 +36,8 @@ class Kit:
     vmax: float
     mos: tuple
     bipolar: str
+    # finger widths (um) at which each device is measured again at VSB = 0, for its width dependence
+    widths: tuple = ()
     resistors: tuple = ()
     capacitors: tuple = ()
     # the benches' IREF: volts across a resistor of the deadzone's type (name, W, L, volts)
@@ -86,11 +88,12 @@ class Sky130(Kit):
     def spiceinit(self):
         return []
 
-    def mos_line(self, instance, nodes, mos, length):
+    def mos_line(self, instance, nodes, mos, length, width=None):
         # drain and source diffusion of a lone finger, 0.29 um long, as the netlists draw it
-        area = f"{0.29 * mos.width:.4g}"
-        perimeter = f"{2 * (mos.width + 0.29):.4g}"
-        return (f"X{instance} {nodes} sky130_fd_pr__{mos.name} W={mos.width} L={length} nf=1 "
+        width = width or mos.width
+        area = f"{0.29 * width:.4g}"
+        perimeter = f"{2 * (width + 0.29):.4g}"
+        return (f"X{instance} {nodes} sky130_fd_pr__{mos.name} W={width} L={length} nf=1 "
                 f"ad={area} as={area} pd={perimeter} ps={perimeter}")
 
     def values(self, instance, mos, quantity):
@@ -136,8 +139,8 @@ class Sg13g2(Kit):
         lines += [f"osdi '{folder / 'osdi' / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
         return lines
 
-    def mos_line(self, instance, nodes, mos, length):
-        return f"X{instance} {nodes} sg13_{mos.name} w={mos.width}u l={length}u ng=1"
+    def mos_line(self, instance, nodes, mos, length, width=None):
+        return f"X{instance} {nodes} sg13_{mos.name} w={width or mos.width}u l={length}u ng=1"
 
     def values(self, instance, mos, quantity):
         # PSP reports intrinsic gate capacitance; the overlap comes as cgsol and cgdol, the junctions
@@ -181,6 +184,7 @@ KITS = {
     "sky130": Sky130(
         name="sky130",
         vmax=2.0,
+        widths=(0.42, 1.0, 2.0, 5.0, 10.0, 20.0),
         mos=(
             Mos("nfet_01v8", 1, (0.15, 0.5, 1.0, 2.0)),
             Mos("pfet_01v8", -1, (0.15, 0.35, 0.5, 1.0, 2.0)),
@@ -195,6 +199,7 @@ KITS = {
     "sg13g2": Sg13g2(
         name="sg13g2",
         vmax=1.35,
+        widths=(0.15, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0),
         mos=(
             Mos("lv_nmos", 1, (0.13, 0.5, 1.0, 2.0)),
             Mos("lv_pmos", -1, (0.13, 0.5, 1.0, 2.0)),
@@ -202,6 +207,8 @@ KITS = {
         bipolar="npn13G2",
         resistors=(Passive("rhigh", (0.5, 1.0, 2.0), (1.0, 2.0, 5.0, 10.0, 20.0, 40.0)),),
         capacitors=(Passive("cap_cmim", (2.0, 5.0, 10.0, 20.0, 30.0), (2.0, 5.0, 10.0, 20.0, 30.0)),),
+        # 120 kohm of rhigh at tt, as xhigh_po gives SKY130's benches
+        reference=("rhigh", 0.5, 37.0, 0.6),
     ),
 }
 

@@ -14,7 +14,8 @@ import numpy
 
 from .kits import QUANTITIES
 
-MOS_KEYS = ("kind", "kit", "device", "corner", "width", "length", "vsb", "vds", "vgs", *QUANTITIES)
+MOS_KEYS = ("kind", "kit", "device", "corner", "width", "length", "vsb", "vds", "vgs", "widths", "width_ratio",
+            *QUANTITIES)
 BIPOLAR_KEYS = ("kind", "kit", "device", "corner", "temperature", "log_current", "vbe")
 PASSIVE_KEYS = ("kind", "kit", "device", "corner", "width", "length", "value")
 # gm/ID is taken where the current is above this share of the curve's largest, clear of the
@@ -69,6 +70,9 @@ class MosTable:
         for quantity in QUANTITIES:
             if self.data[quantity].shape != shape:
                 raise TableError(f"{self.path}: {quantity} has shape {self.data[quantity].shape}, not {shape}")
+        ratio_shape = (len(self.data["widths"]), shape[0], len(QUANTITIES), shape[2], shape[3])
+        if self.data["width_ratio"].shape != ratio_shape:
+            raise TableError(f"{self.path}: width_ratio has shape {self.data['width_ratio'].shape}, not {ratio_shape}")
         self.width = float(self.data["width"])
 
     @classmethod

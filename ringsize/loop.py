@@ -148,6 +148,27 @@ def loop_gain(network, injection, node, hertz):
     return numpy.array(found)
 
 
+def feedback_gain(network, output, summing, hertz):
+    """Return ratio of the capacitive coupling from output to summing node (CF), the loop broken there.
+
+    The coupling's current into the summing node is taken as a source driven by a test voltage in
+    place of the output, so every path from the summing node round to the output counts, whatever the
+    first stage's gates are.
+    """
+    coupling = -network.capacitance[network.index[summing], network.index[output]]
+    if coupling <= 0:
+        raise LoopError(f"no capacitance couples {output} to {summing}")
+    capacitance = network.capacitance.copy()
+    capacitance[network.index[summing], network.index[output]] = 0.0
+    opened = Network(network.nodes, network.conductance, capacitance, network.forced)
+    found = []
+    for frequency in hertz:
+        s = 2j * math.pi * frequency
+        values = opened.solve(s, {}, {summing: s * coupling})
+        found.append(-values[output])
+    return numpy.array(found)
+
+
 def crossover(hertz, gain):
     """First frequency where |T| falls through 1, by log interpolation, and the phase margin there."""
     magnitude = numpy.abs(gain)

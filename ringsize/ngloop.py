@@ -20,6 +20,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 HELD = ("vg", "x1", "x2", "o2p", "o2n", "o2ps", "o2ns", "pg")
 FREE = ("o1", "o2", "vdda1", "vdda2", "s1p", "s1n", "s2p", "s2n", "pgd", "vri", "vbn", "vbp", "vbns", "vbps")
+# The bias lines are still settling through their sampling switches at the end of amplify (VBP 2.6 to
+# 3 mV from its DC level on the extraction) and reach the loop only through switches that are off in
+# amplify, so they are printed but kept out of the 1 mV check.
+BIAS_LINES = ("vbn", "vbp", "vbns", "vbps")
 DEADZONE = ("vgr", "vbng", "vbpg", "vgp")
 OUTPUT_GATES = ("o2p", "o2n", "o2ps", "o2ns")
 PLATE = "cfplate"
@@ -69,20 +73,9 @@ class LoopError(Exception):
 # bench writer
 
 def bench_modules():
-    """scripts/settle_measure.py and scripts/settle_bench.py, loaded by path."""
-    loaded = []
-    for name in ("settle_measure", "settle_bench"):
-        path = ROOT / "scripts" / f"{name}.py"
-        if not path.exists():
-            raise LoopError(f"{path} is missing")
-        module = sys.modules.get(name)
-        if module is None or pathlib.Path(getattr(module, "__file__", "")).resolve() != path.resolve():
-            spec = importlib.util.spec_from_file_location(name, path)
-            module = importlib.util.module_from_spec(spec)
-            sys.modules[name] = module
-            spec.loader.exec_module(module)
-        loaded.append(module)
-    return loaded
+    """The measure and the bench writer."""
+    from . import benches, measure
+    return measure, benches
 
 
 # netlist
@@ -315,7 +308,8 @@ def amplify_deck(kit, corner, settings, probe_path, ended, holders, control):
         f"* ngloop amplify phase at {corner}, held at the transient's end",
         *header(kit, settings),
         f".include {probe_path.resolve()}",
-        settle_bench.HEADER.format(amplify=settle_bench.AMPLIFY, resistor=settle_bench.KITS[kit.name]),
+        settle_bench.HEADER.format(amplify=settle_bench.AMPLIFY, resistor=settle_bench.reference_line(kit.name),
+                                   vdd_source="{vdd}"),
         "VEN en 0 {vdd}",
         "VAZ az 0 0",
         f"VIN vin 0 DC {ended['vin']:.12g} AC 0",
@@ -390,7 +384,8 @@ def operating_point(kit, corner, settings, probe_path, ended, ideal, roles, fold
 
 def check_operating_point(values, ended, limit=OP_LIMIT):
     """(node, offset) of the probed node furthest from its transient value; raises past the limit."""
-    offsets = {node: values[f"v({node})"] - ended[node] for node in HELD + FREE + ("vout",)}
+    offsets = {node: values[f"v({node})"] - ended[node] for node in HELD + FREE + ("vout",)
+               if node not in BIAS_LINES}
     node = max(sorted(offsets), key=lambda name: abs(offsets[name]))
     if abs(offsets[node]) > limit:
         raise LoopError(f"the operating point moved: {node.upper()} is {offsets[node] * 1e3:+.3f} mV from its "
@@ -731,6 +726,7 @@ def measure(kit, corner, settings, netlist_path, folder):
     figures["supply_vv"] = float(supply)
     figures["op_node"] = node
     figures["op_offset_mv"] = offset * 1e3
+    figures["bias_offset_mv"] = max((values[f"v({name})"] - ended[name] for name in BIAS_LINES), key=abs) * 1e3
     figures["hold_source_v"] = max(abs(values[f"v({name}_source)"] - ended[name]) for name in HELD)
     figures["seconds"] = time.monotonic() - began
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

@@ -129,7 +129,7 @@ def reference_current(kit, settings, tables):
     return volts / table.value(width, length)
 
 
-def build(template, design, kit, corner, tables):
+def build(template, design, kit, corner, tables, extracted=None):
     logic = set(LOGIC) | set(LOGIC_INSIDE) | {"VDD", "VSS"}
     sizes = design.get("mos", {})
     drop = set()
@@ -139,7 +139,18 @@ def build(template, design, kit, corner, tables):
             name = words[-1].strip("{}")
             if name in sizes and all(node.upper() in logic for node in words[1:5]):
                 drop.add(name)
-    found = circuits.parse(template, design, kit, corner, tables, drop=drop)
+    if extracted is None:
+        found = circuits.parse(template, design, kit, corner, tables, drop=drop)
+    else:
+        found = circuits.parse_extracted(extracted, template, design, kit, corner, tables, drop=drop)
+        # fingers that match no template device are phase logic when every terminal is a phase net
+        found.elements = [element for element in found.elements if not (
+            isinstance(element, circuits.Mos) and element.name.startswith("X")
+            and all(node in logic for node in circuits.terminals(element)))]
+        # wiring to the phase logic's own nets changes nothing in the loop
+        found.elements = [element for element in found.elements if not (
+            isinstance(element, circuits.Capacitor) and element.name.startswith("CW_")
+            and all(node in logic for node in circuits.terminals(element)))]
     found.elements.append(circuits.Capacitor("CL", "VOUT", "VSS", LOAD))
     return found
 
@@ -277,9 +288,9 @@ def powerdown_levels(block, vdd, amplify):
     return solution.voltages
 
 
-def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT, extremes=True):
+def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT, extremes=True, extracted=None):
     """The model at one corner, and its loop again at the extremes of the small branch's offset."""
-    block = build(template, design, kit, corner, tables)
+    block = build(template, design, kit, corner, tables, extracted)
     iref = reference_current(kit, dict(settings, name=corner), tables)
     result = analyse_block(block, settings, iref, topology, full=extremes)
     if not extremes:
@@ -484,7 +495,7 @@ def table(header, rows):
     return ["  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)) for row in (header, *rows)]
 
 
-def run(kit_name, path, corners, root=".", tables="build/tables", topology=AS_BUILT):
+def run(kit_name, path, corners, root=".", tables="build/tables", topology=AS_BUILT, netlist=None):
     """Every named corner (all of the kit's limits files by default), checked before anything is read."""
     kit = kits.kit(kit_name)
     design = load_design(path)
@@ -500,7 +511,13 @@ def run(kit_name, path, corners, root=".", tables="build/tables", topology=AS_BU
         template = template_path.read_text()
     except OSError as error:
         raise ModelError(f"{template_path}: {error.strerror}") from None
-    return [analyse(template, design, kit, name, known[name], tables, topology) for name in chosen]
+    extracted = None
+    if netlist:
+        try:
+            extracted = pathlib.Path(netlist).read_text()
+        except OSError as error:
+            raise ModelError(f"{netlist}: {error.strerror}") from None
+    return [analyse(template, design, kit, name, known[name], tables, topology, extracted=extracted) for name in chosen]
 
 
 def ringamp_corners(root, kit_name, known):
@@ -539,28 +556,46 @@ def figures(results):
     return found
 
 
-def damping_sensitivity(template, design, kit, corner, settings, tables, topology=AS_BUILT, factor=1.25):
-    """The change of the final settling's damping when each MOS or capacitor is made factor times larger.
+def damping_sensitivity(template, design, kit, corner, settings, tables, topology=AS_BUILT, factor=1.25,
+                        extracted=None):
+    """The change of the final settling's damping when each MOS is made factor times wider, or each
+    capacitor (drawn or wiring) factor times larger, one at a time.
 
-    A MOS is widened, a capacitor grows in area. Returns (name, zeta, change) from the largest change,
-    and the unchanged damping.
+    Returns the unchanged damping and (name, damping, change) from the largest change. A capacitor
+    leaves the operating point as it is, so only the loop is solved again for it.
     """
-    import copy
-    base = analyse(template, design, kit, corner, settings, tables, topology, extremes=False)
+    block = build(template, design, kit, corner, tables, extracted)
+    iref = reference_current(kit, dict(settings, name=corner), tables)
+    vdd = settings["vdd"]
+    autozero, amplify = operating_points(block, vdd, iref)
+    fixed = fixed_nodes("amplify", vdd)
+    times = numpy.linspace(0.0, STEP_WINDOW, 40001)
+
+    def damping(solution):
+        network = network_at(block, solution, fixed)
+        _, final, modes = step(network, "VIN", "VOUT", times)
+        return describe(settling_pair(modes, final)[0])[1]
+
+    base = damping(amplify)
     found = []
-    for group in ("mos", "mim"):
-        for name, entry in design.get(group, {}).items():
-            changed = copy.deepcopy(design)
-            if group == "mos":
-                changed[group][name]["W"] = entry["W"] * factor
-            else:
-                side = math.sqrt(factor)
-                changed[group][name].update(W=entry["W"] * side, L=entry["L"] * side)
+    for element in list(block.elements):
+        if element.name == "CL" or element.name == "IREFIN":
+            continue
+        if isinstance(element, circuits.Capacitor):
+            element.value *= factor
             try:
-                other = analyse(template, changed, kit, corner, settings, tables, topology, extremes=False)
+                found.append((element.name, damping(amplify)))
+            finally:
+                element.value /= factor
+        elif isinstance(element, circuits.Mos) and not element.is_capacitor:
+            element.width *= factor
+            try:
+                _, changed = operating_points(block, vdd, iref)
+                found.append((element.name, damping(changed)))
             except Exception as error:  # a change without an operating point is reported, not hidden
-                found.append((name, float("nan"), str(error).splitlines()[0]))
-                continue
-            found.append((name, other.zeta, other.zeta - base.zeta))
-    found.sort(key=lambda entry: -abs(entry[2]) if isinstance(entry[2], float) else 0.0)
-    return base.zeta, found
+                found.append((element.name, float("nan")))
+            finally:
+                element.width /= factor
+    found = [(name, zeta, zeta - base) for name, zeta in found]
+    found.sort(key=lambda entry: -abs(entry[2]) if entry[2] == entry[2] else 0.0)
+    return base, found

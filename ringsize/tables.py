@@ -13,8 +13,9 @@ from .kits import QUANTITIES, KitError
 from .lookup import TableError
 
 VGS_STEP = 0.025
-# VDS in two sweeps: fine steps through triode and the knee, coarse ones in saturation
-VDS_SEGMENTS = ((0.05, 0.3, 0.05), (0.4, None, 0.1))
+# VDS in three sweeps: fine steps where a switch sits, through triode and the knee, coarse ones in
+# saturation
+VDS_SEGMENTS = ((0.01, 0.04, 0.01), (0.05, 0.3, 0.05), (0.4, None, 0.1))
 VDS_FIRST = VDS_SEGMENTS[0][0]
 # a stage PMOS on an internal rail sits up to about 0.6 V above its bulk, and the weak half of a
 # transmission gate up to a threshold from the far rail
@@ -22,6 +23,7 @@ VSB_STEPS = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0)
 LOG_CURRENT = (-8.0, -4.0, 0.05)
 TEMPERATURES = (-40.0, -20.0, 0.0, 27.0, 50.0, 85.0, 125.0)
 PASSIVE_VOLTS = 0.1
+CHUNK = 60
 PASSIVE_HERTZ = 1e6
 
 
@@ -57,6 +59,40 @@ def instances(kit):
         for number, length in enumerate(mos.lengths):
             found.append((f"m{index}l{number}", mos, length))
     return found
+
+
+def width_instances(kit):
+    """(instance name, device, length, width) of every MOS in the width deck."""
+    found = []
+    for index, mos in enumerate(kit.mos):
+        for number, length in enumerate(mos.lengths):
+            for step, width in enumerate(kit.widths):
+                found.append((f"w{index}l{number}x{step}", mos, length, width))
+    return found
+
+
+def width_deck(kit, corner, settings):
+    """Every device at each finger width of the kit, at VSB = 0, on every other VGS of the tables."""
+    vgs = grid(0.0, kit.vmax, 2 * VGS_STEP)
+    lines = [f"* ringsize tables: {kit.name} {corner}, widths", *kit.models(settings), f".temp {settings['temp']}", "",
+             "VG g 0 0", f"VD d 0 {VDS_FIRST}", "EGP gp 0 g 0 -1", "EDP dp 0 d 0 -1"]
+    values = []
+    for instance, mos, length, width in width_instances(kit):
+        nodes = "d g 0 0" if mos.polarity > 0 else "dp gp 0 0"
+        lines.append(kit.mos_line(instance, nodes, mos, length, width))
+        for quantity in QUANTITIES:
+            values += kit.values(instance, mos, quantity)
+    # ngspice drops what follows a few thousand characters of a control line, so the vectors are
+    # saved and written in chunks
+    chunks = [values[start:start + CHUNK] for start in range(0, len(values), CHUNK)]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "save v(g) v(d)"]
+    lines += ["save " + " ".join(chunk) for chunk in chunks]
+    for part, (first, last, step) in enumerate(vds_segments(kit)):
+        lines.append(f"dc VG {vgs[0]} {vgs[-1]} {2 * VGS_STEP} VD {first} {last} {step}")
+        lines += [f"wrdata width_{part}_{number}.dat v(g) v(d) " + " ".join(chunk)
+                  for number, chunk in enumerate(chunks)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), values
 
 
 def passives(kit):
@@ -173,15 +209,18 @@ def measure_corner(kit, corner, settings, folder):
     text, values = deck(kit, corner, settings)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
+    width_text, width_values = width_deck(kit, corner, settings)
+    (folder / "width.sp").write_text(width_text)
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *kit.spiceinit()]) + "\n")
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise TableError("ngspice is not on PATH")
     environment = dict(os.environ, PDK_ROOT=str(kit.pdk()))
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise TableError(f"ngspice failed at {corner}, see {folder / 'ngspice.out'}")
+    for name, log in (("deck.sp", "ngspice.out"), ("width.sp", "width.out")):
+        result = subprocess.run([ngspice, "-b", name], cwd=folder, capture_output=True, text=True, env=environment)
+        (folder / log).write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise TableError(f"ngspice failed at {corner}, see {folder / log}")
 
     vgs = grid(0.0, kit.vmax, VGS_STEP)
     vds = vds_grid(kit)
@@ -218,7 +257,54 @@ def measure_corner(kit, corner, settings, folder):
         if rows.shape[0] != len(currents) or not numpy.allclose(rows[:, 0], currents, atol=1e-6):
             raise TableError(f"{folder}/bjt{index}.dat does not hold the expected current grid")
         vbe.append(rows[:, 1])
-    return devices, numpy.array(vbe), vgs, vds, passive_values(folder, kit)
+    ratios = width_ratios(kit, folder, width_values, vgs, vds)
+    return devices, numpy.array(vbe), vgs, vds, passive_values(folder, kit), ratios
+
+
+def width_ratios(kit, folder, values, vgs, vds):
+    """device -> array [width, length, quantity, VDS, VGS] of each quantity per um over its value at the
+    table's own width, at VSB = 0. The ratios are measured on every other VGS and interpolated."""
+    coarse = grid(0.0, kit.vmax, 2 * VGS_STEP)
+    parts = []
+    chunks = [values[start:start + CHUNK] for start in range(0, len(values), CHUNK)]
+    for part, segment in enumerate(vds_segments(kit)):
+        shape = (len(grid(*segment)), len(coarse))
+        columns = []
+        for number, chunk in enumerate(chunks):
+            path = folder / f"width_{part}_{number}.dat"
+            rows = read_columns(path, ["v(g)", "v(d)", *chunk])
+            if rows.shape[0] != shape[0] * shape[1]:
+                raise TableError(f"{path} holds {rows.shape[0]} points, not {shape[0] * shape[1]}")
+            columns.append(rows if number == 0 else rows[:, 2:])
+        parts.append(numpy.concatenate(columns, axis=1).reshape(shape[0], shape[1], -1))
+    sweep = numpy.concatenate(parts)
+    if not (numpy.allclose(sweep[0, :, 0], coarse, atol=1e-6) and numpy.allclose(sweep[:, 0, 1], vds, atol=1e-6)):
+        raise TableError(f"{folder}/width_*.dat do not hold the expected VGS and VDS grid")
+    data = sweep[:, :, 2:]
+    found = {}
+    column = 0
+    for instance, mos, length, width in width_instances(kit):
+        per_width = []
+        for quantity in QUANTITIES:
+            parts_count = len(kit.values(instance, mos, quantity))
+            per_width.append(numpy.abs(data[:, :, column:column + parts_count]).sum(axis=2) / width)
+            column += parts_count
+        found.setdefault(mos.name, {}).setdefault(length, []).append(numpy.stack(per_width))
+    ratios = {}
+    for mos in kit.mos:
+        if mos.width not in kit.widths:
+            raise TableError(f"kit {kit.name}: the table width {mos.width} of {mos.name} is not among its widths")
+        base = kit.widths.index(mos.width)
+        per_length = []
+        for length in mos.lengths:
+            stack = numpy.stack(found[mos.name][length])
+            ratio = stack / numpy.maximum(stack[base], 1e-30)
+            fine = numpy.empty(ratio.shape[:-1] + (len(vgs),))
+            for index in numpy.ndindex(ratio.shape[:-1]):
+                fine[index] = numpy.interp(vgs, coarse, ratio[index])
+            per_length.append(fine)
+        ratios[mos.name] = numpy.stack(per_length, axis=1).astype(numpy.float32)
+    return ratios
 
 
 def save(path, **arrays):
@@ -246,7 +332,7 @@ def build(kit, corners, out, jobs):
         results = {name: run.result() for name, run in runs.items()}
     written = []
     resistors, capacitors = passives(kit)
-    for name, (devices, vbe, vgs, vds, values) in results.items():
+    for name, (devices, vbe, vgs, vds, values, ratios) in results.items():
         process, temp = corners[name]["process"], corners[name]["temp"]
         for mos in kit.mos:
             entry = devices[mos.name]
@@ -254,7 +340,8 @@ def build(kit, corners, out, jobs):
             path = folder / f"{mos.name}_{name}.npz"
             save(path, kind="mos", kit=kit.name, device=mos.name, corner=name, process=process,
                  temp=temp, width=mos.width, polarity=mos.polarity, length=numpy.array(entry["lengths"]),
-                 vsb=vsb_grid(kit), vds=vds, vgs=vgs, **arrays)
+                 vsb=vsb_grid(kit), vds=vds, vgs=vgs, widths=numpy.array(kit.widths),
+                 width_ratio=ratios[mos.name], **arrays)
             written.append(path)
         for kind, members in (("resistor", resistors), ("capacitor", capacitors)):
             for passive in {member[0] for member in members}:

@@ -130,7 +130,7 @@ def test_pmos_copy_against_an_operating_point(ngspice, tmp_path):
     lines = ["* PMOS copy at its own VSD", *kit.models(settings), ".temp 27",
              "VDD vdd 0 1.8", "VD d 0 0.6", "IREF g 0 5u",
              "XMD g g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "XMC d g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58",
+             "XMC d g vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58",
              ".control", "op", "let copy = -i(VD)", 'echo "copy = $&copy"', ".endc", ".end"]
     result, figures = run_deck(ngspice, tmp_path, "\n".join(lines) + "\n")
     if "copy" not in figures:

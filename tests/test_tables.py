@@ -122,7 +122,7 @@ def test_sky130_headroom_of_the_plan(device, length, figure):
 
 @pytest.mark.parametrize("name, inside, outside", [
     ("L", 0.15, 0.149), ("L", 2.0, 2.01),
-    ("VDS", 0.05, 0.049), ("VDS", 2.0, 2.01),
+    ("VDS", 0.01, 0.009), ("VDS", 2.0, 2.01),
     ("VSB", 0.0, -0.001), ("VSB", 2.0, 2.001),
 ])
 def test_mos_table_edges(name, inside, outside):
@@ -217,7 +217,8 @@ def synthetic(path, peaks):
     for name in ("gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb"):
         arrays[name] = numpy.ones(shape)
     numpy.savez(path, kind="mos", kit="nokit", device="toy", corner="toy", width=1.0, length=numpy.array([1.0]),
-                vsb=numpy.array([0.0]), vds=numpy.array([0.5]), vgs=vgs, **arrays)
+                vsb=numpy.array([0.0]), vds=numpy.array([0.5]), vgs=vgs, widths=numpy.array([1.0]),
+                width_ratio=numpy.ones((1, 1, 9, 1, len(vgs))), **arrays)
     return MosTable(path), vgs, ratio
 
 
