@@ -72,13 +72,24 @@ ADDS = {
 }
 
 
+# the narrowest finger that the SKY130 tables hold
+NARROWEST = 0.42
+
+
 def mos(kind, width, length, fingers=1):
-    return {"type": kind, "W": round(width, 4), "L": length, "nf": fingers, "m": 1}
+    return {"type": kind, "W": round(max(width, NARROWEST * fingers), 4), "L": length, "nf": fingers, "m": 1}
+
+
+def copies(kind, unit, multiple, length):
+    """A copy of a diode of one finger of width unit: multiple fingers of the same width, so that the
+    ratio is a ratio of equal fingers."""
+    fingers = max(1, round(multiple))
+    return {"type": kind, "W": round(unit * multiple, 4), "L": length, "nf": fingers, "m": 1}
 
 
 def sized(base, name, factor):
     entry = dict(base["mos"][name])
-    entry["W"] = round(entry["W"] * factor, 4)
+    entry["W"] = round(max(entry["W"] * factor, NARROWEST * entry.get("nf", 1)), 4)
     return entry
 
 
@@ -100,11 +111,11 @@ def design(name, multiples, base, load=1.0, load2=0.5):
         sizes[device] = sized(base, device, first * load)
     for device in ("MLP1", "MLN1"):
         entry = dict(base["mos"][device])
-        entry["W"] = round(entry["W"] / MULTIPLES[0] * multiples[1] * load2, 4)
+        entry["W"] = round(max(entry["W"] / MULTIPLES[0] * multiples[1] * load2, NARROWEST), 4)
         sizes[device.replace("1", "2")] = entry
     if name == "current-fed rails":
-        sizes["MPM1"] = mos("pfet_01v8", 8.0 * multiples[0], 0.5)
-        sizes["MPM2"] = mos("pfet_01v8", 8.0 * multiples[1], 0.5)
+        sizes["MPM1"] = copies("pfet_01v8", 8.0, multiples[0], 0.5)
+        sizes["MPM2"] = copies("pfet_01v8", 8.0, multiples[1], 0.5)
         return found
 
     for device in ("MPM1", "MPMS1", "MPM2", "MPMS2", "MPRP"):
@@ -120,11 +131,12 @@ def design(name, multiples, base, load=1.0, load2=0.5):
         for stage, multiple in (("1", multiples[0]), ("2", multiples[1])):
             sizes[f"MNB{stage}"] = dict(base["mos"]["MNC1"])
             sizes[f"MPB{stage}"] = mos("pfet_01v8_lvt", 2.0, 1.0)
-            sizes[f"M{stage}P"] = mos("pfet_01v8_lvt", 2.0 * multiple, 1.0, max(1, round(multiple / 4)))
+            sizes[f"M{stage}P"] = copies("pfet_01v8_lvt", 2.0, multiple, 1.0)
             sizes[f"S{stage}PN"] = dict(base["mos"]["SPN"])
             sizes[f"S{stage}PP"] = dict(base["mos"]["SPP"])
-        sizes["MRL"] = mos("pfet_01v8_lvt", 2.0, 1.0)
-        sizes["MRN"] = mos("nfet_01v8_lvt", sizes["M2N"]["W"] / multiples[1], 0.15)
+        # the replica runs at three units of IREF, so that its NMOS is no narrower than the kit allows
+        sizes["MRL"] = copies("pfet_01v8_lvt", 2.0, 3, 1.0)
+        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
         mims = found["mim"]
         for stage in ("1", "2"):
             mims[f"CAZ{stage}N"] = dict(base["mim"][f"CAZ{stage}"])
@@ -139,17 +151,17 @@ def design(name, multiples, base, load=1.0, load2=0.5):
         sizes.pop("MLP2")
         # 2 um a unit of IREF, 1 um long, so that a copy keeps its ratio at its own VSD
         sizes["MPG"] = mos("pfet_01v8", 2.0, 1.0)
-        sizes["M1L"] = mos("pfet_01v8", 2.0 * multiples[0], 1.0, max(1, round(multiples[0] / 4)))
-        sizes["M2L"] = mos("pfet_01v8", 2.0 * multiples[1], 1.0, max(1, round(multiples[1] / 4)))
-        sizes["MRL"] = mos("pfet_01v8", 2.0, 1.0)
-        sizes["MRN"] = mos("nfet_01v8_lvt", sizes["M2N"]["W"] / multiples[1], 0.15)
+        sizes["M1L"] = copies("pfet_01v8", 2.0, multiples[0], 1.0)
+        sizes["M2L"] = copies("pfet_01v8", 2.0, multiples[1], 1.0)
+        sizes["MRL"] = copies("pfet_01v8", 2.0, 3, 1.0)
+        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
     elif name == "regulated rails":
         for stage, multiple, factor in (("1", multiples[0], first), ("2", multiples[1], second)):
             pmos = sizes[f"M{stage}P"]["W"] + sizes[f"MLP{stage}"]["W"]
             nmos = sizes[f"M{stage}N"]["W"] + sizes[f"MLN{stage}"]["W"]
             sizes[f"MRC{stage}"] = mos("pfet_01v8", 8.0, 0.5)
             sizes[f"MFR{stage}"] = mos("nfet_01v8_lvt", 2.0, 0.15)
-            sizes[f"MF{stage}"] = mos("nfet_01v8_lvt", 2.0 * multiple, 0.15, max(1, round(multiple / 4)))
+            sizes[f"MF{stage}"] = copies("nfet_01v8_lvt", 2.0, multiple, 0.15)
             sizes[f"MRP{stage}"] = mos("pfet_01v8_lvt", pmos / multiple, 0.35)
             sizes[f"MRN{stage}"] = mos("nfet_01v8_lvt", nmos / multiple, 0.15)
             sizes[f"CREG{stage}"] = mos("nfet_01v8", 10.0, 10.0)

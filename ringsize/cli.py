@@ -47,6 +47,19 @@ def loop_command(args):
     return 0
 
 
+def check_command(args):
+    from . import check
+    started = time.monotonic()
+    kind = "extraction" if args.extracted else "schematic"
+    out = args.out or f"build/check/{args.kit}/ringamp/{kind}"
+    found = check.run(args.kit, args.design, args.corner, args.netlist, args.extracted, out, args.root, args.tables,
+                      args.jobs)
+    print(f"ringsize check: {args.kit}, {args.design} against ngspice on {args.netlist} ({kind})\n")
+    print(check.report(found))
+    print(f"\nringsize check: {len(found)} corners in {time.monotonic() - started:.0f} s; runs in {out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ringsize", description="Sizing tool of the modest-ring blocks.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,12 +78,27 @@ def main(argv=None):
     model.add_argument("--json", help="also write the predictions per corner to this file")
     model.add_argument("--netlist", help="an extracted netlist of the design, read in place of its template, "
                                           "with its wiring capacitance")
+    held = commands.add_parser("check", help="the loop model against ngspice around the settled point")
+    held.add_argument("--kit", required=True, help="sky130")
+    held.add_argument("design", help="design/KIT/ringamp.json")
+    held.add_argument("--netlist", default="build/netlist/sky130/ringamp.spice", help="the filled schematic, or an "
+                      "extracted netlist with --extracted")
+    held.add_argument("--extracted", action="store_true", help="the netlist is an extraction; the model reads it too")
+    held.add_argument("--corner", action="append", help="a corner of signoff/ringamp_KIT.limits.toml (default: all)")
+    held.add_argument("--out", help="folder for the ngspice runs (default build/check/KIT/ringamp/KIND)")
+    held.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    held.add_argument("--tables", default="build/tables")
+    held.add_argument("--root", default=".")
     args = parser.parse_args(argv)
+    from .check import CheckError
+    from .ngloop import LoopError
     from .ringamp import ModelError
     try:
         if args.command == "loop":
             return loop_command(args)
+        if args.command == "check":
+            return check_command(args)
         return tables_command(args)
-    except (kits.KitError, TableError, CircuitError, ModelError) as error:
+    except (kits.KitError, TableError, CircuitError, ModelError, CheckError, LoopError) as error:
         print(f"ringsize: {error}", file=sys.stderr)
         return 1

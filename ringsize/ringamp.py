@@ -550,6 +550,8 @@ def figures(results):
                          for label, other in result.extremes.items()},
             "offsets_mv": {name: value * 1e3 for name, value in result.offsets.items()},
             "held_inside": all(entry["inside"] for entry in result.held),
+            "vdz_n_mv": 1e3 * (result.voltages.get("VGR", float("nan")) - result.voltages.get("VBNG", float("nan"))),
+            "vdz_p_mv": 1e3 * (result.voltages.get("VBPG", float("nan")) - result.voltages.get("VGP", float("nan"))),
             "least_headroom_v": min((value[1] for value in result.headroom.values()), default=float("nan")),
         }
         found[result.corner] = entry
