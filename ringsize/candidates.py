@@ -28,6 +28,8 @@ COPY_SPREAD = 0.10
 
 COMMON_SATURATED = ("MNREF", "MNC1", "MPB", "MPC1", "MNR", "MNC2", "MPR", "MPC2", "MNC3", "MPS", "MNS")
 
+CANDIDATES = ("current-fed rails", "split gates", "regulated rails", "common source")
+
 TEMPLATES = {
     "current-fed rails": "netlist/candidates/ringamp_current_fed_rails.spice",
     "split gates": "netlist/candidates/ringamp_split_gates.spice",
@@ -370,7 +372,7 @@ def fourth_cut(base, root, tables):
                for corner in ringamp_corners(root, kit.name, known))
 
 
-def run(kits_chosen, names, root=".", tables="build/tables", out=None, jobs=1):
+def run(kits_chosen, names=CANDIDATES, root=".", tables="build/tables", out=None, jobs=1):
     base = json.loads((pathlib.Path(root) / "design/sky130/ringamp.json").read_text())
     reference = fourth_cut(base, root, tables)
     scores = []

@@ -60,6 +60,15 @@ def check_command(args):
     return 0
 
 
+def candidates_command(args):
+    from . import candidates
+    started = time.monotonic()
+    scores = candidates.run(args.kit, candidates.CANDIDATES, args.root, args.tables, args.out, args.jobs)
+    print(candidates.report(scores))
+    print(f"ringsize candidates: {len(scores)} scored in {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ringsize", description="Sizing tool of the modest-ring blocks.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,6 +98,12 @@ def main(argv=None):
     held.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     held.add_argument("--tables", default="build/tables")
     held.add_argument("--root", default=".")
+    score = commands.add_parser("candidates", help="the four stage supplies, sized to one budget and scored by the model")
+    score.add_argument("--kit", action="append", required=True, help="sky130 or sg13g2 (may repeat)")
+    score.add_argument("--out", default="build/candidates", help="folder that receives KIT/CANDIDATE.json")
+    score.add_argument("--jobs", type=int, default=cores(), help="model runs at once")
+    score.add_argument("--tables", default="build/tables")
+    score.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     from .check import CheckError
     from .ngloop import LoopError
@@ -98,6 +113,8 @@ def main(argv=None):
             return loop_command(args)
         if args.command == "check":
             return check_command(args)
+        if args.command == "candidates":
+            return candidates_command(args)
         return tables_command(args)
     except (kits.KitError, TableError, CircuitError, ModelError, CheckError, LoopError) as error:
         print(f"ringsize: {error}", file=sys.stderr)

@@ -120,16 +120,17 @@ XCAZN O2N O2 {CAZN}
 XCAZPS O2PS O2 {CAZPS}
 XCAZNS O2NS O2 {CAZNS}
 
-* stage 1: NMOS common source with a PMOS current-source load, and an NMOS diode that sets its gain
-XMENP1 S1P ENIB VDD VDD {MENP1}
-XM1L O1 PG S1P VDD {M1L}
+* stage 1: NMOS common source with a PMOS current-source load, and an NMOS diode that sets its gain.
+* The load's source sits on VDD, as its diode's does, and its enable switch on the drain side.
+XM1L S1P PG VDD VDD {M1L}
+XMENP1 O1 ENIB S1P VDD {MENP1}
 XM1N O1 X1 S1N VSS {M1N}
 XMENN1 S1N ENI VSS VSS {MENN1}
 XMLN1 O1 O1 S1N VSS {MLN1}
 
 * stage 2, with an NMOS diode that sets its gain
-XMENP2 S2P ENIB VDD VDD {MENP2}
-XM2L O2 PG S2P VDD {M2L}
+XM2L S2P PG VDD VDD {M2L}
+XMENP2 O2 ENIB S2P VDD {MENP2}
 XM2N O2 X2 S2N VSS {M2N}
 XMENN2 S2N ENI VSS VSS {MENN2}
 XMLN2 O2 O2 S2N VSS {MLN2}

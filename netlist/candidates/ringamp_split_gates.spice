@@ -122,16 +122,17 @@ XCAZN O2N O2 {CAZN}
 XCAZPS O2PS O2 {CAZPS}
 XCAZNS O2NS O2 {CAZNS}
 
-* stage 1: split gates on VDD, with an NMOS diode that sets its gain
-XMENP1 S1P ENIB VDD VDD {MENP1}
-XM1P O1 X1P S1P VDD {M1P}
+* stage 1: split gates on VDD, with an NMOS diode that sets its gain. The PMOS source sits on VDD, as
+* its bias diode's does, and its enable switch on the drain side.
+XM1P S1P X1P VDD VDD {M1P}
+XMENP1 O1 ENIB S1P VDD {MENP1}
 XM1N O1 X1N S1N VSS {M1N}
 XMENN1 S1N ENI VSS VSS {MENN1}
 XMLN1 O1 O1 S1N VSS {MLN1}
 
 * stage 2: split gates on VDD, with an NMOS diode that sets its gain
-XMENP2 S2P ENIB VDD VDD {MENP2}
-XM2P O2 X2P S2P VDD {M2P}
+XM2P S2P X2P VDD VDD {M2P}
+XMENP2 O2 ENIB S2P VDD {MENP2}
 XM2N O2 X2N S2N VSS {M2N}
 XMENN2 S2N ENI VSS VSS {MENN2}
 XMLN2 O2 O2 S2N VSS {MLN2}
