@@ -95,9 +95,10 @@ def sized(base, name, factor):
     return entry
 
 
-def design(name, multiples, base, load=1.0, load2=0.5):
+def design(name, multiples, base, load=1.0, load2=0.5, width=1.0):
     """A SKY130 design of a candidate with stage currents of multiples x IREF, its stage-1 diode load at
-    load times the fourth cut's width per unit of current, and its stage-2 load at load2 times that."""
+    load times the fourth cut's width per unit of current, its stage-2 load at load2 times that, and its
+    input devices width times the fourth cut's per unit of current."""
     first, second = multiples[0] / MULTIPLES[0], multiples[1] / MULTIPLES[1]
     found = copy.deepcopy(base)
     found["about"] = f"stage-supply candidate '{name}', written by ringsize candidates; not a signed-off design"
@@ -105,10 +106,12 @@ def design(name, multiples, base, load=1.0, load2=0.5):
     found["stage_multiples"] = {"1": multiples[0], "2": multiples[1]}
     found["stage_load"] = {"1": load, "2": load2}
     sizes = found["mos"]
-    for stage, factor, names in (("1", first, ("M1P", "M1N", "MENP1", "MENN1", "MPMS1")),
-                                 ("2", second, ("M2P", "M2N", "MENP2", "MENN2", "MPMS2"))):
+    for stage, factor, names in (("1", first, ("MENP1", "MENN1", "MPMS1")), ("2", second, ("MENP2", "MENN2", "MPMS2"))):
         for device in names:
             sizes[device] = sized(base, device, factor)
+    for stage, factor, names in (("1", first, ("M1P", "M1N")), ("2", second, ("M2P", "M2N"))):
+        for device in names:
+            sizes[device] = sized(base, device, factor * width)
     for device in ("MLP1", "MLN1"):
         sizes[device] = sized(base, device, first * load)
     for device in ("MLP1", "MLN1"):
@@ -216,13 +219,13 @@ def bisect(function, low, high, steps=60):
 
 # budget and score
 
-KNOBS = {"load": (0.5, 1.0, 1.5, 2.0), "load2": (0.25, 0.5, 1.0, 2.0), "split": (0.6, 0.875, 1.2)}
-DEFAULT_KNOBS = (1.0, 0.25, MULTIPLES[1] / MULTIPLES[0])
+KNOBS = {"load": (0.5, 1.0, 1.5, 2.0), "load2": (0.25, 0.5, 1.0, 2.0), "split": (0.6, 0.875, 1.2), "width": (1.0, 2.0)}
+DEFAULT_KNOBS = (1.0, 0.25, MULTIPLES[1] / MULTIPLES[0], 1.0)
 
 
 def build(kit_name, name, scale, base, tables, knobs=DEFAULT_KNOBS):
-    load, load2, split = knobs
-    found = design(name, (MULTIPLES[0] * scale, MULTIPLES[0] * split * scale), base, load, load2)
+    load, load2, split, width = knobs
+    found = design(name, (MULTIPLES[0] * scale, MULTIPLES[0] * split * scale), base, load, load2, width)
     return port(found, tables) if kit_name == "sg13g2" else found
 
 
@@ -281,8 +284,8 @@ def least_damping(found):
 
 def score(kit_name, name, base, root=".", tables="build/tables", reference=None, jobs=1):
     """The candidate at its most damped knobs within the budget, and its verdict on each requirement."""
-    combinations = [(load, load2, split) for load in KNOBS["load"] for load2 in KNOBS["load2"]
-                    for split in KNOBS["split"]]
+    combinations = [(load, load2, split, width) for load in KNOBS["load"] for load2 in KNOBS["load2"]
+                    for split in KNOBS["split"] for width in KNOBS["width"]]
     if jobs > 1:
         with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
             tried = list(pool.map(evaluate, *zip(*[(kit_name, name, base, root, tables, knobs)
@@ -297,6 +300,18 @@ def score(kit_name, name, base, root=".", tables="build/tables", reference=None,
     best.update(name=name, kit=kit_name, tried=[(found["knobs"], least_damping(found), slowest(found)) for found in tried])
     best["verdict"] = verdict(name, best["design"], best["results"], best["failures"], reference)
     return best
+
+
+FRONTIER = (15.0, 20.0, 25.0, 30.0)
+
+
+def frontier(tried):
+    """For each settling limit, the most damping any tried knobs reach while every corner settles within it."""
+    found = {}
+    for limit in FRONTIER:
+        within = [zeta for _, zeta, slowest in tried if slowest <= limit and zeta > 0]
+        found[limit] = max(within) if within else None
+    return found
 
 
 def verdict(name, found, results, failures, reference):
@@ -342,7 +357,7 @@ def report(scores):
             continue
         lines.append(f"{found['kit']} {found['name']}: stage multiples "
                      f"{found['design']['stage_multiples']['1']:.1f} and {found['design']['stage_multiples']['2']:.1f}, "
-                     f"diode loads x{found['knobs'][0]:g} and x{found['knobs'][1]:g}, "
+                     f"diode loads x{found['knobs'][0]:g} and x{found['knobs'][1]:g}, inputs x{found['knobs'][3]:g}, "
                      f"for {BUDGET * 1e6:.0f} uA at {BUDGET_CORNER}")
         for requirement, (met, text) in found["verdict"].items():
             lines.append(f"  {requirement:17s} {'met' if met else 'MISSED':7s} {text}")
@@ -358,6 +373,9 @@ def report(scores):
                          f"{extremes:>12s} {result.settle_ns:7.2f} {result.ripple_v_per_v:8.3f} {room:7.3f}")
         for corner, error in found["failures"].items():
             lines.append(f"  {corner:8s} no operating point: {error}")
+        reach = frontier(found.get("tried", []))
+        lines.append("  most damping tried within a linear settling of " + ", ".join(
+            f"{limit:g} ns: " + (f"{zeta:.3f}" if zeta is not None else "none") for limit, zeta in reach.items()))
         lines.append(f"  adds: {ADDS[found['name']]}")
         lines.append("")
     return "\n".join(lines)

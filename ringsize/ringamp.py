@@ -223,6 +223,29 @@ def headroom(solution, names):
     return found
 
 
+def driver_ranges(block, solution, topology, fixed, vdd):
+    """The range of each stage output when its inputs go to either rail, from DC solves in amplify; VOUT
+    and any driver that no stage names swing from VSS to the level its topology gives."""
+    found = {}
+    for stage in topology.stages:
+        if stage.output not in topology.drivers:
+            continue
+        levels = []
+        for level in (0.0, vdd):
+            forced = dict(fixed, **{node: level for node in stage.inputs})
+            try:
+                levels.append(circuits.solve(block, forced, vdd, guess=solution.voltages, reference=solution,
+                                             strict=False).voltages[stage.output])
+            except circuits.CircuitError:
+                top = topology.drivers[stage.output]
+                levels = [0.0, vdd if top == "VDD" else solution.voltages[top]]
+                break
+        found[stage.output] = (min(levels), max(levels))
+    for driver, top in topology.drivers.items():
+        found.setdefault(driver, (0.0, vdd if top == "VDD" else solution.voltages[top]))
+    return found
+
+
 def held_excursions(block, solution, network, topology, fixed, vdd, powerdown_levels):
     """Each held node's swing when its driver goes from rest to each end of its range, and its limits."""
     held = solution.held
@@ -231,6 +254,7 @@ def held_excursions(block, solution, network, topology, fixed, vdd, powerdown_le
     capacitance, index = network.capacitance, network.index
     rows = [index[node] for node in held]
     inverse = numpy.linalg.inv(capacitance[numpy.ix_(rows, rows)])
+    ranges = driver_ranges(block, solution, topology, fixed, vdd)
     found = []
     for node in held:
         switches = []
@@ -250,10 +274,10 @@ def held_excursions(block, solution, network, topology, fixed, vdd, powerdown_le
         driver = max(couplings, key=lambda name: abs(couplings[name]))
         ratio = couplings[driver]
         rest = solution.voltages[node]
-        top = solution.voltages[topology.drivers[driver]] if topology.drivers[driver] != "VDD" else vdd
+        low, top = ranges[driver]
         if abs(ratio) < 1e-3:
             driver = "none"
-        swings = {"amplify": [(driver, 0.0), (driver, top)] if driver != "none" else []}
+        swings = {"amplify": [(driver, low), (driver, top)] if driver != "none" else []}
         for name, source in topology.powerdown.items():
             if name in couplings:
                 swings.setdefault("powerdown", []).append((name, powerdown_levels.get(source, solution.voltages[name])))
