@@ -342,3 +342,55 @@ with small ngspice probes of their own sizing (rows E1 to E8). Changes 1 to 4 an
      - PG runs in the upper channels only, clear of VOUT and O1 (2.1 and 1.9 fF before, none after);
        other held lines still couple up to 2 fF to the output gates, listed in the datasheet.
      - extraction of commit cdb983d
+
+Third round: the stage supply and the loop model
+------------------------------------------------
+
+The architecture's third round (findings T1 to T4) was read by one reviewer who saw the requirements
+and the plan of the stage supply and the loop model and ran small probes on both kits. The fixes are in
+the plan, and these rows say what in the project covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - A held PMOS gate rides past VDD when its driver swings to the rail, so its sampling switch
+       conducts and the stored bias is lost on steps of one sign.
+     - high
+     - The model checks every held node at its driver's full swing (the range a DC solve gives with
+       the stage's inputs at either rail) in amplify and in power-down, against both rails and the
+       threshold of its sampling switch. On the fourth cut O2P, O2N, O2PS and O2NS leave the rails
+       (O2P 0.73 V above VDD at tt), and every candidate of the stage supply fails the same check, so
+       the second cut's architecture (doc/ringamp.md) carries a bound on O2's swing.
+     - tests/test_loop_model.py (a node just inside and just past each rail and its switch);
+       ``ringsize loop`` and ``ringsize candidates``, requirement "held nodes"
+   * - T2
+     - A PMOS copy at a larger VSD than its diode is no copy: 1.37 times its ratio at tt and VSD 1.2 V.
+     - high
+     - The model reads every device at its own VDS and VSB, and the candidates' copies use their
+       diode's finger and length.
+     - tests/test_loop_model.py (a 24:1 copy at VSD 1.2 V within 10 % of an ngspice operating point,
+       and the ratio alone more than 10 % off); ``ringsize check`` (stage currents at seven corners)
+   * - T3
+     - The damping requirement left out ss_hot, where the small branch's gm3 is highest against the
+       slowest stage poles.
+     - high
+     - The model gives zeta at every corner and at the small branch's offset extremes (3 sigma from
+       the kit's Pelgrom coefficients). ss_hot is the least damped corner of the fourth cut: 0.671 by
+       the model and 0.668 by ngspice on the schematic, 0.421 and 0.435 on the extraction.
+     - ``ringsize check`` on the schematic at seven corners and on the extraction at tt and ss_hot
+       (doc/ringamp_sky130.md); tests/test_loop_model.py (least damped corner in both orders)
+   * - T4
+     - A damped sine fitted to a small kick cannot resolve zeta to 0.1.
+     - medium
+     - The ngspice side is the AC run around the settled point, with the held charges imposed through
+       1e12 ohm and an operating point that must stay within 1 mV of the transient's, Tian's loop
+       gain and the closed loop's poles fitted by vector fitting; no kick is used.
+     - tests/test_ngloop.py (poles of an RC ladder within 2 %, a moved operating point fails, a
+       garbled or truncated waveform fails)

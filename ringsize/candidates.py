@@ -28,13 +28,15 @@ COPY_SPREAD = 0.10
 
 COMMON_SATURATED = ("MNREF", "MNC1", "MPB", "MPC1", "MNR", "MNC2", "MPR", "MPC2", "MNC3", "MPS", "MNS")
 
-CANDIDATES = ("current-fed rails", "split gates", "regulated rails", "common source")
+# the architecture's four, and the mixed stage the settle runs of the first four asked for
+CANDIDATES = ("current-fed rails", "split gates", "regulated rails", "common source", "mixed")
 
 TEMPLATES = {
     "current-fed rails": "netlist/candidates/ringamp_current_fed_rails.spice",
     "split gates": "netlist/candidates/ringamp_split_gates.spice",
     "regulated rails": "netlist/candidates/ringamp_regulated_rails.spice",
     "common source": "netlist/candidates/ringamp_common_source.spice",
+    "mixed": "netlist/candidates/ringamp_mixed.spice",
 }
 
 TOPOLOGIES = {
@@ -61,6 +63,13 @@ TOPOLOGIES = {
         output_devices=AS_BUILT.output_devices, output_current=AS_BUILT.output_current, small=AS_BUILT.small,
         drivers={"O1": "VDD", "O2": "VDD", "VOUT": "VDD"}, powerdown={"O2": "VRI"},
         saturated=COMMON_SATURATED + ("MNC4", "MPG", "MRL", "MRN", "M1L", "M1N", "M2L", "M2N")),
+    "mixed": Topology(
+        name="mixed",
+        stages=(Stage("1", ("X1",), "O1", ("M1N",), "MENP1", (), ("M1L", "M1N")),
+                Stage("2", ("X2P", "X2N"), "O2", ("M2P", "M2N"), "MENP2", (), ("M2P", "M2N", "MPB2"))),
+        output_devices=AS_BUILT.output_devices, output_current=AS_BUILT.output_current, small=AS_BUILT.small,
+        drivers={"O1": "VDD", "O2": "VDD", "VOUT": "VDD"}, powerdown={"O2": "VRI"},
+        saturated=COMMON_SATURATED + ("MNC4", "MPG", "M1L", "M1N", "MNB2", "MPB2", "MRL", "MRN", "M2P", "M2N")),
 }
 
 # what each candidate adds to the fourth cut, or takes away from it
@@ -71,6 +80,8 @@ ADDS = {
     "regulated rails": "two followers with replica stages and two decoupling capacitors in place of the "
                        "pass devices",
     "common source": "no rails or pass devices; the loads are copies on the held gate PG",
+    "mixed": "no rails or pass devices; stage 1's load a copy on the held gate PG, stage 2's PMOS gate on its "
+             "own auto-zero capacitor with a bias diode and a sampling gate",
 }
 
 
@@ -147,6 +158,26 @@ def design(name, multiples, base, load=1.0, load2=0.5, width=1.0):
             mims[f"CAZ{stage}N"] = dict(base["mim"][f"CAZ{stage}"])
             mims[f"CAZ{stage}P"] = dict(base["mim"][f"CAZ{stage}"])
             mims.pop(f"CAZ{stage}")
+    elif name == "mixed":
+        for device in ("CDA1", "CDA2", "MLP1", "M1P", "MRP"):
+            sizes.pop(device)
+        diode = base["mos"]["MLP1"]["W"] + base["mos"]["MLN1"]["W"]
+        sizes["MLN1"] = mos("nfet_01v8_lvt", diode * first * load, 0.15)
+        sizes["MLN2"] = mos("nfet_01v8_lvt", diode / MULTIPLES[0] * multiples[1] * load2, 0.15)
+        sizes.pop("MLP2")
+        sizes["MPG"] = mos("pfet_01v8", 2.0, 1.0)
+        sizes["M1L"] = copies("pfet_01v8", 2.0, multiples[0], 1.0)
+        sizes["MNB2"] = dict(base["mos"]["MNC1"])
+        sizes["MPB2"] = mos("pfet_01v8_lvt", 2.0, 1.0)
+        sizes["M2P"] = copies("pfet_01v8_lvt", 2.0, multiples[1], 1.0)
+        sizes["S2PN"] = dict(base["mos"]["SPN"])
+        sizes["S2PP"] = dict(base["mos"]["SPP"])
+        sizes["MRL"] = copies("pfet_01v8_lvt", 2.0, 3, 1.0)
+        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
+        mims = found["mim"]
+        mims["CAZ2N"] = dict(base["mim"]["CAZ2"])
+        mims["CAZ2P"] = dict(base["mim"]["CAZ2"])
+        mims.pop("CAZ2")
     elif name == "common source":
         for device in ("CDA1", "CDA2", "MLP1", "M1P", "M2P", "MRP"):
             sizes.pop(device)

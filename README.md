@@ -34,12 +34,17 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 
 `ringsize tables --kit sky130` (or `sg13g2`) measures, with one ngspice run and one thread per corner,
 every MOS device the designs use (nfet_01v8, pfet_01v8 and their LVT versions on SKY130; sg13_lv_nmos
-and sg13_lv_pmos on SG13G2) at W = 10 um over the kit's lengths, VGS, VDS and VSB from 0 to 0.3 V, and
-the bandgap's bipolar (pnp_05v5 W3p40L3p40 or npn13G2) as VBE against current and temperature from -40 C
-to 125 C. The corners are those of `signoff/*_KIT.limits.toml`. Each table is
-`build/tables/KIT/DEVICE_CORNER.npz`, rebuilt by `make tables` and not committed. The gate capacitances
-include the overlap. `make benchmark` times one kit from scratch on two jobs: 71 s for SKY130 in a run
-on commit d1d7c82, pinned to two cores with taskset on an otherwise idle machine.
+and sg13_lv_pmos on SG13G2) at W = 10 um over the kit's lengths, VGS and VDS from 0 and 0.01 V up to
+the highest supply, and VSB from 0 to the highest supply, with the gate capacitances (overlap included)
+and the drain and source junctions of a lone finger. Each device is measured again at finger widths of
+0.42 to 20 um (0.15 to 20 um on SG13G2) at VSB = 0, so that a narrow finger is read with its own
+threshold and conductance. The tables also hold the deadzone resistor and the MIM capacitor of each
+kit (res_xhigh_po and cap_mim_m3_1, rhigh and cap_cmim) over their drawn width and length, and the
+bandgap's bipolar (pnp_05v5 W3p40L3p40 or npn13G2) as VBE against current and temperature from -40 C
+to 125 C. The corners are those of `signoff/*_KIT.limits.toml`, with their res and cap settings. Each
+table is `build/tables/KIT/DEVICE_CORNER.npz`, rebuilt by `make tables` and not committed.
+`make benchmark` times one kit's tables from scratch on two jobs and the loop model at seven corners:
+BENCHMARK_FIGURES.
 
     from ringsize.lookup import MosTable, BipolarTable
     nmos = MosTable.load("build/tables", "sky130", "nfet_01v8", "tt")
@@ -48,8 +53,27 @@ on commit d1d7c82, pinned to two cores with taskset on an otherwise idle machine
     nmos.lookup("gm/gds", 12.0, 0.5, 0.6)      # any stored quantity or ratio of two
     BipolarTable.load("build/tables", "sky130", "pnp_05v5_W3p40L3p40", "tt").vbe(1e-6, 27.0)
 
-A lookup interpolates and never extrapolates: a device, corner, length or bias outside a table is an
-error that names the file and the value.
+A lookup interpolates and never extrapolates: a device, corner, length, finger width or bias outside a
+table is an error that names the file and the value.
+
+## The loop model
+
+`ringsize loop --kit sky130 design/sky130/ringamp.json` solves the amplifier from its template and
+design file at every corner of its limits file: the end of auto-zero with every switch closed, then
+amplify with the held nodes keeping that charge, every device read from the tables at its own VGS, VDS
+and VSB. Around that settled point it prints the stage currents, gm and gains, gm3, the open- and
+closed-loop poles, the loop gain and crossover, the pair that sets the final settling with its damping,
+the linear settling time to 0.1 %, each stage's trip-point sensitivity to its supplies, the VOUT ripple
+for 10 mV at 37 MHz on VDD, each device's headroom over its knee and each held node's excursion at its
+driver's full swing. It repeats the loop with the small branch's offset at 3 sigma either way.
+`--netlist` reads an extracted netlist in place of the template, wiring capacitance included, and
+`--json` writes the figures.
+
+`ringsize check --kit sky130 design/sky130/ringamp.json` holds the model against ngspice at every
+corner: a transient of the settle bench gives the settled point, an AC run around it with the held
+nodes imposed gives the loop gain (Tian's method) and the closed loop, whose poles are fitted, and the
+table shows each quantity with its margin. `ringsize candidates --kit sky130 --kit sg13g2` sizes the
+stage-supply candidates to one current budget and scores them; doc/ringamp.md gives the choice.
 
 ## The ring amplifier
 
@@ -100,12 +124,13 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 
 | path | contents |
 |---|---|
-| ringsize/ | the sizing tool (tables and their lookup), the bench writer and the benches' measure |
+| ringsize/ | the sizing tool: tables and their lookup, the loop model, its check against ngspice, the candidates, the bench writer and the benches' measure |
 | design/sky130/ | device sizes, sized by hand for now |
 | netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
+| netlist/candidates/ | templates of the stage-supply candidates that the model scores |
 | layout/sky130/ | Magic Tcl layouts and their drawing library |
 | benches/sky130/ | ngspice testbenches that signoff runs, written by `make benches` |
 | signoff/ | configurations, the locked limits and the open items |
-| scripts/ | netlist filler, the warm-up record, the cross-check against the first cut |
+| scripts/ | netlist filler, the warm-up record, the cross-checks of the benches, a candidate's settle run |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
-| doc/ | datasheet (doc/ringamp_sky130.md), its notes on attempts and diagnostic runs (doc/ringamp_sky130_notes.md), and the design review |
+| doc/ | the block's architecture (doc/ringamp.md), the SKY130 datasheet (doc/ringamp_sky130.md) and its notes on attempts and diagnostic runs (doc/ringamp_sky130_notes.md), and the design review |

@@ -366,3 +366,75 @@ The pass devices have little room at ss_cold, where MPM1 is in triode:
 
 With ideal rails or an ideal PG the gain error at ss_cold falls from 0.76 % to 0.36 % or 0.33 %, so about
 half of it comes from the rails and PG moving with the output level, not from the loop gain alone.
+
+## Loop model
+
+### Device readings
+
+The model reads every MOS from the tables at its own VGS, VDS and VSB. A first comparison, device by
+device at the bias ngspice gave in the settled amplify phase at tt on the schematic, showed the NMOS
+fingers narrower than the tables' 10 um carrying too much current in the model: 14 % at 5 um (M1N, M2N),
+57 % at 2 um (MNL), 2.0 times at 0.81 um (MLN1) and 1.8 times at 0.42 um (MRN), with their output
+conductance 35 % to 2.4 times high, so the stage gains came out low and the crossover 25 to 40 % low.
+The PMOS fingers were within 2 %. The tables now hold every device again at finger widths of 0.42, 1,
+2, 5, 10 and 20 um at VSB = 0, and the model scales each quantity by its ratio at the device's finger
+width. After that, every analog device is within 2 to 8 % of ngspice in current, gm and gds at that
+bias. The triode enable switches read 10 to 18 % low in current at the node voltages ngspice reports,
+because ngspice reports VDS inside the device's series resistance; a lone switch at the same bias
+agrees within 1 %.
+
+### Stage currents
+
+The model's stage currents are 10.0 to 11.9 % below ngspice's at six of the seven corners on the
+schematic and at both corners on the extraction, just past the 10 % margin. The pass devices and their
+diode read within 2 % at the same bias, so the difference is in the bias itself. At tt ngspice's held
+pass gate PG sits at 0.7561 V at the end of a steady zero-residue cycle, 7.8 mV below its diode PGD
+(0.7639 V), because its short refresh through the small PGS switches never quite reaches the diode's
+level; the model samples PG at the diode's level. That 7.8 mV on a pass device at its current density
+is the 10 %. The entries stay outside their margin (misses:ringamp_sky130:loop_stage_currents).
+
+### Damping at ss_hot
+
+`ringsize loop` and ngspice agree that ss_hot is the least damped corner, 0.671 and 0.668 on the
+schematic and 0.421 and 0.435 on the extraction. The model was asked which element sets it, by making
+each MOS 1.25 times wider, or each capacitor 1.25 times larger, one at a time at ss_hot
+(`ringamp.damping_sensitivity`, diagnostic runs of the model on commit COMMIT_LOOP):
+
+| element | what it is | change of zeta, schematic | change of zeta, extraction |
+|---|---|---|---|
+| CIN | input capacitor (sets the gain with CF) | +0.092 | +0.042 |
+| MNC4 | IREF copy that feeds the pass devices' diode, so both stage currents | +0.090 | +0.051 |
+| MNC3 | IREF copy into the PMOS replica, so the small PMOS branch's current | -0.071 | -0.039 |
+| CF | feedback capacitor | -0.070 | -0.039 |
+| MLN1 | stage 1's diode load | +0.064 | +0.051 |
+| MNS, MPS | the small branch | -0.059, -0.054 | -0.027, -0.027 |
+
+Apart from CIN and CF, which set the gain, the stage currents set the damping: a larger stage current
+raises the stage poles against a crossover that gm3 sets, and a larger small branch works the other way.
+One schematic run confirms it. With MNC4 alone made 5/2 um instead of 4/2 um (`ringsize check --kit
+sky130 build/study/ringamp_mnc4.json --netlist build/study/ringamp_mnc4.spice --corner ss_hot`, the
+netlist filled by scripts/fill_netlist.py) both stage currents rise by 25 %, and the ngspice damping at
+ss_hot goes from 0.668 to 0.982 and the linear settling from 14.84 to 10.36 ns; the model predicted
+0.760 and 10.90 ns. The model sees the direction and the settling time, but puts the damped pair at
+140 MHz where ngspice's fit finds two nearly real poles at 87 MHz, so its damping falls 0.22 short of
+ngspice's there (misses:ringamp_sky130:loop_mnc4_study).
+
+On the extraction no single wire carries the loss. Taking out all wiring capacitance takes the model
+from 0.421 to 0.671 at ss_hot, and the pair from 75 to 138 MHz, while taking out the wiring at one node
+at a time moves it by no more than 0.07 (O2: 0.493; O2P and O2N: 0.448 and 0.444; VOUT: 0.446; X1
+alone makes it worse, 0.397). The extraction adds 30 to 50 fF at each of O1, O2, X1 and X2, about as
+much as the devices there, so the stage poles fall by about half.
+
+### Supply figure
+
+The supply bench's figure was taken a second way (`scripts/supply_crosscheck.py` on the waveforms of
+`signoff sim signoff/ringamp_sky130.toml supply --corner ss_cold --samples 0` and of the same command for
+the settle bench, commit e824949, the design of f417cad): the settle run's VOUT subtracted from the supply run's gives
+0.2594 V/V at ss_cold, against the measure's 0.2615 V/V.
+
+The model gives |VOUT/VDD| at 37 MHz in amplify within 10 % of ngspice's AC run around the settled point
+at six corners (0.063 against 0.058 at tt, 0.091 against 0.093 at ss_cold), but 0.048 against 0.027 at
+ss_hot. Its supply figure adds what the held nodes keep of the sine at the end of auto-zero, and comes to
+0.53 to 0.77 of the bench's: 0.112 at tt (bench 0.187), 0.201 at ss_cold (0.261), 0.087 at ff_hot
+(0.145). The model leaves out the charge the switches inject, which the sine modulates, so its figure is
+compared only with the same model's figure for the fourth cut when the candidates are scored.
