@@ -87,7 +87,8 @@ def test_no_design_fails_every_requirement():
 def test_copies_have_their_diode_finger(name):
     found = candidates.design(name, (20.0, 15.0), BASE)
     pairs = {"current-fed rails": [("MPM1", "MPG")], "split gates": [("M1P", "MPB1"), ("M2P", "MPB2")],
-             "regulated rails": [("MF1", "MFR1")], "common source": [("M1L", "MPG"), ("M2L", "MPG")]}[name]
+             "regulated rails": [("MF1", "MFR1")], "common source": [("M1L", "MPG"), ("M2L", "MPG")],
+             "mixed": [("M1L", "MPG"), ("M2P", "MPB2")]}[name]
     sizes = found["mos"]
     for copy, diode in pairs:
         assert sizes[copy]["W"] / sizes[copy]["nf"] == pytest.approx(sizes[diode]["W"] / sizes[diode]["nf"], rel=0.03)
