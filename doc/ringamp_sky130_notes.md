@@ -397,8 +397,8 @@ is the 10 %. The entries stay outside their margin (misses:ringamp_sky130:loop_s
 
 `ringsize loop` and ngspice agree that ss_hot is the least damped corner, 0.671 and 0.668 on the
 schematic and 0.421 and 0.435 on the extraction. The model was asked which element sets it, by making
-each MOS 1.25 times wider, or each capacitor 1.25 times larger, one at a time at ss_hot
-(`ringamp.damping_sensitivity`, diagnostic runs of the model on commit COMMIT_LOOP):
+each MOS 1.25 times wider, or each capacitor 1.25 times larger, one at a time at ss_hot (`scripts/damping_study.py`, with `--netlist`
+for the extraction, on commit 734d2b3):
 
 | element | what it is | change of zeta, schematic | change of zeta, extraction |
 |---|---|---|---|
@@ -412,17 +412,18 @@ each MOS 1.25 times wider, or each capacitor 1.25 times larger, one at a time at
 Apart from CIN and CF, which set the gain, the stage currents set the damping: a larger stage current
 raises the stage poles against a crossover that gm3 sets, and a larger small branch works the other way.
 One schematic run confirms it. With MNC4 alone made 5/2 um instead of 4/2 um (`ringsize check --kit
-sky130 build/study/ringamp_mnc4.json --netlist build/study/ringamp_mnc4.spice --corner ss_hot`, the
-netlist filled by scripts/fill_netlist.py) both stage currents rise by 25 %, and the ngspice damping at
+sky130 build/study/ringamp_mnc4.json --netlist build/study/ringamp_mnc4.spice --corner ss_hot` on commit
+734d2b3, the design file a copy of the fourth cut's with that one width changed and the netlist filled
+by scripts/fill_netlist.py) both stage currents rise by 25 %, and the ngspice damping at
 ss_hot goes from 0.668 to 0.982 and the linear settling from 14.84 to 10.36 ns; the model predicted
 0.760 and 10.90 ns. The model sees the direction and the settling time, but puts the damped pair at
 140 MHz where ngspice's fit finds two nearly real poles at 87 MHz, so its damping falls 0.22 short of
 ngspice's there (misses:ringamp_sky130:loop_mnc4_study).
 
-On the extraction no single wire carries the loss. Taking out all wiring capacitance takes the model
-from 0.421 to 0.671 at ss_hot, and the pair from 75 to 138 MHz, while taking out the wiring at one node
-at a time moves it by no more than 0.07 (O2: 0.493; O2P and O2N: 0.448 and 0.444; VOUT: 0.446; X1
-alone makes it worse, 0.397). The extraction adds 30 to 50 fF at each of O1, O2, X1 and X2, about as
+On the extraction no single wire carries the loss. In the same run, taking out all wiring capacitance
+takes the model from 0.421 to 0.671 at ss_hot, and the pair from 75 to 138 MHz, while taking out the
+wiring at one node at a time moves it by no more than 0.07 (O2: 0.493; O2P and O2N: 0.448 and 0.444;
+VOUT: 0.446; X1 alone makes it worse, 0.397). The extraction adds 30 to 50 fF at each of O1, O2, X1 and X2, about as
 much as the devices there, so the stage poles fall by about half.
 
 ### Supply figure
