@@ -7,13 +7,20 @@ settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, an
 while it amplifies. The present design meets the settling error in periodic steady state at the seven
 corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
 and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures, and
-`doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The sub-1 V bandgap that
-biases its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
+`doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop model,
+held against ngspice, puts the extraction's damping at ss_hot at 0.42 (ngspice 0.435), which is where
+the residues and the mismatch tails ring, and `doc/ringamp.md` gives the stage supply of the next cut
+on both kits. The sub-1 V bandgap that biases
+its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands
 
     make          # gm/ID tables of both kits, then the SKY130 ring amplifier's netlist and hand layout
     make test     # pytest, then signoff on every configuration, then the open items
+
+    ringsize loop --kit sky130 design/sky130/ringamp.json     # the loop model at every corner
+    ringsize check --kit sky130 design/sky130/ringamp.json    # the same against ngspice, with margins
+    ringsize candidates --kit sky130 --kit sg13g2             # the stage supplies scored
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
@@ -44,7 +51,8 @@ bandgap's bipolar (pnp_05v5 W3p40L3p40 or npn13G2) as VBE against current and te
 to 125 C. The corners are those of `signoff/*_KIT.limits.toml`, with their res and cap settings. Each
 table is `build/tables/KIT/DEVICE_CORNER.npz`, rebuilt by `make tables` and not committed.
 `make benchmark` times one kit's tables from scratch on two jobs and the loop model at seven corners:
-BENCHMARK_FIGURES.
+117 s for the SKY130 tables and 7.1 s for `ringsize loop`, in a run on commit 2926d33 pinned to two
+cores with taskset, while two other jobs ran on the machine's other cores.
 
     from ringsize.lookup import MosTable, BipolarTable
     nmos = MosTable.load("build/tables", "sky130", "nfet_01v8", "tt")
