@@ -272,14 +272,6 @@ class Devices:
         return found
 
 
-def evaluate(circuit, voltages, strict=False):
-    """Bias of every MOS, its values scaled to the device's width."""
-    nodes = circuit.nodes()
-    index = {node: number for number, node in enumerate(nodes)}
-    vector = numpy.array([voltages[node] for node in nodes])
-    return Devices(circuit, index).biases(nodes, vector, strict)
-
-
 def passive_stamp(circuit, vector, index, current, jacobian):
     for element in circuit.elements:
         if isinstance(element, Resistor):

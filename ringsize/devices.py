@@ -103,11 +103,6 @@ class Group:
             values["gmb"] = numpy.where(triode, values["gmb"] * share, values["gmb"])
         return values
 
-    def gate_area_capacitance(self, vgs):
-        """Gate capacitance per um of width and um of length, for a MOS capacitor longer than the table."""
-        values = self.evaluate(vgs, self.axes[1][0], 0.0)
-        return values["cgg"] / self.length
-
     def threshold(self, current_per_square, vds=0.1):
         """VGS at which the current per square (ID L / W) reaches current_per_square, at VSB = 0."""
         vgs = self.axes[2]

@@ -192,9 +192,3 @@ def describe(pole):
     """Frequency (Hz) and damping of a pole."""
     size = abs(pole)
     return size / (2 * math.pi), (-pole.real / size if size else 0.0)
-
-
-def magnitude_at(network, source_levels, output, hertz):
-    values = network.solve(2j * math.pi * hertz, source_levels)
-    return abs(values[output])
-

@@ -1,6 +1,5 @@
 """The ring amplifier's loop around its settled point, from ngspice: currents, gm, loop gain and closed-loop poles."""
 import argparse
-import importlib.util
 import json
 import math
 import os

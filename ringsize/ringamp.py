@@ -2,8 +2,8 @@
 
 The block is solved at the end of auto-zero with every switch closed, then in amplify with the held
 nodes keeping that charge and VIN at VCM, which is the settled point of a zero residue. The loop is
-linearised there with the bench's 1 pF load. The loop gain is the return ratio of stage 1's
-transconductance, and the final settling is read from the closed loop's step response.
+linearised there with the bench's 1 pF load. The loop gain is the return ratio of CF's coupling from
+VOUT back to VG, and the final settling is read from the closed loop's step response.
 """
 import json
 import math
@@ -463,7 +463,8 @@ def report(kit_name, path, topology, results):
     lines += ["", f"least damped: {least.corner} (zeta {least.zeta:.3f}); slowest: {slowest.corner} "
                   f"({slowest.settle_ns:.2f} ns to 0.1 %)"]
     lines += ["zeta -/+ is the damping with the small branch's offset at -/+ 3 sigma against its replicas "
-              "(less and more current); VDDA->VOUT is |VOUT/VDD| at 37 MHz"]
+              "(less and more current); VDD->VOUT is the VOUT ripple per volt of a 37 MHz sine on VDD, the part that the "
+              "held nodes keep at the end of auto-zero included"]
     for result in results:
         lines += [""] + detail(result)
     return "\n".join(lines)
