@@ -392,7 +392,7 @@ def report(scores):
                      f"for {BUDGET * 1e6:.0f} uA at {BUDGET_CORNER}")
         for requirement, (met, text) in found["verdict"].items():
             lines.append(f"  {requirement:17s} {'met' if met else 'MISSED':7s} {text}")
-        header = f"  {'corner':8s} {'stage uA':>11s} {'supply':>7s} {'fc MHz':>7s} {'zeta':>6s} {'zeta -/+':>12s} " \
+        header = f"  {'corner':8s} {'stage uA':>11s} {'supply':>7s} {'fc MHz':>7s} {'zeta':>6s} {'zeta less/more':>14s} " \
                  f"{'settle':>7s} {'VDD V/V':>8s} {'room V':>7s}"
         lines.append(header)
         for corner, result in found["results"].items():
@@ -401,7 +401,7 @@ def report(scores):
             currents = "/".join(f"{stage['current'] * 1e6:.1f}" for stage in result.stages)
             lines.append(f"  {corner:8s} {currents:>11s} "
                          f"{result.supply_current * 1e6:7.1f} {result.crossover_hz / 1e6:7.1f} {result.zeta:6.3f} "
-                         f"{extremes:>12s} {result.settle_ns:7.2f} {result.ripple_v_per_v:8.3f} {room:7.3f}")
+                         f"{extremes:>14s} {result.settle_ns:7.2f} {result.ripple_v_per_v:8.3f} {room:7.3f}")
         for corner, error in found["failures"].items():
             lines.append(f"  {corner:8s} no operating point: {error}")
         reach = frontier(found.get("tried", []))

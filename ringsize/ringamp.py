@@ -444,7 +444,7 @@ def report(kit_name, path, topology, results):
     """The model's table: a summary over the corners, then each corner's detail."""
     lines = [f"ringsize loop: {kit_name}, {path} ({topology.name})", ""]
     header = ("corner", "IREF uA", "supply uA", "stage uA", "gm1 mS", "A1", "A2", "gm3 uS", "T0", "fc MHz",
-              "PM deg", "pair MHz", "zeta", "zeta -/+", "settle ns", "VDD->VOUT")
+              "PM deg", "pair MHz", "zeta", "zeta less/more", "settle ns", "VDD->VOUT")
     rows = []
     for result in results:
         extremes = result.extremes
@@ -462,8 +462,8 @@ def report(kit_name, path, topology, results):
     slowest = max(results, key=lambda result: result.settle_ns)
     lines += ["", f"least damped: {least.corner} (zeta {least.zeta:.3f}); slowest: {slowest.corner} "
                   f"({slowest.settle_ns:.2f} ns to 0.1 %)"]
-    lines += ["zeta -/+ is the damping with the small branch's offset at -/+ 3 sigma against its replicas "
-              "(less and more current); VDD->VOUT is the VOUT ripple per volt of a 37 MHz sine on VDD, the part that the "
+    lines += ["zeta less/more is the damping with the small branch 3 sigma off its replicas towards less and "
+              "more current; VDD->VOUT is the VOUT ripple per volt of a 37 MHz sine on VDD, the part that the "
               "held nodes keep at the end of auto-zero included"]
     for result in results:
         lines += [""] + detail(result)
