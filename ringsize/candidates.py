@@ -106,6 +106,37 @@ def sized(base, name, factor):
     return entry
 
 
+def nmos_loads(sizes, base, multiples, load, load2, removed):
+    """Remove the devices a candidate does without and make each stage's load one NMOS diode, as wide as
+    the fourth cut's PMOS and NMOS diodes together per unit of current, times load and load2."""
+    for device in removed:
+        sizes.pop(device)
+    diode = base["mos"]["MLP1"]["W"] + base["mos"]["MLN1"]["W"]
+    sizes["MLN1"] = mos("nfet_01v8_lvt", diode * multiples[0] / MULTIPLES[0] * load, 0.15)
+    sizes["MLN2"] = mos("nfet_01v8_lvt", diode / MULTIPLES[0] * multiples[1] * load2, 0.15)
+    sizes.pop("MLP2")
+
+
+def gated_copy(found, base, stage, multiple):
+    """A stage whose PMOS is a copy of multiple units of IREF on its own sampled gate, with the gate's
+    bias pair, its two sampling switches and the stage's auto-zero capacitor split in two."""
+    sizes, mims = found["mos"], found["mim"]
+    sizes[f"MNB{stage}"] = dict(base["mos"]["MNC1"])
+    sizes[f"MPB{stage}"] = mos("pfet_01v8_lvt", 2.0, 1.0)
+    sizes[f"M{stage}P"] = copies("pfet_01v8_lvt", 2.0, multiple, 1.0)
+    sizes[f"S{stage}PN"] = dict(base["mos"]["SPN"])
+    sizes[f"S{stage}PP"] = dict(base["mos"]["SPP"])
+    mims[f"CAZ{stage}N"] = dict(base["mim"][f"CAZ{stage}"])
+    mims[f"CAZ{stage}P"] = dict(base["mim"][f"CAZ{stage}"])
+    mims.pop(f"CAZ{stage}")
+
+
+def replica(sizes, multiples, kind):
+    """The replica of stage 2 at three units of IREF, so that its NMOS is no narrower than the kit allows."""
+    sizes["MRL"] = copies(kind, 2.0, 3, 1.0)
+    sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
+
+
 def design(name, multiples, base, load=1.0, load2=0.5, width=1.0):
     """A SKY130 design of a candidate with stage currents of multiples x IREF, its stage-1 diode load at
     load times the fourth cut's width per unit of current, its stage-2 load at load2 times that, and its
@@ -138,59 +169,24 @@ def design(name, multiples, base, load=1.0, load2=0.5, width=1.0):
         sizes.pop(device)
     if name == "split gates":
         # the PMOS copies are 1 um long, so that they keep their ratio at the stage's own VSD
-        for device in ("CDA1", "CDA2", "MLP1", "MNC4", "MPG", "SPGN", "SPGP", "CPG", "MRP"):
-            sizes.pop(device)
-        diode = base["mos"]["MLP1"]["W"] + base["mos"]["MLN1"]["W"]
-        sizes["MLN1"] = mos("nfet_01v8_lvt", diode * first * load, 0.15)
-        sizes["MLN2"] = mos("nfet_01v8_lvt", diode / MULTIPLES[0] * multiples[1] * load2, 0.15)
-        sizes.pop("MLP2")
+        nmos_loads(sizes, base, multiples, load, load2, ("CDA1", "CDA2", "MLP1", "MNC4", "MPG", "SPGN", "SPGP",
+                                                         "CPG", "MRP"))
         for stage, multiple in (("1", multiples[0]), ("2", multiples[1])):
-            sizes[f"MNB{stage}"] = dict(base["mos"]["MNC1"])
-            sizes[f"MPB{stage}"] = mos("pfet_01v8_lvt", 2.0, 1.0)
-            sizes[f"M{stage}P"] = copies("pfet_01v8_lvt", 2.0, multiple, 1.0)
-            sizes[f"S{stage}PN"] = dict(base["mos"]["SPN"])
-            sizes[f"S{stage}PP"] = dict(base["mos"]["SPP"])
-        # the replica runs at three units of IREF, so that its NMOS is no narrower than the kit allows
-        sizes["MRL"] = copies("pfet_01v8_lvt", 2.0, 3, 1.0)
-        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
-        mims = found["mim"]
-        for stage in ("1", "2"):
-            mims[f"CAZ{stage}N"] = dict(base["mim"][f"CAZ{stage}"])
-            mims[f"CAZ{stage}P"] = dict(base["mim"][f"CAZ{stage}"])
-            mims.pop(f"CAZ{stage}")
+            gated_copy(found, base, stage, multiple)
+        replica(sizes, multiples, "pfet_01v8_lvt")
     elif name == "mixed":
-        for device in ("CDA1", "CDA2", "MLP1", "M1P", "MRP"):
-            sizes.pop(device)
-        diode = base["mos"]["MLP1"]["W"] + base["mos"]["MLN1"]["W"]
-        sizes["MLN1"] = mos("nfet_01v8_lvt", diode * first * load, 0.15)
-        sizes["MLN2"] = mos("nfet_01v8_lvt", diode / MULTIPLES[0] * multiples[1] * load2, 0.15)
-        sizes.pop("MLP2")
+        nmos_loads(sizes, base, multiples, load, load2, ("CDA1", "CDA2", "MLP1", "M1P", "MRP"))
         sizes["MPG"] = mos("pfet_01v8", 2.0, 1.0)
         sizes["M1L"] = copies("pfet_01v8", 2.0, multiples[0], 1.0)
-        sizes["MNB2"] = dict(base["mos"]["MNC1"])
-        sizes["MPB2"] = mos("pfet_01v8_lvt", 2.0, 1.0)
-        sizes["M2P"] = copies("pfet_01v8_lvt", 2.0, multiples[1], 1.0)
-        sizes["S2PN"] = dict(base["mos"]["SPN"])
-        sizes["S2PP"] = dict(base["mos"]["SPP"])
-        sizes["MRL"] = copies("pfet_01v8_lvt", 2.0, 3, 1.0)
-        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
-        mims = found["mim"]
-        mims["CAZ2N"] = dict(base["mim"]["CAZ2"])
-        mims["CAZ2P"] = dict(base["mim"]["CAZ2"])
-        mims.pop("CAZ2")
+        gated_copy(found, base, "2", multiples[1])
+        replica(sizes, multiples, "pfet_01v8_lvt")
     elif name == "common source":
-        for device in ("CDA1", "CDA2", "MLP1", "M1P", "M2P", "MRP"):
-            sizes.pop(device)
-        diode = base["mos"]["MLP1"]["W"] + base["mos"]["MLN1"]["W"]
-        sizes["MLN1"] = mos("nfet_01v8_lvt", diode * first * load, 0.15)
-        sizes["MLN2"] = mos("nfet_01v8_lvt", diode / MULTIPLES[0] * multiples[1] * load2, 0.15)
-        sizes.pop("MLP2")
+        nmos_loads(sizes, base, multiples, load, load2, ("CDA1", "CDA2", "MLP1", "M1P", "M2P", "MRP"))
         # 2 um a unit of IREF, 1 um long, so that a copy keeps its ratio at its own VSD
         sizes["MPG"] = mos("pfet_01v8", 2.0, 1.0)
         sizes["M1L"] = copies("pfet_01v8", 2.0, multiples[0], 1.0)
         sizes["M2L"] = copies("pfet_01v8", 2.0, multiples[1], 1.0)
-        sizes["MRL"] = copies("pfet_01v8", 2.0, 3, 1.0)
-        sizes["MRN"] = mos("nfet_01v8_lvt", 3 * sizes["M2N"]["W"] / multiples[1], 0.15)
+        replica(sizes, multiples, "pfet_01v8")
     elif name == "regulated rails":
         for stage, multiple, factor in (("1", multiples[0], first), ("2", multiples[1], second)):
             pmos = sizes[f"M{stage}P"]["W"] + sizes[f"MLP{stage}"]["W"]

@@ -17,6 +17,23 @@ FLOOR = 1e-30
 FORWARD_TOLERANCE = 0.02
 
 
+def below_table(values, vds, first):
+    """Continue the quantities below the table's first VDS: a quadratic through zero current that meets
+    the table's current and slope at the first VDS, with gm and gmb falling in proportion to VDS."""
+    triode = vds < first
+    if not numpy.any(triode):
+        return values
+    current, output = values["id"], values["gds"]
+    channel = numpy.maximum(2 * current / first - output, current / first)
+    bend = (channel * first - current) / first ** 2
+    share = numpy.clip(vds / first, 0.0, 1.0)
+    values["id"] = numpy.where(triode, channel * vds - bend * vds ** 2, current)
+    values["gds"] = numpy.where(triode, channel - 2 * bend * vds, output)
+    values["gm"] = numpy.where(triode, values["gm"] * share, values["gm"])
+    values["gmb"] = numpy.where(triode, values["gmb"] * share, values["gmb"])
+    return values
+
+
 class Group:
     """Every device of one type and one length at one corner."""
 
@@ -90,18 +107,7 @@ class Group:
         vgs = numpy.maximum(vgs, self.axes[2][0])
         first = self.axes[1][0]
         values = self.grid(vgs, numpy.maximum(vds, first), vsb, strict)
-        triode = vds < first
-        if numpy.any(triode):
-            current, output = values["id"], values["gds"]
-            # quadratic through zero that meets the table's current and slope at the first VDS
-            channel = numpy.maximum(2 * current / first - output, current / first)
-            bend = (channel * first - current) / first ** 2
-            share = numpy.clip(vds / first, 0.0, 1.0)
-            values["id"] = numpy.where(triode, channel * vds - bend * vds ** 2, current)
-            values["gds"] = numpy.where(triode, channel - 2 * bend * vds, output)
-            values["gm"] = numpy.where(triode, values["gm"] * share, values["gm"])
-            values["gmb"] = numpy.where(triode, values["gmb"] * share, values["gmb"])
-        return values
+        return below_table(values, vds, first)
 
     def threshold(self, current_per_square, vds=0.1):
         """VGS at which the current per square (ID L / W) reaches current_per_square, at VSB = 0."""
@@ -192,14 +198,4 @@ class Bank:
                 values[quantity] = numpy.exp(found[:, number] + scale[:, number])
             else:
                 values[quantity] = found[:, number] * numpy.exp(scale[:, number])
-        triode = vds < first
-        if numpy.any(triode):
-            current, output = values["id"], values["gds"]
-            channel = numpy.maximum(2 * current / first - output, current / first)
-            bend = (channel * first - current) / first ** 2
-            share = numpy.clip(vds / first, 0.0, 1.0)
-            values["id"] = numpy.where(triode, channel * vds - bend * vds ** 2, current)
-            values["gds"] = numpy.where(triode, channel - 2 * bend * vds, output)
-            values["gm"] = numpy.where(triode, values["gm"] * share, values["gm"])
-            values["gmb"] = numpy.where(triode, values["gmb"] * share, values["gmb"])
-        return values
+        return below_table(values, vds, first)
