@@ -129,7 +129,7 @@ def reference_current(kit, settings, tables):
     return volts / table.value(width, length)
 
 
-def build(template, design, kit, corner, tables, extracted=None):
+def build(template, design, kit, corner, tables, extracted=None, extra=()):
     logic = set(LOGIC) | set(LOGIC_INSIDE) | {"VDD", "VSS"}
     sizes = design.get("mos", {})
     drop = set()
@@ -152,6 +152,8 @@ def build(template, design, kit, corner, tables, extracted=None):
             isinstance(element, circuits.Capacitor) and element.name.startswith("CW_")
             and all(node in logic for node in circuits.terminals(element)))]
     found.elements.append(circuits.Capacitor("CL", "VOUT", "VSS", LOAD))
+    # capacitors added from elsewhere, such as another layout's wiring
+    found.elements.extend(extra)
     return found
 
 
@@ -312,9 +314,10 @@ def powerdown_levels(block, vdd, amplify):
     return solution.voltages
 
 
-def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT, extremes=True, extracted=None):
+def analyse(template, design, kit, corner, settings, tables, topology=AS_BUILT, extremes=True, extracted=None,
+            extra=()):
     """The model at one corner, and its loop again at the extremes of the small branch's offset."""
-    block = build(template, design, kit, corner, tables, extracted)
+    block = build(template, design, kit, corner, tables, extracted, extra)
     iref = reference_current(kit, dict(settings, name=corner), tables)
     result = analyse_block(block, settings, iref, topology, full=extremes)
     if not extremes:

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""The loop model's damping of stage-supply candidates with the fourth cut's wiring added to their nets.
+
+The candidates are scored on their schematic templates, which have no wiring. This study takes the
+wiring capacitance of the fourth cut's extraction (each CW_ capacitor the model reads from it) and adds
+every one whose two nets both exist in the candidate, then gives the least zeta and the slowest linear
+settling over the corners, with the small branch's offset extremes. The wiring of a layout drawn for a
+candidate's own sizes would differ, so this is an estimate of the loss of damping, not a layout's figure.
+The first line is the fourth cut on its template with its own wiring added, which must come near the
+model's figure on the extraction itself.
+"""
+import argparse
+import json
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from ringsize import circuit, kits, ringamp  # noqa: E402
+from ringsize.candidates import TOPOLOGIES  # noqa: E402
+
+
+def wiring(root, design, kit, corner, tables, extracted):
+    """The CW_ capacitors of an extracted netlist, as the model reads them."""
+    template = (pathlib.Path(root) / design.get("template", f"netlist/{kit.name}/ringamp.spice")).read_text()
+    block = ringamp.build(template, design, kit, corner, tables, extracted)
+    wires = [element for element in block.elements
+             if isinstance(element, circuit.Capacitor) and element.name.startswith("CW_")]
+    if not wires:
+        raise SystemExit("candidate_wiring: the extracted netlist gives no wiring capacitance")
+    return wires
+
+
+def scores(root, design, topology, kit, tables, wires, corners):
+    """Least zeta (extremes included) and slowest settling over the corners that solve, how many wires were
+    added, and the corners whose step the model could not solve or settle."""
+    template = (pathlib.Path(root) / design.get("template", f"netlist/{kit.name}/ringamp.spice")).read_text()
+    known = kits.corners(root, kit.name)
+    least, slowest, added, failed = None, None, 0, []
+    for corner in corners:
+        nets = set(ringamp.build(template, design, kit, corner, tables).nodes())
+        extra = [circuit.Capacitor(wire.name, wire.a, wire.b, wire.value) for wire in wires
+                 if wire.a in nets and wire.b in nets]
+        added = len(extra)
+        try:
+            result = ringamp.analyse(template, design, kit, corner, known[corner], tables, topology, extra=extra)
+        except ringamp.ModelError as error:
+            failed.append(str(error).splitlines()[0])
+            continue
+        zetas = [(result.zeta, corner)] + [(other.zeta, f"{corner} {label}") for label, other in result.extremes.items()]
+        low = min(zetas)
+        least = low if least is None or low[0] < least[0] else least
+        slowest = (result.settle_ns, corner) if slowest is None or result.settle_ns > slowest[0] else slowest
+    return least, slowest, added, len(wires), failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="the fourth cut's extracted netlist")
+    parser.add_argument("candidates", nargs="+", help="NAME=DESIGN.json, NAME one of ringsize candidates'")
+    parser.add_argument("--design", default="design/sky130/ringamp.json", help="the fourth cut's design file")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    kit = kits.kit("sky130")
+    fourth = ringamp.load_design(args.design)
+    corners = ringamp.ringamp_corners(args.root, kit.name, kits.corners(args.root, kit.name))
+    wires = wiring(args.root, fourth, kit, "tt", args.tables, pathlib.Path(args.netlist).read_text())
+    rows = [("fourth cut", fourth, ringamp.AS_BUILT)]
+    for entry in args.candidates:
+        name, _, path = entry.partition("=")
+        if name not in TOPOLOGIES or not path:
+            raise SystemExit(f"candidate_wiring: '{entry}' is not NAME=DESIGN.json with a candidate's name")
+        rows.append((name, json.loads(pathlib.Path(path).read_text()), TOPOLOGIES[name]))
+    print("| design | wires added | least zeta | at | slowest settling (ns) | at | no figure |")
+    print("|---|---|---|---|---|---|---|")
+    for name, design, topology in rows:
+        least, slowest, added, total, failed = scores(args.root, design, topology, kit, args.tables, wires, corners)
+        zeta, where = least or (float("nan"), "-")
+        settle, at = slowest or (float("nan"), "-")
+        print(f"| {name} | {added} of {total} | {zeta:.3f} | {where} | {settle:.1f} | {at} | {'; '.join(failed) or '-'} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
