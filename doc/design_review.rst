@@ -382,9 +382,10 @@ the plan, and these rows say what in the project covers each.
        slowest stage poles.
      - high
      - The model gives zeta at every corner and at the small branch's offset extremes (3 sigma from
-       the kit's Pelgrom coefficients). ss_hot is the least damped corner of the fourth cut: 0.671 by
-       the model and 0.668 by ngspice on the schematic, 0.421 and 0.435 on the extraction.
-     - ``ringsize check`` on the schematic at seven corners and on the extraction at tt and ss_hot
+       the kit's Pelgrom coefficients). ss_hot is the least damped corner of the fourth cut on the
+       schematic, 0.671 by the model and 0.668 by ngspice. On the extraction the wiring makes ss_cold
+       the least damped, 0.354 and 0.362 (ss_hot 0.421 and 0.435).
+     - ``ringsize check`` on the schematic and on the extraction at seven corners
        (doc/ringamp_sky130.md); tests/test_loop_model.py (least damped corner in both orders)
    * - T4
      - A damped sine fitted to a small kick cannot resolve zeta to 0.1.
@@ -394,3 +395,122 @@ the plan, and these rows say what in the project covers each.
        gain and the closed loop's poles fitted by vector fitting; no kick is used.
      - tests/test_ngloop.py (poles of an RC ladder within 2 %, a moved operating point fails, a
        garbled or truncated waveform fails)
+
+Review of the stage-supply choice
+---------------------------------
+
+The first version of doc/ringamp.md was read by one reviewer who saw only the two limits files and
+that document, and who worked its cases with small ngspice probes of proxy devices on both kits (an
+LVT inverter of 20/40 um at 40 uA on SKY130, a 5/1 um common-source stage at 20 uA on SG13G2, output
+devices of 20 um at 1 uA, 1.2 pF of load). No design file, netlist or layout was read, so every figure
+of a probe is a proxy's. The fixes are in doc/ringamp.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - On SG13G2 the common-source stage was chosen on the supply figure, which stands for a stretch
+       row, while it misses the damping requirement (0.525 against 0.6) and failed every down step of
+       the SKY130 settle runs (binding row settle_error). In the probe stage 2 lifts O2 by 0.14 to
+       0.16 V at every corner, so the output NMOS sinks 17.5 to 78 uA, by corner and coupling, and a
+       0.4 V slew takes 6 to 27 ns, longest at ff_hot.
+     - high
+     - The requirements are weighed binding rows first, and SG13G2 takes split gates (least zeta
+       0.638, settle error 0.060 % at ff_hot and 0.100 % at ss_cold on the SKY130 schematic), with the
+       common-source stage as runner-up. Settle runs on SG13G2 decide between them.
+     - settle runs at ff_hot and tt (doc/ringamp.md, commit 74ae949); signoff/pending
+       design:ringamp_sg13g2:stage_supply until settle runs on SG13G2 exist
+   * - F2
+     - A stage-2 load that lets O2 rise further, the remedy the first version proposed for the
+       common-source stage, costs gain and pole speed: at ff_hot a diode of 1, 0.5 and 0.25 um gives a
+       rise of 0.156, 0.238 and 0.320 V with the pole at 583, 406 and 334 MHz.
+     - medium
+     - doc/ringamp.md states the trade with the review's figures beside the runner-up.
+     - none yet: the common-source stage is the runner-up, and ``ringsize candidates`` does not score
+       that load (design:ringamp_sg13g2:stage_supply)
+   * - F3
+     - Headroom of at least 0 does not give the 0.9 copy of IREF: a 0.5 um PMOS copy reads 0.83 to
+       0.89 at its knee at tt, ss_cold, ff_hot and ff_cold, and reaching 0.909 took 0.171 V of headroom.
+     - medium
+     - The current requirement is judged at each device's own VDS, apart from headroom, and the
+       document says so. The model already read it that way (the current-fed rails read 0.76 at
+       ss_cold). The second cut's sizing refuses a copy outside 0.9 to 1.1 at its own VSD.
+     - ``ringsize candidates`` requirement "current"; tests/test_loop_model.py (a PMOS copy at its own
+       VSD against ngspice, and read at its diode's VSD outside the margin)
+   * - F4
+     - A current-fed rail recovers slowly after a slew. In the probe, 80 mV of overdrive for 5 ns
+       moves the rail by 26 to 78 mV at 1 pF, and its tail adds 0.011 to 0.109 % of settling error
+       between 25 and 100 ns at 1 pF and up to 2.6 % at 5 pF. The small-signal model cannot see it.
+     - medium
+     - doc/ringamp.md states the rail capacitors (CDA1 and CDA2, 8.1 by 13.5 um, about 0.9 pF each by
+       hand) and that the settle and residue benches judge the tail. No slew-then-hold check is added
+       to the model: the candidate's settle runs on its schematic meet 0.1 % with these rails at four
+       corners.
+     - settle runs of the current-fed rails at tt, ss_hot, ss_cold and ff_hot (doc/ringamp.md, 0.028
+       to 0.060 %); the second cut's signoff runs of the settle and residue benches
+   * - F5
+     - On SKY130 bounding O2 so that O2P stays under VDD cuts the down-step sink from 65.4 to 25.9 uA
+       (7.3 to 18.5 ns) in the probe, while a held gate 0.05 to 0.09 V past a rail loses under 0.1 mV
+       of charge in 10 ns. The reviewer proposed a held-charge limit in place of the rails.
+     - medium
+     - None to the rule: the model puts the fourth cut's O2P 0.73 V above VDD at tt, past a junction's
+       turn-on, far beyond the probe's 0.09 V, so the rail bound stays. doc/ringamp.md states the cost,
+       and the second cut shows its settle and residue figures at ff_hot with the bound.
+     - ``ringsize loop`` held-node excursions; signoff/pending design:ringamp_sky130:held_nodes
+   * - F6
+     - On SG13G2 either remedy for the held gates fails at ff_hot in the probe: bounding O2 so that O2N
+       stays above 0 leaves 11.7 uA to source a 0.4 V up step (41 ns), and raising O2N's rest gives the
+       output NMOS 57.7 uA of rest current. Without either, O2N reaches -0.186 V and the held charge
+       shifts 2.5 mV in 10 ns at -0.2 V.
+     - high
+     - doc/ringamp.md names the case and leaves it to the SG13G2 cut, which sizes its sampling switches
+       for the leakage at ff_hot. No SG13G2 netlist exists to settle it now.
+     - none yet: signoff/pending design:ringamp_sg13g2:stage_supply
+   * - F7
+     - Longer SG13G2 NMOS copies do not bring the ratio near 1: 1.33 to 1.37 at L = 0.5 um, 1.11 at
+       2 um and 1.10 at 5 um at 0.8 V against the diode's VGS, and 1.000 at the diode's own VDS.
+     - medium
+     - The SG13G2 cut holds each copy at its diode's VDS (a cascode or a matched drain), not by length.
+     - ``ringsize candidates --kit sg13g2`` requirement "current" (1.03 to 1.19 in every candidate);
+       design:ringamp_sg13g2:stage_supply
+   * - F8
+     - The supply requirement (no worse than the fourth cut by the model) passes designs that miss the
+       stretch row supply_rejection by 2 to 4 times, given the model's 0.53 to 0.77 of the bench.
+     - low
+     - doc/ringamp.md gives the row's limit beside the requirement and the fourth cut's bench figure
+       (0.261 V/V at ss_cold). The requirement stays relative, because the second cut is held to the
+       fourth cut's figure.
+     - the supply bench (stretch:ringamp_sky130:supply_rejection)
+   * - F9
+     - The damping of the current-fed rails was scored on the schematic. The fourth cut lost 0.65 of
+       its damping to wiring, which would take the rails' 0.770 to about 0.50.
+     - high
+     - doc/ringamp.md names the schematic templates behind every score and scores the candidates
+       again with the fourth cut's wiring added: the rails fall to 0.520, the ranking stands and no
+       candidate keeps 0.6. The second cut's sizing reads its wiring.
+     - ``scripts/candidate_wiring.py`` on commit 74ae949 (the fourth cut with its own wiring gives the
+       model's 0.287 on the extraction); ``ringsize check`` on the extraction at seven corners
+   * - F10
+     - The current margin is thin: a 0.4 V up step into 1.2 pF draws 19.2 uA over 25 ns, so a
+       quiescent budget of 270 uA leaves 4 % for copy spread and crowbar current.
+     - low
+     - The budget of 270 uA at ff_hot is the issue's and stays. The settle run at ff_hot shows the
+       margin gone: the current-fed rails draw 326.1 uA, because the model reads the stage currents
+       10 to 13 % low. doc/ringamp.md makes the mean current by ngspice a condition of the second cut.
+     - settle run of the current-fed rails at ff_hot (doc/ringamp.md); signoff row mean_current;
+       misses:ringamp_sky130:loop_stage_currents
+   * - F11
+     - The enable switch of the SG13G2 common-source stage was not stated. A PMOS switch on the drain
+       side drops 0.21 to 0.25 V at 4 um and 0.36 to 0.41 V at 1 um (headroom -0.027 V at ss_hot), and
+       an NMOS switch there collapses the copy to 0.33 at ss_cold.
+     - low
+     - doc/ringamp.md states the switch (a PMOS on the drain side, the fourth cut's enable switch
+       scaled with the stage current) and that its drop counts in the headroom at ss_hot.
+     - ``ringsize candidates`` requirement "headroom" at every corner, where the load copy M1L or M2L
+       is read at the VDS the switch leaves it

@@ -19,10 +19,8 @@ from ringsize import circuit, kits, ringamp  # noqa: E402
 from ringsize.candidates import TOPOLOGIES  # noqa: E402
 
 
-def wiring(root, design, kit, corner, tables, extracted):
-    """The CW_ capacitors of an extracted netlist, as the model reads them."""
-    template = (pathlib.Path(root) / design.get("template", f"netlist/{kit.name}/ringamp.spice")).read_text()
-    block = ringamp.build(template, design, kit, corner, tables, extracted)
+def wiring_of(block):
+    """The CW_ capacitors of a circuit read from an extraction; none is an error."""
     wires = [element for element in block.elements
              if isinstance(element, circuit.Capacitor) and element.name.startswith("CW_")]
     if not wires:
@@ -30,27 +28,39 @@ def wiring(root, design, kit, corner, tables, extracted):
     return wires
 
 
+def transplant(wires, nets):
+    """Copies of the wires whose two nets both exist among nets."""
+    return [circuit.Capacitor(wire.name, wire.a, wire.b, wire.value) for wire in wires
+            if wire.a in nets and wire.b in nets]
+
+
+def least_and_slowest(results):
+    """From {corner: result}, the least zeta with its place (the offset extremes included) and the
+    slowest linear settling with its corner."""
+    if not results:
+        raise SystemExit("candidate_wiring: no corner gave a figure")
+    zetas = [(result.zeta, corner) for corner, result in results.items()]
+    zetas += [(other.zeta, f"{corner} {label}") for corner, result in results.items()
+              for label, other in result.extremes.items()]
+    slowest = max((result.settle_ns, corner) for corner, result in results.items())
+    return min(zetas), slowest
+
+
 def scores(root, design, topology, kit, tables, wires, corners):
-    """Least zeta (extremes included) and slowest settling over the corners that solve, how many wires were
-    added, and the corners whose step the model could not solve or settle."""
+    """Least zeta and slowest settling over the corners that solve, how many wires were added, and the
+    corners whose step the model could not solve or settle."""
     template = (pathlib.Path(root) / design.get("template", f"netlist/{kit.name}/ringamp.spice")).read_text()
     known = kits.corners(root, kit.name)
-    least, slowest, added, failed = None, None, 0, []
+    results, failed, added = {}, [], 0
     for corner in corners:
-        nets = set(ringamp.build(template, design, kit, corner, tables).nodes())
-        extra = [circuit.Capacitor(wire.name, wire.a, wire.b, wire.value) for wire in wires
-                 if wire.a in nets and wire.b in nets]
+        extra = transplant(wires, set(ringamp.build(template, design, kit, corner, tables).nodes()))
         added = len(extra)
         try:
-            result = ringamp.analyse(template, design, kit, corner, known[corner], tables, topology, extra=extra)
+            results[corner] = ringamp.analyse(template, design, kit, corner, known[corner], tables, topology,
+                                              extra=extra)
         except ringamp.ModelError as error:
             failed.append(str(error).splitlines()[0])
-            continue
-        zetas = [(result.zeta, corner)] + [(other.zeta, f"{corner} {label}") for label, other in result.extremes.items()]
-        low = min(zetas)
-        least = low if least is None or low[0] < least[0] else least
-        slowest = (result.settle_ns, corner) if slowest is None or result.settle_ns > slowest[0] else slowest
-    return least, slowest, added, len(wires), failed
+    return least_and_slowest(results), added, len(wires), failed
 
 
 def main(argv=None):
@@ -64,7 +74,9 @@ def main(argv=None):
     kit = kits.kit("sky130")
     fourth = ringamp.load_design(args.design)
     corners = ringamp.ringamp_corners(args.root, kit.name, kits.corners(args.root, kit.name))
-    wires = wiring(args.root, fourth, kit, "tt", args.tables, pathlib.Path(args.netlist).read_text())
+    template = (pathlib.Path(args.root) / fourth.get("template", "netlist/sky130/ringamp.spice")).read_text()
+    extracted = pathlib.Path(args.netlist).read_text()
+    wires = wiring_of(ringamp.build(template, fourth, kit, "tt", args.tables, extracted))
     rows = [("fourth cut", fourth, ringamp.AS_BUILT)]
     for entry in args.candidates:
         name, _, path = entry.partition("=")
@@ -74,9 +86,8 @@ def main(argv=None):
     print("| design | wires added | least zeta | at | slowest settling (ns) | at | no figure |")
     print("|---|---|---|---|---|---|---|")
     for name, design, topology in rows:
-        least, slowest, added, total, failed = scores(args.root, design, topology, kit, args.tables, wires, corners)
-        zeta, where = least or (float("nan"), "-")
-        settle, at = slowest or (float("nan"), "-")
+        ((zeta, where), (settle, at)), added, total, failed = scores(args.root, design, topology, kit,
+                                                                     args.tables, wires, corners)
         print(f"| {name} | {added} of {total} | {zeta:.3f} | {where} | {settle:.1f} | {at} | {'; '.join(failed) or '-'} |")
     return 0
 

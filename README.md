@@ -8,9 +8,9 @@ while it amplifies. The present design meets the settling error in periodic stea
 corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
 and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures, and
 `doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop model,
-held against ngspice, puts the extraction's damping at ss_hot at 0.42 (ngspice 0.435), which is where
-the residues and the mismatch tails ring, and `doc/ringamp.md` gives the stage supply of the next cut
-on both kits. The sub-1 V bandgap that biases
+held against ngspice, puts the extraction's damping at 0.35 at ss_cold and 0.42 at ss_hot (ngspice
+0.362 and 0.435), two of the corners where the wire-resistance runs and the residues miss, and `doc/ringamp.md`
+gives the stage supply of the next cut on both kits. The sub-1 V bandgap that biases
 its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands

@@ -9,21 +9,26 @@ scored that and four other stage supplies on both kits, and settle runs on the S
 the three that the model ranked highest.
 
 No candidate meets every requirement at the budget on either kit. We keep the current-fed rails on
-SKY130, resized by the tool, and take common-source stages on SG13G2, where the rails have no headroom.
-The rest of this page gives the reasons, and what each cut must show.
+SKY130, resized by the tool, and take split gates on SG13G2, where the rails have no headroom; a review
+of the first version of this page (doc/design_review.rst, findings F1 to F11) moved SG13G2 from
+common-source stages to split gates. The rest of this page gives the reasons, and what each cut must
+show.
 
 ## What the model sees in the fourth cut
 
 `ringsize loop` solves the block at every corner from the tables, and `ringsize check` holds it against
 an AC run of ngspice around the settled point (doc/ringamp_sky130.md gives the table). On the schematic
-the crossover, the damping and the linear settling time agree with ngspice within 5 %, 0.04 and 5 %
-at all seven corners. On the extraction they agree as well, and the extraction is much less damped:
-zeta 0.576 at tt and 0.435 at ss_hot by ngspice (0.552 and 0.421 by the model), against 0.880 and 0.668
-on the schematic. The wiring adds 30 to 50 fF at each of O1, O2, X1 and X2, about as much as the devices
-there, and halves the stage poles. At ss_hot, the least damped corner, the stage currents are the
-strongest lever: 25 % more current in both stages took ngspice's damping there from 0.668 to 0.982 on
-the schematic, while more current in the small output branch lowers it. The small down steps that ring
-in the residue bench and the mismatch samples whose tail has not ended are this low damping.
+the crossover, the damping and the linear settling time agree with ngspice within 5 %, 0.04 and 5 % at
+all seven corners. On the extraction they agree as well, and the extraction is much less damped: zeta
+0.576 at tt and 0.435 at ss_hot by ngspice (0.552 and 0.421 by the model), against 0.880 and 0.668 on
+the schematic. The wiring adds 30 to 50 fF at each of O1, O2, X1 and X2, about as much as the devices
+there, and halves the stage poles. At ss_hot, the least damped corner of the schematic, the stage
+currents are the strongest lever: 25 % more current in both stages took ngspice's damping there from
+0.668 to 0.982 on the schematic, while more current in the small output branch lowers it. Over all seven
+corners of the extraction the least damped is ss_cold, 0.362 by ngspice and 0.354 by the model (0.287
+with the small branch 3 sigma strong), which is also the worst corner of the wire-resistance run. The
+small down steps that ring in the residue bench and the mismatch samples whose tail has not ended are
+this low damping.
 
 ## The requirements
 
@@ -32,21 +37,27 @@ that its quiescent current from VDD and IREF is 270 uA at ff_hot.
 
 | requirement | what the model gives | met when |
 |---|---|---|
-| current | each stage's current over its multiple of IREF, with every copy at its own VDS | within 0.9 to 1.1 at every corner |
+| current | each stage's current over its multiple of IREF, with every copy at its own VDS | within 0.9 to 1.1 at every corner, judged apart from headroom |
 | quiet trip point | how far a stage's trip point moves per volt of its own output through its supply nodes | below 0.01 V/V |
 | headroom | VDS over the knee 2/(gm/ID) of every device the stage stacks need saturated | at least 0 at every corner |
 | held nodes | each held gate node when its driver swings to the ends of the range a DC solve gives | inside the rails, its sampling switch off |
 | damping | zeta of the final settling pair, also with the small branch 3 sigma off its replica either way | at least 0.6 |
-| supply | the largest VOUT ripple per volt for a 10 mV, 37 MHz sine on VDD, held charges included | no more than the fourth cut's 0.201 V/V by the same model |
+| supply | the largest VOUT ripple per volt for a 10 mV, 37 MHz sine on VDD, held charges included | no more than the fourth cut's 0.201 V/V by the same model; the stretch row supply_rejection asks 0.1 V/V of the bench |
 
 The model's supply figure leaves out the switches' charge injection, which the sine modulates, and comes
-to 0.53 to 0.77 of the supply bench's, so it is compared only with itself on the fourth cut. Each
+to 0.53 to 0.77 of the supply bench's, so it is compared only with itself on the fourth cut, whose bench
+figure is 0.261 V/V at ss_cold: a candidate that meets this requirement can still miss the stretch row.
+Of the six, damping and headroom bear on binding rows (settle_error, settle_yield) and current on
+mean_current, while supply stands for a stretch row; a choice weighs them in that order. A stack with
+headroom can still copy IREF short of 0.9 (a 0.5 um PMOS copy reads 0.83 to 0.89 at its knee by the
+review's probe), so the current is judged at each device's own VDS and not taken from the headroom. Each
 candidate keeps the fourth cut's capacitors, switches, bias and output stage, and its knobs are stage
 1's and stage 2's diode loads, the split of current between the stages and the width of the input
 devices. Of the 96 settings tried, the one shown is the most damped whose linear settling stays within
-20 ns at every corner, or else the fastest. On SG13G2 the candidates are ports of the SKY130 sizes (each
-MOS to an sg13_lv device at the nearest table length, each capacitor and resistor to the same value),
-made to compare the stage supplies and not as designs.
+20 ns at every corner, or else the fastest. Every score is on the candidate's schematic template, which
+has no wiring; the section "Wiring" below adds the fourth cut's. On SG13G2 the candidates are ports of
+the SKY130 sizes (each MOS to an sg13_lv device at the nearest table length, each capacitor and resistor
+to the same value), made to compare the stage supplies and not as designs.
 
 ## Candidates
 
@@ -58,7 +69,8 @@ made to compare the stage supplies and not as designs.
 | common source | NMOS input, PMOS load on VDD with its enable switch on the drain side, NMOS diode for the gain | the load, a 1 um copy on PG |
 | mixed | stage 1 common source, stage 2 split gates | as for each stage |
 
-`ringsize candidates --kit sky130` on commit 96ac9e1 (the mixed stage on 0efdcca):
+`ringsize candidates --kit sky130` on commit 96ac9e1 (the mixed stage on 0efdcca; run again on fed1e88
+with the same figures):
 
 | candidate | current | trip point (V/V) | headroom (V) | held nodes | least zeta | most zeta within 20 / 25 ns | supply (V/V) |
 |---|---|---|---|---|---|---|---|
@@ -88,48 +100,105 @@ point quiet, but it amplifies with the NMOS alone, and at 270 uA it reaches no m
 within 25 ns on SKY130. Every candidate lets the output gates leave the rails when O2 swings fully,
 because O2P and O2N rest within a few hundred millivolts of a rail.
 
+## Wiring
+
+The fourth cut's extraction halved its stage poles, so a candidate's damping on its schematic is no
+promise for its layout. `scripts/candidate_wiring.py` (commit 74ae949) adds each wiring capacitor of the
+fourth cut's extraction whose two nets the candidate has, and scores the designs of the table above again
+at the seven corners with the small branch's offset extremes. A layout drawn for a candidate's own sizes
+would have other wiring, so this estimates the loss and is no layout's figure. The fourth cut on its
+template with its own wiring gives 0.287, as the model gives on the extraction itself:
+
+| design | wiring capacitors added | least zeta | at | slowest linear settling (ns) |
+|---|---|---|---|---|
+| fourth cut | 543 of 543 | 0.287 | ss_cold, small branch strong | 32.8 |
+| current-fed rails | 543 of 543 | **0.520** | ss_cold, small branch strong | 28.6 |
+| split gates | 368 of 543 | 0.510 | ss_cold, small branch strong | 31.5 |
+| regulated rails | 517 of 543 | 0.344 | ss_hot, small branch strong | 93.1; no figure at ss_cold |
+| common source | 471 of 543 | 0.441 | ss_hot, small branch strong | 38.0 |
+| mixed | 451 of 543 | 0.514 | ss_hot, small branch strong | 36.1 |
+
+The ranking stands with wiring, and no candidate keeps 0.6: the second cut must win its damping against
+its own wiring.
+
 ## Settle runs on the SKY130 schematic
 
-The three candidates that meet most requirements on SKY130 ran the settle bench on their schematics at
-ss_hot and ss_cold (`scripts/candidate_settle.py build/candidates/sky130/NAME.json CORNER FOLDER` on
-the designs that `ringsize candidates --kit sky130 --out build/candidates` writes, commit 0bad605 for the
-script). The figures are the largest error_pct and tail_pct of the measured cycles:
+The three candidates that meet most requirements on SKY130 ran the settle bench on their schematics
+(`scripts/candidate_settle.py build/candidates/sky130/NAME.json CORNER FOLDER` on the designs that
+`ringsize candidates --kit sky130 --out build/candidates` writes; ss_hot and ss_cold on commit 0bad605,
+ff_hot and tt on commit 74ae949, the same designs). The figures are the largest error_pct and tail_pct,
+the range of step_v and the largest current_ua of the measured cycles:
 
-| candidate | ss_hot error, tail (%) | ss_cold error, tail (%) |
-|---|---|---|
-| current-fed rails | 0.060, 0.0007 | 0.039, 0.0001 |
-| split gates | 0.190, 0.019 | 0.100, 0.0001 |
-| common source | 13.4, 2.46 | 31.7, 18.2 |
+| candidate | corner | error (%) | tail (%) | step_v (V) | mean current (uA) |
+|---|---|---|---|---|---|
+| current-fed rails | tt | 0.028 | 0.0003 | 0.355 to 0.443 | 264.0 |
+| current-fed rails | ss_hot | 0.060 | 0.0007 | 0.370 to 0.429 | 228.9 |
+| current-fed rails | ss_cold | 0.039 | 0.0001 | 0.373 to 0.426 | 204.4 |
+| current-fed rails | ff_hot | 0.046 | 0.0053 | 0.329 to 0.467 | 326.1 |
+| split gates | ss_hot | 0.190 | 0.019 | 0.367 to 0.430 | 212.0 |
+| split gates | ss_cold | 0.100 | 0.0001 | 0.371 to 0.427 | 210.9 |
+| split gates | ff_hot | 0.060 | 0.0078 | 0.337 to 0.457 | 290.3 |
+| common source | ss_hot | 13.4 | 2.46 | 0.366 to 0.432 | 230.5 |
+| common source | ss_cold | 31.7 | 18.2 | 0.370 to 0.428 | 224.1 |
+| common source | ff_hot | 1.38 | 0.322 | 0.328 to 0.466 | 311.8 |
 
 The common-source candidate fails on every down step. To sink the output the large NMOS branch needs
 O2 to rise well past its rest level, and stage 2 lifts O2 only with its load's fixed current, up to the
 level where its gain-setting diode takes that current. Its up steps settle. The runs agree with the
 model's ranking of the inverters and show a large-signal limit that the small-signal scores cannot.
 
+Two binding rows that the model does not score miss in every candidate. settle_step (0.38 to 0.42 V)
+misses because the output of a zero residue sits 26 mV (ss_cold) to 69 mV (ff_hot) from VCM, half the
+difference of the up and down steps, where the fourth cut's worst step_v is 0.3858 V; the cause is not
+located. mean_current (at most 300 uA) misses at
+ff_hot for the current-fed rails (326.1 uA) and the common-source stage: each design was scaled to
+270 uA of quiescent current by the model, which reads the stage currents 10 to 13 % low
+(doc/ringamp_sky130.md), and the load's charge and the resets come on top.
+
 ## The choice
 
 **SKY130: current-fed rails, resized by `ringsize size`.** They are the only candidate that gives the
-damping within 20 ns and meets the supply requirement, and the only one whose settle runs are met at
-both corners. Two of their misses are one: at ss_cold the pass devices lose their knee (-0.029 V) and
-so their copy of IREF (0.76 of it); attempt 4 kept 0.16 V there with wider fingers, and the sizing
-refuses a stack without headroom. Their trip point still follows the output through the rails, by
-0.052 V per volt of stage output, and the sizing keeps that figure in view with the others. What the
-second cut must win is the damping on the extraction: the model reads the extraction, so the sizing
-takes the wiring into account, with the stage currents as the lever.
+damping within 20 ns and meets the supply requirement, and the only one whose settle error is met at
+all four corners run. Two of their misses are one: at ss_cold the pass devices lose their knee
+(-0.029 V) and so their copy of IREF (0.76 of it); attempt 4 kept 0.16 V there with wider fingers, and
+the sizing refuses a stack without headroom and a copy outside 0.9 to 1.1 at its own VSD. Their trip
+point still follows the output through the rails, by 0.052 V per volt of stage output, and the sizing
+keeps that figure in view with the others. The rails are the fourth cut's MOS capacitors CDA1 and CDA2,
+8.1 by 13.5 um, about 0.9 pF each by hand (109 um2 of thin gate oxide); after a slew a rail recovers
+with its pass device, and the settle and residue benches at every corner are what judge that tail. What
+the second cut must win is the damping on its extraction (0.520 with the fourth cut's wiring), the
+output of a zero residue within settle_step, and the mean current at ff_hot by ngspice, not by the
+model's currents: the model reads the extraction, so the sizing takes the wiring into account, with the
+stage currents as the lever.
 
-**SG13G2: common-source stages.** At 1.08 V and -40 C the rails draw 0.22 of their multiple and have no
-headroom, and the regulated rails no operating point, so neither inverter on a rail is possible there.
-Of the two left, the split gates pass 8 times the fourth cut's ripple, while the common-source stage
-meets the supply requirement and reaches zeta 0.68 within 25 ns. The SG13G2 cut must show its settle
-runs at every corner, because the SKY130 runs above found the common-source stage 2 too weak to lift O2
-for down steps; a stage-2 load that lets O2 rise further, or a second stage with split gates where the
-supply allows it, are the two ways the model can score there.
+**SG13G2: split gates, the common-source stage the runner-up.** At 1.08 V and -40 C the rails draw 0.22
+of their multiple and have no headroom, and the regulated rails no operating point, so neither inverter
+on a rail is possible there. Of the candidates left, the split gates are the only one with least zeta
+over 0.6 (0.638, and 0.660 within 25 ns), with a quiet trip point and 0.172 V of headroom, and on the
+SKY130 schematic their settle error is within 0.1 % at ss_cold and ff_hot and 0.190 % at ss_hot, where
+the common-source stage errs 1.4 to 32 % on its down steps. Their cost is the supply: VDD passes the
+sine straight into a PMOS whose gate follows the signal, 1.601 V/V by the model against 0.193 for the
+common-source stage, so the SG13G2 cut misses the stretch row supply_rejection by a wide margin, and
+says so. The common-source stage stays the runner-up only with a stage-2 load that lets O2 rise further,
+which trades gain and pole speed (at ff_hot a 0.5 um diode raises the rise from 0.16 to 0.24 V and drops
+the pole from 583 to 406 MHz by the review's probe), and with its enable switch stated: a PMOS on the
+drain side, the fourth cut's enable switch scaled with the stage current (53.8 and 18.4 um wide, 0.35 um
+long, for stages 1 and 2 of the SKY130 candidate), whose drop is part of the headroom at ss_hot as well
+as at ss_cold; the review's probe put it at 0.2 to 0.4 V for 4 to 1 um per 20 uA. No SG13G2 netlist of
+either exists yet, so settle runs on SG13G2 at ss_hot, ff_hot and ss_cold decide between them before the
+SG13G2 cut is drawn (signoff/pending, design:ringamp_sg13g2:stage_supply).
 
 **Both kits: O2 bounded.** No candidate keeps O2P, O2N, O2PS and O2NS inside the rails at O2's full
 swing. Each cut bounds O2's swing, or moves the output gates' rest levels away from the rails, until
 `ringsize loop` shows every held node inside the rails with its switch off; the sizing refuses a design
-where it does not.
+where it does not. The model puts O2P of the fourth cut 0.73 V above VDD at tt, past a junction's
+turn-on, so a held-charge limit in place of the rails would not spare this cut. The bound costs the
+large branch its overdrive on down steps (in the review's SKY130 probe the sink fell from 65 to 26 uA),
+so the second cut shows its settle and residue figures at ff_hot with it. On SG13G2 the review found
+either remedy costly at ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS); the
+SG13G2 cut sizes its sampling switches for the leakage at ff_hot and settles this with its own runs.
 
 The copies of IREF on SG13G2 read 1.03 to 1.19 of their multiple in every candidate, because the NMOS
-copies of the reference sit at a larger VDS than their diode; the SG13G2 cut takes them longer or at
-the diode's VDS.
+copies of the reference sit at a larger VDS than their diode. Length alone does not cure it (1.10 at
+L = 2 and 5 um by the review's probe), so the SG13G2 cut holds each copy at its diode's VDS, with a
+cascode or a matched drain.

@@ -1,13 +1,12 @@
 # Ring amplifier on SKY130: datasheet
 
 The residue amplifier of a two-step SAR ADC: a closed-loop gain of 4 into 1 pF, three inverting stages
-with auto-zero, and a dual-deadzone output stage. The bench runs it as the ADC does, cycle after cycle
-and after every history of residues. The present cut (attempt 4) settles to 0.1 % at all seven corners
-on the extraction with coupling capacitance. It still misses settle_yield, because five of the 40
-mismatch samples ring a little past the 0.01 % tail limit, and settle_error with wire resistance
-(0.198 % at ss_cold). Small down steps after a full up output ring past 0.1 % at ss_hot, ss_cold and
-ff_hot, and the first conversion after a long power-down misses. Those rows stay open in
-signoff/pending.
+with auto-zero, and a dual-deadzone output stage, run by the benches as the ADC runs it, cycle after
+cycle and after every history of residues. The present cut (attempt 4) settles to 0.1 % at all seven
+corners on the extraction with coupling capacitance. It misses settle_yield (five of 40 mismatch samples
+ring past the 0.01 % tail limit), settle_error with wire resistance (0.198 % at ss_cold), small down
+steps after a full up output (ss_hot, ss_cold, ff_hot) and the first conversion after a long power-down;
+those rows stay open in signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
@@ -100,10 +99,9 @@ Per corner, from the same run:
 | fs | 0.061 | 0.27 | 0.009 | 0.27 | 240.9 |
 
 Over the 40 mismatch samples at tt and 1.62 V the largest error_pct has a mean of 0.056 % and a standard
-deviation of 0.018 %, and no sample exceeds 0.1 % (the largest is 0.095 %). Five samples exceed the
-0.01 % tail limit (0.0102 to 0.0144 %), so 35 of 40 settle: their up steps ring with a period of about
-10 ns and are still 0.04 to 0.06 mV from their end value at 55 ns. At ss_cold, ss_hot and ff_hot the
-tail exceeds 0.01 % although the settling error is met.
+deviation of 0.018 %, and none exceeds 0.1 % (largest 0.095 %). Five exceed the 0.01 % tail limit
+(0.0102 to 0.0144 %): their up steps ring with a period of about 10 ns and are 0.04 to 0.06 mV from their
+end value at 55 ns. The tail also exceeds 0.01 % at ss_cold, ss_hot and ff_hot, where no yield is judged.
 
 The wake bench in the same run, with the errors in %:
 
@@ -117,8 +115,7 @@ The wake bench in the same run, with the errors in %:
 | sf | 0.040 | 1.204, 1.249 | 1.110, 1.135 | 15 mV |
 | fs | 0.068 | 1.158, 1.166 | 1.315, 1.293 | 447 mV |
 
-The first conversion after 10 us or 1 ms errs 0.645 to 1.73 %, and wake_step is met (0.3814 V at
-ss_hot). The notes give the causes (section "Wake bench").
+The notes give the causes of the misses after a power-down (section "Wake bench").
 
 For the residue bench, `signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of
 f417cad) took 220 s of spec on four cores:
@@ -141,8 +138,9 @@ commit eab15b3 (the design of f417cad), gives vout_per_vdd of 0.187 at tt, 0.197
 ss_cold, 0.145 at ff_hot, 0.181 at ff_cold, 0.167 at sf and 0.194 at fs (V/V). The row misses at every
 corner, and these figures are the baseline that later cuts must not exceed.
 
-With wire resistance, `signoff run signoff/ringamp_sky130_rc.toml` (`make rc`) on commit 34e12b1, the
-design of f417cad, took 444 s of spec on four cores, the four corners in parallel:
+With wire resistance, `signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) runs the settle bench at
+tt, ss_hot, ss_cold and ff_hot without settle_yield; `make rc` runs it outside CI on every landing that
+changes a size or the layout. On commit 34e12b1, the design of f417cad, it took 444 s of spec on four cores:
 
 | corner | settle_error (%) | history_mv | tail_pct | least step_v (V) | mean current (uA) |
 |---|---|---|---|---|---|
@@ -159,9 +157,11 @@ resistance").
 `ringsize loop` predicts the loop from the tables, and `ringsize check --kit sky130
 design/sky130/ringamp.json` holds it against ngspice: a transient of the settle bench gives the settled
 point of a zero residue, and an AC run around it, with the held nodes imposed through 1e12 ohm, gives
-the operating point, the loop gain and the closed loop. Each cell is model / ngspice, from runs on commit
-52b1f95; the extraction is the one `signoff sim signoff/ringamp_sky130.toml settle --corner tt --samples
-0` writes, read by the model with its wiring (`--netlist ... --extracted`):
+the operating point, the loop gain and the closed loop. Each cell is model / ngspice. The schematic rows
+and the extraction's tt and ss_hot come from runs on commit 52b1f95, the extraction's other five corners
+from commit 74ae949 (the design of f417cad). The extraction is the one `signoff sim
+signoff/ringamp_sky130.toml settle --samples 0` writes, read by the model with its wiring (`--netlist
+... --extracted`):
 
 | corner | netlist | stage 1 (uA) | gm1 (mS) | gm3 (uS) | crossover (MHz) | zeta | pair (MHz) | settling (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -174,14 +174,20 @@ the operating point, the loop gain and the closed loop. Each cell is model / ngs
 | fs | schematic | 76.8 / 86.7 | 1.85 / 2.01 | 61.4 / 61.8 | 109 / 113 | 0.843 / 0.851 | 126 / 134 | 10.4 / 10.1 |
 | tt | extraction | 75.7 / 85.9 | 1.86 / 2.03 | 62.2 / 62.1 | 72 / 73 | 0.552 / 0.576 | 90 / 92 | 22.8 / 22.2 |
 | ss_hot | extraction | 64.9 / 73.6 | 1.46 / 1.61 | 49.8 / 50.7 | 64 / 67 | 0.421 / 0.435 | 75 / 79 | 32.8 / 31.3 |
+| ss_cold | extraction | 58.3 / 64.5 | 1.82 / 1.95 | 60.4 / 62.2 | 87 / 90 | 0.354 / 0.362 | 102 / 106 | 32.1 / 27.7 |
+| ff_hot | extraction | 95.2 / 108.6 | 1.92 / 2.11 | 72.7 / 71.4 | 60 / 60 | 0.717 / 0.746 | 70 / 72 | 22.9 / 22.0 |
+| ff_cold | extraction | 89.5 / 101.7 | 2.43 / 2.65 | 83.9 / 82.3 | 83 / 81 | 0.689 / 0.739 | 112 / 108 | 15.0 / 15.4 |
+| sf | extraction | 74.4 / 83.8 | 1.84 / 2.01 | 63.5 / 63.5 | 69 / 70 | 0.611 / 0.634 | 91 / 93 | 21.6 / 17.8 |
+| fs | extraction | 76.8 / 88.4 | 1.85 / 2.04 | 61.5 / 62.0 | 71 / 74 | 0.523 / 0.538 | 84 / 89 | 24.1 / 22.9 |
 
 The margins are 10 % for the stage and output currents, 15 % for gm1 and gm3, 10 mV for VDZ, 25 % for the
 crossover, 0.1 for zeta, 20 % for the pair's frequency and 30 % for the settling time. Every entry is
-within its margin but the stage currents, which the model puts 10.0 to 11.9 % low at every corner but
-ss_cold because the transient leaves the held pass gate 7.8 mV below its diode at tt
+within its margin but the stage currents, which the model puts 10.0 to 13.1 % low everywhere but ss_cold
+because the transient leaves the held pass gate PG 7.8 mV below its diode at tt
 (misses:ringamp_sky130:loop_stage_currents; notes, section "Loop model"). The output current and VDZ
-agree within 8 % and 2 mV. ss_hot is the least damped corner, and the extraction's wiring takes its
-damping from about 0.67 to about 0.43; the notes give which elements set it.
+agree within 8 % and 2 mV. On the schematic ss_hot is the least damped corner; the extraction's wiring
+halves the stage poles and makes ss_cold the least damped (0.354 / 0.362), and 0.287 by the model with
+the small branch 3 sigma strong. The notes give which elements set the damping.
 
 ## Benches
 
@@ -192,8 +198,7 @@ Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and 40 ns of a
 high until 15 ns), so that the held bias lines start from their sources, the deck runs seven warm-up
 cycles (+ - - - - - -) and thirteen measured cycles (+ + + + + - - 0 + - + 0 -), 1.3 us in all. Here +
 is an output step of +0.4 V and 0 a zero residue, and every step follows a +, a 0, a - and a run of five
-of the other sign. The warm-up count is the smallest after which two more cycles change no measured
-error_pct by more than 0.005 % at ss_cold, plus two (notes, section "Warm-up count").
+of the other sign. The notes give how the warm-up count was chosen (section "Warm-up count").
 
 `ringsize/benches.py` writes the deck. `ringsize/measure.py`, signoff's post script, fits a
 least-squares line through the end-of-amplify values (50 ps before EN falls) against the input steps, so
@@ -202,8 +207,7 @@ largest distance of VOUT from the line, from 25 ns after the amplify edge to the
 0.4 V), step_v and settle_ns for every step, tail_pct (the largest change of VOUT over the last 10 ns of
 amplify), gain_error_pct, history_mv (the largest spread of the end value over cycles with the same
 step), the three currents of every cycle, and settled, which is 1 only when every error_pct is within
-0.1 %, every step_v within 0.38 to 0.42 V and tail_pct within 0.01 %. The tests in tests/ run the measure
-on synthetic outputs and read each deck's pattern back (notes, section "Checks of the bench").
+0.1 %, every step_v within 0.38 to 0.42 V and tail_pct within 0.01 % (tests: notes, "Checks of the bench").
 
 ### Wake bench
 
@@ -219,12 +223,11 @@ output of the other sign:
     - +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2
 
 A word such as -0.05 is an output step in volts, and VIN moves a quarter of it the other way (12.5 mV up
-for -0.05). The eight full steps give the line its spread of input and give history_mv. error_pct is
-still taken over 0.4 V, and step_v and settle_ns are printed for the full steps only, since settle_step
-holds every printed step_v within 0.38 to 0.42 V. The configuration `signoff/ringamp_sky130_residue.toml`
-(name ringamp_sky130-residue) runs it on the extraction with coupling capacitance at the seven corners,
-against residue_error (every error_pct at most 0.1 %) and residue_current (every current_ua at most
-300 uA). `make residue` runs it outside CI, which has two cores and no room for seven more runs.
+for -0.05). The eight full steps give the line and history_mv. error_pct is taken over 0.4 V, and
+step_v and settle_ns are printed for the full steps only, which settle_step judges. The configuration
+`signoff/ringamp_sky130_residue.toml` (name ringamp_sky130-residue) runs it on the extraction with
+coupling capacitance at the seven corners, against residue_error (every error_pct at most 0.1 %) and
+residue_current (every current_ua at most 300 uA). `make residue` runs it outside CI, which has two cores and no room for seven more runs.
 
 ### Supply bench
 
@@ -233,12 +236,6 @@ so the measured cycles meet the sine at many phases. The measure prints vout_per
 distance of VOUT from the settle bench's line from 25 ns after the amplify edge, over the 10 mV, and
 nothing unless v(vdd) carries the sine that the deck names. Subtracting a settle run from a supply run
 at ss_cold gives the same figure within 1 % (notes, section "Supply figure").
-
-### Wire resistance
-
-`signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) extracts wire resistance and runs the settle
-bench at tt, ss_hot, ss_cold and ff_hot, without settle_yield. `make rc` runs it outside CI on every
-landing that changes a size or the layout.
 
 ## Use
 

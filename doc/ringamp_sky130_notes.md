@@ -386,7 +386,7 @@ agrees within 1 %.
 ### Stage currents
 
 The model's stage currents are 10.0 to 11.9 % below ngspice's at six of the seven corners on the
-schematic and at both corners on the extraction, just past the 10 % margin. The pass devices and their
+schematic and 10.9 to 13.1 % below at the same six on the extraction, just past the 10 % margin. The pass devices and their
 diode read within 2 % at the same bias, so the difference is in the bias itself. At tt ngspice's held
 pass gate PG sits at 0.7561 V at the end of a steady zero-residue cycle, 7.8 mV below its diode PGD
 (0.7639 V), because its short refresh through the small PGS switches never quite reaches the diode's
@@ -395,8 +395,8 @@ is the 10 %. The entries stay outside their margin (misses:ringamp_sky130:loop_s
 
 ### Damping at ss_hot
 
-`ringsize loop` and ngspice agree that ss_hot is the least damped corner, 0.671 and 0.668 on the
-schematic and 0.421 and 0.435 on the extraction. The model was asked which element sets it, by making
+`ringsize loop` and ngspice agree that ss_hot is the least damped corner on the schematic, 0.671 and
+0.668 (0.421 and 0.435 on the extraction). The model was asked which element sets it, by making
 each MOS 1.25 times wider, or each capacitor 1.25 times larger, one at a time at ss_hot (`scripts/damping_study.py`, with `--netlist`
 for the extraction, on commit 734d2b3):
 
@@ -425,6 +425,16 @@ takes the model from 0.421 to 0.671 at ss_hot, and the pair from 75 to 138 MHz, 
 wiring at one node at a time moves it by no more than 0.07 (O2: 0.493; O2P and O2N: 0.448 and 0.444;
 VOUT: 0.446; X1 alone makes it worse, 0.397). The extraction adds 30 to 50 fF at each of O1, O2, X1 and X2, about as
 much as the devices there, so the stage poles fall by about half.
+
+### Damping on the extraction at every corner
+
+The first check read the extraction at tt and at ss_hot, the least damped corner of the schematic. The
+other five corners, run later (`ringsize check --kit sky130 design/sky130/ringamp.json --netlist
+EXTRACTED --extracted` on commit 74ae949), show that the wiring costs the cold corners most: ss_cold
+falls from 0.971 to 0.362 by ngspice (0.354 by the model), below ss_hot's 0.435, with fs at 0.538, sf at
+0.634, ff_cold at 0.739 and ff_hot at 0.746. With the small branch 3 sigma strong the model puts ss_cold at
+0.287. That ss_cold is the least damped corner on the extraction agrees with the wire-resistance run, whose
+worst corner is ss_cold (0.198 %).
 
 ### Supply figure
 
