@@ -514,3 +514,87 @@ of a probe is a proxy's. The fixes are in doc/ringamp.md.
        scaled with the stage current) and that its drop counts in the headroom at ss_hot.
      - ``ringsize candidates`` requirement "headroom" at every corner, where the load copy M1L or M2L
        is read at the VDS the switch leaves it
+
+Second reading of the stage-supply choice
+-----------------------------------------
+
+The revised doc/ringamp.md (split gates on SG13G2, the conditions on the SKY130 rails) was read by a
+second reviewer who saw only the two limits files and that document, and who ran 17 small ngspice
+probes: an SG13G2 split-gate stage of 40 uA (PMOS 8/1 um, NMOS 4/0.5 um) at seven corners, its
+charge injection as stage 1 on an assumed 1.25 pF summing node, the on-resistance of a 1/0.13 um switch,
+and SKY130's CDA1 as a capacitor. No design file, netlist or layout was read. The fixes are in
+doc/ringamp.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Split gates on SG13G2 are not shown to meet settle_error or settle_yield at any corner. On the
+       SKY130 schematic they err 0.190 % at ss_hot, the SG13G2 setting settles linearly only between
+       20 and 25 ns without wiring, and the loss of damping to wiring they show on SKY130 (0.591 to
+       0.510) would take SG13G2's 0.638 to about 0.55.
+     - high
+     - doc/ringamp.md calls the split gates the least bad, not yet shown to work, and the SG13G2 cut is
+       drawn only when the model with an estimate of its wiring gives zeta of at least 0.6 and linear
+       settling within 20 ns at ss_hot and ss_cold, and its settle runs meet settle_error there and the
+       yield at tt and 1.08 V.
+     - none yet: signoff/pending design:ringamp_sg13g2:stage_supply
+   * - G2
+     - The sampled PMOS bias adds its switch's charge: with both switches opening together the
+       input-referred offset is 2.1 to 2.7 mV (10.4 to 13.6 mV at the output) with a 100 fF capacitor,
+       against 0.6 to 0.7 mV for a tied-gate inverter, out of the 20 mV that settle_step leaves.
+     - high
+     - The PMOS-bias switch opens well before the NMOS short, which absorbs its charge; about 10 ns
+       early brought it back to the tied-gate level in the probe. Stated as a condition of the SG13G2
+       cut.
+     - none yet: design:ringamp_sg13g2:stage_supply
+   * - G3
+     - At ss_cold and 1.08 V a 1/0.13 um NMOS switch is 88 kOhm at 0.51 V, where split gates bias the
+       NMOS gate, and a PMOS switch on the PMOS bias is 1.8 MOhm, so the stage-1 auto-zero time
+       constant would be about 110 ns on a 1.25 pF node.
+     - high
+     - The auto-zero switches are sized for the auto-zero time constant at ss_cold and 1.08 V, and the
+       PMOS-bias switch is an NMOS. Stated as a condition of the SG13G2 cut.
+     - none yet: design:ringamp_sg13g2:stage_supply
+   * - G4
+     - With split gates the binding rows hold only on a quiet VDD: at 1.6 to 1.8 V/V a VDD movement of
+       about 0.22 mV between 25 ns and the end of amplify takes 0.1 % of the step, and nothing in the
+       specification or the interface states that limit.
+     - medium
+     - doc/ringamp.md states the limit as a requirement on the ADC's supply for the SG13G2 cut, or a
+       quiet stage 1 as in the mixed candidate.
+     - none yet: design:ringamp_sg13g2:stage_supply; the supply bench when the SG13G2 cut exists
+   * - G5
+     - The SKY130 conditions named zeta alone. With wiring the current-fed rails settle linearly in
+       28.6 ns at ss_cold, past the 25 ns of the binding rows, the stage-current lever costs current
+       where ff_hot already draws 326.1 uA, and the model's offset extremes move only the small branch,
+       so they say nothing of settle_yield.
+     - medium
+     - doc/ringamp.md adds linear settling within 20 ns at ss_cold with the cut's own wiring, puts the
+       levers that cost no current first (a smaller small branch, a wider stage-1 diode), and leaves
+       settle_yield to the signoff run on the extraction.
+     - the second cut's ``ringsize loop`` on its extraction and its signoff run;
+       ``scripts/candidate_wiring.py`` for the estimate
+   * - G6
+     - The zero-residue output offset of 26 to 69 mV in every candidate's settle runs has no located
+       cause, while the fourth cut, with the same capacitors, switches and output stage, keeps step_v
+       at 0.3858 V or more.
+     - medium
+     - The offset is located before the second cut is sized, with ideal switches and each stage read
+       against its auto-zero level at ss_cold and ff_hot (doc/ringamp.md). Not run in this issue.
+     - none yet: signoff/pending design:ringamp_sky130:zero_residue_offset
+   * - G7
+     - Three statements did not match the document's tables: "the ranking stands with wiring" (the
+       mixed stage passes the split gates, 0.514 against 0.510), "4 to 9 times" the fourth cut's
+       ripple (the SG13G2 mixed candidate is 3.7 times), and "the only one with least zeta over 0.6"
+       (the common-source stage reaches 0.684 within 25 ns at another setting).
+     - low
+     - The three statements are rewritten to the tables, and the common-source stage's loss is put
+       on its large-signal down step.
+     - doc/ringamp.md against the output of ``ringsize candidates`` and ``scripts/candidate_wiring.py``

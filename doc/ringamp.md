@@ -9,10 +9,11 @@ scored that and four other stage supplies on both kits, and settle runs on the S
 the three that the model ranked highest.
 
 No candidate meets every requirement at the budget on either kit. We keep the current-fed rails on
-SKY130, resized by the tool, and take split gates on SG13G2, where the rails have no headroom; a review
-of the first version of this page (doc/design_review.rst, findings F1 to F11) moved SG13G2 from
-common-source stages to split gates. The rest of this page gives the reasons, and what each cut must
-show.
+SKY130, resized by the tool, and take split gates on SG13G2, where the rails have no headroom, though
+they are not yet shown to meet the settle rows there. A review of the first version of this page
+(doc/design_review.rst, findings F1 to F11) moved SG13G2 from common-source stages to split gates, and a
+second reading (G1 to G7) set the conditions each cut must meet. The rest of this page gives the
+reasons.
 
 ## What the model sees in the fourth cut
 
@@ -91,14 +92,14 @@ with the same figures):
 | mixed | 1.03 to 1.18 | **0** | **0.172** | O2P, O2N, O2NS leave | 0.574 | none / 0.574 | 0.749 |
 
 Bold figures meet their requirement. The requirements pull against each other. An inverter amplifies
-with both devices and so gives the damping within the settling time at this budget, but its PMOS
-source needs a supply that neither moves with the output nor follows VDD. The rails filter VDD and move
-with the output. VDD itself passes the sine straight into a PMOS whose gate follows the signal, so
-every stage with split gates passes 4 to 9 times the fourth cut's ripple. A follower-held rail has no
-headroom on either kit. The common-source stage holds its load's gate against VDD and keeps its trip
-point quiet, but it amplifies with the NMOS alone, and at 270 uA it reaches no more than zeta 0.46
-within 25 ns on SKY130. Every candidate lets the output gates leave the rails when O2 swings fully,
-because O2P and O2N rest within a few hundred millivolts of a rail.
+with both devices and so gives the damping within the settling time at this budget, but its PMOS source
+needs a supply that neither moves with the output nor follows VDD. The rails filter VDD and move with
+the output. VDD itself passes the sine straight into a PMOS whose gate follows the signal, so every
+stage with split gates passes 3.7 to 8 times the fourth cut's SKY130 ripple by the model. A
+follower-held rail has no headroom on either kit. The common-source stage holds its load's gate against
+VDD and keeps its trip point quiet, but it amplifies with the NMOS alone, and at 270 uA it reaches no
+more than zeta 0.46 within 25 ns on SKY130. Every candidate lets the output gates leave the rails when
+O2 swings fully, because O2P and O2N rest within a few hundred millivolts of a rail.
 
 ## Wiring
 
@@ -118,8 +119,11 @@ template with its own wiring gives 0.287, as the model gives on the extraction i
 | common source | 471 of 543 | 0.441 | ss_hot, small branch strong | 38.0 |
 | mixed | 451 of 543 | 0.514 | ss_hot, small branch strong | 36.1 |
 
-The ranking stands with wiring, and no candidate keeps 0.6: the second cut must win its damping against
-its own wiring.
+With wiring the current-fed rails stay the most damped. Below them the mixed stage (0.514) and the split
+gates (0.510) change places, within the model's 0.04 agreement with ngspice, and the split gates keep
+only 368 of the wires, the fewest. No candidate keeps 0.6, and every one settles linearly in 28.6 ns or
+more, past the 25 ns at which settle_error is judged: the second cut must win its damping and its
+settling time against its own wiring.
 
 ## Settle runs on the SKY130 schematic
 
@@ -158,35 +162,56 @@ ff_hot for the current-fed rails (326.1 uA) and the common-source stage: each de
 ## The choice
 
 **SKY130: current-fed rails, resized by `ringsize size`.** They are the only candidate that gives the
-damping within 20 ns and meets the supply requirement, and the only one whose settle error is met at
-all four corners run. Two of their misses are one: at ss_cold the pass devices lose their knee
-(-0.029 V) and so their copy of IREF (0.76 of it); attempt 4 kept 0.16 V there with wider fingers, and
-the sizing refuses a stack without headroom and a copy outside 0.9 to 1.1 at its own VSD. Their trip
-point still follows the output through the rails, by 0.052 V per volt of stage output, and the sizing
-keeps that figure in view with the others. The rails are the fourth cut's MOS capacitors CDA1 and CDA2,
-8.1 by 13.5 um, about 0.9 pF each by hand (109 um2 of thin gate oxide); after a slew a rail recovers
-with its pass device, and the settle and residue benches at every corner are what judge that tail. What
-the second cut must win is the damping on its extraction (0.520 with the fourth cut's wiring), the
-output of a zero residue within settle_step, and the mean current at ff_hot by ngspice, not by the
-model's currents: the model reads the extraction, so the sizing takes the wiring into account, with the
-stage currents as the lever.
+damping within 20 ns and meets the supply requirement, and the only one whose settle error is met at all
+four corners run. Two of their misses are one: at ss_cold the pass devices lose their knee (-0.029 V)
+and so their copy of IREF (0.76 of it); attempt 4 kept 0.16 V there with wider fingers, and the sizing
+refuses a stack without headroom and a copy outside 0.9 to 1.1 at its own VSD. Their trip point still
+follows the output through the rails, by 0.052 V per volt of stage output, and the sizing keeps that
+figure in view with the others. The rails are the fourth cut's MOS capacitors CDA1 and CDA2, 8.1 by 13.5
+um, about 0.9 pF each by hand (109 um2 of thin gate oxide; the second review's ngspice probe gives 0.82
+to 0.87 pF); after a slew a rail recovers with its pass device, and the settle and residue benches at
+every corner are what judge that tail. What the second cut must win, with its own wiring, is zeta of at
+least 0.6 and linear settling within 20 ns at ss_cold (0.520 and 28.6 ns with the fourth cut's wiring),
+the output of a zero residue within settle_step, and the mean current at ff_hot by ngspice, not by the
+model's currents. The two levers pull against each other: more stage current damps the loop, but the
+candidate already draws 326.1 uA at ff_hot and must lose 8 %, so the levers that cost no current come
+first (a smaller small branch, a wider stage-1 diode). The zero-residue offset is located before the
+sizing, with ideal switches and each stage read against its auto-zero level at ss_cold and ff_hot. The
+model's offset extremes move only the small branch, so settle_yield is judged by the signoff run on the
+extraction alone.
 
-**SG13G2: split gates, the common-source stage the runner-up.** At 1.08 V and -40 C the rails draw 0.22
-of their multiple and have no headroom, and the regulated rails no operating point, so neither inverter
-on a rail is possible there. Of the candidates left, the split gates are the only one with least zeta
-over 0.6 (0.638, and 0.660 within 25 ns), with a quiet trip point and 0.172 V of headroom, and on the
-SKY130 schematic their settle error is within 0.1 % at ss_cold and ff_hot and 0.190 % at ss_hot, where
-the common-source stage errs 1.4 to 32 % on its down steps. Their cost is the supply: VDD passes the
-sine straight into a PMOS whose gate follows the signal, 1.601 V/V by the model against 0.193 for the
-common-source stage, so the SG13G2 cut misses the stretch row supply_rejection by a wide margin, and
-says so. The common-source stage stays the runner-up only with a stage-2 load that lets O2 rise further,
-which trades gain and pole speed (at ff_hot a 0.5 um diode raises the rise from 0.16 to 0.24 V and drops
-the pole from 583 to 406 MHz by the review's probe), and with its enable switch stated: a PMOS on the
-drain side, the fourth cut's enable switch scaled with the stage current (53.8 and 18.4 um wide, 0.35 um
-long, for stages 1 and 2 of the SKY130 candidate), whose drop is part of the headroom at ss_hot as well
-as at ss_cold; the review's probe put it at 0.2 to 0.4 V for 4 to 1 um per 20 uA. No SG13G2 netlist of
-either exists yet, so settle runs on SG13G2 at ss_hot, ff_hot and ss_cold decide between them before the
-SG13G2 cut is drawn (signoff/pending, design:ringamp_sg13g2:stage_supply).
+**SG13G2: split gates, the least bad, not yet shown to work; the common-source stage the runner-up.** At
+1.08 V and -40 C the rails draw 0.22 of their multiple and have no headroom, and the regulated rails no
+operating point, so neither inverter on a rail is possible there. Of the candidates left, the split
+gates' setting shown is the only one with least zeta over 0.6 (0.638, with a quiet trip point and 0.172
+V of headroom). The common-source stage reaches 0.684 within 25 ns at another setting, but loses on the
+large signal: on the SKY130 schematic it errs 1.4 to 32 % on its down steps, where the split gates err
+0.060 % at ff_hot, 0.100 % at ss_cold and 0.190 % at ss_hot. So the split gates miss settle_error at
+ss_hot already on a schematic, settle linearly only between 20 and 25 ns without wiring, and would lose
+about 0.08 of zeta to wiring as they do on SKY130. The SG13G2 cut is drawn only when the model, with an
+estimate of its wiring, shows zeta of at least 0.6 and linear settling within 20 ns at ss_hot and
+ss_cold, and its settle runs meet settle_error there and the 40-sample yield at tt and 1.08 V
+(signoff/pending, design:ringamp_sg13g2:stage_supply).
+
+The split gates bring conditions of their own. VDD passes the sine straight into a PMOS whose gate
+follows the signal, 1.601 V/V by the model against 0.193 for the common-source stage, so the SG13G2 cut
+misses the stretch row supply_rejection by a wide margin, and the binding rows hold only on a quiet VDD:
+by the model's 1.6 V/V at 37 MHz a VDD disturbance of 0.25 mV in that band between 25 ns and the end of
+amplify moves VOUT by 0.4 mV, 0.1 % of the 0.4 V step, so the block's interface must state that limit
+for the ADC, or keep stage 1 quiet as the mixed candidate does. The sampled PMOS bias adds its switch's
+charge to the offset (7 to 10 mV at the output in the second review's probe, against the 20 mV that
+settle_step leaves), so the PMOS-bias switch opens well before the NMOS short, which then absorbs the
+charge. The auto-zero switches are weakest at ss_cold and 1.08 V (88 kOhm for a 1/0.13 um NMOS at 0.51 V
+in the same probe), so they are sized for the auto-zero time constant there, and the PMOS-bias switch is
+an NMOS.
+
+The common-source stage stays the runner-up only with a stage-2 load that lets O2 rise further, which
+trades gain and pole speed (at ff_hot a 0.5 um diode raises the rise from 0.16 to 0.24 V and drops the
+pole from 583 to 406 MHz by the review's probe), and with its enable switch stated: a PMOS on the drain
+side, the fourth cut's enable switch scaled with the stage current (53.8 and 18.4 um wide, 0.35 um long,
+for stages 1 and 2 of the SKY130 candidate), whose drop is part of the headroom at ss_hot as well as at
+ss_cold; the review's probe put it at 0.2 to 0.4 V for 4 to 1 um per 20 uA. No SG13G2 netlist of either
+exists yet.
 
 **Both kits: O2 bounded.** No candidate keeps O2P, O2N, O2PS and O2NS inside the rails at O2's full
 swing. Each cut bounds O2's swing, or moves the output gates' rest levels away from the rails, until
