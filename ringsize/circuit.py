@@ -289,7 +289,7 @@ def passive_stamp(circuit, vector, index, current, jacobian):
             current[index[element.b]] -= element.value
 
 
-def kcl(circuit, voltages, biases, index):
+def kcl(circuit, voltages, index):
     """Currents leaving every node, and their Jacobian over every node."""
     size = len(index)
     current = numpy.zeros(size)
@@ -297,20 +297,8 @@ def kcl(circuit, voltages, biases, index):
     vector = numpy.zeros(size)
     for node, number in index.items():
         vector[number] = voltages[node]
-    for element in circuit.mos():
-        if element.is_capacitor:
-            continue
-        bias = biases[element.name]
-        values = bias.values
-        d, g, s, b = index[bias.drain], index[element.gate], index[bias.source], index[element.bulk]
-        flow = bias.polarity * values["id"]
-        current[d] += flow
-        current[s] -= flow
-        for row, sign in ((d, 1.0), (s, -1.0)):
-            jacobian[row, g] += sign * values["gm"]
-            jacobian[row, d] += sign * values["gds"]
-            jacobian[row, b] += sign * values["gmb"]
-            jacobian[row, s] -= sign * (values["gm"] + values["gds"] + values["gmb"])
+    devices = Devices(circuit, index)
+    devices.stamp(vector, devices.evaluate(vector), current, jacobian)
     passive_stamp(circuit, vector, index, current, jacobian)
     return current, jacobian
 
@@ -476,7 +464,7 @@ def small_signal(circuit, solution):
     """Conductance and capacitance matrices over every node, at an operating point."""
     nodes = circuit.nodes()
     index = {node: number for number, node in enumerate(nodes)}
-    _, conductance = kcl(circuit, solution.voltages, solution.biases, index)
+    _, conductance = kcl(circuit, solution.voltages, index)
     conductance = conductance + GMIN * numpy.eye(len(nodes))
     return nodes, conductance, capacitance(circuit, solution.biases, index)
 

@@ -406,7 +406,7 @@ def supply_ripple(block, autozero, amplify, network, vdd, hertz=RIPPLE_HERTZ, wi
 def supply_draw(block, solution, vdd):
     """Current drawn from VDD by the block's elements at an operating point."""
     index = {node: number for number, node in enumerate(block.nodes())}
-    current, _ = circuits.kcl(block, solution.voltages, solution.biases, index)
+    current, _ = circuits.kcl(block, solution.voltages, index)
     return float(current[index["VDD"]]) - sum(element.value for element in block.elements
                                               if isinstance(element, circuits.CurrentSource) and element.a == "VDD")
 
