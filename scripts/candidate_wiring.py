@@ -51,16 +51,15 @@ def scores(root, design, topology, kit, tables, wires, corners):
     corners whose step the model could not solve or settle."""
     template = (pathlib.Path(root) / design.get("template", f"netlist/{kit.name}/ringamp.spice")).read_text()
     known = kits.corners(root, kit.name)
-    results, failed, added = {}, [], 0
+    extra = transplant(wires, set(ringamp.build(template, design, kit, corners[0], tables).nodes()))
+    results, failed = {}, []
     for corner in corners:
-        extra = transplant(wires, set(ringamp.build(template, design, kit, corner, tables).nodes()))
-        added = len(extra)
         try:
             results[corner] = ringamp.analyse(template, design, kit, corner, known[corner], tables, topology,
                                               extra=extra)
         except ringamp.ModelError as error:
             failed.append(str(error).splitlines()[0])
-    return least_and_slowest(results), added, len(wires), failed
+    return least_and_slowest(results), len(extra), len(wires), failed
 
 
 def main(argv=None):
