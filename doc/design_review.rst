@@ -425,7 +425,7 @@ of a probe is a proxy's. The fixes are in doc/ringamp.md.
        0.638, settle error 0.060 % at ff_hot and 0.100 % at ss_cold on the SKY130 schematic), with the
        common-source stage as runner-up. Settle runs on SG13G2 decide between them.
      - settle runs at ff_hot and tt (doc/ringamp.md, commit 74ae949); signoff/pending
-       design:ringamp_sg13g2:stage_supply until settle runs on SG13G2 exist
+       sizing:ringamp_sg13g2 until settle runs on SG13G2 exist
    * - F2
      - A stage-2 load that lets O2 rise further, the remedy the first version proposed for the
        common-source stage, costs gain and pole speed: at ff_hot a diode of 1, 0.5 and 0.25 um gives a
@@ -433,7 +433,7 @@ of a probe is a proxy's. The fixes are in doc/ringamp.md.
      - medium
      - doc/ringamp.md states the trade with the review's figures beside the runner-up.
      - none yet: the common-source stage is the runner-up, and ``ringsize candidates`` does not score
-       that load (design:ringamp_sg13g2:stage_supply)
+       that load (sizing:ringamp_sg13g2)
    * - F3
      - Headroom of at least 0 does not give the 0.9 copy of IREF: a 0.5 um PMOS copy reads 0.83 to
        0.89 at its knee at tt, ss_cold, ff_hot and ff_cold, and reaching 0.909 took 0.171 V of headroom.
@@ -462,7 +462,7 @@ of a probe is a proxy's. The fixes are in doc/ringamp.md.
      - None to the rule: the model puts the fourth cut's O2P 0.73 V above VDD at tt, past a junction's
        turn-on, far beyond the probe's 0.09 V, so the rail bound stays. doc/ringamp.md states the cost,
        and the second cut shows its settle and residue figures at ff_hot with the bound.
-     - ``ringsize loop`` held-node excursions; signoff/pending design:ringamp_sky130:held_nodes
+     - ``ringsize loop`` held-node excursions; signoff/pending misses:ringamp_sky130:held_nodes
    * - F6
      - On SG13G2 either remedy for the held gates fails at ff_hot in the probe: bounding O2 so that O2N
        stays above 0 leaves 11.7 uA to source a 0.4 V up step (41 ns), and raising O2N's rest gives the
@@ -471,14 +471,14 @@ of a probe is a proxy's. The fixes are in doc/ringamp.md.
      - high
      - doc/ringamp.md names the case and leaves it to the SG13G2 cut, which sizes its sampling switches
        for the leakage at ff_hot. No SG13G2 netlist exists to settle it now.
-     - none yet: signoff/pending design:ringamp_sg13g2:stage_supply
+     - none yet: signoff/pending sizing:ringamp_sg13g2
    * - F7
      - Longer SG13G2 NMOS copies do not bring the ratio near 1: 1.33 to 1.37 at L = 0.5 um, 1.11 at
        2 um and 1.10 at 5 um at 0.8 V against the diode's VGS, and 1.000 at the diode's own VDS.
      - medium
      - The SG13G2 cut holds each copy at its diode's VDS (a cascode or a matched drain), not by length.
      - ``ringsize candidates --kit sg13g2`` requirement "current" (1.03 to 1.19 in every candidate);
-       design:ringamp_sg13g2:stage_supply
+       sizing:ringamp_sg13g2
    * - F8
      - The supply requirement (no worse than the fourth cut by the model) passes designs that miss the
        stretch row supply_rejection by 2 to 4 times, given the model's 0.53 to 0.77 of the bench.
@@ -544,7 +544,7 @@ doc/ringamp.md.
        drawn only when the model with an estimate of its wiring gives zeta of at least 0.6 and linear
        settling within 20 ns at ss_hot and ss_cold, and its settle runs meet settle_error there and the
        yield at tt and 1.08 V.
-     - none yet: signoff/pending design:ringamp_sg13g2:stage_supply
+     - none yet: signoff/pending sizing:ringamp_sg13g2
    * - G2
      - The sampled PMOS bias adds its switch's charge: with both switches opening together the
        input-referred offset is 2.1 to 2.7 mV (10.4 to 13.6 mV at the output) with a 100 fF capacitor,
@@ -553,7 +553,7 @@ doc/ringamp.md.
      - The PMOS-bias switch opens well before the NMOS short, which absorbs its charge; about 10 ns
        early brought it back to the tied-gate level in the probe. Stated as a condition of the SG13G2
        cut.
-     - none yet: design:ringamp_sg13g2:stage_supply
+     - none yet: sizing:ringamp_sg13g2
    * - G3
      - At ss_cold and 1.08 V a 1/0.13 um NMOS switch is 88 kOhm at 0.51 V, where split gates bias the
        NMOS gate, and a PMOS switch on the PMOS bias is 1.8 MOhm, so the stage-1 auto-zero time
@@ -561,7 +561,7 @@ doc/ringamp.md.
      - high
      - The auto-zero switches are sized for the auto-zero time constant at ss_cold and 1.08 V, and the
        PMOS-bias switch is an NMOS. Stated as a condition of the SG13G2 cut.
-     - none yet: design:ringamp_sg13g2:stage_supply
+     - none yet: sizing:ringamp_sg13g2
    * - G4
      - With split gates the binding rows hold only on a quiet VDD: at 1.6 to 1.8 V/V a VDD movement of
        about 0.22 mV between 25 ns and the end of amplify takes 0.1 % of the step, and nothing in the
@@ -569,7 +569,7 @@ doc/ringamp.md.
      - medium
      - doc/ringamp.md states the limit as a requirement on the ADC's supply for the SG13G2 cut, or a
        quiet stage 1 as in the mixed candidate.
-     - none yet: design:ringamp_sg13g2:stage_supply; the supply bench when the SG13G2 cut exists
+     - none yet: sizing:ringamp_sg13g2; the supply bench when the SG13G2 cut exists
    * - G5
      - The SKY130 conditions named zeta alone. With wiring the current-fed rails settle linearly in
        28.6 ns at ss_cold, past the 25 ns of the binding rows, the stage-current lever costs current
@@ -588,7 +588,7 @@ doc/ringamp.md.
      - medium
      - The offset is located before the second cut is sized, with ideal switches and each stage read
        against its auto-zero level at ss_cold and ff_hot (doc/ringamp.md). Not run in this issue.
-     - none yet: signoff/pending design:ringamp_sky130:zero_residue_offset
+     - none yet: signoff/pending misses:ringamp_sky130:zero_residue_offset
    * - G7
      - Three statements did not match the document's tables: "the ranking stands with wiring" (the
        mixed stage passes the split gates, 0.514 against 0.510), "4 to 9 times" the fourth cut's

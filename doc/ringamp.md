@@ -191,7 +191,7 @@ ss_hot already on a schematic, settle linearly only between 20 and 25 ns without
 about 0.08 of zeta to wiring as they do on SKY130. The SG13G2 cut is drawn only when the model, with an
 estimate of its wiring, shows zeta of at least 0.6 and linear settling within 20 ns at ss_hot and
 ss_cold, and its settle runs meet settle_error there and the 40-sample yield at tt and 1.08 V
-(signoff/pending, design:ringamp_sg13g2:stage_supply).
+(signoff/pending, sizing:ringamp_sg13g2).
 
 The split gates bring conditions of their own. VDD passes the sine straight into a PMOS whose gate
 follows the signal, 1.601 V/V by the model against 0.193 for the common-source stage, so the SG13G2 cut
