@@ -36,6 +36,15 @@ def test_fingers_become_parallel_copies():
                     "ad=1.45 as=1.45 pd=10.58 ps=10.58\n")
 
 
+def test_finger_width_rounded_down_to_grid():
+    design = {"kit": "sky130", "mim": {}, "resistor": {},
+              "mos": {"MPM1": {"type": "pfet_01v8", "W": 156.928, "L": 0.5, "nf": 20, "m": 1}}}
+    notes = []
+    text = fill_netlist.fill("XMPM1 d g s b {MPM1}\n", design, notes)
+    assert " W=7.845 " in text
+    assert len(notes) == 1 and notes[0].startswith("MPM1: ")
+
+
 def test_capacitor_and_resistor_lines():
     design = {"kit": "sky130", "mos": {},
               "mim": {"C1": {"type": "cap_mim_m3_1", "W": 11, "L": 11, "m": 4}},
@@ -64,7 +73,8 @@ def test_wrong_kit(template, design):
 
 
 @pytest.mark.parametrize("key, value, good", [
-    ("W", 0, False), ("W", -1, False), ("W", "2", False), ("W", 1e-3, True),
+    ("W", 0, False), ("W", -1, False), ("W", "2", False), ("W", 1e-3, False), ("W", 0.01, True),
+    ("L", 0.152, False),
     ("nf", 0, False), ("nf", 1, True), ("nf", 1.5, False),
 ])
 def test_size_limits(template, design, key, value, good):
