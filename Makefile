@@ -5,12 +5,15 @@ DESIGN := design/sky130/ringamp.json
 NETLIST := build/netlist/sky130/ringamp.spice
 GDS := build/layout/sky130/ringamp.gds
 CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
+SPEC := spec/ringamp.yaml
+PARTS := design/sky130/ringamp_parts.json
+SIZED := build/sizing/sky130/ringamp.json
 
 TABLES := build/tables/sky130/.stamp build/tables/sg13g2/.stamp
 # the bench writer and the measure live in ringsize too, but no table depends on them
 TABLE_SOURCES := $(filter-out ringsize/benches.py ringsize/measure.py,$(wildcard ringsize/*.py))
 
-.PHONY: all netlist layout tables benches test rc residue pytest pending benchmark clean
+.PHONY: all netlist layout tables benches test rc residue pytest pending benchmark clean sizing design
 
 all: tables netlist layout
 
@@ -28,6 +31,17 @@ benchmark:
 	tail -n 1 build/benchmark/tables.out
 	$(PYTHON) -m ringsize loop --kit sky130 $(DESIGN) --tables build/benchmark/tables > build/benchmark/loop.out
 	tail -n 1 build/benchmark/loop.out
+
+# the design file is ringsize's: sizing fails when the committed one is not what it writes, design copies it
+$(SIZED): $(TABLES) $(SPEC) $(PARTS) netlist/sky130/ringamp.spice $(TABLE_SOURCES)
+	$(PYTHON) -m ringsize size --kit sky130 ringamp --out $@
+
+sizing: $(SIZED)
+	@cmp -s $(SIZED) $(DESIGN) || { echo "$(DESIGN) is not what ringsize size writes ($(SIZED)); make design copies it"; \
+		diff $(SIZED) $(DESIGN) | head -n 40; exit 1; }
+
+design: $(SIZED)
+	cp $(SIZED) $(DESIGN)
 
 netlist: $(NETLIST)
 

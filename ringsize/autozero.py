@@ -157,6 +157,31 @@ def corner_time_constants(template, design, kit, corner, settings, tables, topol
     return time_constants(block, settings["vdd"], iref, topology, sets)
 
 
+def kick_settle_time(settling, fraction=FRACTION):
+    """Time for the kick of each net to fall to fraction on the set's nets, counting every mode that reaches
+    the share with its own amplitude; the slowest kicked net counts."""
+    worst = 0.0
+    for net in {kicked for _, _, kicked in settling.shares}:
+        terms = [(share, -1.0 / pole.real if pole.real < 0 else math.inf)
+                 for pole, share, kicked in settling.shares if kicked == net]
+        if any(tau == math.inf for _, tau in terms):
+            return math.inf
+
+        def left(time):
+            return sum(share * math.exp(-time / tau) for share, tau in terms)
+        low, high = 0.0, max(tau for _, tau in terms) * math.log(max(1.0, sum(s for s, _ in terms)) / fraction) + 1e-15
+        if left(low) <= fraction:
+            continue
+        for _ in range(80):
+            middle = (low + high) / 2
+            if left(middle) > fraction:
+                low = middle
+            else:
+                high = middle
+        worst = max(worst, high)
+    return worst
+
+
 def refused(found, window=AUTOZERO, fraction=FRACTION):
     """The names whose settling to fraction takes longer than the auto-zero window."""
     return [name for name, settling in found.items() if not settles(settling.tau, window, fraction)]

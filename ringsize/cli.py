@@ -69,6 +69,19 @@ def candidates_command(args):
     return 0
 
 
+def size_command(args):
+    from . import sizing
+    if args.block != "ringamp":
+        raise sizing.SizingError(f"ringsize size knows the block ringamp, not {args.block}")
+    started = time.monotonic()
+    found = sizing.size(args.kit, args.spec, args.root, args.tables, args.jobs)
+    out = args.out or f"design/{args.kit}/ringamp.json"
+    sizing.write(out, found)
+    print(f"ringsize size: {found['about']}")
+    print(f"ringsize size: wrote {out} in {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ringsize", description="Sizing tool of the modest-ring blocks.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,8 +117,17 @@ def main(argv=None):
     score.add_argument("--jobs", type=int, default=cores(), help="model runs at once")
     score.add_argument("--tables", default="build/tables")
     score.add_argument("--root", default=".")
+    sizer = commands.add_parser("size", help="size a block from its specification, the tables and the model")
+    sizer.add_argument("--kit", required=True, help="sky130")
+    sizer.add_argument("block", help="ringamp")
+    sizer.add_argument("--spec", default="spec/ringamp.yaml")
+    sizer.add_argument("--out", help="the design file to write (default design/KIT/BLOCK.json)")
+    sizer.add_argument("--jobs", type=int, default=cores(), help="model runs at once")
+    sizer.add_argument("--tables", default="build/tables")
+    sizer.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     from .check import CheckError
+    from .sizing import SizingError
     from .ngloop import LoopError
     from .ringamp import ModelError
     try:
@@ -115,7 +137,9 @@ def main(argv=None):
             return check_command(args)
         if args.command == "candidates":
             return candidates_command(args)
+        if args.command == "size":
+            return size_command(args)
         return tables_command(args)
-    except (kits.KitError, TableError, CircuitError, ModelError, CheckError, LoopError) as error:
+    except (kits.KitError, TableError, CircuitError, ModelError, CheckError, LoopError, SizingError) as error:
         print(f"ringsize: {error}", file=sys.stderr)
         return 1

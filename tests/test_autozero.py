@@ -10,7 +10,7 @@ from ringsize import autozero, circuit as circuits
 from ringsize.loop import Network
 from ringsize.ringamp import ModelError
 
-CANDIDATE = "build/study/cfr_load2_1.json"
+CANDIDATE = "tests/cases/ringamp_cfr_load2_1.json"
 FOURTH = "design/sky130/ringamp.json"
 # tight enough to catch a factor of 2 either way
 CLOSE = 0.3
@@ -128,7 +128,7 @@ def ringamp_at(root, design, corner):
     if not tables.is_dir() or not any(tables.iterdir()):
         pytest.fail("build/tables/sky130 is empty: run ringsize tables --kit sky130 or copy the tables")
     if not (root / design).exists():
-        pytest.fail(f"{design} is missing: copy the study design into build/study/")
+        pytest.fail(f"{design} is missing")
     return case.model(root / design, corner, root=root)
 
 
@@ -210,3 +210,34 @@ def test_stage_two_output_kick(candidate_stage_two):
     assert model == pytest.approx(hand, rel=CLOSE)
     assert fitted == pytest.approx(hand, rel=CLOSE)
     assert fitted == pytest.approx(model, rel=CLOSE)
+
+
+# settling of a kick with every counted mode at its own amplitude
+
+def settling_of(shares):
+    return autozero.Settling("1", ("X1", "O1"), max(-1 / pole.real for pole, _, _ in shares), shares[0][0],
+                             shares[0][1], shares[0][2], shares)
+
+
+def test_kick_settle_time_of_one_mode():
+    found = autozero.kick_settle_time(settling_of([(complex(-1e9), 1.0, "X1")]))
+    assert found == pytest.approx(1e-9 * math.log(1000.0), rel=1e-6)
+
+
+def test_a_small_slow_mode_counts_by_its_share():
+    # 6 % on a 3 ns mode and 100 % on a 0.5 ns mode: the slow one leaves 0.1 % at 3 ns x ln(60)
+    shares = [(complex(-1 / 3e-9), 0.06, "X1"), (complex(-2e9), 1.0, "X1")]
+    found = autozero.kick_settle_time(settling_of(shares))
+    assert found == pytest.approx(3e-9 * math.log(60.0), rel=0.01)
+    assert found < autozero.settle_time(3e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_slower_kicked_net_counts_in_either_order(order):
+    nets = [[(complex(-1e9), 1.0, "X1")], [(complex(-0.5e9), 1.0, "O1")]]
+    shares = nets[order[0]] + nets[order[1]]
+    assert autozero.kick_settle_time(settling_of(shares)) == pytest.approx(2e-9 * math.log(1000.0), rel=1e-6)
+
+
+def test_a_growing_mode_never_settles_a_kick():
+    assert autozero.kick_settle_time(settling_of([(complex(1e8), 0.02, "X1"), (complex(-1e9), 1.0, "X1")])) == math.inf

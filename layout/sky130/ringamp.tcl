@@ -48,6 +48,16 @@ lay::run {
         return $box
     }
 
+    # The stage-2 diode exists only in designs that have it.
+    proc present {items} {
+        global design
+        return [lmap item $items {
+            set name [lindex [split $item .] 0]
+            if {$name in {MLP2 MLN2} && ![dict exists $design mos $name]} continue
+            set item
+        }]
+    }
+
     proc tallest {names face} {
         global design margin
         set height 0.0
@@ -138,7 +148,7 @@ lay::run {
     set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down} 0 right]
     set stage1_n [group ptap STAGE1_N {MENN1 SVGN SVGD S1D S1N M1N MLN1} [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up h right]
-    set stage2_n [group ptap STAGE2_N {MENN2 S2N M2N MLN2 SHN} [expr {[right $box] + 1.2}] $edge up]
+    set stage2_n [group ptap STAGE2_N [present {MENN2 S2N M2N MLN2 SHN}] [expr {[right $box] + 1.2}] $edge up]
     set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up h right]
     set box [mim_below CAZN [expr {[right $box] + 1.2}] [expr {$core - 1.4}] up h right]
     set output_n [group ptap OUTPUT_N {SPN SNN SPSN SNSN MNL MNS MENNO} \
@@ -151,9 +161,9 @@ lay::run {
     set y [lay::channel CORE_P $y $core_p_tracks]
     set y [expr {$y + $channel_gap}]
     set stage1_p [group ntap STAGE1_P {MENP1 M1P MLP1} [lindex $stage1_n 0] $y down {M1P M1N MLP1 MLN1}]
-    set stage2_p [group ntap STAGE2_P {MENP2 S2P M2P MLP2 SHP} \
+    set stage2_p [group ntap STAGE2_P [present {MENP2 S2P M2P MLP2 SHP}] \
                       [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down \
-                      {S2P S2N M2P M2N MLP2 MLN2 SHP SHN}]
+                      [present {S2P S2N M2P M2N MLP2 MLN2 SHP SHN}]]
     set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down h right]
     set box [mim CAZNS [expr {[right $box] + 1.2}] [expr {$y + 0.8}] down h right]
     set output_p [group ntap OUTPUT_P {SPP SNP SPSP SNSP MPL MPS MENPO} \
@@ -164,7 +174,8 @@ lay::run {
     # Spines of other nets stay out of the stages' columns, so that they
     # run beside no stage node.
     lay::keep_clear [edge S1D 0] [edge CAZ2 2] {X1 O1 S1P S1N}
-    lay::keep_clear [edge S2N 0] [expr {max([edge MLN2 2], [edge MLP2 2])}] {X2 O2 S2P S2N}
+    lay::keep_clear [edge S2N 0] [tcl::mathfunc::max {*}[lmap name [present {M2N M2P MLN2 MLP2}] {edge $name 2}]] \
+        {X2 O2 S2P S2N}
 
     # Logic NMOS
     set logic_names {
@@ -214,10 +225,10 @@ lay::run {
     lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 1
     lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s MLP1.d MLP1.g MLN1.d MLN1.g}
     lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
-    lay::route O2 {
+    lay::route O2 [present {
         CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d MLP2.d MLP2.g MLN2.d MLN2.g
         S2N.s S2P.s SHN.d SHP.d
-    }
+    }]
     lay::route O2P {CAZP.top MPL.g SPN.d SPP.d} 1
     lay::route O2N {CAZN.top MNL.g SNN.d SNP.d} 1
     lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d} 1
@@ -226,8 +237,8 @@ lay::run {
     lay::route VCM {SVGN.s SVON.s SVOP.s}
     lay::route S1P {MENP1.d M1P.s MLP1.s}
     lay::route S1N {M1N.s MLN1.s MENN1.d}
-    lay::route S2P {MENP2.d M2P.s MLP2.s}
-    lay::route S2N {M2N.s MLN2.s MENN2.d}
+    lay::route S2P [present {MENP2.d M2P.s MLP2.s}]
+    lay::route S2N [present {M2N.s MLN2.s MENN2.d}]
     lay::route SOP {MENPO.d MPL.s MPS.s}
     lay::route SON {MNS.s MNL.s MENNO.d}
 

@@ -1,0 +1,485 @@
+"""`ringsize size`: the ring amplifier's stages, loads and rails from its specification, the tables and
+the loop model."""
+import concurrent.futures
+import copy
+import itertools
+import json
+import math
+import pathlib
+from dataclasses import dataclass
+
+import yaml
+
+from . import kits
+from .lookup import MosTable, TableError
+from .ringamp import AS_BUILT, ModelError, analyse, figures, ringamp_corners
+
+GENERATOR = "ringsize size --kit {kit} ringamp"
+# the second cut's template until it replaces the fourth cut's in netlist/KIT/ringamp.spice
+TEMPLATE = "netlist/candidates/ringamp_current_fed_rails.spice"
+PARTS = "design/{kit}/ringamp_parts.json"
+
+# the corner the widths are read at, and the grid every finger is drawn on
+SIZING_CORNER = "tt"
+GRID = 0.01
+FINGER = 5.0
+NARROWEST = 0.42
+
+# stage devices: input lengths of the fourth cut, the enable switches' drop at the weakest corner
+LENGTHS = {"nmos": 0.15, "pmos": 0.35, "pass": 0.5}
+DEVICES = {"nmos": "nfet_01v8_lvt", "pmos": "pfet_01v8_lvt", "pass": "pfet_01v8", "enable": "pfet_01v8_lvt",
+           "enable_n": "nfet_01v8", "rail_switch": "pfet_01v8"}
+ENABLE_DROP = 0.01
+
+# what the search tries, in this order; the first of equals wins
+CHOICES = {
+    "gm_id_n1": (15.0,),
+    "gm_id_n2": (18.0, 19.0),
+    "gm_id_p": (8.0, 8.5, 9.0),
+    "load1": (0.12, 0.15, 0.2),
+    "load2": (0.08, 0.1),
+    "split": (0.875,),
+    "gm_id_pass": (16.0,),
+    "deadzone_n": (1.0,),
+    "deadzone_p": (2.0,),
+    "rail": (0.75, 1.0),
+    "replica": (4,),
+}
+# corners that refuse most settings, solved first so that a refused setting stops early
+SCREEN = ("ss_hot", "ss_cold", "ff_hot")
+
+SPEC_FIELDS = {
+    "amplifier": ("gain", "load_pf", "step_v", "settle_ns", "settle_error_pct", "autozero_ns", "amplify_ns",
+                  "iref_ua"),
+    "current": ("limit_ua", "corner"),
+    "targets": ("zeta", "supply_v_per_v"),
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+# specification
+
+def read_spec(path, kit_name):
+    path = pathlib.Path(path)
+    try:
+        spec = yaml.safe_load(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}") from None
+    except yaml.YAMLError as error:
+        raise SizingError(f"{path} is not YAML: {error}") from None
+    if not isinstance(spec, dict):
+        raise SizingError(f"{path} holds no mapping")
+    for section, names in SPEC_FIELDS.items():
+        block = spec.get(section)
+        if not isinstance(block, dict):
+            raise SizingError(f"{path}: no section {section}")
+        for name in names:
+            if name not in block:
+                raise SizingError(f"{path}: {section}.{name} is missing")
+            value = block[name]
+            if name == "corner":
+                if not isinstance(value, str):
+                    raise SizingError(f"{path}: {section}.{name} is not a corner name")
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizingError(f"{path}: {section}.{name} = {value!r} is not a positive number")
+    supplies = spec.get("supplies")
+    if not isinstance(supplies, dict) or kit_name not in supplies:
+        raise SizingError(f"{path}: supplies name no range for kit {kit_name}")
+    supply = supplies[kit_name]
+    if not (isinstance(supply, dict) and all(isinstance(supply.get(end), (int, float)) for end in ("min", "max"))
+            and 0 < supply["min"] < supply["max"]):
+        raise SizingError(f"{path}: supplies.{kit_name} is not a range min < max")
+    return spec
+
+
+def check_spec(spec, parts, known, corners, kit_name):
+    """The parts and the corners must be those the specification describes."""
+    amplifier = spec["amplifier"]
+    gain = parts["mim"]["CIN"]["m"] / parts["mim"]["CF"]["m"]
+    if abs(gain - amplifier["gain"]) > 1e-9:
+        raise SizingError(f"the parts give a gain of {gain:g} (CIN over CF), the specification {amplifier['gain']:g}")
+    if abs(amplifier["load_pf"] - 1.0) > 1e-9:
+        raise SizingError(f"the loop model and the benches drive 1 pF, the specification {amplifier['load_pf']:g} pF")
+    supply = spec["supplies"][kit_name]
+    for name in corners:
+        vdd = known[name]["vdd"]
+        if not supply["min"] - 1e-9 <= vdd <= supply["max"] + 1e-9:
+            raise SizingError(f"corner {name} runs at {vdd:g} V, outside the supply range "
+                              f"{supply['min']:g} to {supply['max']:g} V")
+    if spec["current"]["corner"] not in corners:
+        raise SizingError(f"the current limit names corner {spec['current']['corner']}, which the limits file lacks")
+
+
+# sizes
+
+@dataclass(frozen=True)
+class Knobs:
+    gm_id_n1: float
+    gm_id_n2: float
+    gm_id_p: float
+    load1: float
+    load2: float
+    split: float
+    gm_id_pass: float
+    deadzone_n: float
+    deadzone_p: float
+    rail: float
+    replica: float
+    scale: float = 1.0
+
+
+def fingers(kind, width, length, most=FINGER):
+    """A device of at least width in equal fingers on the grid, none wider than most."""
+    count = max(1, math.ceil(width / most - 1e-9))
+    finger = max(NARROWEST, math.ceil(width / count / GRID - 1e-9) * GRID)
+    return {"type": kind, "W": round(finger * count, 4), "L": length, "nf": count, "m": 1}
+
+
+def copies(kind, unit, count, length):
+    """count fingers of the unit finger, so that a ratio is a ratio of equal fingers."""
+    finger = max(NARROWEST, round(unit / GRID) * GRID)
+    return {"type": kind, "W": round(finger * count, 4), "L": length, "nf": count, "m": 1}
+
+
+class Widths:
+    """Widths from the tables at the sizing corner."""
+
+    def __init__(self, kit, tables, vdd_low):
+        def table(device, corner=SIZING_CORNER):
+            return MosTable.load(tables, kit.name, device, corner)
+        self.nmos = table(DEVICES["nmos"])
+        self.pmos = table(DEVICES["pmos"])
+        self.passing = table(DEVICES["pass"])
+        self.enable = table(DEVICES["enable"], "ss_cold")
+        self.enable_n = table(DEVICES["enable_n"], "ss_cold")
+        self.rail_switch = table(DEVICES["rail_switch"], "ss_cold")
+        self.vdd_low = vdd_low
+
+    def inverter(self, current, gm_id_n, gm_id_p):
+        """Input widths of an inverter that carries current at its trip point, each device at half the rail."""
+        rail = 1.0
+        for _ in range(4):
+            vgs_n = self.nmos.vgs(gm_id_n, LENGTHS["nmos"], rail / 2)
+            vsg_p = self.pmos.vgs(gm_id_p, LENGTHS["pmos"], rail / 2)
+            rail = vgs_n + vsg_p
+        width_n = current / self.nmos.density(gm_id_n, LENGTHS["nmos"], rail / 2)
+        width_p = current / self.pmos.density(gm_id_p, LENGTHS["pmos"], rail / 2)
+        return width_n, width_p, rail
+
+    def switch(self, table, current, length):
+        """Width of a switch at full gate drive that drops ENABLE_DROP at current, at the weakest corner."""
+        per_width = table.current(self.vdd_low, ENABLE_DROP, length) / table.width
+        return abs(current) / abs(per_width)
+
+    def pass_unit(self, current, gm_id, rail):
+        return current / self.passing.density(gm_id, LENGTHS["pass"], max(0.1, self.vdd_low - rail))
+
+
+def design(parts, knobs, widths, iref, multiple=16.0):
+    """The design of one knob setting: the parts with the stages, loads, enables and rails sized."""
+    found = copy.deepcopy(parts)
+    sizes = found["mos"]
+    multiples = (multiple * knobs.scale, multiple * knobs.split * knobs.scale)
+    counts = [max(1, round(value)) for value in multiples]
+    rails = []
+    for stage, count, load, gm_id_n in (("1", counts[0], knobs.load1, knobs.gm_id_n1),
+                                        ("2", counts[1], knobs.load2, knobs.gm_id_n2)):
+        current = count * iref
+        width_n, width_p, rail = widths.inverter(current, gm_id_n, knobs.gm_id_p)
+        rails.append(rail)
+        sizes[f"M{stage}N"] = fingers(DEVICES["nmos"], width_n, LENGTHS["nmos"])
+        sizes[f"M{stage}P"] = fingers(DEVICES["pmos"], width_p, LENGTHS["pmos"])
+        sizes[f"MLN{stage}"] = fingers(DEVICES["nmos"], load * width_n, LENGTHS["nmos"])
+        sizes[f"MLP{stage}"] = fingers(DEVICES["pmos"], load * width_p, LENGTHS["pmos"])
+        enable = widths.switch(widths.enable, current, LENGTHS["pmos"])
+        sizes[f"MENP{stage}"] = fingers(DEVICES["enable"], enable, LENGTHS["pmos"])
+        sizes[f"MPMS{stage}"] = fingers(DEVICES["rail_switch"], widths.switch(widths.rail_switch, current, 0.15), 0.15)
+        sizes[f"MENN{stage}"] = fingers(DEVICES["enable_n"], widths.switch(widths.enable_n, current, 0.15), 0.15)
+    unit = widths.pass_unit(iref, knobs.gm_id_pass, max(rails))
+    sizes["MPG"] = copies(DEVICES["pass"], unit, 1, LENGTHS["pass"])
+    sizes["MPRP"] = copies(DEVICES["pass"], unit, 1, LENGTHS["pass"])
+    sizes["MPM1"] = copies(DEVICES["pass"], unit, counts[0], LENGTHS["pass"])
+    sizes["MPM2"] = copies(DEVICES["pass"], unit, counts[1], LENGTHS["pass"])
+    # the rail capacitors: the parts' MOS capacitors at this share of their width
+    for name in ("CDA1", "CDA2"):
+        entry = sizes[name]
+        entry["W"] = round(max(NARROWEST, math.floor(entry["W"] * knobs.rail / GRID) * GRID), 4)
+
+    # more IREF copies into the NMOS replica raise its gate, and a narrower small branch keeps its current
+    base = parts["iref_copies"]["MPC1"]
+    unit = parts["mos"]["MPC1"]["W"] / parts["mos"]["MPC1"]["nf"]
+    count = int(knobs.replica)
+    sizes["MPC1"] = copies(parts["mos"]["MPC1"]["type"], unit, count, parts["mos"]["MPC1"]["L"])
+    found["iref_copies"] = dict(parts["iref_copies"], MPC1=count)
+    small = sizes["MNS"]
+    small["W"] = round(max(NARROWEST, round(parts["mos"]["MNS"]["W"] * base / count / GRID) * GRID), 4)
+
+    # the deadzone strings: IREF through xhigh_po of the parts' width and these lengths
+    found["resistor"]["RDZN"]["L"] = knobs.deadzone_n
+    found["resistor"]["RDZP"]["L"] = knobs.deadzone_p
+    found["stage_multiples"] = {"1": counts[0], "2": counts[1]}
+    found["vdda_pass_ratio"] = {"MPM1": counts[0], "MPM2": counts[1], "MPRP": 1}
+    return found
+
+
+# model
+
+def evaluate(kit, parts, knobs, widths, iref, root, tables, known, corners, extremes=True):
+    found = design(parts, knobs, widths, iref)
+    text = (pathlib.Path(root) / TEMPLATE.format(kit=kit.name)).read_text()
+    results = {}
+    for corner in corners:
+        results[corner] = analyse(text, found, kit, corner, known[corner], tables, AS_BUILT, extremes=extremes)
+    return found, results
+
+
+def current_estimate(result, spec):
+    """The mean current over the amplify window: the model's quiescent draw from VDD and IREF with every
+    copy at its own drain voltage, and the load's charge for a full step spread over the window."""
+    amplifier = spec["amplifier"]
+    charge = amplifier["load_pf"] * 1e-12 * amplifier["step_v"] / (amplifier["settle_ns"] * 1e-9)
+    return result.supply_current + charge
+
+
+def corner_figures(result, spec, taus=None):
+    """What the refusals read of one corner's model results."""
+    stacks = [name for stage in AS_BUILT.stages for name in stage.saturated]
+    zetas = [("nominal", result.zeta)] + [(f"small branch {label}", other.zeta)
+                                          for label, other in result.extremes.items()]
+    return {
+        "vdd": result.vdd,
+        "zeta": zetas,
+        "settle_ns": result.settle_ns,
+        "headroom": {name: result.headroom[name][1] for name in stacks if name in result.headroom},
+        "held": [dict(entry) for entry in result.held],
+        "supply_v_per_v": result.ripple_v_per_v,
+        "current_ua": current_estimate(result, spec) * 1e6,
+        "autozero_ns": dict(taus or {}),
+    }
+
+
+def refusals(corners, spec):
+    """Every refusal of the sizing for the figures of each corner, each naming the device or node, the
+    corner and the figure; the worst corner of each rule and name comes first."""
+    amplifier, targets = spec["amplifier"], spec["targets"]
+    found = []
+
+    def worst(rule, pick, key):
+        """For each name, the corner where key is worst (largest), if it breaks the rule."""
+        named = {}
+        for corner, figures_of in corners.items():
+            for name, value, text in pick(corner, figures_of):
+                if name not in named or key(value) > key(named[name][0]):
+                    named[name] = (value, text)
+        return [(rule, name, text) for name, (value, text) in sorted(named.items()) if text is not None]
+
+    def autozero(corner, values):
+        for name, (tau, needed) in values["autozero_ns"].items():
+            label = f"stage {name}" if name.isdigit() else name
+            text = (f"{label} takes {needed:.1f} ns in auto-zero to settle a kick to {amplifier['settle_error_pct']:g} % "
+                    f"at {corner} (slowest mode {tau:.2f} ns), past the {amplifier['autozero_ns']:g} ns auto-zero"
+                    if not needed <= amplifier["autozero_ns"] else None)
+            yield label, needed, text
+    found += worst("autozero", autozero, lambda value: value)
+
+    def headroom(corner, values):
+        for name, margin in values["headroom"].items():
+            bad = not margin >= 0.0
+            yield name, -margin if margin == margin else math.inf, \
+                (f"{name} has {margin:.3f} V over its knee at {corner}" if bad else None)
+    found += worst("headroom", headroom, lambda value: value)
+
+    def damping(corner, values):
+        for label, zeta in values["zeta"]:
+            yield "zeta", -zeta, (f"zeta {zeta:.3f} at {corner} ({label}), below {targets['zeta']:g}"
+                                  if not zeta >= targets["zeta"] else None)
+    found += worst("damping", damping, lambda value: value)
+
+    def settling(corner, values):
+        slow = values["settle_ns"]
+        yield "linear settling", slow, (f"linear settling to 0.1 % takes {slow:.1f} ns at {corner}, past "
+                                        f"{amplifier['settle_ns']:g} ns" if not slow <= amplifier["settle_ns"] else None)
+    found += worst("settling", settling, lambda value: value)
+
+    def held(corner, values):
+        vdd = values["vdd"]
+        for entry in values["held"]:
+            outside = max(entry["high"] - vdd, -entry["low"], -entry["to_switch"] if entry["to_switch"] == entry["to_switch"] else 0.0)
+            text = None
+            if not entry["inside"]:
+                parts = []
+                if entry["high"] > vdd:
+                    parts.append(f"rises to {entry['high']:.3f} V, {entry['high'] - vdd:.3f} V above VDD")
+                if entry["low"] < 0.0:
+                    parts.append(f"falls to {entry['low']:.3f} V, {-entry['low']:.3f} V below VSS")
+                if entry["to_switch"] < 0.0:
+                    parts.append(f"turns its sampling switch on by {-entry['to_switch']:.3f} V")
+                text = (f"held node {entry['node']} {' and '.join(parts) or 'leaves its bounds'} in "
+                        f"{entry['phase']} when {entry['driver']} swings fully, at {corner}")
+            yield f"{entry['node']} ({entry['phase']})", outside, text
+    found += worst("held node", held, lambda value: value)
+
+    def supply(corner, values):
+        ripple = values["supply_v_per_v"]
+        yield "VOUT ripple", ripple, (f"VOUT ripple of {ripple:.3f} V/V for a sine on VDD at {corner}, above "
+                                      f"{targets['supply_v_per_v']:g} V/V" if not ripple <= targets["supply_v_per_v"] else None)
+    found += worst("supply", supply, lambda value: value)
+
+    limit, at = spec["current"]["limit_ua"], spec["current"]["corner"]
+    if at not in corners:
+        found.append(("current", "mean current", f"no model figure at {at}, where the current limit is set"))
+    else:
+        current = corners[at]["current_ua"]
+        if not current <= limit:
+            found.append(("current", "mean current", f"mean current of {current:.1f} uA at {at}, over {limit:g} uA"))
+    return found
+
+
+# search
+
+def budget(kit, parts, knobs, widths, iref, root, tables, known, spec, steps=8):
+    """The largest scale on the stage currents whose current estimate stays within the limit."""
+    corner = spec["current"]["corner"]
+    limit = spec["current"]["limit_ua"] * 1e-6
+
+    def draw(scale):
+        _, results = evaluate(kit, parts, Knobs(**{**knobs.__dict__, "scale": scale}), widths, iref, root, tables,
+                              known, [corner], extremes=False)
+        return current_estimate(results[corner], spec)
+    low, high = 0.3, 3.0
+    if draw(low) > limit:
+        raise SizingError(f"even {low:g} of the stage currents draws over {limit * 1e6:g} uA at {corner}")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if draw(middle) > limit:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def attempt(kit_name, parts, knobs, root, tables, spec):
+    """One knob setting at the budget: its design, figures per corner and refusals."""
+    from .autozero import corner_time_constants, kick_settle_time
+    kit = kits.kit(kit_name)
+    known = kits.corners(root, kit.name)
+    corners = ringamp_corners(root, kit.name, known)
+    iref = spec["amplifier"]["iref_ua"] * 1e-6
+    fraction = spec["amplifier"]["settle_error_pct"] / 100.0
+    widths = Widths(kit, tables, spec["supplies"][kit.name]["min"])
+    try:
+        scale = budget(kit, parts, knobs, widths, iref, root, tables, known, spec)
+        knobs = Knobs(**{**knobs.__dict__, "scale": scale})
+        text = (pathlib.Path(root) / TEMPLATE.format(kit=kit.name)).read_text()
+        results, figures_of = {}, {}
+        screen = [corner for corner in SCREEN if corner in corners]
+        for group in (screen, [corner for corner in corners if corner not in screen]):
+            found, solved = evaluate(kit, parts, knobs, widths, iref, root, tables, known, group)
+            results.update(solved)
+            for corner in group:
+                settling = corner_time_constants(text, found, kit, corner, known[corner], tables)
+                figures_of[corner] = corner_figures(
+                    results[corner], spec, {name: (1e9 * entry.tau, 1e9 * kick_settle_time(entry, fraction))
+                                            for name, entry in settling.items()})
+            refused = refusals(figures_of, spec)
+            if refused:
+                break
+    except (ModelError, TableError, SizingError) as error:
+        return {"knobs": knobs, "design": None, "results": {}, "figures": {},
+                "refusals": [("model", "operating point", str(error).splitlines()[0])]}
+    return {"knobs": knobs, "design": found, "results": results, "figures": figures_of, "refusals": refused}
+
+
+def settings():
+    names = list(CHOICES)
+    return [Knobs(**dict(zip(names, values))) for values in itertools.product(*(CHOICES[name] for name in names))]
+
+
+def choose(tried):
+    """The setting without refusals that settles fastest at its slowest corner, or None."""
+    clean = [found for found in tried if not found["refusals"]]
+    if not clean:
+        return None
+    return min(clean, key=lambda found: max(values["settle_ns"] for values in found["figures"].values()))
+
+
+def closest(tried):
+    """The setting with the fewest refusals, for the refusal message."""
+    return min(tried, key=lambda found: (len(found["refusals"]), found["design"] is None))
+
+
+def size(kit_name, spec_path, root=".", tables="build/tables", jobs=1):
+    kit = kits.kit(kit_name)
+    spec = read_spec(pathlib.Path(root) / spec_path if not pathlib.Path(spec_path).is_absolute() else spec_path, kit.name)
+    parts_path = pathlib.Path(root) / PARTS.format(kit=kit.name)
+    try:
+        parts = json.loads(parts_path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SizingError(f"{parts_path}: {error}") from None
+    known = kits.corners(root, kit.name)
+    corners = ringamp_corners(root, kit.name, known)
+    check_spec(spec, parts, known, corners, kit.name)
+    tried_settings = settings()
+    if jobs > 1:
+        with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
+            tried = list(pool.map(attempt, *zip(*[(kit.name, parts, knobs, root, tables, spec) for knobs in tried_settings])))
+    else:
+        tried = [attempt(kit.name, parts, knobs, root, tables, spec) for knobs in tried_settings]
+    chosen = choose(tried)
+    if chosen is None:
+        best = closest(tried)
+        lines = [f"ringsize size refuses every one of {len(tried)} settings; the closest "
+                 f"({describe(best['knobs'])}) is refused for:"]
+        lines += [f"  {rule}: {text}" for rule, _, text in best["refusals"]]
+        raise SizingError("\n".join(lines))
+    return finish(chosen, kit.name, spec_path, len(tried))
+
+
+def describe(knobs):
+    return (f"NMOS inputs at gm/ID {knobs.gm_id_n1:g} and {knobs.gm_id_n2:g} /V, PMOS inputs at {knobs.gm_id_p:g} /V, "
+            f"diode loads {knobs.load1:g} and {knobs.load2:g} of the inputs, stage 2 at {knobs.split:g} of stage 1's "
+            f"current, pass devices at {knobs.gm_id_pass:g} /V, deadzone strings "
+            f"{knobs.deadzone_n:g} and {knobs.deadzone_p:g} um long, rail capacitors at {knobs.rail:g} of the parts' width, {knobs.replica:g} IREF copies into the NMOS replica, "
+            f"currents x{knobs.scale:.3f}")
+
+
+def significant(value, digits=3):
+    if isinstance(value, dict):
+        return {key: significant(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [significant(item, digits) for item in value]
+    if isinstance(value, float):
+        if value == 0 or not math.isfinite(value):
+            return value if math.isfinite(value) else None
+        return float(f"{value:.{digits}g}")
+    return value
+
+
+def finish(chosen, kit_name, spec_path, count):
+    found = chosen["design"]
+    predictions = figures(list(chosen["results"].values()))
+    for corner, values in chosen["figures"].items():
+        predictions[corner]["autozero_tau_ns"] = {name: tau for name, (tau, _) in values["autozero_ns"].items()}
+        predictions[corner]["autozero_settle_ns"] = {name: time for name, (_, time) in values["autozero_ns"].items()}
+        predictions[corner]["current_estimate_ua"] = values["current_ua"]
+    head = {
+        "generator": GENERATOR.format(kit=kit_name) + f", from {spec_path} and the tables; regenerate, do not edit",
+        "about": f"Sized by ringsize size: of {count} settings without refusal, the one that settles fastest at its "
+                 f"slowest corner ({describe(chosen['knobs'])}). The logic, switches, capacitors, bias and output "
+                 f"stage come from {PARTS.format(kit=kit_name)}.",
+    }
+    body = {key: value for key, value in found.items() if key not in ("about", "generator")}
+    body["template"] = TEMPLATE.format(kit=kit_name)
+    body["knobs"] = significant(chosen["knobs"].__dict__, 4)
+    body["predictions"] = significant(predictions)
+    return {**head, **body}
+
+
+def write(path, found):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(found, indent=1) + "\n")

@@ -1,0 +1,181 @@
+import copy
+import json
+import math
+
+import pytest
+
+from conftest import ROOT
+from ringsize import cli, kits, sizing
+from ringsize.ringamp import excursion
+
+SPEC = sizing.read_spec(ROOT / "spec/ringamp.yaml", "sky130")
+
+
+def corner(vdd=1.8, zeta=0.8, extreme=0.8, settle=20.0, room=0.05, ripple=0.2, current=250.0, settle_az=10.4,
+           held=None):
+    return {
+        "vdd": vdd,
+        "zeta": [("nominal", zeta), ("small branch more", extreme), ("small branch less", 0.9)],
+        "settle_ns": settle,
+        "headroom": {"MPM1": room, "M1P": 0.3, "M1N": 0.3, "MPM2": 0.2, "M2P": 0.3, "M2N": 0.3},
+        "held": held if held is not None else [held_entry(0.9, 0.5, vdd)],
+        "supply_v_per_v": ripple,
+        "current_ua": current,
+        "autozero_ns": {"1": (1.5, settle_az), "2": (1.0, 6.9), "VG": (1.0, 6.9)},
+    }
+
+
+def held_entry(rest, move, vdd, switch=None, node="O2P"):
+    switches = [] if switch is None else [switch]
+    return dict(excursion(rest, [move, -move], vdd, switches), node=node, phase="amplify", driver="O2", ratio=0.95)
+
+
+def refused(**changes):
+    corners = {"tt": corner(), "ff_hot": corner(vdd=1.98), "ss_cold": corner(vdd=1.62)}
+    at = changes.pop("at", "ss_cold")
+    corners[at] = corner(vdd=corners[at]["vdd"], **changes)
+    return sizing.refusals(corners, SPEC)
+
+
+def rules(found):
+    return [rule for rule, _, _ in found]
+
+
+def test_a_design_within_every_limit_is_not_refused():
+    assert refused() == []
+
+
+@pytest.mark.parametrize("changes, rule", [
+    ({"settle_az": 15.01}, "autozero"),
+    ({"room": -0.001}, "headroom"),
+    ({"room": float("nan")}, "headroom"),
+    ({"zeta": 0.699}, "damping"),
+    ({"extreme": 0.699}, "damping"),
+    ({"settle": 25.1}, "settling"),
+    ({"ripple": 0.262}, "supply"),
+    ({"current": 270.1, "at": "ff_hot"}, "current"),
+])
+def test_just_past_a_limit_is_refused(changes, rule):
+    assert rules(refused(**changes)) == [rule]
+
+
+@pytest.mark.parametrize("changes", [
+    {"settle_az": 14.99}, {"room": 0.001}, {"zeta": 0.701}, {"extreme": 0.701}, {"settle": 24.9},
+    {"ripple": 0.260}, {"current": 269.9, "at": "ff_hot"}, {"current": 400.0, "at": "tt"},
+])
+def test_just_inside_a_limit_is_not_refused(changes):
+    assert refused(**changes) == []
+
+
+def test_held_node_just_inside_and_just_past_each_bound():
+    vdd = 1.62
+    assert refused(held=[held_entry(vdd - 0.501, 0.5, vdd)]) == []
+    assert rules(refused(held=[held_entry(vdd - 0.499, 0.5, vdd)])) == ["held node"]
+    assert refused(held=[held_entry(0.501, 0.5, vdd)]) == []
+    assert rules(refused(held=[held_entry(0.499, 0.5, vdd)])) == ["held node"]
+    # a PMOS half with its gate at 0.9 V and a 0.4 V threshold conducts once the node passes 1.3 V
+    switch = (-1, 1.3)
+    assert rules(refused(held=[held_entry(0.8, 0.501, vdd, switch)])) == ["held node"]
+    assert refused(held=[held_entry(0.8, 0.499, vdd, switch)]) == []
+    text = refused(held=[held_entry(vdd - 0.4, 0.5, vdd)])[0][2]
+    assert "O2P" in text and "ss_cold" in text and "0.100 V above VDD" in text
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_worst_corner_is_named_in_either_order(order):
+    values = {"tt": corner(zeta=0.65, room=-0.01, settle_az=20.0),
+              "ss_cold": corner(vdd=1.62, zeta=0.6, room=-0.02, settle_az=17.0)}
+    found = sizing.refusals({name: values[name] for name in order} | {"ff_hot": corner(vdd=1.98)}, SPEC)
+    texts = {rule: text for rule, _, text in found}
+    assert "ss_cold" in texts["damping"] and "0.600" in texts["damping"]
+    assert "ss_cold" in texts["headroom"] and "MPM1" in texts["headroom"]
+    assert "tt" in texts["autozero"] and "stage 1" in texts["autozero"]
+
+
+def test_a_missing_current_corner_is_refused():
+    found = sizing.refusals({"tt": corner()}, SPEC)
+    assert rules(found) == ["current"] and "ff_hot" in found[0][2]
+
+
+# the specification
+
+def spec_text():
+    return (ROOT / "spec/ringamp.yaml").read_text()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("  gain: 4", "  gain: [4"), "not YAML"),
+    (lambda text: text.replace("  settle_ns: 25", ""), "amplifier.settle_ns is missing"),
+    (lambda text: text.replace("  limit_ua: 270", "  limit_ua: many"), "current.limit_ua"),
+    (lambda text: text.replace("  zeta: 0.7", "  zeta: -0.7"), "targets.zeta"),
+    (lambda text: text.replace("  sky130: {min: 1.62, max: 1.98}", ""), "supplies name no range for kit sky130"),
+    (lambda text: text.replace("{min: 1.62, max: 1.98}", "{min: 1.98, max: 1.62}"), "not a range"),
+    (lambda text: "", "no mapping"),
+])
+def test_a_garbled_or_incomplete_spec_fails_and_writes_nothing(tmp_path, capsys, edit, message):
+    spec = tmp_path / "ringamp.yaml"
+    spec.write_text(edit(spec_text()))
+    out = tmp_path / "ringamp.json"
+    assert cli.main(["size", "--kit", "sky130", "ringamp", "--spec", str(spec), "--out", str(out),
+                     "--root", str(ROOT)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_missing_spec_and_the_kit_nokit_fail(tmp_path, capsys):
+    out = tmp_path / "ringamp.json"
+    assert cli.main(["size", "--kit", "sky130", "ringamp", "--spec", str(tmp_path / "none.yaml"), "--out", str(out),
+                     "--root", str(ROOT)]) == 1
+    assert "none.yaml" in capsys.readouterr().err
+    assert cli.main(["size", "--kit", "nokit", "ringamp", "--out", str(out), "--root", str(ROOT)]) == 1
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_the_spec_must_match_the_parts_and_the_corners():
+    parts = json.loads((ROOT / "design/sky130/ringamp_parts.json").read_text())
+    known = kits.corners(ROOT, "sky130")
+    corners = ["tt", "ss_cold", "ff_hot"]
+    sizing.check_spec(SPEC, parts, known, corners, "sky130")
+    other = copy.deepcopy(SPEC)
+    other["amplifier"]["gain"] = 2
+    with pytest.raises(sizing.SizingError, match="gain"):
+        sizing.check_spec(other, parts, known, corners, "sky130")
+    other = copy.deepcopy(SPEC)
+    other["supplies"]["sky130"]["min"] = 1.7
+    with pytest.raises(sizing.SizingError, match="ss_cold runs at 1.62 V"):
+        sizing.check_spec(other, parts, known, corners, "sky130")
+
+
+# the sizes
+
+def test_fingers_are_on_the_grid_and_no_wider_than_allowed():
+    for width in (0.3, 4.999, 5.0, 5.001, 33.53, 266.0):
+        device = sizing.fingers("nfet_01v8_lvt", width, 0.15)
+        finger = device["W"] / device["nf"]
+        assert device["W"] >= min(width, 1e9) - 1e-9 or width < sizing.NARROWEST
+        assert finger <= sizing.FINGER + 1e-9 and finger >= sizing.NARROWEST
+        assert abs(finger / sizing.GRID - round(finger / sizing.GRID)) < 1e-6
+    unit = sizing.copies("pfet_01v8", 14.783, 1, 0.5)
+    many = sizing.copies("pfet_01v8", 14.783, 18, 0.5)
+    assert many["W"] / unit["W"] == pytest.approx(18.0, rel=1e-9) and many["nf"] == 18
+
+
+def test_stage_widths_carry_their_current_at_the_chosen_gm_id():
+    tables = ROOT / "build/tables"
+    if not (tables / "sky130/nfet_01v8_lvt_tt.npz").exists():
+        pytest.fail("build/tables is missing: run make tables")
+    kit = kits.kit("sky130")
+    parts = json.loads((ROOT / "design/sky130/ringamp_parts.json").read_text())
+    widths = sizing.Widths(kit, tables, 1.62)
+    knobs = sizing.Knobs(15.0, 19.0, 8.5, 0.12, 0.08, 0.875, 16.0, 1.0, 2.0, 0.75, 4)
+    found = sizing.design(parts, knobs, widths, 5e-6)
+    count = found["stage_multiples"]["1"]
+    _, _, rail = widths.inverter(count * 5e-6, 15.0, 8.5)
+    density = widths.nmos.density(15.0, sizing.LENGTHS["nmos"], rail / 2)
+    width = found["mos"]["M1N"]["W"]
+    assert width * density == pytest.approx(count * 5e-6, rel=0.02)
+    assert found["mos"]["MLN1"]["W"] == pytest.approx(max(0.42, 0.12 * width), rel=0.05)
+    assert found["mos"]["MPM1"]["W"] / found["mos"]["MPG"]["W"] == pytest.approx(count)
+    assert found["vdda_pass_ratio"]["MPM2"] == found["stage_multiples"]["2"]
+    assert found["resistor"]["RDZN"]["L"] == 1.0 and found["iref_copies"]["MPC1"] == 4
