@@ -132,17 +132,26 @@ def ringamp_at(root, design, corner):
     return case.model(root / design, corner, root=root)
 
 
+RUNS = {}
+
+
+def run_at_ss_cold(root, design):
+    """The model and the ngspice kicks of a design at ss_cold, run once per design."""
+    if design not in RUNS:
+        block, solution, network, modes, iref, settings = ringamp_at(root, design, "ss_cold")
+        found = autozero.time_constants(block, settings["vdd"], iref)
+        if "PDK_ROOT" not in os.environ:
+            pytest.fail("PDK_ROOT is not set")
+        folder = root / "build/autozero_test" / (pathlib.Path(design).stem + "_ss_cold")
+        times, traces = case.run(root / design, "ss_cold", folder, root=root)
+        RUNS[design] = {"design": design, "solution": solution, "network": network, "modes": modes, "found": found,
+                        "times": times, "traces": traces}
+    return RUNS[design]
+
+
 @pytest.fixture(scope="module", params=[CANDIDATE, FOURTH], ids=["candidate", "fourth"])
 def ss_cold(request, root):
-    design = request.param
-    block, solution, network, modes, iref, settings = ringamp_at(root, design, "ss_cold")
-    found = autozero.time_constants(block, settings["vdd"], iref)
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    folder = root / "build/autozero_test" / (pathlib.Path(design).stem + "_ss_cold")
-    times, traces = case.run(root / design, "ss_cold", folder, root=root)
-    return {"design": design, "solution": solution, "network": network, "modes": modes, "found": found,
-            "times": times, "traces": traces}
+    return run_at_ss_cold(root, request.param)
 
 
 def simulated(run, nets, kicked):
@@ -185,10 +194,9 @@ STAGE_TWO_MISS = (
 
 
 @pytest.fixture(scope="module")
-def candidate_stage_two(ss_cold):
-    if ss_cold["design"] != CANDIDATE:
-        pytest.skip("the hand figure is the candidate's new stage")
-    return dict(ss_cold, hand=case.hand(ss_cold["solution"], ss_cold["network"], "2"))
+def candidate_stage_two(root):
+    run = run_at_ss_cold(root, CANDIDATE)
+    return dict(run, hand=case.hand(run["solution"], run["network"], "2"))
 
 
 def test_hand_values_from_the_operating_point(candidate_stage_two):
