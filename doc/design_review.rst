@@ -587,8 +587,13 @@ doc/ringamp.md.
        at 0.3858 V or more.
      - medium
      - The offset is located before the second cut is sized, with ideal switches and each stage read
-       against its auto-zero level at ss_cold and ff_hot (doc/ringamp.md). Not run in this issue.
-     - none yet: signoff/pending misses:ringamp_sky130:zero_residue_offset
+       against its auto-zero level at ss_cold and ff_hot (doc/ringamp.md). Located since: the charge
+       of the VG reset and the stage-1 short, whose dummies are a quarter of their switch; on the
+       fourth cut's extraction a 2.39 fF wire from AZIB to X1 cancels it. The second cut's parts take
+       half-width dummies, and its layout keeps the phase wiring off X1 and VG.
+     - ``scripts/offset_study.sh`` on commit 790b5fb (doc/ringamp_sky130_notes.md, "Zero-residue
+       offset"); signoff/pending misses:ringamp_sky130:zero_residue_offset until the second cut's
+       extraction shows it
    * - G7
      - Three statements did not match the document's tables: "the ranking stands with wiring" (the
        mixed stage passes the split gates, 0.514 against 0.510), "4 to 9 times" the fourth cut's

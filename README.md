@@ -21,6 +21,7 @@ its deadzone, the SG13G2 versions and the sizing from the tables follow in later
     ringsize loop --kit sky130 design/sky130/ringamp.json     # the loop model at every corner
     ringsize check --kit sky130 design/sky130/ringamp.json    # the same against ngspice, with margins
     ringsize candidates --kit sky130 --kit sg13g2             # the stage supplies scored
+    ringsize size --kit sky130 ringamp                        # the next cut sized from spec/ringamp.yaml
 
 `make test` is what CI runs (`.ci/run`, which also installs the packages it needs). `make rc` runs the
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
@@ -83,6 +84,28 @@ nodes imposed gives the loop gain (Tian's method) and the closed loop, whose pol
 table shows each quantity with its margin. `ringsize candidates --kit sky130 --kit sg13g2` sizes the
 stage-supply candidates to one current budget and scores them; doc/ringamp.md gives the choice.
 
+## Sizing
+
+`ringsize size --kit sky130 ringamp` reads the amplifier's specification in `spec/ringamp.yaml` (gain,
+load, step, settling time and error, auto-zero time, reference current, current limit and supplies, with
+the model targets the sizing must meet) and the parts it takes as given in
+`design/sky130/ringamp_parts.json` (phase logic, switches, capacitors, bias and output stage). It sizes
+stages 1 and 2 of the current-fed rails from the tables: each input device's width from its gm/ID at tt,
+the diode loads as a share of the inputs, the enable switches for 10 mV at ss_cold, the pass devices as
+equal fingers of their diode at a chosen gm/ID, the rail capacitors, the deadzone strings and the NMOS
+replica's IREF copies. For every setting of those knobs it scales the stage currents until the mean
+current estimate at ff_hot (the model's quiescent draw with every copy at its own drain voltage, plus the
+load's charge for a full step over the 25 ns window) reaches the limit, then runs the loop model and the
+auto-zero model at every corner. A setting is refused, naming the device or node, the corner and the
+figure, when a shorted stage or VG does not settle a kick to 0.1 % within the 15 ns auto-zero, a stage
+stack has no headroom over its knee, zeta falls below 0.7 at a corner or with the small branch 3 sigma
+off its replica, the linear settling takes longer than 25 ns, a held gate node leaves the rails or turns
+its switch on at its driver's full swing, the VOUT ripple for a sine on VDD exceeds the fourth cut's
+supply figure (0.261 V/V), or the current estimate exceeds 270 uA. Of the settings left it takes the one
+that settles fastest and writes `design/sky130/ringamp.json` with the loop model's predictions per
+corner; when every setting is refused it writes nothing and prints the closest one's refusals.
+`make sizing` compares the committed design file with what the tool writes, and `make design` copies it.
+
 ## The ring amplifier
 
 Three inverting stages close a loop through CIN = 4 CF (1 pF and 250 fF of MIM units). Stages 1 and 2
@@ -133,7 +156,8 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 | path | contents |
 |---|---|
 | ringsize/ | the sizing tool: tables and their lookup, the loop model, its check against ngspice, the candidates, the bench writer and the benches' measure |
-| design/sky130/ | device sizes, sized by hand for now |
+| design/sky130/ | device sizes (the fourth cut's, sized by hand) and the parts that `ringsize size` takes as given |
+| spec/ | the amplifier's specification as the sizing reads it |
 | netlist/sky130/ | schematic templates; `make netlist` fills in the sizes |
 | netlist/candidates/ | templates of the stage-supply candidates that the model scores |
 | layout/sky130/ | Magic Tcl layouts and their drawing library |

@@ -153,8 +153,8 @@ model's ranking of the inverters and show a large-signal limit that the small-si
 
 Two binding rows that the model does not score miss in every candidate. settle_step (0.38 to 0.42 V)
 misses because the output of a zero residue sits 26 mV (ss_cold) to 69 mV (ff_hot) from VCM, half the
-difference of the up and down steps, where the fourth cut's worst step_v is 0.3858 V; the cause is not
-located. mean_current (at most 300 uA) misses at
+difference of the up and down steps, where the fourth cut's worst step_v is 0.3858 V; its cause is given
+under "The choice". mean_current (at most 300 uA) misses at
 ff_hot for the current-fed rails (326.1 uA) and the common-source stage: each design was scaled to
 270 uA of quiescent current by the model, which reads the stage currents 10 to 13 % low
 (doc/ringamp_sky130.md), and the load's charge and the resets come on top.
@@ -175,8 +175,11 @@ least 0.6 and linear settling within 20 ns at ss_cold (0.520 and 28.6 ns with th
 the output of a zero residue within settle_step, and the mean current at ff_hot by ngspice, not by the
 model's currents. The two levers pull against each other: more stage current damps the loop, but the
 candidate already draws 326.1 uA at ff_hot and must lose 8 %, so the levers that cost no current come
-first (a smaller small branch, a wider stage-1 diode). The zero-residue offset is located before the
-sizing, with ideal switches and each stage read against its auto-zero level at ss_cold and ff_hot. The
+first (a smaller small branch, a wider stage-1 diode). The zero-residue offset has since been located
+with ideal switches and each stage read against its auto-zero level at ss_cold and ff_hot: it is the
+charge of the VG reset and the stage-1 short, whose quarter-width dummies balance it only together with
+one stray wire of the fourth cut's layout, so the second cut takes half-width dummies and keeps the phase
+wiring off X1 and VG (doc/ringamp_sky130_notes.md, "Zero-residue offset"). The
 model's offset extremes move only the small branch, so settle_yield is judged by the signoff run on the
 extraction alone.
 

@@ -449,3 +449,33 @@ ss_hot. Its supply figure adds what the held nodes keep of the sine at the end o
 0.53 to 0.77 of the bench's: 0.112 at tt (bench 0.187), 0.201 at ss_cold (0.261), 0.087 at ff_hot
 (0.145). The model leaves out the charge the switches inject, which the sine modulates, so its figure is
 compared only with the same model's figure for the fourth cut when the candidates are scored.
+
+## Zero-residue offset
+
+Every stage-supply candidate's settle runs put the output of a zero residue 26 mV (ss_cold) to 69 mV
+(ff_hot) away from VCM, and the fourth cut's own schematic does the same (65.6 mV at ff_hot, 24.9 mV at
+ss_cold). `scripts/offset_probe.py` reads every node at the end of auto-zero and at the end of amplify
+of a zero-residue cycle, and can make switches ideal (50 ohm conductances with smooth edges on the same
+phase nets). `scripts/offset_study.sh` on commit 790b5fb ran it on the current-fed rails candidate and on
+the fourth cut:
+
+| run | ff_hot (mV) | ss_cold (mV) |
+|---|---|---|
+| candidate, real switches | 67.8 | 25.8 |
+| candidate, every switch ideal | 0.7 | -1.7 |
+| candidate, VG reset ideal | 31.3 | 8.9 |
+| candidate, stage-1 short ideal | 32.2 | 15.9 |
+| fourth cut, schematic | 65.6 | 24.9 |
+| fourth cut, extraction | 0.3 | 3.4 |
+| fourth cut, extraction without the AZIB to X1 wire | 65.6 | 28.5 |
+| candidate, dummies at half their switch's width | 8.95 | -0.39 |
+| fourth cut, extraction, half dummies | -55.5 | -38.6 |
+
+The offset is the channel charge of the two NMOS switches on the held input nodes, the VG reset (SVGN
+with its dummy SVGD) and the stage-1 short (S1N with S1D), each about half of it. VG moves by 5.1 mV at
+ff_hot, and the closed loop carries that to VOUT. The rails, the stage-2 load and the output stage's
+balance add less than 2 mV. The dummies are a quarter of their switch's width, which only balances the
+charge together with one 2.39 fF wire from AZIB to X1 on the fourth cut's extraction; that wire puts
+about 27 mV per fF on VOUT at ff_hot. So the second cut's parts take dummies at half the width (SVGD 8
+um, S1D 2 um in design/sky130/ringamp_parts.json), and its layout must keep AZ, AZI, AZIB, SH and SHB off
+X1 and VG; `offset_probe.py --netlist` on its extraction checks that.
