@@ -44,6 +44,10 @@ CHOICES = {
     "deadzone_p": (2.0,),
     "rail": (0.75, 1.0),
     "replica": (4,),
+    "small_n": (1.0,),
+    "small_p": (1.0,),
+    "gm_id_p2": (0.0,),
+    "reset": (1.0,),
 }
 # corners that refuse most settings, solved first so that a refused setting stops early
 SCREEN = ("ss_hot", "ss_cold", "ff_hot")
@@ -129,6 +133,10 @@ class Knobs:
     deadzone_p: float
     rail: float
     replica: float
+    small_n: float = 1.0
+    small_p: float = 1.0
+    gm_id_p2: float = 0.0
+    reset: float = 1.0
     scale: float = 1.0
 
 
@@ -186,10 +194,12 @@ def design(parts, knobs, widths, iref, multiple=16.0):
     multiples = (multiple * knobs.scale, multiple * knobs.split * knobs.scale)
     counts = [max(1, round(value)) for value in multiples]
     rails = []
-    for stage, count, load, gm_id_n in (("1", counts[0], knobs.load1, knobs.gm_id_n1),
-                                        ("2", counts[1], knobs.load2, knobs.gm_id_n2)):
+    # a gm/ID of 0 for the stage-2 PMOS takes stage 1's
+    gm_id_p2 = knobs.gm_id_p2 or knobs.gm_id_p
+    for stage, count, load, gm_id_n, gm_id_p in (("1", counts[0], knobs.load1, knobs.gm_id_n1, knobs.gm_id_p),
+                                                 ("2", counts[1], knobs.load2, knobs.gm_id_n2, gm_id_p2)):
         current = count * iref
-        width_n, width_p, rail = widths.inverter(current, gm_id_n, knobs.gm_id_p)
+        width_n, width_p, rail = widths.inverter(current, gm_id_n, gm_id_p)
         rails.append(rail)
         sizes[f"M{stage}N"] = fingers(DEVICES["nmos"], width_n, LENGTHS["nmos"])
         sizes[f"M{stage}P"] = fingers(DEVICES["pmos"], width_p, LENGTHS["pmos"])
@@ -216,7 +226,19 @@ def design(parts, knobs, widths, iref, multiple=16.0):
     sizes["MPC1"] = copies(parts["mos"]["MPC1"]["type"], unit, count, parts["mos"]["MPC1"]["L"])
     found["iref_copies"] = dict(parts["iref_copies"], MPC1=count)
     small = sizes["MNS"]
-    small["W"] = round(max(NARROWEST, round(parts["mos"]["MNS"]["W"] * base / count / GRID) * GRID), 4)
+    small["W"] = round(max(NARROWEST, round(parts["mos"]["MNS"]["W"] * knobs.small_n * base / count / GRID) * GRID), 4)
+    sizes["MNR"]["W"] = round(max(NARROWEST, round(parts["mos"]["MNR"]["W"] * knobs.small_n / GRID) * GRID), 4)
+
+    # the PMOS small branch and its replica longer and wider alike, for less offset at the same current
+    for name in ("MPS", "MPR"):
+        sizes[name]["W"] = round(parts["mos"][name]["W"] * knobs.small_p, 4)
+        sizes[name]["L"] = round(parts["mos"][name]["L"] * knobs.small_p, 4)
+
+    # the VG reset switch and its dummy, the dummy at half the switch
+    sizes["SVGN"] = copies(parts["mos"]["SVGN"]["type"], parts["mos"]["SVGN"]["W"] * knobs.reset / 2, 2,
+                           parts["mos"]["SVGN"]["L"])
+    sizes["SVGD"] = copies(parts["mos"]["SVGD"]["type"], parts["mos"]["SVGN"]["W"] * knobs.reset / 2, 1,
+                           parts["mos"]["SVGD"]["L"])
 
     # the deadzone strings: IREF through xhigh_po of the parts' width and these lengths
     found["resistor"]["RDZN"]["L"] = knobs.deadzone_n
@@ -444,7 +466,9 @@ def describe(knobs):
             f"diode loads {knobs.load1:g} and {knobs.load2:g} of the inputs, stage 2 at {knobs.split:g} of stage 1's "
             f"current, pass devices at {knobs.gm_id_pass:g} /V, deadzone strings "
             f"{knobs.deadzone_n:g} and {knobs.deadzone_p:g} um long, rail capacitors at {knobs.rail:g} of the parts' width, {knobs.replica:g} IREF copies into the NMOS replica, "
-            f"currents x{knobs.scale:.3f}")
+            f"NMOS small branch and replica at {knobs.small_n:g} of the parts' width, PMOS small branch and "
+            f"replica x{knobs.small_p:g} in width and length, stage-2 PMOS at gm/ID {knobs.gm_id_p2 or knobs.gm_id_p:g} /V, "
+            f"VG reset at {knobs.reset:g} of the parts' width, currents x{knobs.scale:.3f}")
 
 
 def significant(value, digits=3):
