@@ -33,20 +33,20 @@ ENABLE_DROP = 0.01
 
 # what the search tries, in this order; the first of equals wins
 CHOICES = {
-    "gm_id_n1": (15.0,),
-    "gm_id_n2": (18.0, 19.0),
-    "gm_id_p": (8.0, 8.5, 9.0),
-    "load1": (0.12, 0.15, 0.2),
-    "load2": (0.08, 0.1),
+    "gm_id_n1": (17.0,),
+    "gm_id_n2": (20.0,),
+    "gm_id_p": (7.5,),
+    "load1": (0.18,),
+    "load2": (0.12,),
     "split": (0.875,),
-    "gm_id_pass": (16.0,),
+    "gm_id_pass": (12.0,),
     "deadzone_n": (1.0,),
-    "deadzone_p": (2.0,),
-    "rail": (0.75, 1.0),
-    "replica": (4,),
-    "small_n": (1.0,),
+    "deadzone_p": (1.0,),
+    "rail": (0.7,),
+    "replica": (2,),
+    "small_n": (0.5,),
     "small_p": (1.0,),
-    "gm_id_p2": (0.0,),
+    "gm_id_p2": (7.0,),
     "reset": (1.0,),
 }
 # corners that refuse most settings, solved first so that a refused setting stops early
