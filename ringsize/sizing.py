@@ -33,7 +33,7 @@ ENABLE_DROP = 0.01
 
 # what the search tries, in this order; the first of equals wins
 CHOICES = {
-    "gm_id_n1": (17.0,),
+    "gm_id_n1": (17.0, 18.0),
     "gm_id_n2": (20.0,),
     "gm_id_p": (7.5,),
     "load1": (0.18,),
@@ -49,6 +49,9 @@ CHOICES = {
     "gm_id_p2": (7.0,),
     "reset": (1.0,),
 }
+# each large output device against the small one on its side
+LARGE_BRANCH = {"MNL": "MNS", "MPL": "MPS"}
+
 # corners that refuse most settings, solved first so that a refused setting stops early
 SCREEN = ("ss_hot", "ss_cold", "ff_hot")
 
@@ -56,7 +59,7 @@ SPEC_FIELDS = {
     "amplifier": ("gain", "load_pf", "step_v", "settle_ns", "settle_error_pct", "autozero_ns", "amplify_ns",
                   "iref_ua"),
     "current": ("limit_ua", "corner"),
-    "targets": ("zeta", "supply_v_per_v"),
+    "targets": ("zeta", "supply_v_per_v", "large_branch"),
 }
 
 
@@ -281,6 +284,9 @@ def corner_figures(result, spec, taus=None):
         "supply_v_per_v": result.ripple_v_per_v,
         "current_ua": current_estimate(result, spec) * 1e6,
         "autozero_ns": dict(taus or {}),
+        "large_branch": {large: result.gm3_devices[large] / result.gm3_devices[small]
+                         for large, small in LARGE_BRANCH.items()
+                         if large in result.gm3_devices and result.gm3_devices.get(small, 0) > 0},
     }
 
 
@@ -350,6 +356,13 @@ def refusals(corners, spec):
         yield "VOUT ripple", ripple, (f"VOUT ripple of {ripple:.3f} V/V for a sine on VDD at {corner}, above "
                                       f"{targets['supply_v_per_v']:g} V/V" if not ripple <= targets["supply_v_per_v"] else None)
     found += worst("supply", supply, lambda value: value)
+
+    def large_branch(corner, values):
+        for name, ratio in values["large_branch"].items():
+            yield name, ratio, (f"large branch {name} conducts at rest at {corner}: its gm is {ratio:.2f} of the "
+                                f"small branch's, above {targets['large_branch']:g}"
+                                if not ratio <= targets["large_branch"] else None)
+    found += worst("large branch", large_branch, lambda value: value)
 
     limit, at = spec["current"]["limit_ua"], spec["current"]["corner"]
     if at not in corners:
@@ -458,7 +471,7 @@ def size(kit_name, spec_path, root=".", tables="build/tables", jobs=1):
                  f"({describe(best['knobs'])}) is refused for:"]
         lines += [f"  {rule}: {text}" for rule, _, text in best["refusals"]]
         raise SizingError("\n".join(lines))
-    return finish(chosen, kit.name, spec_path, len(tried))
+    return finish(chosen, kit.name, spec_path, tried)
 
 
 def describe(knobs):
@@ -483,8 +496,9 @@ def significant(value, digits=3):
     return value
 
 
-def finish(chosen, kit_name, spec_path, count):
+def finish(chosen, kit_name, spec_path, tried):
     found = chosen["design"]
+    passing = sum(1 for entry in tried if not entry["refusals"])
     predictions = figures(list(chosen["results"].values()))
     for corner, values in chosen["figures"].items():
         predictions[corner]["autozero_tau_ns"] = {name: tau for name, (tau, _) in values["autozero_ns"].items()}
@@ -492,12 +506,20 @@ def finish(chosen, kit_name, spec_path, count):
         predictions[corner]["current_estimate_ua"] = values["current_ua"]
     head = {
         "generator": GENERATOR.format(kit=kit_name) + f", from {spec_path} and the tables; regenerate, do not edit",
-        "about": f"Sized by ringsize size: of {count} settings without refusal, the one that settles fastest at its "
+        "about": f"Sized by ringsize size: of {len(tried)} settings, {passing} without refusal; this one settles fastest at its "
                  f"slowest corner ({describe(chosen['knobs'])}). The logic, switches, capacitors, bias and output "
                  f"stage come from {PARTS.format(kit=kit_name)}.",
     }
     body = {key: value for key, value in found.items() if key not in ("about", "generator")}
     body["template"] = TEMPLATE.format(kit=kit_name)
+    # the deadzones and the VG reset's time constant as the model gives them, for the checks that read them
+    typical = predictions.get(SIZING_CORNER, {})
+    body["vdz_v"] = {"RDZN": round(typical.get("vdz_n_mv", float("nan")) / 1e3, 4),
+                     "RDZP": round(typical.get("vdz_p_mv", float("nan")) / 1e3, 4)}
+    body["vdz_note"] = f"IREF x RDZ at {SIZING_CORNER} by the loop model's operating point"
+    if "ss_cold" in predictions:
+        body["az_tau_ns"] = {"ss_cold": round(predictions["ss_cold"]["autozero_tau_ns"]["VG"], 3)}
+        body["az_tau_note"] = "the VG reset's slowest mode at ss_cold by ringsize.autozero"
     body["knobs"] = significant(chosen["knobs"].__dict__, 4)
     body["predictions"] = significant(predictions)
     return {**head, **body}

@@ -23,3 +23,4 @@ supplies:
 targets:
   zeta: 0.7                 # least damping of the final settling, every corner and offset extreme
   supply_v_per_v: 0.261     # VOUT ripple per volt on VDD: the fourth cut's supply bench at ss_cold
+  large_branch: 0.2         # gm of a large output device at rest over the small one's on its side

@@ -12,7 +12,7 @@ SPEC = sizing.read_spec(ROOT / "spec/ringamp.yaml", "sky130")
 
 
 def corner(vdd=1.8, zeta=0.8, extreme=0.8, settle=20.0, room=0.05, ripple=0.2, current=250.0, settle_az=10.4,
-           held=None):
+           held=None, large=0.05):
     return {
         "vdd": vdd,
         "zeta": [("nominal", zeta), ("small branch more", extreme), ("small branch less", 0.9)],
@@ -22,6 +22,7 @@ def corner(vdd=1.8, zeta=0.8, extreme=0.8, settle=20.0, room=0.05, ripple=0.2, c
         "supply_v_per_v": ripple,
         "current_ua": current,
         "autozero_ns": {"1": (1.5, settle_az), "2": (1.0, 6.9), "VG": (1.0, 6.9)},
+        "large_branch": {"MNL": large, "MPL": 0.01},
     }
 
 
@@ -54,6 +55,7 @@ def test_a_design_within_every_limit_is_not_refused():
     ({"settle": 25.1}, "settling"),
     ({"ripple": 0.262}, "supply"),
     ({"current": 270.1, "at": "ff_hot"}, "current"),
+    ({"large": 0.201}, "large branch"),
 ])
 def test_just_past_a_limit_is_refused(changes, rule):
     assert rules(refused(**changes)) == [rule]
@@ -61,7 +63,7 @@ def test_just_past_a_limit_is_refused(changes, rule):
 
 @pytest.mark.parametrize("changes", [
     {"settle_az": 14.99}, {"room": 0.001}, {"zeta": 0.701}, {"extreme": 0.701}, {"settle": 24.9},
-    {"ripple": 0.260}, {"current": 269.9, "at": "ff_hot"}, {"current": 400.0, "at": "tt"},
+    {"ripple": 0.260}, {"current": 269.9, "at": "ff_hot"}, {"current": 400.0, "at": "tt"}, {"large": 0.199},
 ])
 def test_just_inside_a_limit_is_not_refused(changes):
     assert refused(**changes) == []
@@ -83,13 +85,14 @@ def test_held_node_just_inside_and_just_past_each_bound():
 
 @pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
 def test_the_worst_corner_is_named_in_either_order(order):
-    values = {"tt": corner(zeta=0.65, room=-0.01, settle_az=20.0),
-              "ss_cold": corner(vdd=1.62, zeta=0.6, room=-0.02, settle_az=17.0)}
+    values = {"tt": corner(zeta=0.65, room=-0.01, settle_az=20.0, large=0.5),
+              "ss_cold": corner(vdd=1.62, zeta=0.6, room=-0.02, settle_az=17.0, large=0.3)}
     found = sizing.refusals({name: values[name] for name in order} | {"ff_hot": corner(vdd=1.98)}, SPEC)
     texts = {rule: text for rule, _, text in found}
     assert "ss_cold" in texts["damping"] and "0.600" in texts["damping"]
     assert "ss_cold" in texts["headroom"] and "MPM1" in texts["headroom"]
     assert "tt" in texts["autozero"] and "stage 1" in texts["autozero"]
+    assert "tt" in texts["large branch"] and "MNL" in texts["large branch"] and "0.50" in texts["large branch"]
 
 
 def test_a_missing_current_corner_is_refused():
@@ -108,6 +111,7 @@ def spec_text():
     (lambda text: text.replace("  settle_ns: 25", ""), "amplifier.settle_ns is missing"),
     (lambda text: text.replace("  limit_ua: 270", "  limit_ua: many"), "current.limit_ua"),
     (lambda text: text.replace("  zeta: 0.7", "  zeta: -0.7"), "targets.zeta"),
+    (lambda text: text.replace("  large_branch: 0.2", ""), "targets.large_branch is missing"),
     (lambda text: text.replace("  sky130: {min: 1.62, max: 1.98}", ""), "supplies name no range for kit sky130"),
     (lambda text: text.replace("{min: 1.62, max: 1.98}", "{min: 1.98, max: 1.62}"), "not a range"),
     (lambda text: "", "no mapping"),
