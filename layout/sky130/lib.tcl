@@ -24,6 +24,7 @@ namespace eval lay {
     variable mim_keepout 1.0
     variable rings [dict create]
     variable ring_gap 1.8
+    variable clear [list]
 }
 
 # Session
@@ -35,6 +36,7 @@ proc lay::begin {cell dir} {
     foreach name {devices pins channels routed aliases shapes rings} {
         variable $name [dict create]
     }
+    variable clear [list]
     file mkdir $dir
     set workdir [file normalize $dir]
     set top $cell
@@ -104,6 +106,38 @@ proc lay::snap {value} {
     return [expr {round($value / $unit) * $unit}]
 }
 
+proc lay::on_grid {value} {
+    variable unit
+    return [expr {abs($value / $unit - round($value / $unit)) < 1e-6}]
+}
+
+# A finger width off the grid is rounded down, as scripts/fill_netlist.py
+# does for the schematic, so that LVS compares equal widths.
+proc lay::finger_width {sizes} {
+    variable unit
+    set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
+    set each [expr {double([dict get $sizes W]) / $nf}]
+    if {[on_grid $each]} {return [snap $each]}
+    return [expr {floor($each / $unit) * $unit}]
+}
+
+# Lengths must lie on the grid; finger widths off it are reported
+proc lay::check_sizes {records} {
+    dict for {name sizes} $records {
+        if {![on_grid [dict get $sizes L]]} {
+            error "lay: $name length [dict get $sizes L] um is off the 5 nm grid"
+        }
+        set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
+        set each [expr {double([dict get $sizes W]) / $nf}]
+        set drawn [finger_width $sizes]
+        if {$drawn <= 0} {error "lay: $name finger width $each um is below the 5 nm grid"}
+        if {![on_grid $each]} {
+            puts stderr [format "lay: %s finger width %.6g um is off the 5 nm grid, drawn as %.3f um" \
+                             $name $each $drawn]
+        }
+    }
+}
+
 proc lay::paint {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
@@ -157,10 +191,13 @@ proc lay::merge {rects} {
     return [merge $groups]
 }
 
+# Orientation 0, 90 (turned) or h (mirrored left to right)
 proc lay::move_box {box orient dx dy} {
     lassign $box x0 y0 x1 y1
-    if {$orient == 90} {
+    if {$orient eq "90"} {
         set box [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+    } elseif {$orient eq "h"} {
+        set box [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
     }
     lassign $box x0 y0 x1 y1
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
@@ -231,7 +268,7 @@ proc lay::extent {geometry} {
 proc lay::place {cell name orient x y} {
     load $lay::top
     box values [i $x] [i $y] [i $x] [i $y]
-    set instance [getcell $cell {*}[expr {$orient == 90 ? 90 : ""}] child 0 0 parent [i $x] [i $y]]
+    set instance [getcell $cell {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent [i $x] [i $y]]
     select clear
     select cell $instance
     identify $name
@@ -355,7 +392,7 @@ proc lay::channel_for {y face} {
 # are placed side by side, each a device of its own.
 proc lay::mos_shape {type sizes face} {
     set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
-    set w [snap [expr {double([dict get $sizes W]) / $nf}]]
+    set w [finger_width $sizes]
     set l [dict get $sizes L]
 
     # The generator alternates gate contacts top and bottom below this length.
@@ -521,20 +558,24 @@ proc lay::mim_cell {sizes} {
     return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $sizes W] l [dict get $sizes L]]]
 }
 
-# One MIM unit at (dx, dy)
-proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
+# One MIM unit at (dx, dy). The bottom plate's contact strip is on the
+# right, or on the left when the unit is mirrored (orient h). The top plate
+# is reached at its centre, or near its left or right end (pin).
+proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0} {orient 0} {pin center}} {
     variable mim_keepout
     set geometry [geometry $cell]
-    set plates [lmap group [merge [rects $geometry {metal4 via3 mimcapcontact}]] {move_box $group 0 $dx $dy}]
+    set plates [lmap group [merge [rects $geometry {metal4 via3 mimcapcontact}]] {move_box $group $orient $dx $dy}]
     set plates [lsort -real -index 0 $plates]
     lassign $plates top strip
-    set bottom [move_box [lindex [merge [rects $geometry {metal3 via3}]] 0] 0 $dx $dy]
-    place $cell $name 0 $dx $dy
+    if {$orient eq "h"} {lassign $plates strip top}
+    set bottom [move_box [lindex [merge [rects $geometry {metal3 via3}]] 0] $orient $dx $dy]
+    place $cell $name $orient $dx $dy
 
     claim metal3 $net_bottom $bottom $mim_keepout
     if {$dummy} {
-        set bridge [list [expr {[lindex $top 2] - 0.2}] [lindex $top 1] \
-                        [expr {[lindex $strip 0] + 0.2}] [lindex $top 3]]
+        set left [expr {min([lindex $top 2], [lindex $strip 2])}]
+        set right [expr {max([lindex $top 0], [lindex $strip 0])}]
+        set bridge [list [expr {$left - 0.2}] [lindex $top 1] [expr {$right + 0.2}] [lindex $top 3]]
         paint metal4 {*}$bridge
         set net_top $net_bottom
         claim metal4 $net_bottom [union_box $top $strip]
@@ -545,9 +586,10 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
     set points [list]
     lassign $face top_face bottom_face
     if {$bottom_face eq ""} {set bottom_face $top_face}
-    foreach plate [list $top $strip] side [list $top_face $bottom_face] {
+    foreach plate [list $top $strip] side [list $top_face $bottom_face] end [list $pin center] {
         lassign $plate px0 py0 px1 py1
-        set px [expr {($px0 + $px1) / 2.0}]
+        set px [dict get [dict create center [expr {($px0 + $px1) / 2.0}] \
+                              left [expr {$px0 + 0.5}] right [expr {$px1 - 0.5}]] $end]
         set py [expr {$side eq "up" ? $py1 - 0.2 : $py0 + 0.2}]
         lappend points [list [snap $px] [snap $py] metal4 $side]
     }
@@ -561,10 +603,10 @@ proc lay::mim_size {sizes} {
 
 # Single MIM capacitor. A face of two sides, such as {up down}, drops the
 # top plate to the channel above and the bottom plate to the one below.
-proc lay::mim {name sizes x y face} {
+proc lay::mim {name sizes x y face {orient 0} {pin center}} {
     variable pins
     variable aliases
-    set box [mim_array $name $sizes [list [list C]] $x $y [list $face]]
+    set box [mim_array $name $sizes [list [list C]] $x $y [list $face] $orient $pin]
     foreach plate {top bottom} {
         dict set pins $name.$plate [dict get $pins $name.C.$plate]
         dict unset pins $name.C.$plate
@@ -578,12 +620,12 @@ proc lay::mim {name sizes x y face} {
 # reached at NAME.LABEL.top and NAME.LABEL.bottom. Each row drops its pins
 # to a channel on its own side, so an array has at most two rows, usually
 # facing down and up.
-proc lay::mim_array {name sizes rows x y faces} {
+proc lay::mim_array {name sizes rows x y faces {orient 0} {pin center}} {
     variable devices
     variable mim_gap
     if {[llength $rows] > 2} {error "lay: $name has more than two rows"}
     set cell [mim_cell $sizes]
-    set footprint [extent [geometry $cell]]
+    set footprint [move_box [extent [geometry $cell]] $orient 0 0]
     lassign $footprint fx0 fy0 fx1 fy1
     set pitch_x [expr {$fx1 - $fx0 + $mim_gap}]
     set pitch_y [expr {$fy1 - $fy0 + $mim_gap}]
@@ -596,10 +638,10 @@ proc lay::mim_array {name sizes rows x y faces} {
             set dy [snap [expr {$y + $row_index * $pitch_y - $fy0}]]
             set unit ${name}_${row_index}_$column
             if {$label eq "D"} {
-                set points [mim_unit $unit $cell $dx $dy $face $name.D $name.D 1]
+                set points [mim_unit $unit $cell $dx $dy $face $name.D $name.D 1 $orient $pin]
                 add_pin $name D [lindex $points 1]
             } else {
-                set points [mim_unit $unit $cell $dx $dy $face $name.$label.top $name.$label.bottom]
+                set points [mim_unit $unit $cell $dx $dy $face $name.$label.top $name.$label.bottom 0 $orient $pin]
                 add_pin $name $label.top [lindex $points 0]
                 add_pin $name $label.bottom [lindex $points 1]
             }
@@ -760,6 +802,7 @@ proc lay::spine {net groups} {
     variable pins
     variable spine_width
     variable spacing
+    variable clear
     set low ""
     set high ""
     set points [list]
@@ -802,9 +845,21 @@ proc lay::spine {net groups} {
 
     set half [expr {$spine_width / 2.0}]
     set clearance [expr {$half + [dict get $spacing metal4] + 0.2}]
+    set blocked [list]
+    foreach span $clear {
+        lassign $span x0 x1 nets
+        if {[net_of $net] ni [lmap name $nets {net_of $name}]} {
+            lappend blocked [list [expr {$x0 - $half}] [expr {$x1 + $half}]]
+        }
+    }
     set pool [pool $low $high]
     foreach candidate $candidates {
         set x [lindex $candidate 0]
+        set inside 0
+        foreach span $blocked {
+            if {$x > [lindex $span 0] && $x < [lindex $span 1]} {set inside 1; break}
+        }
+        if {$inside} continue
         set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
         if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
         set free 1
@@ -814,6 +869,12 @@ proc lay::spine {net groups} {
         if {$free} {return $x}
     }
     error "lay: no column for the spine of net $net"
+}
+
+# Columns from x0 to x1 that only the spines of the listed nets may use
+proc lay::keep_clear {x0 x1 nets} {
+    variable clear
+    lappend clear [list $x0 $x1 $nets]
 }
 
 # Stubs, tracks and spine of one net
