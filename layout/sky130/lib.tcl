@@ -227,20 +227,27 @@ proc lay::generate {device parameters} {
     return $cell
 }
 
+# Magic writes a cell whose shapes all lie on the lambda grid in lambda
+# (0.01 um) and leaves out its magscale line, so the scale is read per file.
 proc lay::geometry {cell} {
     variable workdir
     variable unit
     set handle [open $workdir/$cell.mag]
     set layer ""
     set result [dict create]
+    set scale [expr {2 * $unit}]
     while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $unit * $numerator / double($denominator)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             if {$layer in {properties labels end}} {break}
             continue
         }
         if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
-            dict lappend result $layer [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
-                                            [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+            dict lappend result $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                                            [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
         }
     }
     close $handle
@@ -300,6 +307,24 @@ proc lay::clash {layer net box {extra 0} {pool ""}} {
         set gap [expr {($extra > 0 && $other_extra > 0 ? $rule : $rule + max($extra, $other_extra)) - 1e-6}]
         if {$ox0 > $x1 + $gap || $x0 > $ox1 + $gap || $oy0 > $y1 + $gap || $y0 > $oy1 + $gap} continue
         if {[net_of $other_net] eq $owner} continue
+        return $shape
+    }
+    return {}
+}
+
+# A shape of the same net that neither touches the box nor keeps the
+# spacing from it, which no net check sees but DRC does
+proc lay::notch {layer net box {pool ""}} {
+    variable shapes
+    variable spacing
+    if {$pool eq ""} {set pool $shapes}
+    if {![dict exists $pool $layer]} {return {}}
+    set rule [expr {[dict get $spacing $layer] - 1e-6}]
+    set owner [net_of $net]
+    foreach shape [dict get $pool $layer] {
+        lassign $shape other_net other_box
+        if {[net_of $other_net] ne $owner} continue
+        if {[touches $box $other_box 0.001] || ![touches $box $other_box $rule]} continue
         return $shape
     }
     return {}
@@ -800,6 +825,7 @@ proc lay::track {channel net points spine} {
 proc lay::spine {net groups} {
     variable channels
     variable pins
+    variable stub_width
     variable spine_width
     variable spacing
     variable clear
@@ -862,9 +888,20 @@ proc lay::spine {net groups} {
         if {$inside} continue
         set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
         if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
+        if {[llength [notch metal4 $net $box $pool]] > 0} continue
         set free 1
         foreach px $reserved {
             if {abs($px - $x) < $clearance} {set free 0; break}
+        }
+
+        # The net's own metal4 stubs either meet the spine or keep the spacing
+        foreach point $points {
+            lassign $point px py layer
+            set apart [expr {abs($px - $x) - $half - [dict get $stub_width metal4] / 2.0}]
+            if {$layer eq "metal4" && $apart > 1e-6 && $apart < [dict get $spacing metal4] - 1e-6} {
+                set free 0
+                break
+            }
         }
         if {$free} {return $x}
     }
