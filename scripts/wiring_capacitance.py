@@ -29,16 +29,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+")
+    parser.add_argument("--pairs", action="store_true",
+                        help="also list each net's capacitance to every other signal net")
     args = parser.parse_args(argv)
 
     to_rails = defaultdict(float)
     to_signals = defaultdict(float)
+    pairs = defaultdict(float)
     for a, b, value in capacitors(args.netlist):
         for net, other in ((a, b), (b, a)):
             if other in RAILS:
                 to_rails[net] += value
             else:
                 to_signals[net] += value
+                pairs[net, other] += value
 
     print(f"{'net':8} {'total fF':>9} {'to rails':>9} {'to nets':>9}")
     for net in args.nets:
@@ -46,6 +50,14 @@ def main(argv=None):
         rails = to_rails[key] * 1e15
         signals = to_signals[key] * 1e15
         print(f"{net:8} {rails + signals:9.1f} {rails:9.1f} {signals:9.1f}")
+
+    if args.pairs:
+        print(f"\n{'net':8} {'other':8} {'fF':>9}")
+        for net in args.nets:
+            key = net.lower()
+            others = sorted(((value, other) for (name, other), value in pairs.items() if name == key), reverse=True)
+            for value, other in others:
+                print(f"{net:8} {other:8} {value * 1e15:9.3f}")
     return 0
 
 

@@ -25,6 +25,7 @@ namespace eval lay {
     variable rings [dict create]
     variable ring_gap 1.8
     variable clear [list]
+    variable quiet_wires [list]
 }
 
 # Session
@@ -37,6 +38,7 @@ proc lay::begin {cell dir} {
         variable $name [dict create]
     }
     variable clear [list]
+    variable quiet_wires [list]
     file mkdir $dir
     set workdir [file normalize $dir]
     set top $cell
@@ -378,6 +380,25 @@ proc lay::via3 {x y} {
     paint metal3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
     paint metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     return [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+}
+
+# Crossings of shielded wires
+# A shielded net's tracks run across (horizontal) and its stubs and spine
+# along (vertical). A wire of another net that crosses one of them couples
+# to it, so routes are chosen to cross as few as they can.
+proc lay::crossings {net wires} {
+    variable quiet_wires
+    set count 0
+    set owner [net_of $net]
+    foreach entry $quiet_wires {
+        lassign $entry other direction other_box
+        if {[net_of $other] eq $owner} continue
+        foreach wire $wires {
+            lassign $wire wire_direction box
+            if {$wire_direction ne $direction && [touches $box $other_box]} {incr count}
+        }
+    }
+    return $count
 }
 
 # Channels
@@ -786,8 +807,9 @@ proc lay::track_shapes {points spine ty} {
     return $result
 }
 
-# Nearest free track
-proc lay::track {channel net points spine} {
+# Nearest free track among those that cross the fewest shielded wires. The
+# spine leaves the channel at its lower edge, its upper edge or both (exits).
+proc lay::track {channel net points spine {exits {}}} {
     variable channels
     variable track_pitch
     set y0 [dict get $channels $channel y0]
@@ -795,9 +817,20 @@ proc lay::track {channel net points spine} {
     set candidates [list]
     for {set y [expr {$y0 + $track_pitch / 2.0}]} {$y + $track_pitch / 2.0 <= $y1 + 1e-6} \
         {set y [expr {$y + $track_pitch}]} {
+        set ty [snap $y]
         set cost 0.0
         foreach point $points {set cost [expr {$cost + abs([lindex $point 1] - $y)}]}
-        lappend candidates [list [snap $y] $cost]
+        set shapes [track_shapes $points $spine $ty]
+        set wires [list [list across [lindex $shapes end 1]]]
+        for {set index 0} {$index < 2 * [llength $points]} {incr index 2} {
+            lappend wires [list along [lindex $shapes $index 1]]
+        }
+        foreach exit $exits {
+            set edge [expr {$exit eq "up" ? $y1 : $y0}]
+            lappend wires [list along [list [expr {$spine - 0.2}] [expr {min($ty, $edge)}] \
+                                           [expr {$spine + 0.2}] [expr {max($ty, $edge)}]]]
+        }
+        lappend candidates [list $ty [expr {[crossings $net $wires] * 1000.0 + $cost}]]
     }
     set low $y0
     set high $y1
@@ -821,14 +854,17 @@ proc lay::track {channel net points spine} {
 # A net that reaches more than one channel joins its tracks with a metal4
 # spine, at the free column that lengthens its tracks least, and among those
 # the one nearest the middle of its pins. Columns where a MIM pin of another
-# net will drop its metal4 stub stay free.
-proc lay::spine {net groups} {
+# net will drop its metal4 stub stay free. Every shielded wire of another
+# net that the spine or the stretch of a track out to it would cross counts
+# as 1 mm of track. A column given by a pin (anchor) is tried first.
+proc lay::spine {net groups {anchor ""}} {
     variable channels
     variable pins
     variable stub_width
     variable spine_width
     variable spacing
     variable clear
+    variable quiet_wires
     set low ""
     set high ""
     set points [list]
@@ -839,8 +875,32 @@ proc lay::spine {net groups} {
         if {$low eq "" || $y0 < $low} {set low $y0}
         if {$high eq "" || $y1 > $high} {set high $y1}
         set xs [lmap point $group {lindex $point 0}]
-        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y0 $y1]
         lappend points {*}$group
+    }
+
+    # Shielded wires in reach: tracks between the outer channels, which the
+    # spine crosses wherever its tracks lie, and stubs and spines in the
+    # channels, which a track stretched past them crosses
+    set inner_low [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 3}]]
+    set inner_high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 2}]]
+    set across [list]
+    set along [list]
+    set beside [list]
+    foreach entry $quiet_wires {
+        lassign $entry other direction box
+        if {[net_of $other] eq [net_of $net]} continue
+        lassign $box bx0 by0 bx1 by1
+        if {$direction eq "across"} {
+            if {$by1 > $inner_low && $by0 < $inner_high} {lappend across [list $bx0 $bx1]}
+        } else {
+            if {$by1 > $low && $by0 < $high} {lappend beside [expr {($bx0 + $bx1) / 2.0}]}
+            foreach span $spans {
+                if {$by1 > [lindex $span 2] && $by0 < [lindex $span 3]} {
+                    lappend along [list [expr {($bx0 + $bx1) / 2.0}] {*}[lrange $span 0 1]]
+                }
+            }
+        }
     }
     set reserved [list]
     dict for {reference list} $pins {
@@ -865,9 +925,23 @@ proc lay::spine {net groups} {
             lassign $span x0 x1
             set cost [expr {$cost + max(0.0, $x0 - $x, $x - $x1)}]
         }
+        foreach wire $across {
+            lassign $wire x0 x1
+            if {$x + 0.2 > $x0 && $x - 0.2 < $x1} {set cost [expr {$cost + 1000.0}]}
+        }
+        foreach wire $along {
+            lassign $wire wx x0 x1
+            if {($wx < $x0 && $wx > $x) || ($wx > $x1 && $wx < $x)} {set cost [expr {$cost + 1000.0}]}
+        }
+        foreach wx $beside {
+            if {abs($wx - $x) < 1.9} {set cost [expr {$cost + 1000.0}]}
+        }
         lappend candidates [list $x [expr {round($cost * 20)}] [expr {abs($x - $middle)}]]
     }
     set candidates [lsort -integer -index 1 [lsort -real -index 2 $candidates]]
+    if {$anchor ne ""} {
+        set candidates [linsert $candidates 0 [list [snap [lindex [resolve $anchor] 0 0]] 0 0]]
+    }
 
     set half [expr {$spine_width / 2.0}]
     set clearance [expr {$half + [dict get $spacing metal4] + 0.2}]
@@ -914,13 +988,18 @@ proc lay::keep_clear {x0 x1 nets} {
     lappend clear [list $x0 $x1 $nets]
 }
 
-# Stubs, tracks and spine of one net
-proc lay::route {net references {quiet 0}} {
+# Stubs, tracks and spine of one net. A quiet net (quiet 1) keeps the
+# tracks beside its own free; a shielded one (quiet 2) also keeps later
+# spines 1.5 um from its stubs and spine, and later nets cross its wires
+# only where they cannot go round.
+proc lay::route {net references {quiet 0} {anchor ""}} {
     variable devices
     variable aliases
     variable routed
     variable shapes
+    variable channels
     variable spine_width
+    variable quiet_wires
     if {[dict exists $routed $net]} {error "lay: net $net is routed twice"}
 
     # Access points by channel
@@ -941,19 +1020,29 @@ proc lay::route {net references {quiet 0}} {
     }
     set spine ""
     if {[dict size $groups] > 1} {
-        set spine [spine $net $groups]
+        set spine [spine $net $groups $anchor]
     }
 
     # Tracks
     set segments [list]
     set ys [list]
+    set wires [list]
     dict for {channel group} $groups {
-        set ty [track $channel $net $group $spine]
+        set exits [list]
+        dict for {other unused} $groups {
+            if {[dict get $channels $other y0] >= [dict get $channels $channel y1] - 1e-6} {lappend exits up}
+            if {[dict get $channels $other y1] <= [dict get $channels $channel y0] + 1e-6} {lappend exits down}
+        }
+        set ty [track $channel $net $group $spine [lsort -unique $exits]]
+        set index 0
         foreach shape [track_shapes $group $spine $ty] {
             lassign $shape layer box
             paint $layer {*}$box
             claim $layer $net $box
+            if {$index < 2 * [llength $group] && $index % 2 == 0} {lappend wires [list $net along $box]}
+            incr index
         }
+        lappend wires [list $net across $box]
         foreach point $group {
             lassign $point px py layer face
             if {$layer eq "metal2"} {via2 $px $ty} else {via3 $px $ty}
@@ -962,7 +1051,6 @@ proc lay::route {net references {quiet 0}} {
         lappend segments [lindex [track_shapes $group $spine $ty] end 1]
         lappend ys $ty
 
-        # A quiet net keeps the tracks beside it free, so that no later net runs next to it.
         if {$quiet} {
             dict lappend shapes metal3 [list $net [lindex $segments end] 0.5]
         }
@@ -975,7 +1063,9 @@ proc lay::route {net references {quiet 0}} {
                      [expr {$spine + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
         paint metal4 {*}$box
         claim metal4 $net $box
+        lappend wires [list $net along $box]
     }
+    if {$quiet > 1} {lappend quiet_wires {*}$wires}
     dict set routed $net $segments
 }
 

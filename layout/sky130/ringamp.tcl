@@ -12,8 +12,8 @@ set channel_gap 0.6
 set lower_tracks 16
 set core_n_tracks 16
 set core_p_tracks 15
-set upper_n_tracks 11
-set upper_p_tracks 16
+set upper_n_tracks 16
+set upper_p_tracks 26
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
@@ -210,8 +210,8 @@ lay::run {
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
-    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGD.d SVGD.s} 1
-    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 1
+    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGD.d SVGD.s} 2 CAZ1.bottom
+    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 2 CAZ1.top
     lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s MLP1.d MLP1.g MLN1.d MLN1.g}
     lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
     lay::route O2 {
