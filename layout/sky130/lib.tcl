@@ -26,6 +26,7 @@ namespace eval lay {
     variable ring_gap 1.8
     variable clear [list]
     variable quiet_wires [list]
+    variable spaced_gates [list]
 }
 
 # Session
@@ -436,7 +437,7 @@ proc lay::channel_for {y face} {
 # Sizes are given as in the schematic, {W L nf m} with W the total width of
 # the fingers; the generator wants the width of one finger. Copies for m > 1
 # are placed side by side, each a device of its own.
-proc lay::mos_shape {type sizes face} {
+proc lay::mos_shape {type sizes face {gate_offset 0.48}} {
     set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
     set w [finger_width $sizes]
     set l [dict get $sizes L]
@@ -473,7 +474,7 @@ proc lay::mos_shape {type sizes face} {
     }
 
     # Gate bars and strap
-    set access_x [expr {[lindex [center [lindex $strips end]] 0] + 0.48}]
+    set access_x [expr {[lindex [center [lindex $strips end]] 0] + $gate_offset}]
     set additions [list]
     set bars [list]
     foreach group [list $near $far] {
@@ -522,7 +523,11 @@ proc lay::mos {name type sizes x y face} {
     variable devices
     variable device_gap
     set m [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
-    set shape [mos_shape $type $sizes $face]
+    # The gate stub of a listed device keeps 0.74 um from the last strip's
+    # stub instead of 0.22 um, for switches whose gate must not couple to
+    # the node they drive.
+    variable spaced_gates
+    set shape [mos_shape $type $sizes $face [expr {$name in $spaced_gates ? 1.0 : 0.48}]]
     dict with shape {}
     lassign $footprint fx0 fy0 fx1 fy1
     set pitch [expr {$fx1 - $fx0 + $device_gap}]

@@ -122,6 +122,7 @@ lay::run {
     set y [lay::channel LOWER $lower $lower_tracks]
 
     # Analog core
+    set lay::spaced_gates {SVGN SVGD S1D S1N}
     # Stages, output branches, their switches and the auto-zero capacitors
     # sit around a pair of channels, NMOS and capacitors hanging below and
     # PMOS standing above in the same columns. CAZ1 drops VG to the lower
