@@ -479,3 +479,41 @@ charge together with one 2.39 fF wire from AZIB to X1 on the fourth cut's extrac
 about 27 mV per fF on VOUT at ff_hot. So the second cut's parts take dummies at half the width (SVGD 8
 um, S1D 2 um in design/sky130/ringamp_parts.json), and its layout must keep AZ, AZI, AZIB, SH and SHB off
 X1 and VG; `offset_probe.py --netlist` on its extraction checks that.
+
+## Sizing the second cut
+
+`ringsize size --kit sky130 ringamp` sizes the current-fed rails with the stage-2 diode of doc/ringamp.md
+from spec/ringamp.yaml and the tables, and refuses any setting that breaks one of its rules (README,
+"Sizing"). So far it refuses every setting it has been given; the design file stays the fourth cut's hand
+sizes. The attempts, each scored by the loop model alone:
+
+1. Stage widths from gm/ID (NMOS 15 and 18 /V, PMOS 9 and 12 /V) with the fourth cut's deadzone strings
+   and a stage-2 diode of 0.15 to 0.5 of the inputs (a grid run on the working tree that became
+   bca2890). Every setting left O2N 0.23 to 0.25 V below VSS at ss_cold: with a rail-fed inverter O2
+   falls to about 20 mV when X2 is high, whatever the diode, so O2N's lowest point is its rest minus
+   nearly all of O2's rest, 0.50 V against 0.79 V there. The diode only slowed the loop (linear
+   settling 31 to 118 ns).
+2. A lower trip point for stage 2 (its NMOS at gm/ID 19 to 23 /V), deadzone strings of 1 and 2 um
+   (about 35 and 70 mV), the rail capacitors at 0.25 to 1 of their width and a narrower NMOS replica
+   brought every held node inside the rails. They left a conflict between the damping with the small
+   branch 3 sigma weak, the linear settling, the stage-1 auto-zero (whose slowest mode is the VDDA1
+   rail's, 3.5 ns at ss_hot) and the VDD ripple: the closest setting was refused only for zeta 0.615
+   at ss_hot (reproduced by `scripts/sizing_search.py` on 80308d2).
+3. `scripts/sizing_search.py` (commits 80308d2 and 68837f6), a coordinate search on the least margin
+   over all the rules with four more knobs (the small branch's widths, the stage-2 PMOS's own gm/ID,
+   the VG reset's width), found a setting that passed every rule then in force at every corner
+   (commit 5aab8d6: least zeta 0.767 at ss_hot, slowest linear settling 22.3 ns at fs, ripple 0.222
+   V/V at ss_cold, VG's auto-zero 13.6 of 15 ns at ss_cold, O2N 21 mV inside VSS at ss_cold). Its
+   deadzone strings are the table's shortest, 1 um, and at ff_hot its large branches conduct at rest,
+   MNL with 3.45 and MPL with 1.18 times the small branch's gm, where the fourth cut has at most 0.13.
+   The architecture keeps the large branch off at rest, so the sizing now refuses that too
+   (`ringsize size` on 2519e51), and the setting is refused.
+
+What holds the sizing is the held-node rule against the deadzone. O2N rests a deadzone below the NMOS
+replica's gate and O2 rests at stage 2's trip point, so O2N stays above VSS while O2 falls fully only if
+the trip point lies below the replica's gate by more than the deadzone. The standard-threshold large
+NMOS sits only 75 to 115 mV above the LVT replica, so the deadzone that keeps it off leaves O2N below
+VSS at ss_cold, and the PMOS side does the same at ff_hot, where O2P rests 0.16 V under VDD. Every lever
+that closes the gap within this topology (a higher replica gate, a wider stage-2 NMOS) costs damping or
+settling. A topology that gives each large branch its own bias, or bounds O2, is the next step, through
+a design review first.
