@@ -183,3 +183,17 @@ def test_stage_widths_carry_their_current_at_the_chosen_gm_id():
     assert found["mos"]["MPM1"]["W"] / found["mos"]["MPG"]["W"] == pytest.approx(count)
     assert found["vdda_pass_ratio"]["MPM2"] == found["stage_multiples"]["2"]
     assert found["resistor"]["RDZN"]["L"] == 1.0 and found["iref_copies"]["MPC1"] == 4
+
+
+def test_the_closest_setting_is_refused_and_nothing_is_written(tmp_path, monkeypatch, capsys):
+    # the whole path from the spec to the refusal, on the first value of every knob
+    if not (ROOT / "build/tables/sky130/nfet_01v8_lvt_tt.npz").exists():
+        pytest.fail("build/tables is missing: run make tables")
+    monkeypatch.setattr(sizing, "CHOICES", {name: values[:1] for name, values in sizing.CHOICES.items()})
+    out = tmp_path / "ringamp.json"
+    assert cli.main(["size", "--kit", "sky130", "ringamp", "--out", str(out), "--root", str(ROOT), "--jobs", "1",
+                     "--tables", str(ROOT / "build/tables")]) == 1
+    message = capsys.readouterr().err
+    assert "refuses every one of 1 settings" in message
+    assert "large branch MNL conducts at rest at ff_hot" in message
+    assert not out.exists()
