@@ -105,6 +105,10 @@ supply figure (0.261 V/V), or the current estimate exceeds 270 uA. Of the settin
 that settles fastest and writes `design/sky130/ringamp.json` with the loop model's predictions per
 corner; when every setting is refused it writes nothing and prints the closest one's refusals.
 `make sizing` compares the committed design file with what the tool writes, and `make design` copies it.
+Today every setting given to it is refused, because the deadzone that keeps the large output branches off
+at rest leaves O2N or O2P outside the rails when O2 swings fully (signoff/pending, sizing:ringamp_sky130),
+so `design/sky130/ringamp.json` is still the fourth cut's hand sizing and neither target runs in
+`make test`. `scripts/sizing_search.py` searches the knobs for the least margin over every rule.
 
 ## The ring amplifier
 
