@@ -11,12 +11,12 @@ from dataclasses import dataclass
 import yaml
 
 from . import kits
-from .lookup import MosTable, TableError
+from .lookup import MosTable, PassiveTable, TableError
 from .ringamp import AS_BUILT, ModelError, analyse, figures, ringamp_corners
 
 GENERATOR = "ringsize size --kit {kit} ringamp"
-# the second cut's template until it replaces the fourth cut's in netlist/KIT/ringamp.spice
-TEMPLATE = "netlist/candidates/ringamp_current_fed_rails.spice"
+# the second cut's template: the current-fed rails with a stage-2 diode
+TEMPLATE = "netlist/{kit}/ringamp.spice"
 PARTS = "design/{kit}/ringamp_parts.json"
 
 # the corner the widths are read at, and the grid every finger is drawn on
@@ -33,24 +33,30 @@ ENABLE_DROP = 0.01
 
 # what the search tries, in this order; the first of equals wins
 CHOICES = {
-    "gm_id_n1": (17.0, 18.0),
-    "gm_id_n2": (20.0,),
-    "gm_id_p": (7.5,),
-    "load1": (0.18,),
+    "gm_id_n1": (18.0,),
+    "gm_id_n2": (21.0,),
+    "gm_id_p": (7.0,),
+    "load1": (0.2,),
     "load2": (0.12,),
-    "split": (0.875,),
-    "gm_id_pass": (12.0,),
-    "deadzone_n": (1.0,),
-    "deadzone_p": (1.0,),
-    "rail": (0.7,),
+    "split": (0.8125,),
+    "gm_id_pass": (16.0,),
+    "deadzone_n": (3.0,),
+    "deadzone_p": (5.0,),
+    "rail": (0.9,),
     "replica": (2,),
-    "small_n": (0.5,),
+    "small_n": (0.75,),
     "small_p": (1.0,),
-    "gm_id_p2": (7.0,),
-    "reset": (1.0,),
+    "gm_id_p2": (6.0,),
+    "reset": (1.5,),
+    "couple_n": (2.0,),
+    "couple_p": (3.5,),
+    "small_i": (4.0,),
+    "load2_n": (0.3,),
 }
 # each large output device against the small one on its side
 LARGE_BRANCH = {"MNL": "MNS", "MPL": "MPS"}
+# the output devices and their gate nodes on each side, for the slew currents
+OUTPUT_SIDES = {"down": (("MNL", "O2N"), ("MNS", "O2NS")), "up": (("MPL", "O2P"), ("MPS", "O2PS"))}
 
 # corners that refuse most settings, solved first so that a refused setting stops early
 SCREEN = ("ss_hot", "ss_cold", "ff_hot")
@@ -59,7 +65,7 @@ SPEC_FIELDS = {
     "amplifier": ("gain", "load_pf", "step_v", "settle_ns", "settle_error_pct", "autozero_ns", "amplify_ns",
                   "iref_ua"),
     "current": ("limit_ua", "corner"),
-    "targets": ("zeta", "supply_v_per_v", "large_branch"),
+    "targets": ("zeta", "supply_v_per_v", "large_branch", "slew_ns"),
 }
 
 
@@ -140,6 +146,10 @@ class Knobs:
     small_p: float = 1.0
     gm_id_p2: float = 0.0
     reset: float = 1.0
+    couple_n: float = 0.0
+    couple_p: float = 0.0
+    small_i: float = 1.0
+    load2_n: float = 1.0
     scale: float = 1.0
 
 
@@ -206,7 +216,9 @@ def design(parts, knobs, widths, iref, multiple=16.0):
         rails.append(rail)
         sizes[f"M{stage}N"] = fingers(DEVICES["nmos"], width_n, LENGTHS["nmos"])
         sizes[f"M{stage}P"] = fingers(DEVICES["pmos"], width_p, LENGTHS["pmos"])
-        sizes[f"MLN{stage}"] = fingers(DEVICES["nmos"], load * width_n, LENGTHS["nmos"])
+        # a weaker stage-2 NMOS diode lets O2 rise further, which the large NMOS needs to slew
+        share = knobs.load2_n if stage == "2" else 1.0
+        sizes[f"MLN{stage}"] = fingers(DEVICES["nmos"], load * share * width_n, LENGTHS["nmos"])
         sizes[f"MLP{stage}"] = fingers(DEVICES["pmos"], load * width_p, LENGTHS["pmos"])
         enable = widths.switch(widths.enable, current, LENGTHS["pmos"])
         sizes[f"MENP{stage}"] = fingers(DEVICES["enable"], enable, LENGTHS["pmos"])
@@ -243,6 +255,16 @@ def design(parts, knobs, widths, iref, multiple=16.0):
     sizes["SVGD"] = copies(parts["mos"]["SVGD"]["type"], parts["mos"]["SVGN"]["W"] * knobs.reset / 2, 1,
                            parts["mos"]["SVGD"]["L"])
 
+    # the small branch's current against its replica's: the small devices alone widened by small_i
+    for name in ("MNS", "MPS"):
+        sizes[name]["W"] = round(max(NARROWEST, round(sizes[name]["W"] * knobs.small_i / GRID) * GRID), 4)
+
+    # the large branch's gate capacitors, square MIM of this side (0 keeps the parts'): a smaller one
+    # couples less of O2's swing into O2N or O2P, so that the held node stays inside the rails
+    for name, side in (("CAZN", knobs.couple_n), ("CAZP", knobs.couple_p)):
+        if side:
+            found["mim"][name] = dict(found["mim"][name], W=side, L=side, m=1)
+
     # the deadzone strings: IREF through xhigh_po of the parts' width and these lengths
     found["resistor"]["RDZN"]["L"] = knobs.deadzone_n
     found["resistor"]["RDZP"]["L"] = knobs.deadzone_p
@@ -270,7 +292,42 @@ def current_estimate(result, spec):
     return result.supply_current + charge
 
 
-def corner_figures(result, spec, taus=None):
+def slew_load(parts, kit, tables, corner, spec):
+    """What the output drives while it slews: the load and CF in series with CIN."""
+    values = {}
+    for name in ("CF", "CIN"):
+        entry = parts["mim"][name]
+        table = PassiveTable.load(tables, kit.name, entry["type"], corner, "capacitor")
+        values[name] = table.value(entry["W"], entry["L"]) * entry.get("m", 1)
+    series = values["CF"] * values["CIN"] / (values["CF"] + values["CIN"])
+    return spec["amplifier"]["load_pf"] * 1e-12 + series
+
+
+def slew_currents(result, found, kit, tables, corner, spec):
+    """The current each side's output devices carry with their gates where O2's full swing takes them:
+    the NMOS at the top of O2N and O2NS into an output a step below VCM, the PMOS at the bottom of O2P
+    and O2PS into one a step above."""
+    vdd, step = result.vdd, spec["amplifier"]["step_v"]
+    levels = {entry["node"]: entry for entry in result.held if entry["phase"] == "amplify"}
+    currents = {}
+    for side, devices in OUTPUT_SIDES.items():
+        total = 0.0
+        for name, node in devices:
+            if node not in levels:
+                raise SizingError(f"no held-node figure for {node} at {corner}")
+            entry = found["mos"][name]
+            table = MosTable.load(tables, kit.name, entry["type"], corner)
+            if side == "down":
+                drive, drain = levels[node]["high"], vdd / 2 - step
+            else:
+                drive, drain = vdd - levels[node]["low"], vdd - (vdd / 2 + step)
+            drive = min(max(drive, 0.0), vdd)
+            total += abs(table.current(drive, drain, entry["L"])) * entry["W"] / table.width
+        currents[side] = total
+    return currents
+
+
+def corner_figures(result, spec, taus=None, slew=None):
     """What the refusals read of one corner's model results."""
     stacks = [name for stage in AS_BUILT.stages for name in stage.saturated]
     zetas = [("nominal", result.zeta)] + [(f"small branch {label}", other.zeta)
@@ -284,6 +341,8 @@ def corner_figures(result, spec, taus=None):
         "supply_v_per_v": result.ripple_v_per_v,
         "current_ua": current_estimate(result, spec) * 1e6,
         "autozero_ns": dict(taus or {}),
+        "slew_ua": {side: 1e6 * current for side, current in (slew or {}).items() if side != "need"},
+        "slew_need_ua": 1e6 * slew["need"] if slew and "need" in slew else float("nan"),
         "large_branch": {large: result.gm3_devices[large] / result.gm3_devices[small]
                          for large, small in LARGE_BRANCH.items()
                          if large in result.gm3_devices and result.gm3_devices.get(small, 0) > 0},
@@ -364,6 +423,18 @@ def refusals(corners, spec):
                                 if not ratio <= targets["large_branch"] else None)
     found += worst("large branch", large_branch, lambda value: value)
 
+    def slewing(corner, values):
+        need = values.get("slew_need_ua", float("nan"))
+        for side in OUTPUT_SIDES:
+            carried = values.get("slew_ua", {}).get(side, float("nan"))
+            short = not carried >= need
+            devices = " and ".join(name for name, _ in OUTPUT_SIDES[side])
+            yield (f"{side} step", need - carried if carried == carried and need == need else math.inf,
+                   (f"{devices} carry {carried:.1f} uA on a full {side} step at {corner}, with their gates where "
+                    f"O2's full swing takes them, short of the {need:.1f} uA that slews the step in "
+                    f"{targets['slew_ns']:g} ns" if short else None))
+    found += worst("slewing", slewing, lambda value: value)
+
     limit, at = spec["current"]["limit_ua"], spec["current"]["corner"]
     if at not in corners:
         found.append(("current", "mean current", f"no model figure at {at}, where the current limit is set"))
@@ -417,9 +488,12 @@ def attempt(kit_name, parts, knobs, root, tables, spec):
             results.update(solved)
             for corner in group:
                 settling = corner_time_constants(text, found, kit, corner, known[corner], tables)
+                slew = slew_currents(results[corner], found, kit, tables, corner, spec)
+                slew["need"] = (slew_load(found, kit, tables, corner, spec) * spec["amplifier"]["step_v"]
+                                / (spec["targets"]["slew_ns"] * 1e-9))
                 figures_of[corner] = corner_figures(
                     results[corner], spec, {name: (1e9 * entry.tau, 1e9 * kick_settle_time(entry, fraction))
-                                            for name, entry in settling.items()})
+                                            for name, entry in settling.items()}, slew)
             refused = refusals(figures_of, spec)
             if refused:
                 break
@@ -480,8 +554,13 @@ def describe(knobs):
             f"current, pass devices at {knobs.gm_id_pass:g} /V, deadzone strings "
             f"{knobs.deadzone_n:g} and {knobs.deadzone_p:g} um long, rail capacitors at {knobs.rail:g} of the parts' width, {knobs.replica:g} IREF copies into the NMOS replica, "
             f"NMOS small branch and replica at {knobs.small_n:g} of the parts' width, PMOS small branch and "
-            f"replica x{knobs.small_p:g} in width and length, stage-2 PMOS at gm/ID {knobs.gm_id_p2 or knobs.gm_id_p:g} /V, "
-            f"VG reset at {knobs.reset:g} of the parts' width, currents x{knobs.scale:.3f}")
+            f"replica x{knobs.small_p:g} in width and length, small devices x{knobs.small_i:g} in width over their replicas, stage-2 NMOS diode x{knobs.load2_n:g}, stage-2 PMOS at gm/ID {knobs.gm_id_p2 or knobs.gm_id_p:g} /V, "
+            f"VG reset at {knobs.reset:g} of the parts' width, "
+            f"CAZN {side(knobs.couple_n)} and CAZP {side(knobs.couple_p)}, currents x{knobs.scale:.3f}")
+
+
+def side(value):
+    return f"{value:g} um square" if value else "as in the parts"
 
 
 def significant(value, digits=3):

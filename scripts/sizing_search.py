@@ -22,21 +22,27 @@ STEPS = {
     "load2": (0.04, 0.06, 0.08, 0.1, 0.12, 0.14),
     "split": (0.75, 0.8125, 0.875, 0.9375, 1.0),
     "gm_id_pass": (10.0, 12.0, 14.0, 16.0, 18.0),
-    "deadzone_n": (1.0, 1.5, 2.0),
-    "deadzone_p": (1.0, 1.5, 2.0),
+    "deadzone_n": (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0),
+    "deadzone_p": (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0),
     "rail": (0.7, 0.75, 0.8, 0.85, 0.9, 0.95),
     "replica": (2, 3, 4),
     "small_n": (0.375, 0.5, 0.625, 0.75, 1.0),
     "small_p": (0.7, 1.0, 2.0),
     "gm_id_p2": (6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0),
     "reset": (0.5, 0.75, 1.0, 1.25, 1.5),
+    "couple_n": (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 9.0),
+    "couple_p": (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 9.0),
+    "small_i": (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0),
+    "load2_n": (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0),
 }
 START = {"gm_id_n1": 15.0, "gm_id_n2": 19.0, "gm_id_p": 8.5, "load1": 0.12, "load2": 0.08, "split": 0.875,
          "gm_id_pass": 16.0, "deadzone_n": 1.0, "deadzone_p": 2.0, "rail": 0.75, "replica": 2, "small_n": 0.5,
-         "small_p": 1.0, "gm_id_p2": 8.5, "reset": 1.0}
+         "small_p": 1.0, "gm_id_p2": 8.5, "reset": 1.0, "couple_n": 9.0,
+         "couple_p": 9.0, "small_i": 1.0, "load2_n": 1.0}
 
 # what one unit of normalised margin is for each rule
-SCALES = {"autozero": 15.0, "headroom": 0.1, "zeta": 0.7, "settle": 25.0, "held": 0.1, "ripple": 0.261}
+SCALES = {"autozero": 15.0, "headroom": 0.1, "zeta": 0.7, "settle": 25.0, "held": 0.1, "ripple": 0.261,
+          "large": 0.2, "slew": 60.0}
 
 
 def margins(figures, spec):
@@ -63,6 +69,10 @@ def margins(figures, spec):
             inside = min(vdd - entry["high"], entry["low"], switch)
             keep("held", f"{entry['node']}/{entry['phase']}", inside / SCALES["held"], corner)
         keep("ripple", "VOUT", (targets["supply_v_per_v"] - values["supply_v_per_v"]) / SCALES["ripple"], corner)
+        for name, ratio in values["large_branch"].items():
+            keep("large", name, (targets["large_branch"] - ratio) / SCALES["large"], corner)
+        for side, carried in values["slew_ua"].items():
+            keep("slew", side, (carried - values["slew_need_ua"]) / SCALES["slew"], corner)
     return found
 
 

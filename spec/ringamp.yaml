@@ -24,3 +24,4 @@ targets:
   zeta: 0.7                 # least damping of the final settling, every corner and offset extreme
   supply_v_per_v: 0.261     # VOUT ripple per volt on VDD: the fourth cut's supply bench at ss_cold
   large_branch: 0.2         # gm of a large output device at rest over the small one's on its side
+  slew_ns: 8                # the output branches at O2's full swing carry a full step's charge within this

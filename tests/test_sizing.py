@@ -6,13 +6,13 @@ import pytest
 
 from conftest import ROOT
 from ringsize import cli, kits, sizing
-from ringsize.ringamp import excursion
+from ringsize.ringamp import excursion, ringamp_corners
 
 SPEC = sizing.read_spec(ROOT / "spec/ringamp.yaml", "sky130")
 
 
 def corner(vdd=1.8, zeta=0.8, extreme=0.8, settle=20.0, room=0.05, ripple=0.2, current=250.0, settle_az=10.4,
-           held=None, large=0.05):
+           held=None, large=0.05, down=100.0, up=120.0, need=60.0):
     return {
         "vdd": vdd,
         "zeta": [("nominal", zeta), ("small branch more", extreme), ("small branch less", 0.9)],
@@ -23,6 +23,8 @@ def corner(vdd=1.8, zeta=0.8, extreme=0.8, settle=20.0, room=0.05, ripple=0.2, c
         "current_ua": current,
         "autozero_ns": {"1": (1.5, settle_az), "2": (1.0, 6.9), "VG": (1.0, 6.9)},
         "large_branch": {"MNL": large, "MPL": 0.01},
+        "slew_ua": {"down": down, "up": up},
+        "slew_need_ua": need,
     }
 
 
@@ -56,14 +58,18 @@ def test_a_design_within_every_limit_is_not_refused():
     ({"ripple": 0.262}, "supply"),
     ({"current": 270.1, "at": "ff_hot"}, "current"),
     ({"large": 0.201}, "large branch"),
+    ({"down": 59.9}, "slewing"),
+    ({"up": 59.9}, "slewing"),
+    ({"need": float("nan")}, "slewing"),
 ])
 def test_just_past_a_limit_is_refused(changes, rule):
-    assert rules(refused(**changes)) == [rule]
+    assert set(rules(refused(**changes))) == {rule}
 
 
 @pytest.mark.parametrize("changes", [
     {"settle_az": 14.99}, {"room": 0.001}, {"zeta": 0.701}, {"extreme": 0.701}, {"settle": 24.9},
     {"ripple": 0.260}, {"current": 269.9, "at": "ff_hot"}, {"current": 400.0, "at": "tt"}, {"large": 0.199},
+    {"down": 60.1}, {"up": 60.1},
 ])
 def test_just_inside_a_limit_is_not_refused(changes):
     assert refused(**changes) == []
@@ -85,14 +91,15 @@ def test_held_node_just_inside_and_just_past_each_bound():
 
 @pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
 def test_the_worst_corner_is_named_in_either_order(order):
-    values = {"tt": corner(zeta=0.65, room=-0.01, settle_az=20.0, large=0.5),
-              "ss_cold": corner(vdd=1.62, zeta=0.6, room=-0.02, settle_az=17.0, large=0.3)}
+    values = {"tt": corner(zeta=0.65, room=-0.01, settle_az=20.0, large=0.5, down=30.0),
+              "ss_cold": corner(vdd=1.62, zeta=0.6, room=-0.02, settle_az=17.0, large=0.3, down=40.0)}
     found = sizing.refusals({name: values[name] for name in order} | {"ff_hot": corner(vdd=1.98)}, SPEC)
     texts = {rule: text for rule, _, text in found}
     assert "ss_cold" in texts["damping"] and "0.600" in texts["damping"]
     assert "ss_cold" in texts["headroom"] and "MPM1" in texts["headroom"]
     assert "tt" in texts["autozero"] and "stage 1" in texts["autozero"]
     assert "tt" in texts["large branch"] and "MNL" in texts["large branch"] and "0.50" in texts["large branch"]
+    assert "tt" in texts["slewing"] and "MNL and MNS carry 30.0 uA on a full down step" in texts["slewing"]
 
 
 def test_a_missing_current_corner_is_refused():
@@ -185,15 +192,68 @@ def test_stage_widths_carry_their_current_at_the_chosen_gm_id():
     assert found["resistor"]["RDZN"]["L"] == 1.0 and found["iref_copies"]["MPC1"] == 4
 
 
-def test_the_closest_setting_is_refused_and_nothing_is_written(tmp_path, monkeypatch, capsys):
-    # the whole path from the spec to the refusal, on the first value of every knob
+# the fourth search's setting before the coupling and small-branch knobs: 1 um deadzone strings
+REFUSED_SETTING = {"gm_id_n1": 17.0, "gm_id_n2": 20.0, "gm_id_p": 7.5, "load1": 0.18, "load2": 0.12, "split": 0.875,
+                   "gm_id_pass": 12.0, "deadzone_n": 1.0, "deadzone_p": 1.0, "rail": 0.7, "replica": 2,
+                   "small_n": 0.5, "small_p": 1.0, "gm_id_p2": 7.0, "reset": 1.0}
+
+
+def need_tables():
     if not (ROOT / "build/tables/sky130/nfet_01v8_lvt_tt.npz").exists():
         pytest.fail("build/tables is missing: run make tables")
-    monkeypatch.setattr(sizing, "CHOICES", {name: values[:1] for name, values in sizing.CHOICES.items()})
+
+
+def size_into(out):
+    return cli.main(["size", "--kit", "sky130", "ringamp", "--out", str(out), "--root", str(ROOT), "--jobs", "1",
+                     "--tables", str(ROOT / "build/tables")])
+
+
+def test_a_refused_setting_writes_nothing_and_names_the_device_and_corner(tmp_path, monkeypatch, capsys):
+    # the whole path from the spec to the refusal: 1 um deadzone strings leave the large branch on at rest
+    need_tables()
+    monkeypatch.setattr(sizing, "CHOICES", {name: (value,) for name, value in REFUSED_SETTING.items()})
     out = tmp_path / "ringamp.json"
-    assert cli.main(["size", "--kit", "sky130", "ringamp", "--out", str(out), "--root", str(ROOT), "--jobs", "1",
-                     "--tables", str(ROOT / "build/tables")]) == 1
+    assert size_into(out) == 1
     message = capsys.readouterr().err
     assert "refuses every one of 1 settings" in message
     assert "large branch MNL conducts at rest at ff_hot" in message
     assert not out.exists()
+
+
+def test_the_sizing_writes_its_setting_with_the_predictions(tmp_path):
+    need_tables()
+    out = tmp_path / "ringamp.json"
+    assert size_into(out) == 0
+    written = json.loads(out.read_text())
+    assert list(written)[0] == "generator" and written["generator"].startswith("ringsize size --kit sky130 ringamp")
+    assert written["knobs"] == {**{name: values[0] for name, values in sizing.CHOICES.items()},
+                                "scale": written["knobs"]["scale"]}
+    corners = ringamp_corners(ROOT, "sky130", kits.corners(ROOT, "sky130"))
+    assert sorted(written["predictions"]) == sorted(corners)
+
+
+@pytest.mark.xfail(strict=True, reason="signoff/pending misses:ringamp_sky130:sized_design_file: the fourth cut "
+                                       "stays until a sized cut meets the settle bench")
+def test_the_committed_design_file_is_what_the_sizing_writes(tmp_path):
+    need_tables()
+    out = tmp_path / "ringamp.json"
+    assert size_into(out) == 0
+    assert out.read_text() == (ROOT / "design/sky130/ringamp.json").read_text()
+
+
+def test_the_coupling_and_small_branch_knobs_size_only_their_parts():
+    need_tables()
+    parts = json.loads((ROOT / "design/sky130/ringamp_parts.json").read_text())
+    widths = sizing.Widths(kits.kit("sky130"), ROOT / "build/tables", 1.62)
+    plain = sizing.Knobs(**REFUSED_SETTING)
+    base = sizing.design(parts, plain, widths, 5e-6)
+    found = sizing.design(parts, sizing.Knobs(**REFUSED_SETTING, couple_n=2.5, couple_p=3.5, small_i=3.0), widths, 5e-6)
+    assert base["mim"]["CAZN"] == parts["mim"]["CAZN"] and base["mim"]["CAZP"] == parts["mim"]["CAZP"]
+    assert (found["mim"]["CAZN"]["W"], found["mim"]["CAZN"]["L"]) == (2.5, 2.5)
+    assert (found["mim"]["CAZP"]["W"], found["mim"]["CAZP"]["L"]) == (3.5, 3.5)
+    assert found["mim"]["CAZNS"] == base["mim"]["CAZNS"]
+    for name in ("MNS", "MPS"):
+        assert found["mos"][name]["W"] == pytest.approx(3.0 * base["mos"][name]["W"], abs=0.015)
+        assert found["mos"][name]["L"] == base["mos"][name]["L"]
+    for name in ("MNR", "MPR", "MNL", "MPL"):
+        assert found["mos"][name] == base["mos"][name]

@@ -24,6 +24,9 @@ namespace eval lay {
     variable mim_keepout 1.0
     variable rings [dict create]
     variable ring_gap 1.8
+    variable clear [list]
+    variable quiet_wires [list]
+    variable spaced_gates [list]
 }
 
 # Session
@@ -35,6 +38,8 @@ proc lay::begin {cell dir} {
     foreach name {devices pins channels routed aliases shapes rings} {
         variable $name [dict create]
     }
+    variable clear [list]
+    variable quiet_wires [list]
     file mkdir $dir
     set workdir [file normalize $dir]
     set top $cell
@@ -104,6 +109,38 @@ proc lay::snap {value} {
     return [expr {round($value / $unit) * $unit}]
 }
 
+proc lay::on_grid {value} {
+    variable unit
+    return [expr {abs($value / $unit - round($value / $unit)) < 1e-6}]
+}
+
+# A finger width off the grid is rounded down, as scripts/fill_netlist.py
+# does for the schematic, so that LVS compares equal widths.
+proc lay::finger_width {sizes} {
+    variable unit
+    set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
+    set each [expr {double([dict get $sizes W]) / $nf}]
+    if {[on_grid $each]} {return [snap $each]}
+    return [expr {floor($each / $unit) * $unit}]
+}
+
+# Lengths must lie on the grid; finger widths off it are reported
+proc lay::check_sizes {records} {
+    dict for {name sizes} $records {
+        if {![on_grid [dict get $sizes L]]} {
+            error "lay: $name length [dict get $sizes L] um is off the 5 nm grid"
+        }
+        set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
+        set each [expr {double([dict get $sizes W]) / $nf}]
+        set drawn [finger_width $sizes]
+        if {$drawn <= 0} {error "lay: $name finger width $each um is below the 5 nm grid"}
+        if {![on_grid $each]} {
+            puts stderr [format "lay: %s finger width %.6g um is off the 5 nm grid, drawn as %.3f um" \
+                             $name $each $drawn]
+        }
+    }
+}
+
 proc lay::paint {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
     if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
@@ -157,10 +194,13 @@ proc lay::merge {rects} {
     return [merge $groups]
 }
 
+# Orientation 0, 90 (turned) or h (mirrored left to right)
 proc lay::move_box {box orient dx dy} {
     lassign $box x0 y0 x1 y1
-    if {$orient == 90} {
+    if {$orient eq "90"} {
         set box [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+    } elseif {$orient eq "h"} {
+        set box [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
     }
     lassign $box x0 y0 x1 y1
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
@@ -190,20 +230,27 @@ proc lay::generate {device parameters} {
     return $cell
 }
 
+# Magic writes a cell whose shapes all lie on the lambda grid in lambda
+# (0.01 um) and leaves out its magscale line, so the scale is read per file.
 proc lay::geometry {cell} {
     variable workdir
     variable unit
     set handle [open $workdir/$cell.mag]
     set layer ""
     set result [dict create]
+    set scale [expr {2 * $unit}]
     while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {2 * $unit * $numerator / double($denominator)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             if {$layer in {properties labels end}} {break}
             continue
         }
         if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
-            dict lappend result $layer [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
-                                            [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+            dict lappend result $layer [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] \
+                                            [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
         }
     }
     close $handle
@@ -231,7 +278,7 @@ proc lay::extent {geometry} {
 proc lay::place {cell name orient x y} {
     load $lay::top
     box values [i $x] [i $y] [i $x] [i $y]
-    set instance [getcell $cell {*}[expr {$orient == 90 ? 90 : ""}] child 0 0 parent [i $x] [i $y]]
+    set instance [getcell $cell {*}[expr {$orient eq "0" ? "" : $orient}] child 0 0 parent [i $x] [i $y]]
     select clear
     select cell $instance
     identify $name
@@ -263,6 +310,24 @@ proc lay::clash {layer net box {extra 0} {pool ""}} {
         set gap [expr {($extra > 0 && $other_extra > 0 ? $rule : $rule + max($extra, $other_extra)) - 1e-6}]
         if {$ox0 > $x1 + $gap || $x0 > $ox1 + $gap || $oy0 > $y1 + $gap || $y0 > $oy1 + $gap} continue
         if {[net_of $other_net] eq $owner} continue
+        return $shape
+    }
+    return {}
+}
+
+# A shape of the same net that neither touches the box nor keeps the
+# spacing from it, which no net check sees but DRC does
+proc lay::notch {layer net box {pool ""}} {
+    variable shapes
+    variable spacing
+    if {$pool eq ""} {set pool $shapes}
+    if {![dict exists $pool $layer]} {return {}}
+    set rule [expr {[dict get $spacing $layer] - 1e-6}]
+    set owner [net_of $net]
+    foreach shape [dict get $pool $layer] {
+        lassign $shape other_net other_box
+        if {[net_of $other_net] ne $owner} continue
+        if {[touches $box $other_box 0.001] || ![touches $box $other_box $rule]} continue
         return $shape
     }
     return {}
@@ -318,6 +383,25 @@ proc lay::via3 {x y} {
     return [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
 }
 
+# Crossings of shielded wires
+# A shielded net's tracks run across (horizontal) and its stubs and spine
+# along (vertical). A wire of another net that crosses one of them couples
+# to it, so routes are chosen to cross as few as they can.
+proc lay::crossings {net wires} {
+    variable quiet_wires
+    set count 0
+    set owner [net_of $net]
+    foreach entry $quiet_wires {
+        lassign $entry other direction other_box
+        if {[net_of $other] eq $owner} continue
+        foreach wire $wires {
+            lassign $wire wire_direction box
+            if {$wire_direction ne $direction && [touches $box $other_box]} {incr count}
+        }
+    }
+    return $count
+}
+
 # Channels
 
 # Channel with its upper edge returned
@@ -353,9 +437,9 @@ proc lay::channel_for {y face} {
 # Sizes are given as in the schematic, {W L nf m} with W the total width of
 # the fingers; the generator wants the width of one finger. Copies for m > 1
 # are placed side by side, each a device of its own.
-proc lay::mos_shape {type sizes face} {
+proc lay::mos_shape {type sizes face {gate_offset 0.48}} {
     set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
-    set w [snap [expr {double([dict get $sizes W]) / $nf}]]
+    set w [finger_width $sizes]
     set l [dict get $sizes L]
 
     # The generator alternates gate contacts top and bottom below this length.
@@ -390,7 +474,7 @@ proc lay::mos_shape {type sizes face} {
     }
 
     # Gate bars and strap
-    set access_x [expr {[lindex [center [lindex $strips end]] 0] + 0.48}]
+    set access_x [expr {[lindex [center [lindex $strips end]] 0] + $gate_offset}]
     set additions [list]
     set bars [list]
     foreach group [list $near $far] {
@@ -439,7 +523,11 @@ proc lay::mos {name type sizes x y face} {
     variable devices
     variable device_gap
     set m [expr {[dict exists $sizes m] ? [dict get $sizes m] : 1}]
-    set shape [mos_shape $type $sizes $face]
+    # The gate stub of a listed device keeps 0.74 um from the last strip's
+    # stub instead of 0.22 um, for switches whose gate must not couple to
+    # the node they drive.
+    variable spaced_gates
+    set shape [mos_shape $type $sizes $face [expr {$name in $spaced_gates ? 1.0 : 0.48}]]
     dict with shape {}
     lassign $footprint fx0 fy0 fx1 fy1
     set pitch [expr {$fx1 - $fx0 + $device_gap}]
@@ -521,20 +609,24 @@ proc lay::mim_cell {sizes} {
     return [generate sky130_fd_pr__cap_mim_m3_1 [list w [dict get $sizes W] l [dict get $sizes L]]]
 }
 
-# One MIM unit at (dx, dy)
-proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
+# One MIM unit at (dx, dy). The bottom plate's contact strip is on the
+# right, or on the left when the unit is mirrored (orient h). The top plate
+# is reached at its centre, or near its left or right end (pin).
+proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0} {orient 0} {pin center}} {
     variable mim_keepout
     set geometry [geometry $cell]
-    set plates [lmap group [merge [rects $geometry {metal4 via3 mimcapcontact}]] {move_box $group 0 $dx $dy}]
+    set plates [lmap group [merge [rects $geometry {metal4 via3 mimcapcontact}]] {move_box $group $orient $dx $dy}]
     set plates [lsort -real -index 0 $plates]
     lassign $plates top strip
-    set bottom [move_box [lindex [merge [rects $geometry {metal3 via3}]] 0] 0 $dx $dy]
-    place $cell $name 0 $dx $dy
+    if {$orient eq "h"} {lassign $plates strip top}
+    set bottom [move_box [lindex [merge [rects $geometry {metal3 via3}]] 0] $orient $dx $dy]
+    place $cell $name $orient $dx $dy
 
     claim metal3 $net_bottom $bottom $mim_keepout
     if {$dummy} {
-        set bridge [list [expr {[lindex $top 2] - 0.2}] [lindex $top 1] \
-                        [expr {[lindex $strip 0] + 0.2}] [lindex $top 3]]
+        set left [expr {min([lindex $top 2], [lindex $strip 2])}]
+        set right [expr {max([lindex $top 0], [lindex $strip 0])}]
+        set bridge [list [expr {$left - 0.2}] [lindex $top 1] [expr {$right + 0.2}] [lindex $top 3]]
         paint metal4 {*}$bridge
         set net_top $net_bottom
         claim metal4 $net_bottom [union_box $top $strip]
@@ -545,9 +637,10 @@ proc lay::mim_unit {name cell dx dy face net_top net_bottom {dummy 0}} {
     set points [list]
     lassign $face top_face bottom_face
     if {$bottom_face eq ""} {set bottom_face $top_face}
-    foreach plate [list $top $strip] side [list $top_face $bottom_face] {
+    foreach plate [list $top $strip] side [list $top_face $bottom_face] end [list $pin center] {
         lassign $plate px0 py0 px1 py1
-        set px [expr {($px0 + $px1) / 2.0}]
+        set px [dict get [dict create center [expr {($px0 + $px1) / 2.0}] \
+                              left [expr {$px0 + 0.5}] right [expr {$px1 - 0.5}]] $end]
         set py [expr {$side eq "up" ? $py1 - 0.2 : $py0 + 0.2}]
         lappend points [list [snap $px] [snap $py] metal4 $side]
     }
@@ -561,10 +654,10 @@ proc lay::mim_size {sizes} {
 
 # Single MIM capacitor. A face of two sides, such as {up down}, drops the
 # top plate to the channel above and the bottom plate to the one below.
-proc lay::mim {name sizes x y face} {
+proc lay::mim {name sizes x y face {orient 0} {pin center}} {
     variable pins
     variable aliases
-    set box [mim_array $name $sizes [list [list C]] $x $y [list $face]]
+    set box [mim_array $name $sizes [list [list C]] $x $y [list $face] $orient $pin]
     foreach plate {top bottom} {
         dict set pins $name.$plate [dict get $pins $name.C.$plate]
         dict unset pins $name.C.$plate
@@ -578,12 +671,12 @@ proc lay::mim {name sizes x y face} {
 # reached at NAME.LABEL.top and NAME.LABEL.bottom. Each row drops its pins
 # to a channel on its own side, so an array has at most two rows, usually
 # facing down and up.
-proc lay::mim_array {name sizes rows x y faces} {
+proc lay::mim_array {name sizes rows x y faces {orient 0} {pin center}} {
     variable devices
     variable mim_gap
     if {[llength $rows] > 2} {error "lay: $name has more than two rows"}
     set cell [mim_cell $sizes]
-    set footprint [extent [geometry $cell]]
+    set footprint [move_box [extent [geometry $cell]] $orient 0 0]
     lassign $footprint fx0 fy0 fx1 fy1
     set pitch_x [expr {$fx1 - $fx0 + $mim_gap}]
     set pitch_y [expr {$fy1 - $fy0 + $mim_gap}]
@@ -596,10 +689,10 @@ proc lay::mim_array {name sizes rows x y faces} {
             set dy [snap [expr {$y + $row_index * $pitch_y - $fy0}]]
             set unit ${name}_${row_index}_$column
             if {$label eq "D"} {
-                set points [mim_unit $unit $cell $dx $dy $face $name.D $name.D 1]
+                set points [mim_unit $unit $cell $dx $dy $face $name.D $name.D 1 $orient $pin]
                 add_pin $name D [lindex $points 1]
             } else {
-                set points [mim_unit $unit $cell $dx $dy $face $name.$label.top $name.$label.bottom]
+                set points [mim_unit $unit $cell $dx $dy $face $name.$label.top $name.$label.bottom 0 $orient $pin]
                 add_pin $name $label.top [lindex $points 0]
                 add_pin $name $label.bottom [lindex $points 1]
             }
@@ -719,8 +812,9 @@ proc lay::track_shapes {points spine ty} {
     return $result
 }
 
-# Nearest free track
-proc lay::track {channel net points spine} {
+# Nearest free track among those that cross the fewest shielded wires. The
+# spine leaves the channel at its lower edge, its upper edge or both (exits).
+proc lay::track {channel net points spine {exits {}}} {
     variable channels
     variable track_pitch
     set y0 [dict get $channels $channel y0]
@@ -728,9 +822,20 @@ proc lay::track {channel net points spine} {
     set candidates [list]
     for {set y [expr {$y0 + $track_pitch / 2.0}]} {$y + $track_pitch / 2.0 <= $y1 + 1e-6} \
         {set y [expr {$y + $track_pitch}]} {
+        set ty [snap $y]
         set cost 0.0
         foreach point $points {set cost [expr {$cost + abs([lindex $point 1] - $y)}]}
-        lappend candidates [list [snap $y] $cost]
+        set shapes [track_shapes $points $spine $ty]
+        set wires [list [list across [lindex $shapes end 1]]]
+        for {set index 0} {$index < 2 * [llength $points]} {incr index 2} {
+            lappend wires [list along [lindex $shapes $index 1]]
+        }
+        foreach exit $exits {
+            set edge [expr {$exit eq "up" ? $y1 : $y0}]
+            lappend wires [list along [list [expr {$spine - 0.2}] [expr {min($ty, $edge)}] \
+                                           [expr {$spine + 0.2}] [expr {max($ty, $edge)}]]]
+        }
+        lappend candidates [list $ty [expr {[crossings $net $wires] * 1000.0 + $cost}]]
     }
     set low $y0
     set high $y1
@@ -754,12 +859,17 @@ proc lay::track {channel net points spine} {
 # A net that reaches more than one channel joins its tracks with a metal4
 # spine, at the free column that lengthens its tracks least, and among those
 # the one nearest the middle of its pins. Columns where a MIM pin of another
-# net will drop its metal4 stub stay free.
-proc lay::spine {net groups} {
+# net will drop its metal4 stub stay free. Every shielded wire of another
+# net that the spine or the stretch of a track out to it would cross counts
+# as 1 mm of track. A column given by a pin (anchor) is tried first.
+proc lay::spine {net groups {anchor ""}} {
     variable channels
     variable pins
+    variable stub_width
     variable spine_width
     variable spacing
+    variable clear
+    variable quiet_wires
     set low ""
     set high ""
     set points [list]
@@ -770,8 +880,32 @@ proc lay::spine {net groups} {
         if {$low eq "" || $y0 < $low} {set low $y0}
         if {$high eq "" || $y1 > $high} {set high $y1}
         set xs [lmap point $group {lindex $point 0}]
-        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y0 $y1]
         lappend points {*}$group
+    }
+
+    # Shielded wires in reach: tracks between the outer channels, which the
+    # spine crosses wherever its tracks lie, and stubs and spines in the
+    # channels, which a track stretched past them crosses
+    set inner_low [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 3}]]
+    set inner_high [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 2}]]
+    set across [list]
+    set along [list]
+    set beside [list]
+    foreach entry $quiet_wires {
+        lassign $entry other direction box
+        if {[net_of $other] eq [net_of $net]} continue
+        lassign $box bx0 by0 bx1 by1
+        if {$direction eq "across"} {
+            if {$by1 > $inner_low && $by0 < $inner_high} {lappend across [list $bx0 $bx1]}
+        } else {
+            if {$by1 > $low && $by0 < $high} {lappend beside [expr {($bx0 + $bx1) / 2.0}]}
+            foreach span $spans {
+                if {$by1 > [lindex $span 2] && $by0 < [lindex $span 3]} {
+                    lappend along [list [expr {($bx0 + $bx1) / 2.0}] {*}[lrange $span 0 1]]
+                }
+            }
+        }
     }
     set reserved [list]
     dict for {reference list} $pins {
@@ -796,33 +930,81 @@ proc lay::spine {net groups} {
             lassign $span x0 x1
             set cost [expr {$cost + max(0.0, $x0 - $x, $x - $x1)}]
         }
+        foreach wire $across {
+            lassign $wire x0 x1
+            if {$x + 0.2 > $x0 && $x - 0.2 < $x1} {set cost [expr {$cost + 1000.0}]}
+        }
+        foreach wire $along {
+            lassign $wire wx x0 x1
+            if {($wx < $x0 && $wx > $x) || ($wx > $x1 && $wx < $x)} {set cost [expr {$cost + 1000.0}]}
+        }
+        foreach wx $beside {
+            if {abs($wx - $x) < 1.9} {set cost [expr {$cost + 1000.0}]}
+        }
         lappend candidates [list $x [expr {round($cost * 20)}] [expr {abs($x - $middle)}]]
     }
     set candidates [lsort -integer -index 1 [lsort -real -index 2 $candidates]]
+    if {$anchor ne ""} {
+        set candidates [linsert $candidates 0 [list [snap [lindex [resolve $anchor] 0 0]] 0 0]]
+    }
 
     set half [expr {$spine_width / 2.0}]
     set clearance [expr {$half + [dict get $spacing metal4] + 0.2}]
+    set blocked [list]
+    foreach span $clear {
+        lassign $span x0 x1 nets
+        if {[net_of $net] ni [lmap name $nets {net_of $name}]} {
+            lappend blocked [list [expr {$x0 - $half}] [expr {$x1 + $half}]]
+        }
+    }
     set pool [pool $low $high]
     foreach candidate $candidates {
         set x [lindex $candidate 0]
+        set inside 0
+        foreach span $blocked {
+            if {$x > [lindex $span 0] && $x < [lindex $span 1]} {set inside 1; break}
+        }
+        if {$inside} continue
         set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
         if {[llength [clash metal4 $net $box 0 $pool]] > 0} continue
+        if {[llength [notch metal4 $net $box $pool]] > 0} continue
         set free 1
         foreach px $reserved {
             if {abs($px - $x) < $clearance} {set free 0; break}
+        }
+
+        # The net's own metal4 stubs either meet the spine or keep the spacing
+        foreach point $points {
+            lassign $point px py layer
+            set apart [expr {abs($px - $x) - $half - [dict get $stub_width metal4] / 2.0}]
+            if {$layer eq "metal4" && $apart > 1e-6 && $apart < [dict get $spacing metal4] - 1e-6} {
+                set free 0
+                break
+            }
         }
         if {$free} {return $x}
     }
     error "lay: no column for the spine of net $net"
 }
 
-# Stubs, tracks and spine of one net
-proc lay::route {net references {quiet 0}} {
+# Columns from x0 to x1 that only the spines of the listed nets may use
+proc lay::keep_clear {x0 x1 nets} {
+    variable clear
+    lappend clear [list $x0 $x1 $nets]
+}
+
+# Stubs, tracks and spine of one net. A quiet net (quiet 1) keeps the
+# tracks beside its own free; a shielded one (quiet 2) also keeps later
+# spines 1.5 um from its stubs and spine, and later nets cross its wires
+# only where they cannot go round.
+proc lay::route {net references {quiet 0} {anchor ""}} {
     variable devices
     variable aliases
     variable routed
     variable shapes
+    variable channels
     variable spine_width
+    variable quiet_wires
     if {[dict exists $routed $net]} {error "lay: net $net is routed twice"}
 
     # Access points by channel
@@ -843,28 +1025,48 @@ proc lay::route {net references {quiet 0}} {
     }
     set spine ""
     if {[dict size $groups] > 1} {
-        set spine [spine $net $groups]
+        set spine [spine $net $groups $anchor]
     }
 
     # Tracks
     set segments [list]
     set ys [list]
+    set wires [list]
     dict for {channel group} $groups {
-        set ty [track $channel $net $group $spine]
+        set exits [list]
+        dict for {other unused} $groups {
+            if {[dict get $channels $other y0] >= [dict get $channels $channel y1] - 1e-6} {lappend exits up}
+            if {[dict get $channels $other y1] <= [dict get $channels $channel y0] + 1e-6} {lappend exits down}
+        }
+        set ty [track $channel $net $group $spine [lsort -unique $exits]]
+        set index 0
         foreach shape [track_shapes $group $spine $ty] {
             lassign $shape layer box
             paint $layer {*}$box
             claim $layer $net $box
+            if {$index < 2 * [llength $group] && $index % 2 == 0} {lappend wires [list $net along $box]}
+            incr index
         }
+        lappend wires [list $net across $box]
+        set near ""
         foreach point $group {
             lassign $point px py layer face
             if {$layer eq "metal2"} {via2 $px $ty} else {via3 $px $ty}
+            if {$spine ne "" && $layer ne "metal2" && abs($px - $spine) < 0.45} {set near $px}
         }
-        if {$spine ne ""} {via3 $spine $ty}
+        if {$spine ne "" && $near eq ""} {
+            via3 $spine $ty
+        } elseif {$spine ne ""} {
+            # a pin's via3 this close to the spine's would break via3 spacing: the spine lands on
+            # the pin's via through one metal4 pad over both
+            set box [list [expr {min($near, $spine) - 0.2}] [expr {$ty - 0.2}] \
+                         [expr {max($near, $spine) + 0.2}] [expr {$ty + 0.2}]]
+            paint metal4 {*}$box
+            claim metal4 $net $box
+        }
         lappend segments [lindex [track_shapes $group $spine $ty] end 1]
         lappend ys $ty
 
-        # A quiet net keeps the tracks beside it free, so that no later net runs next to it.
         if {$quiet} {
             dict lappend shapes metal3 [list $net [lindex $segments end] 0.5]
         }
@@ -877,7 +1079,9 @@ proc lay::route {net references {quiet 0}} {
                      [expr {$spine + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
         paint metal4 {*}$box
         claim metal4 $net $box
+        lappend wires [list $net along $box]
     }
+    if {$quiet > 1} {lappend quiet_wires {*}$wires}
     dict set routed $net $segments
 }
 

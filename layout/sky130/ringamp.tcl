@@ -3,6 +3,7 @@ set root [file normalize $here/../..]
 source $here/lib.tcl
 
 set design [lay::read_json $root/design/sky130/ringamp.json]
+lay::check_sizes [dict get $design mos]
 set margin 1.0
 set ring_gap 1.8
 set channel_gap 0.6
@@ -11,18 +12,23 @@ set channel_gap 0.6
 set lower_tracks 16
 set core_n_tracks 16
 set core_p_tracks 15
-set upper_n_tracks 11
-set upper_p_tracks 16
+set upper_n_tracks 16
+set upper_p_tracks 26
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
 
-    # Row of transistors; a row that faces up hangs from y, its top edge
-    proc devices {names x y face} {
+    # Row of transistors; a row that faces up hangs from y, its top edge.
+    # A device listed in partners starts no further left than its partner,
+    # so that the two halves of an inverter share columns across a channel.
+    proc devices {names x y face {partners {}}} {
         global design
         foreach name $names {
             set record [dict get $design mos $name]
             set type [dict get $record type]
+            if {[dict exists $partners $name]} {
+                set x [expr {max($x, [lindex [dict get $lay::devices [dict get $partners $name] box] 0])}]
+            }
             set bottom $y
             if {$face eq "up"} {set bottom [expr {$y - [lay::mos_height $type $record $face]}]}
             set box [lay::mos $name $type $record $x $bottom $face]
@@ -32,10 +38,10 @@ lay::run {
     }
 
     # Row in a tap ring whose edge on the channel side is at y
-    proc group {kind ring names x y face} {
+    proc group {kind ring names x y face {partners {}}} {
         global margin
         set inner [expr {$face eq "up" ? $y - $margin : $y + $margin}]
-        set right [devices $names [expr {$x + $margin}] $inner $face]
+        set right [devices $names [expr {$x + $margin}] $inner $face $partners]
         set box [list $x [expr {[lay::bottom_of $names] - $margin}] \
                      [expr {$right + $margin}] [expr {[lay::top_of $names] + $margin}]]
         lay::${kind}_ring $ring {*}$box $face
@@ -52,16 +58,16 @@ lay::run {
         return [expr {$height + 2 * $margin}]
     }
 
-    proc mim {name x y face} {
+    proc mim {name x y face {orient 0} {pin center}} {
         global design
-        return [lay::mim $name [dict get $design mim $name] $x $y $face]
+        return [lay::mim $name [dict get $design mim $name] $x $y $face $orient $pin]
     }
 
     # MIM capacitor whose top edge is at y
-    proc mim_below {name x y face} {
+    proc mim_below {name x y face {orient 0} {pin center}} {
         global design
         set height [lindex [lay::mim_size [dict get $design mim $name]] 1]
-        return [mim $name $x [expr {$y - $height}] $face]
+        return [mim $name $x [expr {$y - $height}] $face $orient $pin]
     }
 
     proc resistor {name x y face} {
@@ -76,6 +82,11 @@ lay::run {
 
     proc right {box} {
         return [lindex $box 2]
+    }
+
+    # Coordinate of a placed device's box, 0 to 3 for x0 y0 x1 y1
+    proc edge {name index} {
+        return [lindex [dict get $lay::devices $name box] $index]
     }
 
     # Input and feedback row
@@ -111,22 +122,26 @@ lay::run {
     set y [lay::channel LOWER $lower $lower_tracks]
 
     # Analog core
+    set lay::spaced_gates {SVGN SVGD S1D S1N}
     # Stages, output branches, their switches and the auto-zero capacitors
     # sit around a pair of channels, NMOS and capacitors hanging below and
     # PMOS standing above in the same columns. CAZ1 drops VG to the lower
     # channel and X1 to the core, its right edge above the last VG plate of
-    # the row.
+    # the row. Each stage's output devices sit at the right end of its row,
+    # next to the bottom plates it drives; those capacitors are mirrored so
+    # that their bottom-plate strip faces the stage, and every top plate is
+    # reached at its right end, towards the devices it drives.
     set caz1 [lay::mim_size [dict get $design mim CAZ1]]
     set core [expr {$y + 1.4 + [lindex $caz1 1] + 1.4}]
     set edge [expr {$core - $channel_gap}]
     set plates [lmap point [lay::resolve CAP.A.top] {lindex $point 0}]
     set x [expr {[tcl::mathfunc::max {*}$plates] + 1.0 - [lindex $caz1 0]}]
-    set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down}]
-    set stage1_n [group ptap STAGE1_N {SVGN SVGD S1N S1D M1N MLN1 MENN1} [expr {[right $box] + 1.2}] $edge up]
-    set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up]
-    set stage2_n [group ptap STAGE2_N {S2N M2N MENN2 SHN} [expr {[right $box] + 1.2}] $edge up]
-    set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up]
-    set box [mim_below CAZN [expr {[right $box] + 1.2}] [expr {$core - 1.4}] up]
+    set box [mim_below CAZ1 $x [expr {$core - 1.4}] {up down} 0 right]
+    set stage1_n [group ptap STAGE1_N {MENN1 SVGN SVGD S1D S1N M1N MLN1} [expr {[right $box] + 1.2}] $edge up]
+    set box [mim_below CAZ2 [expr {[right $stage1_n] + 1.2}] [expr {$core - 1.4}] up h right]
+    set stage2_n [group ptap STAGE2_N {MENN2 S2N M2N MLN2 SHN} [expr {[right $box] + 1.2}] $edge up]
+    set box [mim_below CAZP [expr {[right $stage2_n] + 1.2}] [expr {$core - 1.4}] up h right]
+    set box [mim_below CAZN [expr {[right $box] + 1.2}] [expr {$core - 1.4}] up h right]
     set output_n [group ptap OUTPUT_N {SPN SNN SPSN SNSN MNL MNS MENNO} \
                       [expr {[right $box] + 1.2}] $edge up]
 
@@ -136,15 +151,21 @@ lay::run {
     set y [lay::channel CORE_N $core $core_n_tracks]
     set y [lay::channel CORE_P $y $core_p_tracks]
     set y [expr {$y + $channel_gap}]
-    set stage1_p [group ntap STAGE1_P {M1P MLP1 MENP1} [lindex $stage1_n 0] $y down]
-    set stage2_p [group ntap STAGE2_P {S2P M2P MENP2 SHP} \
-                      [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down]
-    set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down]
-    set box [mim CAZNS [expr {[right $box] + 1.2}] [expr {$y + 0.8}] down]
+    set stage1_p [group ntap STAGE1_P {MENP1 M1P MLP1} [lindex $stage1_n 0] $y down {M1P M1N MLP1 MLN1}]
+    set stage2_p [group ntap STAGE2_P {MENP2 S2P M2P MLP2 SHP} \
+                      [expr {max([lindex $stage2_n 0], [right $stage1_p] + $ring_gap)}] $y down \
+                      {S2P S2N M2P M2N MLP2 MLN2 SHP SHN}]
+    set box [mim CAZPS [expr {[right $stage2_p] + 1.2}] [expr {$y + 0.8}] down h right]
+    set box [mim CAZNS [expr {[right $box] + 1.2}] [expr {$y + 0.8}] down h right]
     set output_p [group ntap OUTPUT_P {SPP SNP SPSP SNSP MPL MPS MENPO} \
                       [expr {max([lindex $output_n 0], [right $box] + 1.2)}] $y down]
     set switch_p [group ntap SWITCH_P {SVOP} \
                       [expr {max([lindex $switch_n 0], [right $output_p] + $ring_gap)}] $y down]
+
+    # Spines of other nets stay out of the stages' columns, so that they
+    # run beside no stage node.
+    lay::keep_clear [edge S1D 0] [edge CAZ2 2] {X1 O1 S1P S1N}
+    lay::keep_clear [edge S2N 0] [expr {max([edge MLN2 2], [edge MLP2 2])}] {X2 O2 S2P S2N}
 
     # Logic NMOS
     set logic_names {
@@ -190,11 +211,14 @@ lay::run {
 
     # Signal path
     lay::route VIN {CAP.A.bottom}
-    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGD.d SVGD.s} 1
-    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 1
+    lay::route VG {CAP.A.top CAP.B.top CAZ1.bottom SVGN.d SVGD.d SVGD.s} 2 CAZ1.bottom
+    lay::route X1 {CAZ1.top M1P.g M1N.g S1N.d S1D.d S1D.s} 2 CAZ1.top
     lay::route O1 {CAZ2.bottom M1P.d M1N.d S1N.s MLP1.d MLP1.g MLN1.d MLN1.g}
     lay::route X2 {CAZ2.top M2P.g M2N.g S2N.d S2P.d} 1
-    lay::route O2 {CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d S2N.s S2P.s SHN.d SHP.d}
+    lay::route O2 {
+        CAZP.bottom CAZN.bottom CAZPS.bottom CAZNS.bottom M2P.d M2N.d MLP2.d MLP2.g MLN2.d MLN2.g
+        S2N.s S2P.s SHN.d SHP.d
+    }
     lay::route O2P {CAZP.top MPL.g SPN.d SPP.d} 1
     lay::route O2N {CAZN.top MNL.g SNN.d SNP.d} 1
     lay::route O2PS {CAZPS.top MPS.g SPSN.d SPSP.d} 1
@@ -203,8 +227,8 @@ lay::run {
     lay::route VCM {SVGN.s SVON.s SVOP.s}
     lay::route S1P {MENP1.d M1P.s MLP1.s}
     lay::route S1N {M1N.s MLN1.s MENN1.d}
-    lay::route S2P {MENP2.d M2P.s}
-    lay::route S2N {M2N.s MENN2.d}
+    lay::route S2P {MENP2.d M2P.s MLP2.s}
+    lay::route S2N {M2N.s MLN2.s MENN2.d}
     lay::route SOP {MENPO.d MPL.s MPS.s}
     lay::route SON {MNS.s MNL.s MENNO.d}
 

@@ -134,10 +134,12 @@ XMENN1 S1N ENI VSS VSS {MENN1}
 XMLP1 O1 O1 S1P VDD {MLP1}
 XMLN1 O1 O1 S1N VSS {MLN1}
 
-* stage 2
+* stage 2, with a diode-connected inverter that sets its gain
 XMENP2 S2P ENIB VDDA2 VDD {MENP2}
 XM2P O2 X2 S2P VDD {M2P}
 XM2N O2 X2 S2N VSS {M2N}
+XMLP2 O2 O2 S2P VDD {MLP2}
+XMLN2 O2 O2 S2N VSS {MLN2}
 XMENN2 S2N ENI VSS VSS {MENN2}
 
 * output stage: large branch on O2P and O2N, small branch on O2PS and O2NS

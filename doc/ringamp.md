@@ -216,15 +216,37 @@ for stages 1 and 2 of the SKY130 candidate), whose drop is part of the headroom 
 ss_cold; the review's probe put it at 0.2 to 0.4 V for 4 to 1 um per 20 uA. No SG13G2 netlist of either
 exists yet.
 
-**Both kits: O2 bounded.** No candidate keeps O2P, O2N, O2PS and O2NS inside the rails at O2's full
-swing. Each cut bounds O2's swing, or moves the output gates' rest levels away from the rails, until
-`ringsize loop` shows every held node inside the rails with its switch off; the sizing refuses a design
-where it does not. The model puts O2P of the fourth cut 0.73 V above VDD at tt, past a junction's
-turn-on, so a held-charge limit in place of the rails would not spare this cut. The bound costs the
-large branch its overdrive on down steps (in the review's SKY130 probe the sink fell from 65 to 26 uA),
-so the second cut shows its settle and residue figures at ff_hot with it. On SG13G2 the review found
-either remedy costly at ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS); the
-SG13G2 cut sizes its sampling switches for the leakage at ff_hot and settles this with its own runs.
+**Both kits: the held nodes inside the rails.** No candidate keeps O2P, O2N, O2PS and O2NS inside the
+rails at O2's full swing. Each cut keeps them inside, by bounding O2's swing, by moving the output gates'
+rest levels away from the rails or by coupling less of O2's swing into them, until `ringsize loop` shows
+every held node inside the rails with its switch off; the sizing refuses a design where it does not. The
+model puts O2P of the fourth cut 0.73 V above VDD at tt, past a junction's turn-on, so a held-charge
+limit in place of the rails would not spare this cut.
+
+On SKY130 the second cut couples less. A held node moves by its coupling ratio, its auto-zero
+capacitor over all the capacitance on it, times O2's swing. With the fourth cut's 9 um CAZN and CAZP the
+ratio is 0.98 and every deadzone long enough to keep the large branch off at rest (its gm at most 0.2
+of the small branch's, `spec/ringamp.yaml`) takes O2N below VSS at ss_cold or O2P above VDD at ff_hot.
+The sizing therefore also sizes CAZN and CAZP (squares of 2 to 9 um) and the small branch's current over
+its replica's (`ringsize size` knobs couple_n, couple_p and small_i). A small branch that carries more
+current lets the deadzone be shorter for the same ratio of large to small gm, and gives the loop the gm
+at rest that the large branch gave the fourth cut; the smaller capacitors take the ratio down to about
+0.8. The setting that `ringsize size` writes (doc/ringamp_sky130_notes.md, "Sizing the second cut") has
+CAZN 2.5 um and CAZP 3.5 um square, 3 um deadzone strings and the small devices three times their
+replicas' width; by the model O2N keeps 12 mV above VSS at ss_cold and O2P 0.19 V below VDD at ff_hot.
+O2 itself is not bounded, so nothing in the loop conducts only when O2 swings far.
+
+Coupling less has costs that the model does not score, and the second cut's runs judge them. The large
+branch sees 0.77 to 0.86 of O2's swing, so it sinks and sources less while slewing; the settle and
+residue benches at ff_hot and ss_cold show whether the step still settles. The switches that sample VBN
+and VBP now put their charge on about 18 and 32 fF (CAZN and CAZP are 14.0 and 26.6 fF by the
+tables at tt) instead of about 170 fF, so the large branch's deadzone
+moves by the charge the transmission gates leave uncancelled; the large branch's rest current at every
+corner, from the settle bench's mean current, shows it. The small branch's three-fold current adds to
+the quiescent draw, which the sizing counts, at each corner's operating point, against 270 uA at ff_hot.
+On SG13G2 the review found bounding O2 or raising O2N's rest costly at ff_hot (a 41 ns up step, or 58
+uA of rest current in the output NMOS); the SG13G2 cut sizes its sampling switches for the leakage at
+ff_hot, scores the smaller coupling as SKY130 does, and settles this with its own runs.
 
 The copies of IREF on SG13G2 read 1.03 to 1.19 of their multiple in every candidate, because the NMOS
 copies of the reference sit at a larger VDS than their diode. Length alone does not cure it (1.10 at

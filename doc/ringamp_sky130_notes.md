@@ -484,8 +484,8 @@ X1 and VG; `offset_probe.py --netlist` on its extraction checks that.
 
 `ringsize size --kit sky130 ringamp` sizes the current-fed rails with the stage-2 diode of doc/ringamp.md
 from spec/ringamp.yaml and the tables, and refuses any setting that breaks one of its rules (README,
-"Sizing"). So far it refuses every setting it has been given; the design file stays the fourth cut's hand
-sizes. The attempts, each scored by the loop model alone:
+"Sizing"). It refused every setting of the first three attempts, and the fourth found one it writes, the
+second cut. The attempts, each scored by the loop model alone:
 
 1. Stage widths from gm/ID (NMOS 15 and 18 /V, PMOS 9 and 12 /V) with the fourth cut's deadzone strings
    and a stage-2 diode of 0.15 to 0.5 of the inputs (a grid run on the working tree that became
@@ -509,11 +509,37 @@ sizes. The attempts, each scored by the loop model alone:
    The architecture keeps the large branch off at rest, so the sizing now refuses that too
    (`ringsize size` on 2519e51), and the setting is refused.
 
-What holds the sizing is the held-node rule against the deadzone. O2N rests a deadzone below the NMOS
-replica's gate and O2 rests at stage 2's trip point, so O2N stays above VSS while O2 falls fully only if
-the trip point lies below the replica's gate by more than the deadzone. The standard-threshold large
-NMOS sits only 75 to 115 mV above the LVT replica, so the deadzone that keeps it off leaves O2N below
-VSS at ss_cold, and the PMOS side does the same at ff_hot, where O2P rests 0.16 V under VDD. Every lever
-that closes the gap within this topology (a higher replica gate, a wider stage-2 NMOS) costs damping or
-settling. A topology that gives each large branch its own bias, or bounds O2, is the next step, through
-a design review first.
+4. Coupling less of O2 into the large branch's gates (this attempt's search on the branch that became
+   the second cut, `scripts/sizing_search.py` with three more knobs). The held-node rule stood against
+   the deadzone: O2N rests a deadzone below the NMOS replica's gate and O2 rests at stage 2's trip point,
+   so with a coupling ratio of 0.98 O2N stays above VSS while O2 falls fully only if the trip point lies
+   below the replica's gate by more than the deadzone, and the PMOS side does the same at ff_hot. Two
+   levers were left outside the search. CAZN and CAZP set the coupling ratio, and at 2.5 to 3.5 um square
+   they take it to 0.77 to 0.86. The small branch's current over its replica's (the small devices alone
+   widened) sets the gm at rest; with the large branch off, the small branch at its parts' width gave
+   zeta 1.0 and 32 to 75 ns of linear settling, a loop too slow because the fourth cut's large branch
+   had carried most of the gm at rest. A grid of 24 settings at 4 to 6 um deadzone strings showed both:
+   at three times the small branch's current every rule but the held node passed at the screening
+   corners, and O2N then sat 37 mV below VSS at ss_cold. The coordinate search from there (8 rounds)
+   ended at a setting that passes every rule at the seven corners: CAZN 2.5 um and CAZP 3.5 um square,
+   3 um deadzone strings (0.108 and 0.107 V at tt), stage 1's NMOS at 18 /V and stage 2's at 21 /V,
+   stage 2 at 0.8125 of stage 1's current, the rail capacitors at 0.8 of their width, the VG reset at
+   1.25 of its width and the small devices three times their replicas' width. By the model its least
+   zeta is 0.79 (ss_cold, small branch weak), its slowest linear settling 20.7 ns (ff_hot), its largest
+   VDD ripple 0.194 V/V (ff_hot), O2N keeps 12 mV above VSS at ss_cold, the large branch's gm at rest is
+   at most 0.2 of the small branch's and the current estimate at ff_hot is 264.6 uA. `ringsize size`
+   writes it to design/sky130/ringamp.json. doc/ringamp.md gives the reasons as architecture, and
+   doc/design_review.rst the review of it.
+
+| corner | zeta nominal / small weak / small strong | linear settling (ns) | closest held node | VDD ripple (V/V) | current estimate (uA) |
+|---|---|---|---|---|---|
+| tt | 0.883 / 0.883 / 0.887 | 18.36 | X2, 37.9 mV | 0.076 | 215.3 |
+| ss_hot | 0.821 / 0.817 / 0.829 | 19.68 | X2, 26.1 mV | 0.082 | 186.7 |
+| ss_cold | 0.805 / 0.792 / 0.824 | 13.68 | O2N, 12.1 mV | 0.173 | 171.8 |
+| ff_hot | 0.978 / 0.984 / 0.977 | 20.67 | X2, 41.4 mV | 0.194 | 264.6 |
+| ff_cold | 0.971 / 0.975 / 0.975 | 14.14 | X2, 53.6 mV | 0.102 | 252.6 |
+| sf | 0.903 / 0.900 / 0.910 | 17.78 | X2, 29.0 mV | 0.086 | 212.5 |
+| fs | 0.861 / 0.864 / 0.862 | 19.15 | O2N, 42.1 mV | 0.077 | 218.0 |
+
+The table is the search's record of the chosen setting (`scripts/sizing_search.py --corners`), the
+loop model on the second cut's schematic template with no wiring.
