@@ -4,7 +4,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := design/sky130/ringamp.json
 NETLIST := build/netlist/sky130/ringamp.spice
 GDS := build/layout/sky130/ringamp.gds
-CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml))
+# the residue configuration runs in about 5 minutes of two cores, so it joins CI; wire resistance does not
+CONFIGS := $(sort $(wildcard signoff/*_sky130.toml signoff/*_sg13g2.toml)) signoff/ringamp_sky130_residue.toml
 SPEC := spec/ringamp.yaml
 PARTS := design/sky130/ringamp_parts.json
 SIZED := build/sizing/sky130/ringamp.json
@@ -75,7 +76,7 @@ test: all
 rc: all
 	signoff run signoff/ringamp_sky130_rc.toml
 
-# small residues after full outputs of the other sign: not in CI for its seven corners
+# small residues after full outputs of the other sign, also run by make test
 residue: all
 	signoff run signoff/ringamp_sky130_residue.toml
 

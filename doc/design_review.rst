@@ -603,3 +603,116 @@ doc/ringamp.md.
      - The three statements are rewritten to the tables, and the common-source stage's loss is put
        on its large-signal down step.
      - doc/ringamp.md against the output of ``ringsize candidates`` and ``scripts/candidate_wiring.py``
+
+Review of the smaller output-gate capacitors
+--------------------------------------------
+
+The section of doc/ringamp.md that keeps the held nodes inside the rails by coupling less (smaller CAZN
+and CAZP, a small branch of more current, 3 um deadzone strings; attempt 4 of the sizing) was read by one
+reviewer who saw only the SKY130 limits file, that document and the output stage's sizes, and who worked
+its cases with ngspice probes of a rebuilt output stage and stage 2. No netlist of the project was read,
+so the absolute margins are the rebuild's and only its shifts and ratios carry over. Attempt 5 of the
+sizing came after the review, and both attempts' signoff figures are in doc/ringamp_sky130_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - When the sampling switches open, their charge moves O2N by -11 to -50 mV and O2P by -3 to
+       +56 mV over the seven corners (-23 mV on O2N at ss_cold), more than the 12 mV that attempt 4
+       kept above VSS; the model's held-node check leaves the charge out.
+     - medium
+     - Not fixed yet: the held-node check takes the switches' charge per corner, and the pairs are
+       balanced for the level each node sits at, before the next sized cut is drawn.
+     - none yet: signoff/pending sizing:ringamp_sky130
+   * - H2
+     - A held node 100 to 200 mV past a rail loses under 1 mV of charge in 5 ns (O2N loses nothing
+       at ss_cold even 300 mV below VSS), so the rule "inside the rails" is stricter than the
+       charge it protects, and a charge-loss bound would allow a ratio near 0.9.
+     - medium
+     - None to the rule: the issue of this cut sets it, and the model's fourth cut goes 0.73 V past
+       VDD, where a junction turns on. The finding is kept for the plan of a later cut.
+     - ``ringsize loop`` held-node excursions; tests/test_sizing.py (a node just inside and just
+       past each rail)
+   * - H3
+     - The large branch sinks and sources 8 to 25 % less while slewing at the smaller ratio (down
+       step at ff_hot 120 against 149 uA in the probe), and the down step is the weak one because
+       O2 rises only 0.23 V at ff_hot.
+     - medium
+     - The sizing refuses a side whose output devices, with their gates where O2's full swing takes
+       them, carry less than a full step's charge over 8 ns, and sizes the stage-2 NMOS diode apart
+       so that O2 rises further (attempt 5). Attempt 4's bench erred 16.6 % on its down steps at tt,
+       and the model's down figure (25.8 uA) agrees with the bench's slope (17 to 25 uA).
+     - tests/test_sizing.py (slewing just inside and just past, and the worst corner in either
+       order); the settle bench of 4c58bfb
+   * - H4
+     - The 12 mV margin is smaller than the MIM's corner spread (19 mV at ss_cold between typical
+       and high), each fF of wiring from O2 to O2N (about 5.6 mV) and the switches' drain areas
+       (0.04 of ratio).
+     - medium
+     - The tables take each corner's MIM (their res and cap settings follow the limits file). The
+       wiring is left to a sizing that scores the cut's own wiring, which the next cut needs for its
+       damping as well.
+     - none yet: signoff/pending sizing:ringamp_sky130
+   * - H5
+     - The review's brief gave the small devices at 1.5 times their replicas, while doc/ringamp.md
+       said three times; at 1.5 times the large NMOS at ff_hot has 0.42 of the small branch's gm.
+     - medium
+     - The document was wrong: attempt 4 had the small devices at three times their parts' width,
+       1.5 times their replicas'; the model gives that setting at most 0.2 of the small gm, and
+       attempt 5 has them at twice their replicas'. doc/ringamp.md now gives no such ratio, and the
+       notes give each attempt's.
+     - ``ringsize size`` (large branch rule at every corner); doc/ringamp_sky130_notes.md
+   * - H6
+     - With wider small devices on the unchanged 5 um CAZNS and CAZPS, O2NS and O2PS see only 0.63
+       to 0.70 of O2's swing, and nothing states that ratio.
+     - medium
+     - The model counts it in the loop gain at every corner; ``ringsize loop`` prints every held
+       node's coupling. CAZNS and CAZPS are not yet knobs of the sizing.
+     - ``ringsize loop`` held-node table
+   * - H7
+     - The switches' charge on O2PS lowers the small branch's rest current by up to 20 % at ff_hot
+       and ff_cold, and the model's offset extremes cover only random offsets.
+     - low
+     - As H1.
+     - none yet: signoff/pending sizing:ringamp_sky130
+   * - H8
+     - The large branch stays off at rest with the switches' charge (1.3 to 1.7 uA at ff_hot), but
+       the settle bench's mean current cannot show 2 uA against 300 uA.
+     - low
+     - None: the sizing reads the large branch's gm at rest from the model at every corner.
+     - ``ringsize size`` large branch rule
+   * - H9
+     - A small branch at three times its parts' width draws about 21 uA more at rest, on top of the
+       326.1 uA the candidate drew at ff_hot.
+     - medium
+     - Confirmed by attempt 5's bench: 335.2 uA at ff_hot against the model's 264 uA. The current
+       rule must answer for the bench's mean current before the next cut.
+     - signoff run of 4c58bfb (mean_current); signoff/pending sizing:ringamp_sky130
+   * - H10
+     - The switches' charge varies by 1.9 mV (O2N) and 1.3 mV (O2P) over 30 mismatch samples.
+     - low
+     - None needed.
+     - the reviewer's probe only
+   * - H11
+     - kT/C on 18 fF is about 0.5 mV and leakage during amplify is negligible, but in power-down
+       the held charge is gone within about 1 ms at ff_hot, so a wake must auto-zero before the
+       output branches are enabled.
+     - low
+     - Not fixed: the output branches come on with EN, a delay before auto-zero samples the held
+       nodes again, so a drifted O2P can pass VDD on the first rise of O2. The wake bench judges the
+       first conversion after 10 ns, 10 us and 1 ms, and its row is open.
+     - the wake bench (wake_error), signoff/pending ringamp_sky130:spec:wake_error
+   * - H12
+     - The reviewer found no residue_error or wake_error row in the limits file, so neither was
+       scored.
+     - low
+     - Those rows are the project's own configurations (residue, and the wake bench in
+       signoff/ringamp_sky130.toml), which the reviewer did not see.
+     - signoff/ringamp_sky130_residue.toml; signoff/ringamp_sky130.toml

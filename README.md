@@ -27,7 +27,8 @@ its deadzone, the SG13G2 versions and the sizing from the tables follow in later
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
 run it after every change of a size or the layout (doc/ringamp_sky130.md gives its figures).
 `make residue` runs the residue bench (output steps below 0.4 V, each after a full output of the other
-sign) at the seven corners and is also left out of CI.
+sign) at the seven corners. Its benches took 246 s of two cores in the run on 4c58bfb, so `make test`
+runs this configuration too.
 
 ## Tools
 
@@ -92,8 +93,9 @@ the model targets the sizing must meet) and the parts it takes as given in
 `design/sky130/ringamp_parts.json` (phase logic, switches, capacitors, bias and output stage). It sizes
 stages 1 and 2 of the current-fed rails from the tables: each input device's width from its gm/ID at tt,
 the diode loads as a share of the inputs, the enable switches for 10 mV at ss_cold, the pass devices as
-equal fingers of their diode at a chosen gm/ID, the rail capacitors, the deadzone strings and the NMOS
-replica's IREF copies. For every setting of those knobs it scales the stage currents until the mean
+equal fingers of their diode at a chosen gm/ID, the rail capacitors, the deadzone strings, the NMOS
+replica's IREF copies, CAZN and CAZP, the small output devices' width over their replicas' and the
+stage-2 NMOS diode's share. For every setting of those knobs it scales the stage currents until the mean
 current estimate at ff_hot (the model's quiescent draw with every copy at its own drain voltage, plus the
 load's charge for a full step over the 25 ns window) reaches the limit, then runs the loop model and the
 auto-zero model at every corner. A setting is refused, naming the device or node, the corner and the
@@ -101,14 +103,16 @@ figure, when a shorted stage or VG does not settle a kick to 0.1 % within the 15
 stack has no headroom over its knee, zeta falls below 0.7 at a corner or with the small branch 3 sigma
 off its replica, the linear settling takes longer than 25 ns, a held gate node leaves the rails or turns
 its switch on at its driver's full swing, the VOUT ripple for a sine on VDD exceeds the fourth cut's
-supply figure (0.261 V/V), or the current estimate exceeds 270 uA. Of the settings left it takes the one
+supply figure (0.261 V/V), a large output device conducts at rest with more than 0.2 of the small one's
+gm, either side's output devices carry less than a full step's charge over 8 ns with their gates where
+O2's full swing takes them, or the current estimate exceeds 270 uA. Of the settings left it takes the one
 that settles fastest and writes `design/sky130/ringamp.json` with the loop model's predictions per
 corner; when every setting is refused it writes nothing and prints the closest one's refusals.
 `make sizing` compares the committed design file with what the tool writes, and `make design` copies it.
-Today every setting given to it is refused, because the deadzone that keeps the large output branches off
-at rest leaves O2N or O2P outside the rails when O2 swings fully (signoff/pending, sizing:ringamp_sky130),
-so `design/sky130/ringamp.json` is still the fourth cut's hand sizing and neither target runs in
-`make test`. `scripts/sizing_search.py` searches the knobs for the least margin over every rule.
+The setting the tool writes today meets every rule of the model but not the settle bench on its
+extraction (doc/ringamp_sky130_notes.md, "Sizing the second cut"), so `design/sky130/ringamp.json` is
+still the fourth cut's hand sizing and neither target runs in `make test`.
+`scripts/sizing_search.py` searches the knobs for the least margin over every rule.
 
 ## The ring amplifier
 

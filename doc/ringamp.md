@@ -223,30 +223,37 @@ every held node inside the rails with its switch off; the sizing refuses a desig
 model puts O2P of the fourth cut 0.73 V above VDD at tt, past a junction's turn-on, so a held-charge
 limit in place of the rails would not spare this cut.
 
-On SKY130 the second cut couples less. A held node moves by its coupling ratio, its auto-zero
+On SKY130 the sizing can also couple less. A held node moves by its coupling ratio, its auto-zero
 capacitor over all the capacitance on it, times O2's swing. With the fourth cut's 9 um CAZN and CAZP the
-ratio is 0.98 and every deadzone long enough to keep the large branch off at rest (its gm at most 0.2
+ratio is 0.98, and every deadzone long enough to keep the large branch off at rest (its gm at most 0.2
 of the small branch's, `spec/ringamp.yaml`) takes O2N below VSS at ss_cold or O2P above VDD at ff_hot.
-The sizing therefore also sizes CAZN and CAZP (squares of 2 to 9 um) and the small branch's current over
-its replica's (`ringsize size` knobs couple_n, couple_p and small_i). A small branch that carries more
-current lets the deadzone be shorter for the same ratio of large to small gm, and gives the loop the gm
-at rest that the large branch gave the fourth cut; the smaller capacitors take the ratio down to about
-0.8. The setting that `ringsize size` writes (doc/ringamp_sky130_notes.md, "Sizing the second cut") has
-CAZN 2.5 um and CAZP 3.5 um square, 3 um deadzone strings and the small devices three times their
-replicas' width; by the model O2N keeps 12 mV above VSS at ss_cold and O2P 0.19 V below VDD at ff_hot.
-O2 itself is not bounded, so nothing in the loop conducts only when O2 swings far.
+So `ringsize size` also sizes CAZN and CAZP (squares of 2 to 9 um), the small devices' width over their
+replicas' and the stage-2 NMOS diode's share of the diode load. Smaller capacitors take the ratio to
+about 0.8. A small branch that carries more current gives the loop the gm at rest that the fourth cut's
+large branch gave it, and lets the deadzone be shorter for the same ratio of large to small gm. A weaker
+stage-2 NMOS diode lets O2 rise far enough for the large NMOS to slew, which the sizing now checks
+(each side's output devices, with their gates where O2's full swing takes them, must carry a full step's
+charge within 8 ns). The setting found that way (doc/ringamp_sky130_notes.md, "Sizing the second cut",
+attempt 5) meets every rule of the model at the seven corners and misses settle_error on its extraction
+at every corner (0.106 to 0.767 %), mean_current (335 uA at ff_hot) and settle_step. Its steps slew
+within about 12 ns and then overshoot by 26 to 30 mV and ring back slowly, and on its schematic it errs
+0.162 % at ss_hot, so most of the loss is the wiring, which the model did not score. O2 itself is not
+bounded, so nothing in the loop conducts only when O2 swings far.
 
-Coupling less has costs that the model does not score, and the second cut's runs judge them. The large
-branch sees 0.77 to 0.86 of O2's swing, so it sinks and sources less while slewing; the settle and
-residue benches at ff_hot and ss_cold show whether the step still settles. The switches that sample VBN
-and VBP now put their charge on about 18 and 32 fF (CAZN and CAZP are 14.0 and 26.6 fF by the
-tables at tt) instead of about 170 fF, so the large branch's deadzone
-moves by the charge the transmission gates leave uncancelled; the large branch's rest current at every
-corner, from the settle bench's mean current, shows it. The small branch's three-fold current adds to
-the quiescent draw, which the sizing counts, at each corner's operating point, against 270 uA at ff_hot.
-On SG13G2 the review found bounding O2 or raising O2N's rest costly at ff_hot (a 41 ns up step, or 58
-uA of rest current in the output NMOS); the SG13G2 cut sizes its sampling switches for the leakage at
-ff_hot, scores the smaller coupling as SKY130 does, and settles this with its own runs.
+The review of this section (doc/design_review.rst, H1 to H12) found what the model leaves out of the
+held nodes. When the sampling switches open, their charge moves O2N by -11 to -50 mV and O2P by -3 to
++56 mV over the corners in the reviewer's probe, more than the 12 mV that the setting of attempt 4 kept
+at ss_cold, and at about 18 fF the MIM's corner spread and each fF of wiring move the ratio by as much.
+It also found that a node 100 to 200 mV past a rail loses under 1 mV of charge in 5 ns, so the rails rule
+is stricter than the charge it protects. The rule is the one this cut's issue sets, so it stays.
+
+What the next SKY130 cut must win is therefore the settle bench on its own extraction: the sizing scores
+the loop with an estimate of the cut's wiring (the fourth cut's extraction halved its stage poles), the
+held nodes with the switches' charge, and the current against the bench's mean current, which in attempt 5
+read 27 % above the model's estimate (335 against 264 uA at ff_hot). On SG13G2 the review of the first version found bounding O2 or
+raising O2N's rest costly at ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS); the
+SG13G2 cut sizes its sampling switches for the leakage at ff_hot, scores the smaller coupling as SKY130
+does, and settles this with its own runs.
 
 The copies of IREF on SG13G2 read 1.03 to 1.19 of their multiple in every candidate, because the NMOS
 copies of the reference sit at a larger VDS than their diode. Length alone does not cure it (1.10 at

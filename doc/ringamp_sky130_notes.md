@@ -484,8 +484,9 @@ X1 and VG; `offset_probe.py --netlist` on its extraction checks that.
 
 `ringsize size --kit sky130 ringamp` sizes the current-fed rails with the stage-2 diode of doc/ringamp.md
 from spec/ringamp.yaml and the tables, and refuses any setting that breaks one of its rules (README,
-"Sizing"). It refused every setting of the first three attempts, and the fourth found one it writes, the
-second cut. The attempts, each scored by the loop model alone:
+"Sizing"). It refused every setting of the first three attempts. The fourth and fifth found settings it
+writes, and neither meets the settle bench on its extraction, so design/sky130/ringamp.json keeps the
+fourth cut's hand sizes. The attempts, each scored by the loop model and the last two also by signoff:
 
 1. Stage widths from gm/ID (NMOS 15 and 18 /V, PMOS 9 and 12 /V) with the fourth cut's deadzone strings
    and a stage-2 diode of 0.15 to 0.5 of the inputs (a grid run on the working tree that became
@@ -509,37 +510,73 @@ second cut. The attempts, each scored by the loop model alone:
    The architecture keeps the large branch off at rest, so the sizing now refuses that too
    (`ringsize size` on 2519e51), and the setting is refused.
 
-4. Coupling less of O2 into the large branch's gates (this attempt's search on the branch that became
-   the second cut, `scripts/sizing_search.py` with three more knobs). The held-node rule stood against
-   the deadzone: O2N rests a deadzone below the NMOS replica's gate and O2 rests at stage 2's trip point,
-   so with a coupling ratio of 0.98 O2N stays above VSS while O2 falls fully only if the trip point lies
-   below the replica's gate by more than the deadzone, and the PMOS side does the same at ff_hot. Two
-   levers were left outside the search. CAZN and CAZP set the coupling ratio, and at 2.5 to 3.5 um square
-   they take it to 0.77 to 0.86. The small branch's current over its replica's (the small devices alone
-   widened) sets the gm at rest; with the large branch off, the small branch at its parts' width gave
-   zeta 1.0 and 32 to 75 ns of linear settling, a loop too slow because the fourth cut's large branch
-   had carried most of the gm at rest. A grid of 24 settings at 4 to 6 um deadzone strings showed both:
-   at three times the small branch's current every rule but the held node passed at the screening
-   corners, and O2N then sat 37 mV below VSS at ss_cold. The coordinate search from there (8 rounds)
-   ended at a setting that passes every rule at the seven corners: CAZN 2.5 um and CAZP 3.5 um square,
-   3 um deadzone strings (0.108 and 0.107 V at tt), stage 1's NMOS at 18 /V and stage 2's at 21 /V,
-   stage 2 at 0.8125 of stage 1's current, the rail capacitors at 0.8 of their width, the VG reset at
-   1.25 of its width and the small devices three times their replicas' width. By the model its least
-   zeta is 0.79 (ss_cold, small branch weak), its slowest linear settling 20.7 ns (ff_hot), its largest
-   VDD ripple 0.194 V/V (ff_hot), O2N keeps 12 mV above VSS at ss_cold, the large branch's gm at rest is
-   at most 0.2 of the small branch's and the current estimate at ff_hot is 264.6 uA. `ringsize size`
-   writes it to design/sky130/ringamp.json. doc/ringamp.md gives the reasons as architecture, and
-   doc/design_review.rst the review of it.
+4. Coupling less of O2 into the large branch's gates (`scripts/sizing_search.py` with two more kinds of
+   knob, on the branch merged as 4c58bfb). The held-node rule stood against the deadzone: O2N rests a
+   deadzone below the NMOS replica's gate and O2 rests at stage 2's trip point, so with a coupling ratio
+   of 0.98 O2N stays above VSS while O2 falls fully only if the trip point lies below the replica's gate
+   by more than the deadzone, and the PMOS side does the same at ff_hot. Two levers had been left out.
+   CAZN and CAZP set the coupling ratio, and at 2 to 3.5 um square they take it to 0.77 to 0.86. The
+   small devices' width over their parts' width, with the replicas unchanged, sets the small branch's
+   current and so the gm at rest. With the large branch off and the small branch at its parts' width the
+   loop had zeta 1.0 and 32 to 75 ns of linear settling, because the fourth cut's large branch had carried
+   most of the gm at rest. At three times the parts' width (1.5 times the replicas') a search from the
+   setting of attempt 3 found one that passed every rule then in force at the seven corners (CAZN 2.5 um,
+   CAZP 3.5 um, 3 um strings): least zeta 0.79, slowest linear settling 20.7 ns, O2N 12 mV above VSS at
+   ss_cold. Its settle bench on the extraction (first run, cut short once the figures were read) erred
+   up to 16.6 % on every down step at tt: the output fell at 12 to 20 mV/ns and was still 0.1 V from its
+   line at 38 ns. O2 rises only about 0.13 V above its rest, because the stage-2 NMOS diode takes the
+   stage current, so O2N reaches 0.62 V at tt and the large NMOS barely conducts. The model gives the
+   same: with MNL and MNS at the top of O2N and O2NS and the output 0.4 V below VCM, the down side
+   carries 25.8 uA at tt and 24.1 uA at ss_cold, and the bench's down slope over about 1.25 pF is 17 to
+   25 uA. The sizing now refuses a side that carries less than the charge of a full step over 8 ns
+   (`spec/ringamp.yaml`, slew_ns; about 60 uA).
+5. The stage-2 NMOS diode as a knob of its own (load2_n, its share of the diode load), so that O2 rises
+   further. The search from attempt 4 with the slew rule ended, after five rounds, at a setting that
+   passes every rule at the seven corners: stage 1's NMOS at 18 /V and PMOS at 7 /V, stage 2's NMOS at
+   21 /V and PMOS at 6 /V, stage-2 diodes at 0.12 of the inputs with the NMOS one at 0.3 of that, stage 2
+   at 0.8125 of stage 1's current, pass devices at 16 /V, rail capacitors at 0.9 of their width, the VG
+   reset at 1.5 of its width, CAZN 2 um and CAZP 3.5 um square, deadzone strings of 3 and 5 um (0.108
+   and 0.179 V at tt), and the small devices twice their replicas' width. Its model figures:
 
-| corner | zeta nominal / small weak / small strong | linear settling (ns) | closest held node | VDD ripple (V/V) | current estimate (uA) |
-|---|---|---|---|---|---|
-| tt | 0.883 / 0.883 / 0.887 | 18.36 | X2, 37.9 mV | 0.076 | 215.3 |
-| ss_hot | 0.821 / 0.817 / 0.829 | 19.68 | X2, 26.1 mV | 0.082 | 186.7 |
-| ss_cold | 0.805 / 0.792 / 0.824 | 13.68 | O2N, 12.1 mV | 0.173 | 171.8 |
-| ff_hot | 0.978 / 0.984 / 0.977 | 20.67 | X2, 41.4 mV | 0.194 | 264.6 |
-| ff_cold | 0.971 / 0.975 / 0.975 | 14.14 | X2, 53.6 mV | 0.102 | 252.6 |
-| sf | 0.903 / 0.900 / 0.910 | 17.78 | X2, 29.0 mV | 0.086 | 212.5 |
-| fs | 0.861 / 0.864 / 0.862 | 19.15 | O2N, 42.1 mV | 0.077 | 218.0 |
+| corner | zeta nominal / small weak / small strong | linear settling (ns) | closest held node | VDD ripple (V/V) | current estimate (uA) | down / up slew (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.844 / 0.805 / 0.893 | 12.75 | X2, 43.1 mV | 0.143 | 214.3 | 71.6 / 143.2 |
+| ss_hot | 0.778 / 0.759 / 0.738 | 17.44 | X2, 31.7 mV | 0.143 | 186.5 | 71.4 / 125.2 |
+| ss_cold | 0.998 / 0.774 / 0.997 | 9.01 | X2, 44.8 mV | 0.161 | 172.0 | 69.9 / 226.0 |
+| ff_hot | 0.843 / 0.832 / 0.856 | 16.79 | O2P, 6.0 mV | 0.231 | 264.2 | 78.9 / 109.8 |
+| ff_cold | 0.875 / 0.847 / 0.911 | 12.41 | X2, 58.4 mV | 0.160 | 250.5 | 76.4 / 175.5 |
+| sf | 0.873 / 0.829 / 0.937 | 13.48 | X2, 34.0 mV | 0.167 | 211.5 | 67.8 / 137.1 |
+| fs | 0.808 / 0.776 / 0.844 | 16.47 | O2P, 12.0 mV | 0.123 | 217.2 | 74.6 / 143.2 |
 
-The table is the search's record of the chosen setting (`scripts/sizing_search.py --corners`), the
-loop model on the second cut's schematic template with no wiring.
+   `ringsize size` writes this setting (4c58bfb), and the second cut's template and layout follow it
+   with the scripts alone. DRC and LVS are clean after one change to the router, which lands a spine on a
+   pin's via3 when the two would be closer than the via3 spacing. `signoff run` on the three
+   configurations of 4c58bfb, the extraction with coupling capacitance:
+
+| row | fourth cut (f417cad) | attempt 5 (4c58bfb) |
+|---|---|---|
+| settle_error, worst corner | 0.090 % (ss_cold) | 0.767 % (ss_hot); tt 0.214, ss_cold 0.119, ff_hot 0.209, ff_cold 0.106, sf 0.163, fs 0.297 |
+| settle_error, wire resistance | 0.198 % (ss_cold) | 0.738 % (ss_hot) |
+| residue_error | 0.126 % (ss_hot) | 0.771 % (ss_hot) |
+| settle_yield | 0.875 | 0 |
+| mean_current | 289.3 uA (ff_hot) | 335.2 uA (ff_hot) |
+| settle_step | met | 0.363 V (ff_hot) |
+| wake_error | 1.73 % | 2.51 % |
+| supply_rejection (stretch) | 0.261 V/V | 0.455 V/V |
+
+   Every step now slews within about 12 ns, but it overshoots by 26 to 30 mV at ss_hot and rings back
+   slowly (the down step at 0.379 V 16 ns after the edge against a line of 0.405 V). On the schematic
+   the same design errs 0.162 % at ss_hot (`scripts/candidate_settle.py`), so the wiring costs most of it,
+   as it did on the fourth cut, whose extraction the model puts at half the schematic's stage poles.
+   Three variations run on the schematic at ss_hot made it worse: the fourth cut's 5 and 7 um strings
+   0.238 %, the large devices at half width 0.222 %, the small devices at their replicas' width
+   1.055 %. The mean current is 335 uA where the model estimates 264 uA: the model reads the stage
+   currents 10 to 13 % low (misses:ringamp_sky130:loop_stage_currents), and it counts neither the
+   doubled small branch's share that the charge of the switches moves (review H7, H9) nor the output
+   branches' current while they slew.
+
+Two things hold the second cut now. The sizing scores the loop on the template without wiring, and the
+fourth cut's extraction showed that the wiring halves the stage poles; the sizing must score it with an
+estimate of the second cut's own wiring (`scripts/candidate_wiring.py` does that with the fourth cut's).
+And the current rule must answer for the bench's mean current, not the model's quiescent draw. The
+design file stays the fourth cut's until a sized setting meets the settle bench on its extraction.
