@@ -12,12 +12,15 @@ import yaml
 
 from . import kits
 from .lookup import MosTable, PassiveTable, TableError
-from .ringamp import AS_BUILT, ModelError, analyse, figures, ringamp_corners
+from .circuit import Capacitor
+from .ringamp import AS_BUILT, ModelError, analyse, build, figures, ringamp_corners
 
 GENERATOR = "ringsize size --kit {kit} ringamp"
 # the second cut's template: the current-fed rails with a stage-2 diode
 TEMPLATE = "netlist/{kit}/ringamp.spice"
 PARTS = "design/{kit}/ringamp_parts.json"
+# the wiring of an earlier cut's extraction, added to the template's nets (scripts/wiring_estimate.py)
+WIRING = "design/{kit}/ringamp_wiring.json"
 
 # the corner the widths are read at, and the grid every finger is drawn on
 SIZING_CORNER = "tt"
@@ -34,18 +37,18 @@ ENABLE_DROP = 0.01
 # what the search tries, in this order; the first of equals wins
 CHOICES = {
     "gm_id_n1": (18.0,),
-    "gm_id_n2": (21.0,),
-    "gm_id_p": (7.0,),
+    "gm_id_n2": (20.0,),
+    "gm_id_p": (7.5,),
     "load1": (0.2,),
-    "load2": (0.12,),
-    "split": (0.8125,),
+    "load2": (0.14,),
+    "split": (0.875,),
     "gm_id_pass": (16.0,),
     "deadzone_n": (3.0,),
     "deadzone_p": (5.0,),
-    "rail": (0.9,),
+    "rail": (0.95,),
     "replica": (2,),
     "small_n": (0.75,),
-    "small_p": (1.0,),
+    "small_p": (2.0,),
     "gm_id_p2": (6.0,),
     "reset": (1.5,),
     "couple_n": (2.0,),
@@ -275,12 +278,33 @@ def design(parts, knobs, widths, iref, multiple=16.0):
 
 # model
 
-def evaluate(kit, parts, knobs, widths, iref, root, tables, known, corners, extremes=True):
+def read_wiring(root, kit_name):
+    """The wiring estimate as (net, net, farads); a missing or garbled file is an error."""
+    path = pathlib.Path(root) / WIRING.format(kit=kit_name)
+    try:
+        entries = json.loads(path.read_text())["wires"]
+        wires = [(str(a).upper(), str(b).upper(), float(value) * 1e-15) for a, b, value in entries]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: no wiring estimate ({error})") from None
+    if not wires or any(not value > 0 for _, _, value in wires):
+        raise SizingError(f"{path}: the wiring estimate holds no positive capacitance")
+    return wires
+
+
+def wiring_on(text, found, kit, corner, tables, wires):
+    """The estimate's capacitors whose two nets the template has."""
+    nets = set(build(text, found, kit, corner, tables).nodes())
+    return [Capacitor(f"CW_{a}_{b}", a, b, value) for a, b, value in wires if a in nets and b in nets]
+
+
+def evaluate(kit, parts, knobs, widths, iref, root, tables, known, corners, extremes=True, wires=()):
     found = design(parts, knobs, widths, iref)
     text = (pathlib.Path(root) / TEMPLATE.format(kit=kit.name)).read_text()
     results = {}
+    extra = wiring_on(text, found, kit, corners[0], tables, wires) if wires else ()
     for corner in corners:
-        results[corner] = analyse(text, found, kit, corner, known[corner], tables, AS_BUILT, extremes=extremes)
+        results[corner] = analyse(text, found, kit, corner, known[corner], tables, AS_BUILT, extremes=extremes,
+                                  extra=extra)
     return found, results
 
 
@@ -447,14 +471,14 @@ def refusals(corners, spec):
 
 # search
 
-def budget(kit, parts, knobs, widths, iref, root, tables, known, spec, steps=8):
+def budget(kit, parts, knobs, widths, iref, root, tables, known, spec, steps=8, wires=()):
     """The largest scale on the stage currents whose current estimate stays within the limit."""
     corner = spec["current"]["corner"]
     limit = spec["current"]["limit_ua"] * 1e-6
 
     def draw(scale):
         _, results = evaluate(kit, parts, Knobs(**{**knobs.__dict__, "scale": scale}), widths, iref, root, tables,
-                              known, [corner], extremes=False)
+                              known, [corner], extremes=False, wires=wires)
         return current_estimate(results[corner], spec)
     low, high = 0.3, 3.0
     if draw(low) > limit:
@@ -478,13 +502,14 @@ def attempt(kit_name, parts, knobs, root, tables, spec):
     fraction = spec["amplifier"]["settle_error_pct"] / 100.0
     widths = Widths(kit, tables, spec["supplies"][kit.name]["min"])
     try:
-        scale = budget(kit, parts, knobs, widths, iref, root, tables, known, spec)
+        wires = read_wiring(root, kit.name)
+        scale = budget(kit, parts, knobs, widths, iref, root, tables, known, spec, wires=wires)
         knobs = Knobs(**{**knobs.__dict__, "scale": scale})
         text = (pathlib.Path(root) / TEMPLATE.format(kit=kit.name)).read_text()
         results, figures_of = {}, {}
         screen = [corner for corner in SCREEN if corner in corners]
         for group in (screen, [corner for corner in corners if corner not in screen]):
-            found, solved = evaluate(kit, parts, knobs, widths, iref, root, tables, known, group)
+            found, solved = evaluate(kit, parts, knobs, widths, iref, root, tables, known, group, wires=wires)
             results.update(solved)
             for corner in group:
                 settling = corner_time_constants(text, found, kit, corner, known[corner], tables)

@@ -220,16 +220,35 @@ def test_a_refused_setting_writes_nothing_and_names_the_device_and_corner(tmp_pa
     assert not out.exists()
 
 
-def test_the_sizing_writes_its_setting_with_the_predictions(tmp_path):
+# attempt 5: passes every rule on the template without wiring
+ATTEMPT_5 = {"gm_id_n1": 18.0, "gm_id_n2": 21.0, "gm_id_p": 7.0, "load1": 0.2, "load2": 0.12, "split": 0.8125,
+             "gm_id_pass": 16.0, "deadzone_n": 3.0, "deadzone_p": 5.0, "rail": 0.9, "replica": 2, "small_n": 0.75,
+             "small_p": 1.0, "gm_id_p2": 6.0, "reset": 1.5, "couple_n": 2.0, "couple_p": 3.5, "small_i": 4.0,
+             "load2_n": 0.3}
+
+
+def test_a_setting_that_passes_is_written_with_its_predictions(tmp_path, monkeypatch):
+    # without the wiring estimate attempt 5 passes, which takes the path that writes the design file
     need_tables()
+    monkeypatch.setattr(sizing, "CHOICES", {name: (value,) for name, value in ATTEMPT_5.items()})
+    monkeypatch.setattr(sizing, "read_wiring", lambda root, kit_name: ())
     out = tmp_path / "ringamp.json"
     assert size_into(out) == 0
     written = json.loads(out.read_text())
     assert list(written)[0] == "generator" and written["generator"].startswith("ringsize size --kit sky130 ringamp")
-    assert written["knobs"] == {**{name: values[0] for name, values in sizing.CHOICES.items()},
-                                "scale": written["knobs"]["scale"]}
+    assert written["knobs"] == {**ATTEMPT_5, "scale": written["knobs"]["scale"]}
     corners = ringamp_corners(ROOT, "sky130", kits.corners(ROOT, "sky130"))
     assert sorted(written["predictions"]) == sorted(corners)
+
+
+def test_with_the_wiring_estimate_attempt_5_is_refused_for_its_damping(tmp_path, monkeypatch, capsys):
+    need_tables()
+    monkeypatch.setattr(sizing, "CHOICES", {name: (value,) for name, value in ATTEMPT_5.items()})
+    out = tmp_path / "ringamp.json"
+    assert size_into(out) == 1
+    message = capsys.readouterr().err
+    assert "zeta 0.549 at ss_cold (small branch more)" in message
+    assert not out.exists()
 
 
 @pytest.mark.xfail(strict=True, reason="signoff/pending misses:ringamp_sky130:sized_design_file: the fourth cut "
@@ -257,3 +276,27 @@ def test_the_coupling_and_small_branch_knobs_size_only_their_parts():
         assert found["mos"][name]["L"] == base["mos"][name]["L"]
     for name in ("MNR", "MPR", "MNL", "MPL"):
         assert found["mos"][name] == base["mos"][name]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no wiring estimate"),
+    ("{not json", "no wiring estimate"),
+    ('{"wires": [["O2", "O2N"]]}', "no wiring estimate"),
+    ('{"wires": []}', "no positive capacitance"),
+    ('{"wires": [["O2", "O2N", 0.0]]}', "no positive capacitance"),
+])
+def test_a_missing_or_garbled_wiring_estimate_fails(tmp_path, text, message):
+    path = tmp_path / sizing.WIRING.format(kit="sky130")
+    path.parent.mkdir(parents=True)
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_wiring(tmp_path, "sky130")
+
+
+def test_the_wiring_estimate_is_read_in_farads_on_upper_case_nets(tmp_path):
+    path = tmp_path / sizing.WIRING.format(kit="sky130")
+    path.parent.mkdir(parents=True)
+    path.write_text('{"wires": [["o2", "O2N", 1.5], ["VG", "VSS", 0.25]]}')
+    assert sizing.read_wiring(tmp_path, "sky130") == [("O2", "O2N", pytest.approx(1.5e-15)),
+                                                      ("VG", "VSS", pytest.approx(0.25e-15))]

@@ -98,7 +98,9 @@ replica's IREF copies, CAZN and CAZP, the small output devices' width over their
 stage-2 NMOS diode's share. For every setting of those knobs it scales the stage currents until the mean
 current estimate at ff_hot (the model's quiescent draw with every copy at its own drain voltage, plus the
 load's charge for a full step over the 25 ns window) reaches the limit, then runs the loop model and the
-auto-zero model at every corner. A setting is refused, naming the device or node, the corner and the
+auto-zero model at every corner, with the wiring capacitance of an earlier cut's extraction
+(`design/sky130/ringamp_wiring.json`, written by `scripts/wiring_estimate.py`) added to the nets the
+template has. A setting is refused, naming the device or node, the corner and the
 figure, when a shorted stage or VG does not settle a kick to 0.1 % within the 15 ns auto-zero, a stage
 stack has no headroom over its knee, zeta falls below 0.7 at a corner or with the small branch 3 sigma
 off its replica, the linear settling takes longer than 25 ns, a held gate node leaves the rails or turns
@@ -109,9 +111,11 @@ O2's full swing takes them, or the current estimate exceeds 270 uA. Of the setti
 that settles fastest and writes `design/sky130/ringamp.json` with the loop model's predictions per
 corner; when every setting is refused it writes nothing and prints the closest one's refusals.
 `make sizing` compares the committed design file with what the tool writes, and `make design` copies it.
-The setting the tool writes today meets every rule of the model but not the settle bench on its
-extraction (doc/ringamp_sky130_notes.md, "Sizing the second cut"), so `design/sky130/ringamp.json` is
-still the fourth cut's hand sizing and neither target runs in `make test`.
+Today it refuses every setting it is given: with the wiring the closest one falls short of the damping
+and the linear settling at ss_cold and ss_hot, and the setting it wrote before the wiring was counted
+missed the settle bench on its extraction (doc/ringamp_sky130_notes.md, "Sizing the second cut"). So
+`design/sky130/ringamp.json` is still the fourth cut's hand sizing and neither target runs in
+`make test`.
 `scripts/sizing_search.py` searches the knobs for the least margin over every rule.
 
 ## The ring amplifier

@@ -247,10 +247,12 @@ at ss_cold, and at about 18 fF the MIM's corner spread and each fF of wiring mov
 It also found that a node 100 to 200 mV past a rail loses under 1 mV of charge in 5 ns, so the rails rule
 is stricter than the charge it protects. The rule is the one this cut's issue sets, so it stays.
 
-What the next SKY130 cut must win is therefore the settle bench on its own extraction: the sizing scores
-the loop with an estimate of the cut's wiring (the fourth cut's extraction halved its stage poles), the
-held nodes with the switches' charge, and the current against the bench's mean current, which in attempt 5
-read 27 % above the model's estimate (335 against 264 uA at ff_hot). On SG13G2 the review of the first version found bounding O2 or
+What the next SKY130 cut must win is therefore the settle bench on its own extraction. The sizing now
+scores the loop with the wiring of attempt 5's extraction, 33 to 44 fF on each stage node, and with it
+no setting tried keeps zeta 0.7 at 270 uA (attempt 6: 0.647 at ss_cold at best). The bench's mean current
+read 27 % above the model's estimate in attempt 5 (335 against 264 uA at ff_hot), so there is no current
+to add. The next cut needs less wiring on O1, O2, X1 and X2, the held nodes checked with the switches'
+charge, and a current rule that answers for the bench. On SG13G2 the review of the first version found bounding O2 or
 raising O2N's rest costly at ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS); the
 SG13G2 cut sizes its sampling switches for the leakage at ff_hot, scores the smaller coupling as SKY130
 does, and settles this with its own runs.

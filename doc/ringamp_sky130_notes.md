@@ -485,8 +485,10 @@ X1 and VG; `offset_probe.py --netlist` on its extraction checks that.
 `ringsize size --kit sky130 ringamp` sizes the current-fed rails with the stage-2 diode of doc/ringamp.md
 from spec/ringamp.yaml and the tables, and refuses any setting that breaks one of its rules (README,
 "Sizing"). It refused every setting of the first three attempts. The fourth and fifth found settings it
-writes, and neither meets the settle bench on its extraction, so design/sky130/ringamp.json keeps the
-fourth cut's hand sizes. The attempts, each scored by the loop model and the last two also by signoff:
+wrote, and neither met the settle bench on its extraction. Since the sixth it scores the loop with the
+wiring of the fifth's extraction and refuses every setting again, so design/sky130/ringamp.json keeps the
+fourth cut's hand sizes. The attempts, each scored by the loop model and the fourth and fifth also by
+signoff:
 
 1. Stage widths from gm/ID (NMOS 15 and 18 /V, PMOS 9 and 12 /V) with the fourth cut's deadzone strings
    and a stage-2 diode of 0.15 to 0.5 of the inputs (a grid run on the working tree that became
@@ -575,8 +577,21 @@ fourth cut's hand sizes. The attempts, each scored by the loop model and the las
    doubled small branch's share that the charge of the switches moves (review H7, H9) nor the output
    branches' current while they slew.
 
-Two things hold the second cut now. The sizing scores the loop on the template without wiring, and the
-fourth cut's extraction showed that the wiring halves the stage poles; the sizing must score it with an
-estimate of the second cut's own wiring (`scripts/candidate_wiring.py` does that with the fourth cut's).
-And the current rule must answer for the bench's mean current, not the model's quiescent draw. The
-design file stays the fourth cut's until a sized setting meets the settle bench on its extraction.
+6. The loop scored with the wiring of attempt 5's extraction. `ringsize loop --netlist` on that
+   extraction gives least zeta 0.549 (ss_cold, small branch strong) and slowest linear settling 24.0 ns
+   (ss_hot), against 0.738 and 17.4 ns on the template, and its VDD ripple rises from 0.12 to 0.23 V/V to
+   0.27 to 0.39 V/V. The wiring sits where it did on the fourth cut: 33 to 44 fF on each of O1, O2, X1
+   and X2, 118 fF on VG and 55 to 57 fF on each rail. `scripts/wiring_estimate.py` writes the 575
+   wiring capacitors of that extraction to design/sky130/ringamp_wiring.json, and `ringsize size` adds
+   every one whose two nets the template has, so the sizing reads attempt 5 as the extraction does (zeta
+   0.549 at ss_cold). The search from attempt 5 with the wiring (8 rounds, 242 settings) found no setting
+   without a refusal. The closest, now the sizing's choice, more current in stage 2 (0.875 of stage 1's),
+   a stronger stage-2 diode and a PMOS small branch twice as wide and long, is refused for zeta 0.647 at ss_cold (small
+   branch strong), 26.9 ns of linear settling at ss_hot and 0.278 V/V of VDD ripple at ss_cold.
+
+What holds the second cut now is the wiring against the current. At 270 uA by the model the stages cannot
+drive 33 to 44 fF of wiring on each stage node and keep zeta 0.7, and the bench's mean current reads 27 %
+above the model's estimate, so there is no current to add. The next cut needs a layout with less wiring
+on O1, O2, X1 and X2 (the stage nodes' wiring is as large as their devices), and a current rule that
+answers for the bench's mean current. The design file stays the fourth cut's until a sized setting meets
+the settle bench on its extraction.
