@@ -11,15 +11,9 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from ringsize import circuit, kits, ringamp  # noqa: E402
-
-
-def wires_of(block):
-    found = [element for element in block.elements
-             if isinstance(element, circuit.Capacitor) and element.name.startswith("CW_")]
-    if not found:
-        raise SystemExit("wiring_estimate: the extracted netlist gives no wiring capacitance")
-    return found
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from candidate_wiring import wiring_of  # noqa: E402
+from ringsize import kits, ringamp  # noqa: E402
 
 
 def main(argv=None):
@@ -37,7 +31,7 @@ def main(argv=None):
     template = (pathlib.Path(args.root) / design.get("template", "netlist/sky130/ringamp.spice")).read_text()
     extracted = pathlib.Path(args.netlist).read_text()
     block = ringamp.build(template, design, kit, args.corner, args.tables, extracted)
-    wires = sorted(wires_of(block), key=lambda wire: (wire.a, wire.b))
+    wires = sorted(wiring_of(block), key=lambda wire: (wire.a, wire.b))
     found = {
         "generator": f"scripts/wiring_estimate.py at {args.corner}; regenerate, do not edit",
         "source": args.source,
