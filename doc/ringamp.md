@@ -217,45 +217,32 @@ ss_cold; the review's probe put it at 0.2 to 0.4 V for 4 to 1 um per 20 uA. No S
 exists yet.
 
 **Both kits: the held nodes inside the rails.** No candidate keeps O2P, O2N, O2PS and O2NS inside the
-rails at O2's full swing. Each cut keeps them inside, by bounding O2's swing, by moving the output gates'
-rest levels away from the rails or by coupling less of O2's swing into them, until `ringsize loop` shows
-every held node inside the rails with its switch off; the sizing refuses a design where it does not. The
-model puts O2P of the fourth cut 0.73 V above VDD at tt, past a junction's turn-on, so a held-charge
-limit in place of the rails would not spare this cut.
+rails at O2's full swing (O2P of the fourth cut goes 0.73 V above VDD at tt). Each cut bounds O2's swing,
+moves the output gates' rest levels away from the rails or couples less of O2's swing into them, and the
+sizing refuses a design whose held node leaves the rails or turns its switch on.
 
-On SKY130 the sizing can also couple less. A held node moves by its coupling ratio, its auto-zero
-capacitor over all the capacitance on it, times O2's swing. With the fourth cut's 9 um CAZN and CAZP the
-ratio is 0.98, and every deadzone long enough to keep the large branch off at rest (its gm at most 0.2
-of the small branch's, `spec/ringamp.yaml`) takes O2N below VSS at ss_cold or O2P above VDD at ff_hot.
-So `ringsize size` also sizes CAZN and CAZP (squares of 2 to 9 um), the small devices' width over their
-replicas' and the stage-2 NMOS diode's share of the diode load. Smaller capacitors take the ratio to
-about 0.8. A small branch that carries more current gives the loop the gm at rest that the fourth cut's
-large branch gave it, and lets the deadzone be shorter for the same ratio of large to small gm. A weaker
-stage-2 NMOS diode lets O2 rise far enough for the large NMOS to slew, which the sizing now checks
-(each side's output devices, with their gates where O2's full swing takes them, must carry a full step's
-charge within 8 ns). The setting found that way (doc/ringamp_sky130_notes.md, "Sizing the second cut",
-attempt 5) meets every rule of the model at the seven corners and misses settle_error on its extraction
-at every corner (0.106 to 0.767 %), mean_current (335 uA at ff_hot) and settle_step. Its steps slew
-within about 12 ns and then overshoot by 26 to 30 mV and ring back slowly, and on its schematic it errs
-0.162 % at ss_hot, so most of the loss is the wiring, which the model did not score. O2 itself is not
-bounded, so nothing in the loop conducts only when O2 swings far.
+On SKY130 the sizing can also couple less. A held node moves by its coupling ratio (its auto-zero
+capacitor over all the capacitance on it) times O2's swing, 0.98 with the fourth cut's 9 um CAZN and
+CAZP, and at that ratio every deadzone long enough to keep the large branch off at rest takes O2N below
+VSS at ss_cold or O2P above VDD at ff_hot. So `ringsize size` also sizes CAZN and CAZP (2 to 9 um
+squares, a ratio down to about 0.8), the small devices' width over their replicas' (the gm at rest that
+the fourth cut's large branch gave the loop) and the stage-2 NMOS diode's share (so that O2 rises far
+enough for the large NMOS to slew, which the sizing checks). The setting found that way (attempt 5 in
+doc/ringamp_sky130_notes.md, "Sizing the second cut") meets every rule of the model and misses
+settle_error on its extraction at every corner (0.106 to 0.767 %), mean_current (335 uA at ff_hot) and
+settle_step. Its steps overshoot by 26 to 30 mV and ring back slowly, and its schematic errs only 0.162 %
+at ss_hot, so most of the loss is the wiring.
 
-The review of this section (doc/design_review.rst, H1 to H12) found what the model leaves out of the
-held nodes. When the sampling switches open, their charge moves O2N by -11 to -50 mV and O2P by -3 to
-+56 mV over the corners in the reviewer's probe, more than the 12 mV that the setting of attempt 4 kept
-at ss_cold, and at about 18 fF the MIM's corner spread and each fF of wiring move the ratio by as much.
-It also found that a node 100 to 200 mV past a rail loses under 1 mV of charge in 5 ns, so the rails rule
-is stricter than the charge it protects. The rule is the one this cut's issue sets, so it stays.
-
-What the next SKY130 cut must win is therefore the settle bench on its own extraction. The sizing now
-scores the loop with the wiring of attempt 5's extraction, 33 to 44 fF on each stage node, and with it
-no setting tried keeps zeta 0.7 at 270 uA (attempt 6: 0.647 at ss_cold at best). The bench's mean current
-read 27 % above the model's estimate in attempt 5 (335 against 264 uA at ff_hot), so there is no current
-to add. The next cut needs less wiring on O1, O2, X1 and X2, the held nodes checked with the switches'
-charge, and a current rule that answers for the bench. On SG13G2 the review of the first version found bounding O2 or
-raising O2N's rest costly at ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS); the
-SG13G2 cut sizes its sampling switches for the leakage at ff_hot, scores the smaller coupling as SKY130
-does, and settles this with its own runs.
+The review of this section (doc/design_review.rst, H1 to H12) found that the switches' charge moves O2N
+by -11 to -50 mV and O2P by -3 to +56 mV, more than the margins the model left, and that a node 100 to
+200 mV past a rail loses under 1 mV of charge in 5 ns. The rails rule is the one this cut's issue sets,
+so it stays. The sizing now scores the loop with the wiring of attempt 5's extraction (33 to 44 fF on
+each stage node), and with it no setting tried keeps zeta 0.7 at 270 uA (attempt 6: 0.647 at best),
+while the bench's mean current reads 27 % above the model's estimate. The next SKY130 cut needs less
+wiring on O1, O2, X1 and X2, the held nodes checked with the switches' charge, and a current rule that
+answers for the bench. On SG13G2 the first review found bounding O2 or raising O2N's rest costly at
+ff_hot (a 41 ns up step, or 58 uA of rest current in the output NMOS), so the SG13G2 cut sizes its
+sampling switches for the leakage at ff_hot and scores the smaller coupling as SKY130 does.
 
 The copies of IREF on SG13G2 read 1.03 to 1.19 of their multiple in every candidate, because the NMOS
 copies of the reference sit at a larger VDS than their diode. Length alone does not cure it (1.10 at
