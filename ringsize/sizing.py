@@ -579,7 +579,7 @@ def describe(knobs):
             f"current, pass devices at {knobs.gm_id_pass:g} /V, deadzone strings "
             f"{knobs.deadzone_n:g} and {knobs.deadzone_p:g} um long, rail capacitors at {knobs.rail:g} of the parts' width, {knobs.replica:g} IREF copies into the NMOS replica, "
             f"NMOS small branch and replica at {knobs.small_n:g} of the parts' width, PMOS small branch and "
-            f"replica x{knobs.small_p:g} in width and length, small devices x{knobs.small_i:g} in width over their replicas, stage-2 NMOS diode x{knobs.load2_n:g}, stage-2 PMOS at gm/ID {knobs.gm_id_p2 or knobs.gm_id_p:g} /V, "
+            f"replica x{knobs.small_p:g} in width and length, small devices alone x{knobs.small_i:g} in width, stage-2 NMOS diode x{knobs.load2_n:g}, stage-2 PMOS at gm/ID {knobs.gm_id_p2 or knobs.gm_id_p:g} /V, "
             f"VG reset at {knobs.reset:g} of the parts' width, "
             f"CAZN {side(knobs.couple_n)} and CAZP {side(knobs.couple_p)}, currents x{knobs.scale:.3f}")
 
