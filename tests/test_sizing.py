@@ -276,6 +276,9 @@ def test_the_coupling_and_small_branch_knobs_size_only_their_parts():
         assert found["mos"][name]["L"] == base["mos"][name]["L"]
     for name in ("MNR", "MPR", "MNL", "MPL"):
         assert found["mos"][name] == base["mos"][name]
+    weak = sizing.design(parts, sizing.Knobs(**REFUSED_SETTING, load2_n=0.3), widths, 5e-6)
+    assert weak["mos"]["MLN2"]["W"] == pytest.approx(0.3 * base["mos"]["MLN2"]["W"], abs=0.015)
+    assert weak["mos"]["MLP2"] == base["mos"]["MLP2"] and weak["mos"]["MLN1"] == base["mos"]["MLN1"]
 
 
 @pytest.mark.parametrize("text, message", [
