@@ -27,8 +27,8 @@ its deadzone, the SG13G2 versions and the sizing from the tables follow in later
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
 run it after every change of a size or the layout (doc/ringamp_sky130.md gives its figures).
 `make residue` runs the residue bench (output steps below 0.4 V, each after a full output of the other
-sign) at the seven corners. Its benches took 246 s of two cores in the run on 4c58bfb, so `make test`
-runs this configuration too.
+sign) at the seven corners. Its benches took 213 s of two cores in a clean-clone CI run on b0d7608,
+so `make test` runs this configuration too; that whole CI run took 42 minutes pinned to two cores.
 
 ## Tools
 
