@@ -589,9 +589,15 @@ signoff:
    a stronger stage-2 diode and a PMOS small branch twice as wide and long, is refused for zeta 0.647 at ss_cold (small
    branch strong), 26.9 ns of linear settling at ss_hot and 0.278 V/V of VDD ripple at ss_cold.
 
+A study on a copy of the project, not a layout, scaled the estimate's 79 wires on O1, O2, X1 and X2 by
+one half and ran the same search from the closest setting (8 rounds, 232 settings). It ended at a setting
+that passes every rule at the seven corners with thin margins: least zeta 0.703 (ss_hot, small branch
+strong), slowest linear settling 21.9 ns (ss_hot), VDD ripple 0.260 V/V at ss_cold, with a 7 um NMOS
+deadzone string and the small devices 2.5 times their replicas' width.
+
 What holds the second cut now is the wiring against the current. At 270 uA by the model the stages cannot
 drive 33 to 44 fF of wiring on each stage node and keep zeta 0.7, and the bench's mean current reads 27 %
-above the model's estimate, so there is no current to add. The next cut needs a layout with less wiring
-on O1, O2, X1 and X2 (the stage nodes' wiring is as large as their devices), and a current rule that
-answers for the bench's mean current. The design file stays the fourth cut's until a sized setting meets
+above the model's estimate, so there is no current to add. The next cut needs a layout with about half the wiring
+on O1, O2, X1 and X2 (near 20 fF on each, where their devices carry as much again), and a current rule
+that answers for the bench's mean current. The design file stays the fourth cut's until a sized setting meets
 the settle bench on its extraction.
