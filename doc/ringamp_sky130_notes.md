@@ -513,7 +513,7 @@ signoff:
    (`ringsize size` on 2519e51), and the setting is refused.
 
 4. Coupling less of O2 into the large branch's gates (`scripts/sizing_search.py` with two more kinds of
-   knob, on the branch merged as 4c58bfb). The held-node rule stood against the deadzone: O2N rests a
+   knob, on the working tree that became 4c58bfb). The held-node rule stood against the deadzone: O2N rests a
    deadzone below the NMOS replica's gate and O2 rests at stage 2's trip point, so with a coupling ratio
    of 0.98 O2N stays above VSS while O2 falls fully only if the trip point lies below the replica's gate
    by more than the deadzone, and the PMOS side does the same at ff_hot. Two levers had been left out.
@@ -586,8 +586,9 @@ signoff:
    every one whose two nets the template has, so the sizing reads attempt 5 as the extraction does (zeta
    0.549 at ss_cold). The search from attempt 5 with the wiring (8 rounds, 242 settings) found no setting
    without a refusal. The closest, now the sizing's choice, more current in stage 2 (0.875 of stage 1's),
-   a stronger stage-2 diode and a PMOS small branch twice as wide and long, is refused for zeta 0.647 at ss_cold (small
-   branch strong), 26.9 ns of linear settling at ss_hot and 0.278 V/V of VDD ripple at ss_cold.
+   a stronger stage-2 diode and a PMOS small branch twice as wide and long, is refused for zeta 0.647
+   at ss_cold (small branch strong), 26.9 ns of linear settling at ss_hot and 0.278 V/V of VDD ripple at
+   ss_cold.
 
 A study on a copy of the project, not a layout, scaled the estimate's 79 wires on O1, O2, X1 and X2 by
 one half and ran the same search from the closest setting (8 rounds, 232 settings). It ended at a setting
@@ -595,9 +596,9 @@ that passes every rule at the seven corners with thin margins: least zeta 0.703 
 strong), slowest linear settling 21.9 ns (ss_hot), VDD ripple 0.260 V/V at ss_cold, with a 7 um NMOS
 deadzone string and the small devices 2.5 times their replicas' width.
 
-What holds the second cut now is the wiring against the current. At 270 uA by the model the stages cannot
-drive 33 to 44 fF of wiring on each stage node and keep zeta 0.7, and the bench's mean current reads 27 %
-above the model's estimate, so there is no current to add. The next cut needs a layout with about half the wiring
-on O1, O2, X1 and X2 (near 20 fF on each, where their devices carry as much again), and a current rule
-that answers for the bench's mean current. The design file stays the fourth cut's until a sized setting meets
-the settle bench on its extraction.
+What holds the second cut now is the wiring against the current. At 270 uA by the model the stages
+cannot drive 33 to 44 fF of wiring on each stage node and keep zeta 0.7, and the bench's mean current
+reads 27 % above the model's estimate, so there is no current to add. The next cut needs a layout with about half the wiring
+on O1, O2, X1 and X2 (near 20 fF on each instead of 33 to 44 fF), and a current rule that answers for
+the bench's mean current. The design file stays the fourth cut's until a sized setting meets the settle
+bench on its extraction.
