@@ -351,7 +351,7 @@ def slew_currents(result, found, kit, tables, corner, spec):
     return currents
 
 
-def corner_figures(result, spec, taus=None, slew=None):
+def corner_figures(result, spec, taus=None, slew=None, need=float("nan")):
     """What the refusals read of one corner's model results."""
     stacks = [name for stage in AS_BUILT.stages for name in stage.saturated]
     zetas = [("nominal", result.zeta)] + [(f"small branch {label}", other.zeta)
@@ -365,8 +365,8 @@ def corner_figures(result, spec, taus=None, slew=None):
         "supply_v_per_v": result.ripple_v_per_v,
         "current_ua": current_estimate(result, spec) * 1e6,
         "autozero_ns": dict(taus or {}),
-        "slew_ua": {side: 1e6 * current for side, current in (slew or {}).items() if side != "need"},
-        "slew_need_ua": 1e6 * slew["need"] if slew and "need" in slew else float("nan"),
+        "slew_ua": {side: 1e6 * current for side, current in (slew or {}).items()},
+        "slew_need_ua": 1e6 * need,
         "large_branch": {large: result.gm3_devices[large] / result.gm3_devices[small]
                          for large, small in LARGE_BRANCH.items()
                          if large in result.gm3_devices and result.gm3_devices.get(small, 0) > 0},
@@ -514,11 +514,11 @@ def attempt(kit_name, parts, knobs, root, tables, spec):
             for corner in group:
                 settling = corner_time_constants(text, found, kit, corner, known[corner], tables)
                 slew = slew_currents(results[corner], found, kit, tables, corner, spec)
-                slew["need"] = (slew_load(found, kit, tables, corner, spec) * spec["amplifier"]["step_v"]
-                                / (spec["targets"]["slew_ns"] * 1e-9))
+                need = (slew_load(found, kit, tables, corner, spec) * spec["amplifier"]["step_v"]
+                        / (spec["targets"]["slew_ns"] * 1e-9))
                 figures_of[corner] = corner_figures(
                     results[corner], spec, {name: (1e9 * entry.tau, 1e9 * kick_settle_time(entry, fraction))
-                                            for name, entry in settling.items()}, slew)
+                                            for name, entry in settling.items()}, slew, need)
             refused = refusals(figures_of, spec)
             if refused:
                 break
