@@ -16,6 +16,9 @@ WAKES = "10u - 10u + 1m - 1m +"
 RESIDUES = "- +0.02 - +0.05 - +0.1 - +0.2 + -0.02 + -0.05 + -0.1 + -0.2"
 SUPPLY = "10m 37meg"
 AMPLIFY = "40n"
+POWERDOWN = "10n"
+# the settle pattern again after the power-downs that an ADC keeps between conversions
+LONG_POWERDOWNS = ("45n", "500n")
 
 def reference_line(kit_name):
     """The bench's reference resistor, of the kit's deadzone type, from the kit's own reference."""
@@ -28,7 +31,7 @@ def reference_line(kit_name):
 BENCH_KITS = ("sky130",)
 
 HEADER = """\
-.param tstart=15n tpd=10n taz=15n tamp={amplify} tvin=1n tret=5n
+.param tstart=15n tpd={powerdown} taz=15n tamp={amplify} tvin=1n tret=5n
 .param tcyc={{tpd+taz+tamp}} vcm={{vdd/2}} dvin=0.1
 
 VDD vdd 0 {vdd_source}
@@ -110,18 +113,27 @@ def check(warmup, measured):
         raise MeasureError("the pattern misses the histories: " + ", ".join(missing))
 
 
-def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY, probes=()):
+def settle_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY, probes=(), powerdown=POWERDOWN):
     warmup, measured = warmup.split(), measured.split()
     check(warmup, measured)
     title = [
         "* ringamp settle bench in periodic steady state, gain of 4 into 1 pF; written by ringsize/benches.py",
-        f"* Each cycle is 10 ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of amplify. The",
+        f"* Each cycle is {nanoseconds(powerdown)} ns powered down, 15 ns of power-on and auto-zero and {amplify[:-1]} ns of"
+        " amplify. The",
         "* steps are output steps of 0.4 V, VIN moving 0.1 V the other way. ringsize/measure.py reads",
         "* settle.dat and prints the figures.",
         "* warm-up: " + " ".join(warmup),
         "* measured: " + " ".join(measured),
     ]
-    return periodic_deck(title, kit, warmup + measured, amplify, probes)
+    return periodic_deck(title, kit, warmup + measured, amplify, probes, powerdown=powerdown)
+
+
+def nanoseconds(length):
+    """A power-down length such as 45n or 1u in nanoseconds, as the title line gives it."""
+    value = seconds(length)
+    if value <= 0:
+        raise MeasureError(f"'{length}' is no power-down length")
+    return f"{value * 1e9:g}"
 
 
 def residue_deck(kit="sky130", warmup=WARMUP, measured=RESIDUES, amplify=AMPLIFY, probes=()):
@@ -153,22 +165,22 @@ def supply_deck(kit="sky130", warmup=WARMUP, measured=MEASURED, amplify=AMPLIFY,
     return periodic_deck(title, kit, warmup + measured, amplify, probes, supply)
 
 
-def periodic_deck(title, kit, symbols, amplify, probes, supply=None):
+def periodic_deck(title, kit, symbols, amplify, probes, supply=None, powerdown=POWERDOWN):
     """Cycles back to back, each after a power-down of tpd, into settle.dat, or supply.dat with a sine on VDD."""
     starts = [f"tstart+{index}*tcyc" for index in range(len(symbols))]
     vdd_source, data, columns = "{vdd}", "settle.dat", probe_text(probes)
     if supply:
         vdd_source, data, columns = f"sin({{vdd}} {supply})", "supply.dat", " v(vdd)" + columns
     footer = FOOTER.format(tran=f"0.1n {{tstart+{len(symbols)}*tcyc+1n}}", options="", data=data, probes=columns)
-    return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer, vdd_source)
+    return deck_text(title, kit, amplify, [], starts, ["tpd"] * len(symbols), symbols, footer, vdd_source, powerdown)
 
 
-def deck_text(title, kit, amplify, params, starts, pds, symbols, footer, vdd_source="{vdd}"):
+def deck_text(title, kit, amplify, params, starts, pds, symbols, footer, vdd_source="{vdd}", powerdown=POWERDOWN):
     """Title, supplies and reference, any extra parameters, the phases, VIN and the footer."""
     text = [
         *title,
         "",
-        HEADER.format(amplify=amplify, resistor=reference_line(kit), vdd_source=vdd_source),
+        HEADER.format(amplify=amplify, resistor=reference_line(kit), vdd_source=vdd_source, powerdown=powerdown),
         *params,
         PHASES,
         *phase_lines("VEN", starts, pds, "taz+tamp"),
@@ -232,6 +244,8 @@ def main(argv=None):
             "ringamp_tb_wake.spice": wake_deck(args.kit),
             "ringamp_tb_residue.spice": residue_deck(args.kit),
             "ringamp_tb_supply.spice": supply_deck(args.kit),
+            **{f"ringamp_tb_settle_pd{nanoseconds(length)}.spice": settle_deck(args.kit, powerdown=length)
+               for length in LONG_POWERDOWNS},
         }
     except MeasureError as error:
         print(f"benches: {error}", file=sys.stderr)

@@ -308,7 +308,7 @@ def amplify_deck(kit, corner, settings, probe_path, ended, holders, control):
         *header(kit, settings),
         f".include {probe_path.resolve()}",
         settle_bench.HEADER.format(amplify=settle_bench.AMPLIFY, resistor=settle_bench.reference_line(kit.name),
-                                   vdd_source="{vdd}"),
+                                   vdd_source="{vdd}", powerdown=settle_bench.POWERDOWN),
         "VEN en 0 {vdd}",
         "VAZ az 0 0",
         f"VIN vin 0 DC {ended['vin']:.12g} AC 0",

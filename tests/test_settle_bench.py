@@ -213,6 +213,35 @@ def test_garbled_pattern_fails(text, message):
 def test_committed_decks_are_the_writer_output():
     assert DECK.read_text() == benches.settle_deck()
     assert (ROOT / "benches/sky130/ringamp_tb_wake.spice").read_text() == benches.wake_deck()
+    for length in benches.LONG_POWERDOWNS:
+        deck = ROOT / f"benches/sky130/ringamp_tb_settle_pd{benches.nanoseconds(length)}.spice"
+        assert deck.read_text() == benches.settle_deck(powerdown=length)
+
+
+@pytest.mark.parametrize("length, nanoseconds", [("45n", "45"), ("500n", "500"), ("2u", "2000")])
+def test_power_down_deck_differs_in_tpd_alone(length, nanoseconds):
+    ten, longer = benches.settle_deck().splitlines(), benches.settle_deck(powerdown=length).splitlines()
+    changed = [(a, b) for a, b in zip(ten, longer) if a != b]
+    assert len(ten) == len(longer)
+    assert len(changed) == 2
+    assert f"{nanoseconds} ns powered down" in changed[0][1]
+    assert changed[1][1].startswith(f".param tstart=15n tpd={length} ")
+
+
+@pytest.mark.parametrize("length", ["0n", "-45n", "45x", "", "n"])
+def test_garbled_power_down_fails(length):
+    with pytest.raises(measure.MeasureError):
+        benches.settle_deck(powerdown=length)
+
+
+@pytest.mark.parametrize("idle", [45e-9, 500e-9])
+def test_long_power_downs_keep_every_cycle(idle):
+    case = Case(WARMUP + MEASURED, idle=[idle] * (len(WARMUP) + len(MEASURED)))
+    case.memory[LAST] = 0.41e-3
+    found = score(case)
+    assert len(found["current_ua"]) == len(MEASURED)
+    assert found["error_pct"][-1] == pytest.approx(0.41 / 4 * (1 - leverage(case, LAST)), rel=0.02)
+    assert max(found["error_pct"][:-1]) < 0.1
 
 
 def synthetic_deck(deck_text, vout_pwl, supply_ua):
