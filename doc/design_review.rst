@@ -135,6 +135,11 @@ Second reading of the plan
      - VIN may step no earlier than 1 ns after AZ falls (the port table); the internal VG switch opens
        about 0.2 ns after AZ. The benches use exactly 1 ns and count 25 ns from the AZ edge.
      - settle and wake benches
+   * - C5
+     - With EN low longer than 10 ns, PG settles lower and mean_current reaches 319.5 uA at ff_hot.
+     - medium
+     - Not fixed: three attempts held PG through power-down and lost settle_error (notes).
+     - pd45 and pd500 benches (pending)
 
 Review of this cut's changes
 ----------------------------

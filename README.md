@@ -6,8 +6,9 @@ amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its spe
 settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
 while it amplifies. The present design meets the settling error in periodic steady state at the seven
 corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
-and not for every smaller residue: `signoff/pending` and `doc/ringamp_sky130.md` give the figures, and
-`doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop model,
+and not for every smaller residue, and its mean current exceeds the limit at ff_hot once the
+power-down between conversions is longer than 10 ns. `signoff/pending` and `doc/ringamp_sky130.md` give
+the figures, and `doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop model,
 held against ngspice, puts the extraction's damping at 0.35 at ss_cold and 0.42 at ss_hot (ngspice
 0.362 and 0.435), two of the corners where the wire-resistance runs and the residues miss, and `doc/ringamp.md`
 gives the stage supply of the next cut on both kits. The sub-1 V bandgap that biases
@@ -154,6 +155,7 @@ conversion after 10 us and after 1 ms powered down.
 The settle bench runs the block as the ADC does, cycle after cycle: seven warm-up cycles, then thirteen
 measured ones whose steps follow every previous output and runs of five of the other sign. The residue
 bench runs output steps of 0.02 to 0.2 V in both directions, each after a full output of the other sign.
+The pd45 and pd500 benches run the settle pattern with 45 ns and 500 ns power-downs between conversions.
 `ringsize/measure.py` fits a straight line through the end-of-amplify values against the input
 steps and takes each cycle's settling error against that line, so offset and gain drop out while any
 memory of earlier residues stays in. The wake bench measures the conversions after 10 us and 1 ms powered

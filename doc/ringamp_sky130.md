@@ -5,8 +5,9 @@ with auto-zero, and a dual-deadzone output stage, run by the benches as the ADC 
 cycle and after every history of residues. The present cut (attempt 4) settles to 0.1 % at all seven
 corners on the extraction with coupling capacitance. It misses settle_yield (five of 40 mismatch samples
 ring past the 0.01 % tail limit), settle_error with wire resistance (0.198 % at ss_cold), small down
-steps after a full up output (ss_hot, ss_cold, ff_hot) and the first conversion after a long power-down;
-those rows stay open in signoff/pending.
+steps after a full up output (ss_hot, ss_cold, ff_hot), the first conversion after a long power-down,
+and mean_current at ff_hot once the power-down between conversions is longer than 10 ns; those rows
+stay open in signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
@@ -69,11 +70,17 @@ Magic script `layout/sky130/ringamp.tcl`. doc/ringamp.md gives the stage supply 
 
 supply_rejection comes from the supply bench on commit eab15b3 (section "Supply bench").
 
-The project adds three rows of its own from the wake bench, and two from the residue bench (its own
-configuration, `make residue` on commit 34e12b1, the design of f417cad):
+The project adds rows of its own: four from the settle pattern with 45 ns and 500 ns power-downs
+(`signoff sim signoff/ringamp_sky130.toml pd45 --samples 0`, and pd500, on commit 7d96f1e, the design of
+f417cad), three from the wake bench, and two from the residue bench (its own configuration, `make
+residue` on commit 34e12b1, the design of f417cad):
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
+| pd45_current | at most 300 | 315.1 | uA | ff_hot | missed |
+| pd500_current | at most 300 | 319.5 | uA | ff_hot | missed |
+| pd45_error | at most 0.1 | 0.072 | % | ff_hot | met |
+| pd500_error | at most 0.1 | 0.094 | % | ff_hot | met |
 | wake_error | at most 0.1 | 1.73 | % | ss_hot, after 10 us | missed |
 | wake_step | 0.38 to 0.42 | 0.3814 | V | ss_hot | met |
 | hold (stretch) | at most 0.4 | 9.69 | mV | ff_hot | missed |
@@ -115,7 +122,8 @@ The wake bench in the same run, with the errors in %:
 | sf | 0.040 | 1.204, 1.249 | 1.110, 1.135 | 15 mV |
 | fs | 0.068 | 1.158, 1.166 | 1.315, 1.293 | 447 mV |
 
-The notes give the causes of the misses after a power-down (section "Wake bench").
+The notes give the causes of the misses after a power-down (sections "Wake bench" and "Mean current
+after long power-downs").
 
 For the residue bench, `signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of
 f417cad) took 220 s of spec on four cores:
@@ -208,6 +216,9 @@ largest distance of VOUT from the line, from 25 ns after the amplify edge to the
 amplify), gain_error_pct, history_mv (the largest spread of the end value over cycles with the same
 step), the three currents of every cycle, and settled, which is 1 only when every error_pct is within
 0.1 %, every step_v within 0.38 to 0.42 V and tail_pct within 0.01 % (tests: notes, "Checks of the bench").
+
+The pd45 and pd500 benches run the same deck with 45 ns and 500 ns power-downs, 2.0 us and 11.1 us in
+all, and judge mean_current and settle_error on it.
 
 ### Wake bench
 

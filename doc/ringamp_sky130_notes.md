@@ -271,6 +271,64 @@ The measure itself is tested on synthetic outputs in `tests/test_settle_bench.py
 `tests/test_wake_bench.py` and `tests/test_residue_bench.py`, and two of those tests run the settle and
 residue decks through ngspice with a stand-in for the amplifier.
 
+## Mean current after long power-downs
+
+The settle bench powers down for 10 ns between conversions. Run with 45 ns and 500 ns power-downs
+(benches pd45 and pd500, `signoff sim signoff/ringamp_sky130.toml pd45 --samples 0` and the same for
+pd500 on commit 7d96f1e, the design of f417cad), mean_current reaches 315.1 and 319.5 uA at ff_hot and
+293.8 and 296.0 uA at ff_cold, against 289.3 and 273.7 uA with 10 ns. Their settling errors stay within
+0.1 % (0.072 and 0.094 % at ff_hot).
+
+The pass gate PG is sampled from its diode PGD in power-down and in auto-zero. When the pass devices
+switch on and off, their gate charge changes and kicks PG, and through PGD's 5 uA the node relaxes with
+16 to 33 ns over the corners (ringsize's auto-zero model, `ringsize/autozero.py` with PG as the kicked
+set, on the design of 7d96f1e). A 10 ns power-down leaves PG part of the way back, while a long one lets
+it settle lower, so the pass devices conduct more and so do the stages. In copies of the extraction of
+7d96f1e with the PG switch driven by AZI instead, so that PG is held through power-down, the current
+no longer moved with the power-down (263.1, 262.3 and 261.7 uA at ff_hot with 10, 45 and 500 ns).
+
+### Attempts
+
+Each attempt holds PG through power-down, so that the charge the pass devices take from their gate as
+they switch off comes back as they switch on, and samples it in auto-zero only. MNC4 is 4.4 um (1.1
+IREF into the diode): `ringsize loop --netlist` on the extraction of 7d96f1e, with MNC4 edited, gives
+stage 1 84.0, 64.8 and 105.1 uA at tt, ss_cold and ff_hot with 4.4 um, against 85.9, 64.5 and 108.6 uA
+that `ringsize check` found on attempt 4's extraction (section "Stage currents"), whose PG the short
+refresh left below its diode.
+
+| attempt | commit | PG sampled by | layout | mean_current, pd45, pd500 at ff_hot (uA) | what failed |
+|---|---|---|---|---|---|
+| A | fa7b173 | AZI, the pass-gate gate removed | logic rows shortened | 285.2, 284.3, 283.7 | settle_error 0.118 % at ff_hot, pd45_error 0.107 % at sf, settle_yield 0.725; with wire resistance 0.233 % at ff_hot |
+| B | 545dc51 | AZI | attempt 4's placement kept | 283.4, 282.5, 282.1 | settle_step 0.368 V at ff_hot, settle_error 0.134 % at tt |
+| C | 5fccf00 | AZ and ENI from the pass-gate gate, AZ inverter removed | attempt 4's placement kept | 281.4, 280.6, 280.1 | settle_error 0.114 % at ff_hot, pd500_error 0.114 % at sf |
+
+A is the whole run of `signoff run signoff/ringamp_sky130.toml` and `make rc`; B and C are `signoff sim`
+of the settle, pd45 and pd500 benches at the seven corners. In A the shorter logic rows moved the upper
+groups and rerouted the bias lines. In B AZI, routed up to the PG switch, coupled 0.87 fF into X1 (0.12
+fF on attempt 4), and the up and down steps at ff_hot came to differ by 59 mV. C kept attempt 4's wiring
+within 0.1 fF on the signal, rail, bias and PG nodes, and its worst cycle is the first up step after five
+down steps, which ends 0.41 mV above the line: with PG refreshed only in the 15 ns of auto-zero, half of
+what each cycle moves it is left for the next, so PG carries the history of the outputs.
+
+### Diagnostic runs
+
+On copies of C's extraction with the PG diode doubled (MNC4 8.8 um, MPG two fingers) and the PG switches
+four times as wide, the auto-zero model gives PG 9 to 12 ns, the first up step at ff_hot falls to 0.042
+%, but a zero output after two down steps at sf ends 0.48 mV off the line (0.121 %) and mean_current is
+297.0 uA at ff_hot. So a faster refresh moves the memory rather than removing it, and its current must
+come out of the stages.
+
+The settle bench's 0.1 ns steps add their own scatter. The worst cycle of A at ff_hot errs 0.118 % with
+0.1 ns steps, 0.116 % with 0.05 ns and 0.087 % with 0.02 ns, and attempt 4's 0.062 % becomes 0.072 % with
+0.02 ns. Restoring attempt 4's wiring capacitors one group at a time in copies of A's extraction moved
+that cycle between 0.068 and 0.116 % with no order, so a layout change of this size cannot be judged
+closer than about 0.04 % on this bench.
+
+The three attempts meet the current and lose settle_error, so pd45_current and pd500_current stay
+open with attempt 4's figures. A cut that holds PG through power-down needs its refresh sized by the
+tool, PG's time constant against the 15 ns of auto-zero as for the stages, and the current that the
+faster refresh costs in its budget.
+
 ## Wire resistance
 
 `signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) extracts wire resistance and runs the settle
