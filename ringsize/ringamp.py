@@ -33,7 +33,8 @@ class ModelError(Exception):
     pass
 
 
-# phase logic of the ringamp template, from EN and AZ in steady state
+# phase logic of the ringamp templates, from EN and AZ in steady state; the candidates still sample PG
+# in power-down (PGS), the as-built template in auto-zero only (AZI)
 LOGIC = ("EN", "AZ", "ENB", "D1", "D2", "D3", "END", "ENDB", "ENO", "ENOB", "ENI", "ENIB", "BEN", "BENB",
          "AZNB", "AZI", "AZIB", "AZB", "PGS", "PGSB", "SHX", "SH", "SHB")
 LOGIC_INSIDE = ("G1M", "G2M", "G3M", "G4M", "G5M")

@@ -49,16 +49,6 @@ XMI5P AZI AZNB VDD VDD {MI5P}
 XMI6N AZIB AZI VSS VSS {MI6N}
 XMI6P AZIB AZI VDD VDD {MI6P}
 
-* pass gate sampling phase, in auto-zero and once the stages are off
-XMI7N AZB AZ VSS VSS {MI7N}
-XMI7P AZB AZ VDD VDD {MI7P}
-XMG4NA PGS AZB G4M VSS {MG4NA}
-XMG4NB G4M ENI VSS VSS {MG4NB}
-XMG4PA PGS AZB VDD VDD {MG4PA}
-XMG4PB PGS ENI VDD VDD {MG4PB}
-XMI12N PGSB PGS VSS VSS {MI12N}
-XMI12P PGSB PGS VDD VDD {MI12P}
-
 * stage short phase, in auto-zero without delay
 XMG5NA SHX AZ G5M VSS {MG5NA}
 XMG5NB G5M ENI VSS VSS {MG5NB}
@@ -101,10 +91,12 @@ XCBNS VSS VBNS VSS VSS {CBNS}
 XCBPS VDD VBPS VDD VDD {CBPS}
 
 * VDDA1 and VDDA2 rails: mirrored pass devices with their gate held in amplify, replica inverter
+* PG is sampled in auto-zero only and held through power-down as well, so the charge the pass devices
+* take from their gate as they switch off comes back when they switch on, whatever the power-down length.
 XMNC4 PGD IREF VSS VSS {MNC4}
 XMPG PGD PGD VDD VDD {MPG}
-XSPGN PGD PGS PG VSS {SPGN}
-XSPGP PGD PGSB PG VDD {SPGP}
+XSPGN PGD AZI PG VSS {SPGN}
+XSPGP PGD AZIB PG VDD {SPGP}
 XCPG VDD PG VDD VDD {CPG}
 XMPM1 PM1 PG VDD VDD {MPM1}
 XMPMS1 VDDA1 ENIB PM1 VDD {MPMS1}
