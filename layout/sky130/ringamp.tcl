@@ -12,7 +12,8 @@ set lower_tracks 16
 set core_n_tracks 16
 set core_p_tracks 15
 set upper_n_tracks 11
-set upper_p_tracks 16
+# one more than the routing needs, as the gaps in the logic rows below explain
+set upper_p_tracks 17
 
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
@@ -153,9 +154,13 @@ lay::run {
                       [expr {max([lindex $switch_n 0], [right $output_p] + $ring_gap)}] $y down]
 
     # Logic NMOS
+    # The gaps in both logic rows are where attempt 4 had the pass-gate sampling gate, which the
+    # auto-zero phase replaced. They keep every group to their right, and so the routing of the
+    # analog nets, where the settling figures of that attempt were taken, because those figures
+    # move by up to 0.04 % with a small change of the layout.
     set logic_names {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
-        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N
+        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N gap:7.52
         MG5NA MG5NB MI8N MI9N
     }
     set pass_names {MPM1 MPMS1 MPM2 MPMS2 MPRP}
@@ -184,7 +189,7 @@ lay::run {
     # Logic PMOS
     set logic_p [group ntap LOGIC_P {
         MI1P MD1P MD2P MD3P MD4P MI3P MI10P MI11P MG1PA MG1PB MI2P
-        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P
+        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P gap:8.10
         MG5PA MG5PB MI8P MI9P
     } 0.0 $y down]
 
