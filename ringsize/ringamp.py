@@ -33,7 +33,8 @@ class ModelError(Exception):
     pass
 
 
-# phase logic of the ringamp template, from EN and AZ in steady state
+# phase logic of the ringamp template, from EN and AZ in steady state; the candidate templates still
+# sample PG in power-down too, which only their held-node table would see
 LOGIC = ("EN", "AZ", "ENB", "D1", "D2", "D3", "END", "ENDB", "ENO", "ENOB", "ENI", "ENIB", "BEN", "BENB",
          "AZNB", "AZI", "AZIB", "AZB", "PGS", "PGSB", "SHX", "SH", "SHB")
 LOGIC_INSIDE = ("G1M", "G2M", "G3M", "G4M", "G5M")
@@ -47,7 +48,7 @@ def levels(en, az):
         "EN": en, "AZ": az, "ENB": 1 - en, "D1": en, "D2": 1 - en, "D3": en, "END": 1 - en, "ENDB": en,
         "ENO": en, "ENOB": 1 - en, "ENI": en, "ENIB": 1 - en, "BEN": en, "BENB": 1 - en,
         "AZNB": 1 - sampling, "AZI": sampling, "AZIB": 1 - sampling, "AZB": 1 - az,
-        "PGS": 1 if (az or not en) else 0, "PGSB": 0 if (az or not en) else 1,
+        "PGS": sampling, "PGSB": 1 - sampling,
         "SHX": 1 - sampling, "SH": sampling, "SHB": 1 - sampling,
     }
 

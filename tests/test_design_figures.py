@@ -63,7 +63,7 @@ def test_deadzone_against_design_file(operating_point, design):
 
 def test_pass_device_ratio(operating_point, design):
     ratio = design["vdda_pass_ratio"]["MPM1"] + design["vdda_pass_ratio"]["MPM2"]
-    assert operating_point["idiode"] == pytest.approx(design["iref_ua"] * 1e-6, rel=0.1)
+    assert operating_point["idiode"] == pytest.approx(design["iref_ua"] * 1e-6 * design["iref_copies"]["MNC4"], rel=0.1)
     assert operating_point["ipass"] == pytest.approx(ratio * operating_point["idiode"], rel=0.1)
 
 

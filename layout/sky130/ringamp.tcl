@@ -17,10 +17,15 @@ set upper_p_tracks 16
 lay::run {
     lay::begin ringamp $root/build/layout/sky130/cells
 
-    # Row of transistors; a row that faces up hangs from y, its top edge
+    # Row of transistors; a row that faces up hangs from y, its top edge.
+    # A word gap:W leaves W um free.
     proc devices {names x y face} {
         global design
         foreach name $names {
+            if {[string match gap:* $name]} {
+                set x [expr {$x + [string range $name 4 end]}]
+                continue
+            }
             set record [dict get $design mos $name]
             set type [dict get $record type]
             set bottom $y
@@ -36,8 +41,9 @@ lay::run {
         global margin
         set inner [expr {$face eq "up" ? $y - $margin : $y + $margin}]
         set right [devices $names [expr {$x + $margin}] $inner $face]
-        set box [list $x [expr {[lay::bottom_of $names] - $margin}] \
-                     [expr {$right + $margin}] [expr {[lay::top_of $names] + $margin}]]
+        set placed [lsearch -all -inline -not -glob $names gap:*]
+        set box [list $x [expr {[lay::bottom_of $placed] - $margin}] \
+                     [expr {$right + $margin}] [expr {[lay::top_of $placed] + $margin}]]
         lay::${kind}_ring $ring {*}$box $face
         return $box
     }
@@ -45,7 +51,7 @@ lay::run {
     proc tallest {names face} {
         global design margin
         set height 0.0
-        foreach name $names {
+        foreach name [lsearch -all -inline -not -glob $names gap:*] {
             set record [dict get $design mos $name]
             set height [expr {max($height, [lay::mos_height [dict get $record type] $record $face])}]
         }
@@ -147,9 +153,12 @@ lay::run {
                       [expr {max([lindex $switch_n 0], [right $output_p] + $ring_gap)}] $y down]
 
     # Logic NMOS
+    # The gaps in both logic rows hold the place of the AZ inverter that attempt 4 had, so that
+    # every group to their right, and the routing of the analog nets, stay where that attempt's
+    # settling figures were taken; those figures move by up to 0.04 % with a small change of the layout.
     set logic_names {
         MI1N MD1N MCD1 MD2N MD3N MCD3 MD4N MI3N MI10N MI11N MG1NA MG1NB MI2N
-        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N MI7N MG4NA MG4NB MI12N
+        MG2NA MG2NB MI4N MG3NA MG3NB MI5N MI6N gap:1.88 MG4NA MG4NB MI12N
         MG5NA MG5NB MI8N MI9N
     }
     set pass_names {MPM1 MPMS1 MPM2 MPMS2 MPRP}
@@ -178,7 +187,7 @@ lay::run {
     # Logic PMOS
     set logic_p [group ntap LOGIC_P {
         MI1P MD1P MD2P MD3P MD4P MI3P MI10P MI11P MG1PA MG1PB MI2P
-        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P MI7P MG4PA MG4PB MI12P
+        MG2PA MG2PB MI4P MG3PA MG3PB MI5P MI6P gap:2.025 MG4PA MG4PB MI12P
         MG5PA MG5PB MI8P MI9P
     } 0.0 $y down]
 
@@ -212,7 +221,7 @@ lay::run {
     lay::route VSS {
         CAP.D
         MI1N.b MI1N.s MD1N.s MD2N.s MD3N.s MD4N.s MCD1.d MCD1.s MCD3.d MCD3.s MI3N.s MI10N.s
-        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MI7N.s MG4NB.s MI12N.s
+        MI11N.s MG1NB.s MI2N.s MG2NB.s MI4N.s MG3NB.s MI5N.s MI6N.s MG4NB.s MI12N.s
         MG5NB.s MI8N.s MI9N.s
         MNREF.b MNREF.s MNC1.s MNC2.s MNC3.s MNC4.s MNR.s MRN.s RDZN.b RDZP.b
         CBN.b CBN.d CBN.s CBNS.d CBNS.s CDA1.d CDA1.s CDA2.d CDA2.s
@@ -221,7 +230,7 @@ lay::run {
     }
     lay::route VDD {
         MI1P.b MI1P.s MD1P.s MD2P.s MD3P.s MD4P.s MI3P.s MI10P.s MI11P.s MG1PA.s MG1PB.s
-        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MI7P.s MG4PA.s MG4PB.s
+        MI2P.s MG2PA.s MG2PB.s MI4P.s MG3PA.s MG3PB.s MI5P.s MI6P.s MG4PA.s MG4PB.s
         MI12P.s MG5PA.s MG5PB.s MI8P.s MI9P.s
         MPB.b MPB.s MPC1.s MPC2.s MPR.s MPG.s CBP.d CBP.s CBPS.d CBPS.s CPG.d CPG.s
         MPM1.b MPM1.s MPM2.s MPRP.s
@@ -254,7 +263,7 @@ lay::run {
 
     # Phase inputs and delay chain
     lay::route EN {MI1N.g MI1P.g MG2NA.g MG2PA.g}
-    lay::route AZ {MG3NA.g MG3PA.g MI7N.g MI7P.g MG5NA.g MG5PA.g}
+    lay::route AZ {MG3NA.g MG3PA.g MG4NA.g MG4PA.g MG5NA.g MG5PA.g}
     lay::route ENB {MI1N.d MI1P.d MD1N.g MD1P.g MI10N.g MI10P.g MG1NA.g MG1PA.g}
     lay::route D1 {MD1N.d MD1P.d MD2N.g MD2P.g MCD1.g}
     lay::route D2 {MD2N.d MD2P.d MD3N.g MD3P.g}
@@ -283,10 +292,9 @@ lay::run {
     lay::route AZIB {MI6N.d MI6P.d SVGD.g SVOP.g SPP.g SNP.g SPSP.g SNSP.g}
 
     # Pass gate sampling
-    lay::route AZB {MI7N.d MI7P.d MG4NA.g MG4PA.g}
     lay::route G4M {MG4NA.s MG4NB.d}
-    lay::route PGS {MG4NA.d MG4PA.d MG4PB.d MI12N.g MI12P.g SPGN.g}
-    lay::route PGSB {MI12N.d MI12P.d SPGP.g}
+    lay::route PGSB {MG4NA.d MG4PA.d MG4PB.d MI12N.g MI12P.g SPGP.g}
+    lay::route PGS {MI12N.d MI12P.d SPGN.g}
 
     # Stage shorts
     lay::route G5M {MG5NA.s MG5NB.d}

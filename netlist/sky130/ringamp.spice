@@ -49,15 +49,16 @@ XMI5P AZI AZNB VDD VDD {MI5P}
 XMI6N AZIB AZI VSS VSS {MI6N}
 XMI6P AZIB AZI VDD VDD {MI6P}
 
-* pass gate sampling phase, in auto-zero and once the stages are off
-XMI7N AZB AZ VSS VSS {MI7N}
-XMI7P AZB AZ VDD VDD {MI7P}
-XMG4NA PGS AZB G4M VSS {MG4NA}
+* pass gate sampling phase, in auto-zero only
+* The stage-short phase again, from a gate of its own beside the PG switch, so that the short's nets
+* stay in the core. PG is held through power-down, so the charge the pass devices take from their gate
+* as they switch off comes back as they switch on, whatever the power-down length.
+XMG4NA PGSB AZ G4M VSS {MG4NA}
 XMG4NB G4M ENI VSS VSS {MG4NB}
-XMG4PA PGS AZB VDD VDD {MG4PA}
-XMG4PB PGS ENI VDD VDD {MG4PB}
-XMI12N PGSB PGS VSS VSS {MI12N}
-XMI12P PGSB PGS VDD VDD {MI12P}
+XMG4PA PGSB AZ VDD VDD {MG4PA}
+XMG4PB PGSB ENI VDD VDD {MG4PB}
+XMI12N PGS PGSB VSS VSS {MI12N}
+XMI12P PGS PGSB VDD VDD {MI12P}
 
 * stage short phase, in auto-zero without delay
 XMG5NA SHX AZ G5M VSS {MG5NA}
