@@ -140,6 +140,12 @@ Second reading of the plan
      - medium
      - Not fixed: three attempts held PG through power-down and lost settle_error (notes).
      - pd45 and pd500 benches (pending)
+   * - C6
+     - The pin tables left out VCM's source impedance and IREF's resistor corner, settle_error's corners,
+       and how many conversions to discard after power-up.
+     - low
+     - The pin tables, first paragraphs and Use section give them.
+     - scripts/startup_record.py (notes, "Start-up")
 
 Review of this cut's changes
 ----------------------------

@@ -4,14 +4,15 @@ Analog blocks on open PDKs, and the sizing tool `ringsize` that starts from gm/I
 with ngspice on each kit. The first block is a single-ended ring amplifier for SKY130: the residue
 amplifier of a two-step SAR ADC, with a closed-loop gain of 4 into 1 pF. Its specification asks it to
 settle a 0.4 V output step to 0.1 % within 25 ns, after any previous residue, and to draw at most 300 uA
-while it amplifies. The present design meets the settling error in periodic steady state at the seven
-corners on the extraction with coupling capacitance, but not its mismatch yield, not with wire resistance
-and not for every smaller residue, and its mean current exceeds the limit at ff_hot once the
-power-down between conversions is longer than 10 ns. `signoff/pending` and `doc/ringamp_sky130.md` give
-the figures, and `doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop model,
-held against ngspice, puts the extraction's damping at 0.35 at ss_cold and 0.42 at ss_hot (ngspice
-0.362 and 0.435), two of the corners where the wire-resistance runs and the residues miss, and `doc/ringamp.md`
-gives the stage supply of the next cut on both kits. The sub-1 V bandgap that biases
+while it amplifies. The present design meets the settling error in periodic steady state on the
+extraction with coupling capacitance at the seven corners, which pair fast devices with 1.98 V only;
+with fast devices at 1.62 V and 85 C settle_error fails. It misses the mismatch yield, the settling error
+with wire resistance and for some smaller residues, and the current limit at ff_hot once the power-down
+between conversions is longer than 10 ns. `signoff/pending` and `doc/ringamp_sky130.md` give the
+figures, and `doc/ringamp_sky130_notes.md` the attempts and diagnostic runs behind them. The tool's loop
+model, held against ngspice, puts the extraction's damping at 0.35 at ss_cold and 0.42 at ss_hot
+(ngspice 0.362 and 0.435), two of the corners where the wire-resistance runs and the residues miss, and
+`doc/ringamp.md` gives the stage supply of the next cut on both kits. The sub-1 V bandgap that biases
 its deadzone, the SG13G2 versions and the sizing from the tables follow in later steps.
 
 ## Commands
@@ -28,8 +29,9 @@ its deadzone, the SG13G2 versions and the sizing from the tables follow in later
 amplifier's wire-resistance configuration, which takes about 13 minutes of two cores and is left out of CI;
 run it after every change of a size or the layout (doc/ringamp_sky130.md gives its figures).
 `make residue` runs the residue bench (output steps below 0.4 V, each after a full output of the other
-sign) at the seven corners. Its benches took 213 s of two cores in a clean-clone CI run on b0d7608,
-so `make test` runs this configuration too; that whole CI run took 42 minutes pinned to two cores.
+sign) at the seven corners. Its run took 173 s of two cores in a clean-clone CI run on e69c6e5, so
+`make test` runs this configuration too; that whole CI run, with the pd45 and pd500 benches in the main
+configuration, took 48 minutes pinned to two cores.
 
 ## Tools
 
@@ -138,8 +140,8 @@ script `layout/sky130/ringamp.tcl`.
 | VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V) |
 | VIN | input | bottom plate of CIN; steps no earlier than 1 ns after AZ falls and returns to VCM 5 ns after EN rises, as the benches run it |
 | VOUT | output | drives the 1 pF load and CF; high impedance while EN is low |
-| VCM | input | reset level, VDD/2 |
-| IREF | input | reference current, 5 uA sunk into the block |
+| VCM | input | reset level, VDD/2, from a low-impedance source (the benches use an ideal one). The VOUT reset returns the load's charge through this pin while VG samples it, so with 100 ohm in series settle_error fails at ss_hot and ss_cold. |
+| IREF | input | reference current sunk into the block, 5 uA with typical resistors. It follows the resistor corner as the bandgap's output does: the benches draw it as 0.6 V over a resistor of RDZ's type, and every figure here is taken so. |
 | EN | input | power-on, active high |
 | AZ | input | auto-zero, active high; raise it with EN and hold it for 15 ns |
 
@@ -177,6 +179,6 @@ the floating output by a few mV (the wake bench prints it as hold_mv).
 | layout/sky130/ | Magic Tcl layouts and their drawing library |
 | benches/sky130/ | ngspice testbenches that signoff runs, written by `make benches` |
 | signoff/ | configurations, the locked limits and the open items |
-| scripts/ | netlist filler, the warm-up record, the cross-checks of the benches, a candidate's settle run |
+| scripts/ | netlist filler, the warm-up and start-up records, the cross-checks of the benches, a candidate's settle run |
 | tests/ | pytest; tests/cases for inputs we write, tests/faults for deliberate bugs |
 | doc/ | the block's architecture (doc/ringamp.md), the SKY130 datasheet (doc/ringamp_sky130.md) and its notes on attempts and diagnostic runs (doc/ringamp_sky130_notes.md), and the design review |

@@ -2,12 +2,13 @@
 
 The residue amplifier of a two-step SAR ADC: a closed-loop gain of 4 into 1 pF, three inverting stages
 with auto-zero, and a dual-deadzone output stage, run by the benches as the ADC runs it, cycle after
-cycle and after every history of residues. The present cut (attempt 4) settles to 0.1 % at all seven
-corners on the extraction with coupling capacitance. It misses settle_yield (five of 40 mismatch samples
-ring past the 0.01 % tail limit), settle_error with wire resistance (0.198 % at ss_cold), small down
-steps after a full up output (ss_hot, ss_cold, ff_hot), the first conversion after a long power-down,
-and mean_current at ff_hot once the power-down between conversions is longer than 10 ns; those rows
-stay open in signoff/pending.
+cycle and after every history of residues. The present cut (attempt 4) settles to 0.1 % on the extraction
+with coupling capacitance at the seven corners, which pair fast devices with 1.98 V only; with fast
+devices at 1.62 V and 85 C settle_error fails. It misses settle_yield (five of 40 mismatch samples ring
+past the 0.01 % tail limit), settle_error with wire resistance (0.198 % at ss_cold), small down steps
+after a full up output (ss_hot, ss_cold, ff_hot), the first conversion after a long power-down, and
+mean_current at ff_hot once the power-down between conversions is longer than 10 ns; those rows stay open
+in signoff/pending.
 
 Unless a figure names another run, it comes from `signoff run signoff/ringamp_sky130.toml` on commit
 f417cad, on the netlist that Magic extracted from the hand layout with coupling capacitance, at the seven
@@ -41,8 +42,8 @@ Magic script `layout/sky130/ringamp.tcl`. doc/ringamp.md gives the stage supply 
 | VDD, VSS | supply | 1.8 V (1.62 V to 1.98 V) |
 | VIN | input | bottom plate of CIN |
 | VOUT | output | drives the 1 pF load and CF, high impedance while EN is low |
-| VCM | input | reset level, VDD/2 |
-| IREF | input | reference current, 5 uA sunk into the block |
+| VCM | input | reset level, VDD/2, from a low-impedance source (the benches use an ideal one). The VOUT reset returns the load's charge through this pin while VG samples it, so with 100 ohm in series settle_error fails at ss_hot and ss_cold. |
+| IREF | input | reference current sunk into the block, 5 uA with typical resistors. It follows the resistor corner as the bandgap's output does: the benches draw it as 0.6 V over a resistor of RDZ's type, and every figure here is taken so. |
 | EN | input | power-on, active high |
 | AZ | input | auto-zero, active high |
 
@@ -254,5 +255,9 @@ Raise EN and AZ together and hold AZ for 15 ns. Step VIN no earlier than 1 ns af
 it to VCM 5 ns after EN rises, as the benches do. Other return times are not characterised. When AZ falls
 the stage shorts open about 0.1 ns before AZI opens the VG and VOUT resets and the output-gate sampling
 switches, and the pass gates are sampled through auto-zero and power-down. The 25 ns of settling count
-from the AZ edge. Sample VOUT before EN falls. Discard the conversions of the first cycles after power-up
-and after a long power-down. The bias stays on while EN is low.
+from the AZ edge. Sample VOUT before EN falls. Discard the first ten conversions after power-up: after a
+10 ns supply ramp at ss_cold, with EN and AZ cycling from the start and 45 ns power-downs, the eleventh
+and every later one lies within 0.1 % of its steady value (`scripts/startup_record.py` on the ss_cold
+folder of `signoff sim signoff/ringamp_sky130.toml pd45 --samples 0`, the design of f417cad). After a
+long power-down the first conversion errs up to 1.73 % (wake bench), and how many follow it outside
+0.1 % has not been run. The bias stays on while EN is low.

@@ -212,6 +212,22 @@ error_pct at ss_cold is 0.071 %, against 0.090 % in signoff's run with the bench
 same measured pattern after a different warm-up. We have not looked into which of the two settings
 moves it. signoff's run counts, and its figures stand in the datasheet.
 
+### Start-up
+
+`scripts/startup_record.py` ramps VDD from 0 V over 10 ns with VCM at VDD/2, while EN and AZ cycle from
+the start with 45 ns power-downs and full steps of alternating sign, and compares each conversion's end
+value with the last one of its sign. On the ss_cold folder of `signoff sim signoff/ringamp_sky130.toml
+pd45 --samples 0` (the design of f417cad), in % of 0.4 V:
+
+| conversion | 1 to 3 | 4 | 5 | 6 | 8 | 10 | 11 | 12 | 14 |
+|---|---|---|---|---|---|---|---|---|---|
+| bench settings | 99.0 to 109.5 | 0.549 | 0.974 | 0.730 | 0.334 | 0.123 | 0.067 | 0.040 | 0.010 |
+
+The first three conversions end about 0.4 V from their value, and from the fifth on the error falls to
+about 0.6 of itself from one conversion to the next. Ten conversions lie outside 0.1 %; which held node
+sets the rate was not probed. The same deck with reltol 1e-5 and 0.05 ns steps gives the same count
+(0.123 % at the tenth, 0.074 % at the eleventh).
+
 ### Wake bench
 
 The wake bench runs the same warm-up, six steady cycles (+ 0 - - 0 +) that give the line, and then four
