@@ -73,8 +73,8 @@ supply_rejection comes from the supply bench on commit eab15b3 (section "Supply 
 
 The project adds rows of its own: four from the settle pattern with 45 ns and 500 ns power-downs
 (`signoff sim signoff/ringamp_sky130.toml pd45 --samples 0`, and pd500, on commit 7d96f1e, the design of
-f417cad), three from the wake bench, and two from the residue bench (its own configuration, `make
-residue` on commit 34e12b1, the design of f417cad):
+f417cad; notes, section "Mean current after long power-downs"), three from the wake bench, and two from
+the residue bench (its own configuration, `make residue` on commit 34e12b1, the design of f417cad):
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ deviation of 0.018 %, and none exceeds 0.1 % (largest 0.095 %). Five exceed the 
 (0.0102 to 0.0144 %): their up steps ring with a period of about 10 ns and are 0.04 to 0.06 mV from their
 end value at 55 ns. The tail also exceeds 0.01 % at ss_cold, ss_hot and ff_hot, where no yield is judged.
 
-The wake bench in the same run, with the errors in %:
+The wake bench in the same run, with the errors in % (causes in the notes, section "Wake bench"):
 
 | corner | steady cycles | after 10 us (-, +) | after 1 ms (-, +) | VOUT change over 1 ms |
 |---|---|---|---|---|
@@ -122,9 +122,6 @@ The wake bench in the same run, with the errors in %:
 | ff_cold | 0.018 | 0.816, 0.820 | 0.787, 0.795 | 13 mV |
 | sf | 0.040 | 1.204, 1.249 | 1.110, 1.135 | 15 mV |
 | fs | 0.068 | 1.158, 1.166 | 1.315, 1.293 | 447 mV |
-
-The notes give the causes of the misses after a power-down (sections "Wake bench" and "Mean current
-after long power-downs").
 
 For the residue bench, `signoff run signoff/ringamp_sky130_residue.toml` on commit 34e12b1 (the design of
 f417cad) took 220 s of spec on four cores:
@@ -149,7 +146,8 @@ corner, and these figures are the baseline that later cuts must not exceed.
 
 With wire resistance, `signoff/ringamp_sky130_rc.toml` (name ringamp_sky130-rc) runs the settle bench at
 tt, ss_hot, ss_cold and ff_hot without settle_yield; `make rc` runs it outside CI on every landing that
-changes a size or the layout. On commit 34e12b1, the design of f417cad, it took 444 s of spec on four cores:
+changes a size or the layout. On commit 34e12b1, the design of f417cad, it took 444 s of spec on four
+cores (notes, section "Wire resistance"):
 
 | corner | settle_error (%) | history_mv | tail_pct | least step_v (V) | mean current (uA) |
 |---|---|---|---|---|---|
@@ -158,19 +156,12 @@ changes a size or the layout. On commit 34e12b1, the design of f417cad, it took 
 | ss_cold | 0.198 | 0.20 | 0.047 | 0.3825 | 171.4 |
 | ff_hot | 0.185 | 0.81 | 0.011 | 0.3826 | 282.0 |
 
-settle_error misses at ss_hot, ss_cold and ff_hot; the notes compare it with attempt 2 (section "Wire
-resistance").
-
 ## Loop model against ngspice
 
-`ringsize loop` predicts the loop from the tables, and `ringsize check --kit sky130
-design/sky130/ringamp.json` holds it against ngspice: a transient of the settle bench gives the settled
-point of a zero residue, and an AC run around it, with the held nodes imposed through 1e12 ohm, gives
-the operating point, the loop gain and the closed loop. Each cell is model / ngspice. The schematic rows
-and the extraction's tt and ss_hot come from runs on commit 52b1f95, the extraction's other five corners
-from commit 74ae949 (the design of f417cad). The extraction is the one `signoff sim
-signoff/ringamp_sky130.toml settle --samples 0` writes, read by the model with its wiring (`--netlist
-... --extracted`):
+Each cell is `ringsize loop` / ngspice, from `ringsize check --kit sky130 design/sky130/ringamp.json`
+(README, "The loop model"). The schematic rows and the extraction's tt and ss_hot come from runs on
+commit 52b1f95, the other five from commit 74ae949 (the design of f417cad), on the extraction that
+`signoff sim signoff/ringamp_sky130.toml settle --samples 0` writes (`--netlist ... --extracted`):
 
 | corner | netlist | stage 1 (uA) | gm1 (mS) | gm3 (uS) | crossover (MHz) | zeta | pair (MHz) | settling (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -190,13 +181,11 @@ signoff/ringamp_sky130.toml settle --samples 0` writes, read by the model with i
 | fs | extraction | 76.8 / 88.4 | 1.85 / 2.04 | 61.5 / 62.0 | 71 / 74 | 0.523 / 0.538 | 84 / 89 | 24.1 / 22.9 |
 
 The margins are 10 % for the stage and output currents, 15 % for gm1 and gm3, 10 mV for VDZ, 25 % for the
-crossover, 0.1 for zeta, 20 % for the pair's frequency and 30 % for the settling time. Every entry is
-within its margin but the stage currents, which the model puts 10.0 to 13.1 % low everywhere but ss_cold
-because the transient leaves the held pass gate PG 7.8 mV below its diode at tt
-(misses:ringamp_sky130:loop_stage_currents; notes, section "Loop model"). The output current and VDZ
-agree within 8 % and 2 mV. On the schematic ss_hot is the least damped corner; the extraction's wiring
-halves the stage poles and makes ss_cold the least damped (0.354 / 0.362), and 0.287 by the model with
-the small branch 3 sigma strong. The notes give which elements set the damping.
+crossover, 0.1 for zeta, 20 % for the pair and 30 % for the settling time. Every entry is within its
+margin but the stage currents, 10.0 to 13.1 % low everywhere but ss_cold, because the transient leaves PG
+7.8 mV below its diode at tt (misses:ringamp_sky130:loop_stage_currents). The output current and VDZ
+agree within 8 % and 2 mV. The extraction's wiring halves the stage poles and makes ss_cold the least
+damped corner (notes, section "Loop model").
 
 ## Benches
 
@@ -239,7 +228,7 @@ for -0.05). The eight full steps give the line and history_mv. error_pct is take
 step_v and settle_ns are printed for the full steps only, which settle_step judges. The configuration
 `signoff/ringamp_sky130_residue.toml` (name ringamp_sky130-residue) runs it on the extraction with
 coupling capacitance at the seven corners, against residue_error (every error_pct at most 0.1 %) and
-residue_current (every current_ua at most 300 uA). `make residue` runs it outside CI, which has two cores and no room for seven more runs.
+residue_current (every current_ua at most 300 uA), in `make residue` and in `make test`.
 
 ### Supply bench
 
@@ -256,8 +245,6 @@ it to VCM 5 ns after EN rises, as the benches do. Other return times are not cha
 the stage shorts open about 0.1 ns before AZI opens the VG and VOUT resets and the output-gate sampling
 switches, and the pass gates are sampled through auto-zero and power-down. The 25 ns of settling count
 from the AZ edge. Sample VOUT before EN falls. Discard the first ten conversions after power-up: after a
-10 ns supply ramp at ss_cold, with EN and AZ cycling from the start and 45 ns power-downs, the eleventh
-and every later one lies within 0.1 % of its steady value (`scripts/startup_record.py` on the ss_cold
-folder of `signoff sim signoff/ringamp_sky130.toml pd45 --samples 0`, the design of f417cad). After a
-long power-down the first conversion errs up to 1.73 % (wake bench), and how many follow it outside
-0.1 % has not been run. The bias stays on while EN is low.
+10 ns supply ramp at ss_cold the eleventh is within 0.1 % of its steady value (notes, "Start-up"). After
+a long power-down the first conversion errs up to 1.73 %, and how many follow it outside 0.1 % has not
+been run. The bias stays on while EN is low.
