@@ -2,6 +2,7 @@
 import argparse
 import decimal
 import pathlib
+import subprocess
 import sys
 
 from . import kits
@@ -226,6 +227,28 @@ def wake_deck(kit="sky130", warmup=WARMUP, line=LINE, wakes=WAKES, amplify=AMPLI
                            probes=probe_text(probes))
     extra = [f".param {params}", *(f".param {param}" for param in wake_params), ""]
     return deck_text(title, kit, amplify, extra, starts, pds, symbols, footer)
+
+
+def extraction_run(folder):
+    """The model header of a signoff sim run folder, up to its cells, and the extracted cells."""
+    folder = pathlib.Path(folder)
+    source = (folder / "run.sp").read_text()
+    mark = ".include cells.spice"
+    if mark not in source:
+        raise MeasureError(f"{folder / 'run.sp'} does not include cells.spice")
+    return source[:source.index(mark) + len(mark)], (folder / "cells.spice").read_text()
+
+
+def run_on_extraction(folder, header, cells, deck):
+    """Runs a bench deck, its title line dropped, under a run folder's header and cells, one thread."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(header + "\n" + deck.split("\n", 1)[1])
+    (folder / "cells.spice").write_text(cells)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed in {folder}")
 
 
 def probe_text(probes):

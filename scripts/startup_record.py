@@ -8,7 +8,6 @@ number of conversions before the first one from which every later one stays with
 """
 import argparse
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -30,8 +29,7 @@ def startup_deck(kit="sky130", count=CONVERSIONS, ramp=RAMP, powerdown=POWERDOWN
     symbols = pattern(count)
     title = [
         "* ringamp start-up run: VDD ramps from 0 V while EN and AZ cycle; written by scripts/startup_record.py",
-        "* warm-up:",
-        "* measured: " + " ".join(symbols),
+        "* conversions: " + " ".join(symbols),
     ]
     deck = benches.periodic_deck(title, kit, symbols, benches.AMPLIFY, (), powerdown=powerdown)
     for old, new in (("VDD vdd 0 {vdd}", f"VDD vdd 0 pwl(0 0 {ramp} {{vdd}})"),
@@ -72,22 +70,10 @@ def main(argv=None):
     parser.add_argument("corner", help="a signoff sim run folder at the corner (run.sp, cells.spice)")
     parser.add_argument("--out", default="build/startup")
     args = parser.parse_args(argv)
-    corner = pathlib.Path(args.corner)
     folder = pathlib.Path(args.out)
     try:
-        source = (corner / "run.sp").read_text()
-        mark = ".include cells.spice"
-        if mark not in source:
-            raise measure.MeasureError(f"{corner / 'run.sp'} does not include cells.spice")
-        header = source[:source.index(mark) + len(mark)]
-        deck = startup_deck()
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(header + "\n" + deck.split("\n", 1)[1])
-        (folder / "cells.spice").write_text((corner / "cells.spice").read_text())
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise measure.MeasureError(f"ngspice failed in {folder}")
+        header, cells = benches.extraction_run(args.corner)
+        benches.run_on_extraction(folder, header, cells, startup_deck())
         symbols = pattern()
         cycles = measure.checked_cycles(measure.read_data(folder / "settle.dat"), symbols)
         count, errors = discard_count(symbols, [cycle["y"] for cycle in cycles])

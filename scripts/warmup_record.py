@@ -11,7 +11,6 @@ import argparse
 import concurrent.futures
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -44,16 +43,9 @@ def warmup_count(errors):
 
 def run(folder, header, cells, count):
     deck = benches.settle_deck(warmup=warmup_pattern(count))
-    body = deck.split("\n", 1)[1]
-    body = body.replace("reltol=1e-4", "reltol=1e-5")
-    body = re.sub(r"^\.tran 0\.1n", ".tran 0.05n", body, flags=re.M)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(header + "\n" + body)
-    (folder / "cells.spice").write_text(cells)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed in {folder}")
+    fine = deck.replace("reltol=1e-4", "reltol=1e-5")
+    fine = re.sub(r"^\.tran 0\.1n", ".tran 0.05n", fine, flags=re.M)
+    benches.run_on_extraction(folder, header, cells, fine)
     warmup, measured, _ = measure.read_pattern(deck)
     data = measure.read_data(folder / "settle.dat")
     return [value for name, value in measure.settle_figures(data, warmup, measured) if name == "error_pct"]
@@ -68,12 +60,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = pathlib.Path(args.corner)
     try:
-        source = (corner / "run.sp").read_text()
-        cells = (corner / "cells.spice").read_text()
-        mark = ".include cells.spice"
-        if mark not in source:
-            raise measure.MeasureError(f"{corner / 'run.sp'} does not include cells.spice")
-        header = source[:source.index(mark) + len(mark)]
+        header, cells = benches.extraction_run(corner)
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             jobs = {count: pool.submit(run, pathlib.Path(args.out) / f"w{count}", header, cells, count)
                     for count in args.counts}

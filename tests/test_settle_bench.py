@@ -267,3 +267,15 @@ def test_deck_writes_what_the_measure_reads(ngspice, tmp_path):
     # 150 uA drawn from VDD plus 0.6 V / 120 kohm into the reference pin
     assert found["current_ua"] == pytest.approx([155.0] * len(MEASURED), rel=1e-3)
     assert VCM == pytest.approx(0.9)
+
+
+def test_run_on_extraction_fails_with_ngspice(ngspice, tmp_path):
+    with pytest.raises(measure.MeasureError, match="ngspice failed"):
+        benches.run_on_extraction(tmp_path / "run", "* header\n.include cells.spice", "", "* title\nXBAD a b nosuch\n.end\n")
+
+
+def test_extraction_run_needs_the_cells_line(tmp_path):
+    (tmp_path / "run.sp").write_text("* header\n.include other.spice\n")
+    (tmp_path / "cells.spice").write_text("")
+    with pytest.raises(measure.MeasureError, match="does not include cells.spice"):
+        benches.extraction_run(tmp_path)
